@@ -1,0 +1,142 @@
+# Builds the primitive test cells that signoff/primitives.toml lists, each
+# as a top cell of its own name holding the primitive's cell(s), with every
+# port painted and labelled on metal in the top cell, and writes
+# build/prim/CELL.gds.
+# Run from the project's root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+#         layout/prim_cells.tcl
+# Environment: PRIM_OUT (output folder, default build/prim), PRIM_CELLS
+# (cell names to build, default all). Units: um.
+# Sizes: each primitive at three sizes, the smallest legal, the test
+# instance and a large one. The pair's test instance is a micromixer input
+# device: W = 120 um a half (7.5 um fingers x 2 x 4 units x 2 rows),
+# L = 0.5 um.
+
+if {[catch {
+    foreach f [glob -directory [file join [pwd] primitives] *.tcl] {source $f}
+} err]} {
+    puts stderr "prim_cells: cannot load the primitives: $err"
+    exit 1
+}
+
+# cell name -> {kind parameters}. The rings' areas are the clear area
+# inside them (um).
+set prim_cells {
+    pair_cc_min   {pair {w 0.42 l 0.5 nf 2 units 2 rows 1}}
+    pair_cc_test  {pair {w 7.5 l 0.5 nf 2 units 4 rows 2}}
+    pair_cc_large {pair {w 10 l 0.5 nf 2 units 4 rows 4}}
+    ring_min      {ring {dnw 1}}
+    ring_test     {ring {area {0 0 22 42} dnw 1}}
+    ring_large    {ring {area {0 0 150 100} dnw 1}}
+    ring_ptap_test {ring {area {0 0 22 42} dnw 0}}
+}
+
+# Paints and labels, in the edit cell, the ports that CELL was drawn with
+# (its instance sits at the origin).
+proc copy_ports {cell} {
+    dict for {net r} [cesmo::lib::ports_of $cell] {
+        cesmo::lib::port $net {*}$r
+    }
+}
+
+# A pair in a guard ring over deep n-well: ports DA DB GA GB S B VDD VSS.
+proc build_pair {top params} {
+    set pair [cesmo::pair_common_centroid $params]
+    magic::load $pair
+    set area [cesmo::lib::bbox]
+    set ring [cesmo::guard_ring [list area $area dnw 1]]
+    cesmo::lib::begin_cell build_pair $top
+    cesmo::lib::place $pair 0 0
+    cesmo::lib::place $ring 0 0
+    copy_ports $pair
+    copy_ports $ring
+}
+
+# The probe device of the ring cells: one minimum thick-oxide nMOS finger
+# (W 0.42 um, L 0.5 um), ports D G S on its metal1. Its body is the well
+# that the ring around it taps, so LVS of a ring cell checks the ring's
+# net on the device's body.
+proc probe_nfet {} {
+    set name probe_nfet_w0p42_l0p5
+    if {[cesmo::lib::exists probe_nfet $name]} {return $name}
+    cesmo::lib::begin_cell probe_nfet $name
+    set w 0.42
+    set l 0.5
+    set info [cesmo::lib::finger_row [dict create x0 0.0 y0 0.0 w $w l $l \
+        gates {G} slots {S D} dummies {} side top]]
+    set hv [expr {[cesmo::kit::rule via1] / 2.0}]
+    foreach sv [dict get $info slots] {
+        lassign $sv net xc
+        cesmo::lib::port $net metal1 [expr {$xc - $hv}] 0 [expr {$xc + $hv}] $w
+    }
+    lassign [lindex [dict get $info gates] 0] net xc
+    set e [dict get $info pad_edge]
+    set hp [expr {$l / 2.0 - [cesmo::kit::rule pc_poly] \
+        + [cesmo::kit::rule mcon_m1_x]}]
+    cesmo::lib::port $net metal1 [expr {$xc - $hp}] \
+        [expr {$e - [cesmo::kit::rule licon] - 2 * [cesmo::kit::rule mcon_m1_y]}] \
+        [expr {$xc + $hp}] $e
+    return $name
+}
+
+# A guard ring around the probe device, which sits 1 um inside the area's
+# lower left corner (the area defaults to the probe's own box): ports D G
+# S B, and with dnw VDD and VSS.
+proc build_ring {top params} {
+    set probe [probe_nfet]
+    magic::load $probe
+    lassign [cesmo::lib::bbox] px0 py0 px1 py1
+    if {![dict exists $params area]} {
+        dict set params area [list $px0 $py0 $px1 $py1]
+        set at {0 0}
+    } else {
+        set at [list [expr {1 - $px0}] [expr {1 - $py0}]]
+    }
+    set ring [cesmo::guard_ring $params]
+    cesmo::lib::begin_cell build_ring $top
+    cesmo::lib::place $probe {*}$at
+    cesmo::lib::place $ring 0 0
+    dict for {net r} [cesmo::lib::ports_of $probe] {
+        lassign $r layer x0 y0 x1 y1
+        lassign $at dx dy
+        cesmo::lib::port $net $layer [expr {$x0 + $dx}] [expr {$y0 + $dy}] \
+            [expr {$x1 + $dx}] [expr {$y1 + $dy}]
+    }
+    copy_ports $ring
+}
+
+# Builds the cells asked for; fails (exit 1) if any cannot be built. Magic
+# returns 0 from a script that stops on an error, so every error is caught
+# here and turned into exit 1.
+proc main {} {
+    global env prim_cells
+    set out build/prim
+    if {[info exists env(PRIM_OUT)]} {set out $env(PRIM_OUT)}
+    set want [dict keys $prim_cells]
+    if {[info exists env(PRIM_CELLS)] && $env(PRIM_CELLS) ne ""} {
+        set want $env(PRIM_CELLS)
+    }
+    file mkdir $out
+    foreach top $want {file delete -force [file join $out $top.gds]}
+    foreach top $want {
+        if {![dict exists $prim_cells $top]} {
+            error "no test cell '$top'"
+        }
+        lassign [dict get $prim_cells $top] kind params
+        if {[catch {build_$kind $top $params} err]} {
+            error "$top: $err"
+        }
+        magic::load $top
+        magic::gds write [file join $out $top.gds]
+        if {![file exists [file join $out $top.gds]]} {
+            error "$top: Magic wrote no [file join $out $top.gds]"
+        }
+        puts "prim_cells: wrote [file join $out $top.gds]"
+    }
+}
+
+if {[catch main err]} {
+    puts stderr "prim_cells: $err"
+    exit 1
+}
+exit 0

@@ -1,0 +1,107 @@
+# cesmo::guard_ring: draws, as one cell, a closed thick-oxide p-tap ring
+# around a given area; optionally a deep n-well under the ring and the
+# area, closed by an n-well ring with an n-tap, and an outer p-tap ring
+# outside it so that the substrate around the deep n-well is tapped too.
+# Each ring is tap, contacts, li, mcon and a closed metal1 ring.
+# From the area outwards: GAP, inner p-tap ring (TAP_W), and with dnw = 1:
+# 0.6 um, n-well ring (1.65 um: 1.25 um inside and 0.40 um outside the deep
+# n-well edge) with a 0.5 um n-tap in its middle, 0.6 um, outer p-tap ring
+# (TAP_W).
+# Input (dict, um): area {x0 y0 x1 y1} (the clear area inside the ring, in
+#   the cell's own coordinates), tap_w (ring width, default 0.6), gap
+#   (area to ring, default 0.5), dnw (0 or 1, default 0), tap_net (default
+#   B), nwell_net (default VDD), outer_net (default VSS).
+# Output: the cell's name; ports tap_net (and with dnw nwell_net and
+#   outer_net) labelled on the rings' metal1.
+
+source [file join [file dirname [file normalize [info script]]] lib lib.tcl]
+
+namespace eval cesmo {
+    proc guard_ring {params} {
+        set me cesmo::guard_ring
+        set p [cesmo::lib::params $me $params {
+            {area rect}
+            {tap_w {um 0.41} 0.6}
+            {gap {um 0.37} 0.5}
+            {dnw bool 0}
+            {tap_net net B}
+            {nwell_net net VDD}
+            {outer_net net VSS}
+        }]
+        dict with p {}
+        if {$dnw && [llength [lsort -unique [list $tap_net $nwell_net \
+                $outer_net]]] != 3} {
+            error "$me: tap_net, nwell_net and outer_net must differ with dnw"
+        }
+        set U cesmo::lib::name_um
+        set name guard_ring
+        foreach v $area {append name _[$U $v]}
+        append name _t[$U $tap_w]_g[$U $gap]
+        if {$dnw} {append name _dnw}
+        set nets [list $tap_net $nwell_net $outer_net]
+        if {$nets ne {B VDD VSS}} {append name _[join $nets _]}
+
+        if {[cesmo::lib::exists $me $name]} {return $name}
+        cesmo::lib::begin_cell $me $name
+        return [cesmo::lib::guarded $name {
+            cesmo::guard_ring_draw $p
+        }]
+    }
+
+    # Draws the checked parameter dict P into the edit cell.
+    proc guard_ring_draw {p} {
+        dict with p {}
+        set grow {apply {{r d} {
+            lassign $r x0 y0 x1 y1
+            list [expr {$x0 - $d}] [expr {$y0 - $d}] \
+                 [expr {$x1 + $d}] [expr {$y1 + $d}]
+        }}}
+        set inner [{*}$grow $area $gap]
+        cesmo::guard_ring_tap $inner $tap_w mvpsd mvpsc $tap_net
+        if {!$dnw} return
+
+        set space 0.6
+        set nw_in 1.25
+        set nw_out [cesmo::kit::rule nwell_dnw_out]
+        set ntap_w 0.5
+        set nw0 [{*}$grow $inner [expr {$tap_w + $space}]]
+        set dnw_edge [{*}$grow $nw0 $nw_in]
+        set nw1 [{*}$grow $dnw_edge $nw_out]
+        cesmo::lib::rect dnwell {*}$dnw_edge
+        cesmo::guard_ring_frame nwell $nw0 [expr {$nw_in + $nw_out}]
+        set ntap0 [{*}$grow $nw0 [expr {($nw_in + $nw_out - $ntap_w) / 2.0}]]
+        cesmo::guard_ring_tap $ntap0 $ntap_w mvnsd mvnsc $nwell_net
+        cesmo::guard_ring_tap [{*}$grow $nw1 $space] $tap_w mvpsd mvpsc \
+            $outer_net
+    }
+
+    # Paints LAYER as a closed frame of width W outside rectangle R.
+    proc guard_ring_frame {layer r w} {
+        lassign $r x0 y0 x1 y1
+        set X0 [expr {$x0 - $w}]
+        set Y0 [expr {$y0 - $w}]
+        set X1 [expr {$x1 + $w}]
+        set Y1 [expr {$y1 + $w}]
+        cesmo::lib::rect $layer $X0 $Y0 $X1 $y0
+        cesmo::lib::rect $layer $X0 $y1 $X1 $Y1
+        cesmo::lib::rect $layer $X0 $y0 $x0 $y1
+        cesmo::lib::rect $layer $x1 $y0 $X1 $y1
+    }
+
+    # One tapped ring of width W outside rectangle R: TAP with a centred
+    # contact line (CONTACT) all round, li, mcon and metal1 over it; its
+    # net labelled on the left side's metal1.
+    proc guard_ring_tap {r w tap contact net} {
+        set lc [cesmo::kit::rule licon]
+        set in [expr {($w - $lc) / 2.0}]
+        lassign $r x0 y0 x1 y1
+        cesmo::guard_ring_frame $tap $r $w
+        set rc [list [expr {$x0 - $in}] [expr {$y0 - $in}] \
+            [expr {$x1 + $in}] [expr {$y1 + $in}]]
+        cesmo::guard_ring_frame locali $r $w
+        cesmo::guard_ring_frame $contact $rc $lc
+        cesmo::guard_ring_frame viali $rc $lc
+        cesmo::guard_ring_frame metal1 $r $w
+        cesmo::lib::port $net metal1 [expr {$x0 - $w}] $y0 $x0 $y1
+    }
+}

@@ -1,0 +1,104 @@
+# Paints one row of thick-oxide nMOS gate fingers on one diffusion strip:
+# a contacted slot between every two fingers and at both ends, a poly
+# contact on every finger on one side (top or bottom), metal1 on every slot
+# and on every poly contact. A dummy finger has no metal1 on its gate: its
+# poly contact is tied in li to the end slot on its outer side.
+# Input (dict): x0 y0 (um, lower left of the diffusion), w l (um, finger
+# width and length), gates (net of each finger), slots (net of each slot,
+# one more than gates), dummies (indices of dummy fingers, each 0 or last),
+# side (top or bottom: where the poly contacts sit).
+# Output (dict): slots {{net xc} ...}, gates {{net xc dummy} ...},
+# diff {y0 y1}, pad_edge (um: outer edge of the gate metal1 pads), x1 (um:
+# right end of the diffusion), pitch (um). Units: um.
+
+namespace eval cesmo::lib {
+    proc finger_row {p} {
+        set R cesmo::kit::rule
+        dict with p {}
+        set n [llength $gates]
+        if {[llength $slots] != $n + 1} {
+            error "finger_row: [llength $slots] slots for $n fingers"
+        }
+        set slot [$R slot]
+        set cd   [$R licon_diff]
+        set lc   [$R licon]
+        set pitch [expr {$slot + $l}]
+        set x1 [expr {$x0 + $n * $pitch + $slot}]
+        set y1 [expr {$y0 + $w}]
+        # Side top: poly contacts above the diffusion; bottom: mirrored.
+        # yy maps a height above the diffusion's top (top side) or below its
+        # bottom (bottom side) to an absolute y.
+        if {$side eq "top"} {
+            set yy [list apply {{edge s h} {expr {$edge + $s * $h}}} $y1 1]
+            set yfar $y0
+            set sgn 1
+        } else {
+            set yy [list apply {{edge s h} {expr {$edge + $s * $h}}} $y0 -1]
+            set yfar $y1
+            set sgn -1
+        }
+
+        rect mvndiff $x0 $y0 $x1 $y1
+        set out_slots {}
+        for {set i 0} {$i <= $n} {incr i} {
+            set xs [expr {$x0 + $i * $pitch}]
+            set cx0 [expr {$xs + $cd}]
+            set cx1 [expr {$cx0 + $lc}]
+            rect mvndc $cx0 [expr {$y0 + $cd}] $cx1 [expr {$y1 - $cd}]
+            rect locali $cx0 [expr {$y0 + $cd - [$R li_ext]}] \
+                $cx1 [expr {$y1 - $cd + [$R li_ext]}]
+            rect viali $cx0 [expr {$y0 + $cd}] $cx1 [expr {$y1 - $cd}]
+            set xc [expr {$xs + $slot / 2.0}]
+            set hw [expr {[$R via1] / 2.0}]
+            rect metal1 [expr {$xc - $hw}] $y0 [expr {$xc + $hw}] $y1
+            lappend out_slots [list [lindex $slots $i] $xc]
+        }
+
+        set out_gates {}
+        set pc0 [$R pc_to_diff]
+        set pc1 [expr {$pc0 + $lc}]
+        set pcp [$R pc_poly]
+        for {set j 0} {$j < $n} {incr j} {
+            set xf [expr {$x0 + $slot + $j * $pitch}]
+            set xf1 [expr {$xf + $l}]
+            # gate finger with its end cap on the far side and its contact
+            # head on the near side
+            rect poly $xf [expr {$yfar - $sgn * [$R poly_endcap]}] \
+                $xf1 [{*}$yy [expr {$pc1 + $pcp}]]
+            rect pc [expr {$xf + $pcp}] [{*}$yy $pc0] \
+                [expr {$xf1 - $pcp}] [{*}$yy $pc1]
+            rect locali $xf [{*}$yy $pc0] $xf1 [{*}$yy $pc1]
+            set dummy [expr {$j in $dummies}]
+            if {$dummy} {
+                # tie the dummy's gate in li to the end slot outside it
+                set k [expr {$j == 0 ? 0 : $n}]
+                set xs [expr {$x0 + $k * $pitch}]
+                set cx0 [expr {$xs + $cd}]
+                set cx1 [expr {$cx0 + $lc}]
+                rect locali $cx0 [{*}$yy [expr {-$cd}]] \
+                    $cx1 [{*}$yy $pc1]
+                if {$k == 0} {
+                    rect locali $cx0 [{*}$yy $pc0] $xf1 [{*}$yy $pc1]
+                } else {
+                    rect locali $xf [{*}$yy $pc0] $cx1 [{*}$yy $pc1]
+                }
+                if {[lindex $gates $j] ne [lindex $slots $k]} {
+                    error "finger_row: dummy finger $j is tied to slot $k\
+                        ([lindex $slots $k]) but its gate is [lindex $gates $j]"
+                }
+            } else {
+                rect viali [expr {$xf + $pcp}] [{*}$yy $pc0] \
+                    [expr {$xf1 - $pcp}] [{*}$yy $pc1]
+                rect metal1 [expr {$xf + $pcp - [$R mcon_m1_x]}] \
+                    [{*}$yy [expr {$pc0 - [$R mcon_m1_y]}]] \
+                    [expr {$xf1 - $pcp + [$R mcon_m1_x]}] \
+                    [{*}$yy [expr {$pc1 + [$R mcon_m1_y]}]]
+            }
+            lappend out_gates [list [lindex $gates $j] \
+                [expr {$xf + $l / 2.0}] $dummy]
+        }
+        return [dict create slots $out_slots gates $out_gates \
+            diff [list $y0 $y1] x1 $x1 pitch $pitch \
+            pad_edge [{*}$yy [expr {$pc1 + [$R mcon_m1_y]}]]]
+    }
+}
