@@ -102,38 +102,30 @@ namespace eval cesmo {
         set buses {}
         set rowspec {}
         set y 0.0
-        set bus {apply {{net y bw} {list $net $y [expr {$y + $bw}]}}}
-        if {$rows == 1} {
-            foreach net [list $db $da $s] {
-                lappend buses [{*}$bus $net $y $bus_w]
-                set y [expr {$y + $bus_w + $gap}]
+        set stack {apply {{nets y bw gap} {
+            upvar 1 buses buses
+            foreach net $nets {
+                lappend buses [list $net $y [expr {$y + $bw}]]
+                set y [expr {$y + $bw + $gap}]
             }
+            return $y
+        }}}
+        if {$rows == 1} {
+            set y [{*}$stack [list $db $da $s] $y $bus_w $gap]
             lappend rowspec [list $y top 0]
             set y [expr {$y + $w + $pad + $gap}]
-            foreach net [list $ga $gb] {
-                lappend buses [{*}$bus $net $y $bus_w]
-                set y [expr {$y + $bus_w + $gap}]
-            }
+            set y [{*}$stack [list $ga $gb] $y $bus_w $gap]
         } else {
             for {set pr 0} {$pr < $rows / 2} {incr pr} {
                 if {$pr > 0} {set y [expr {$y + 2 * $gap}]}
-                foreach net [list $gb $ga] {
-                    lappend buses [{*}$bus $net $y $bus_w]
-                    set y [expr {$y + $bus_w + $gap}]
-                }
+                set y [{*}$stack [list $gb $ga] $y $bus_w $gap]
                 set y [expr {$y + $pad}]
                 lappend rowspec [list $y bottom 1]
                 set y [expr {$y + $w + $gap}]
-                foreach net [list $s $da $db $da $s] {
-                    lappend buses [{*}$bus $net $y $bus_w]
-                    set y [expr {$y + $bus_w + $gap}]
-                }
+                set y [{*}$stack [list $s $da $db $da $s] $y $bus_w $gap]
                 lappend rowspec [list $y top 0]
                 set y [expr {$y + $w + $pad + $gap}]
-                foreach net [list $ga $gb] {
-                    lappend buses [{*}$bus $net $y $bus_w]
-                    set y [expr {$y + $bus_w + $gap}]
-                }
+                set y [{*}$stack [list $ga $gb] $y $bus_w $gap]
             }
         }
 
