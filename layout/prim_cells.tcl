@@ -24,7 +24,7 @@ if {[catch {
 set prim_cells {
     pair_cc_min   {pair {w 0.42 l 0.5 nf 2 units 2 rows 1}}
     pair_cc_test  {pair {w 7.5 l 0.5 nf 2 units 4 rows 2}}
-    pair_cc_large {pair {w 10 l 0.5 nf 2 units 4 rows 4}}
+    pair_cc_large {pair {w 10 l 0.5 nf 2 units 4 rows 4 dummies 2}}
     ring_min      {ring {dnw 1}}
     ring_test     {ring {area {0 0 22 42} dnw 1}}
     ring_large    {ring {area {0 0 150 100} dnw 1}}

@@ -5,8 +5,9 @@
 # poly contact is tied in li to the end slot on its outer side.
 # Input (dict): x0 y0 (um, lower left of the diffusion), w l (um, finger
 # width and length), gates (net of each finger), slots (net of each slot,
-# one more than gates), dummies (indices of dummy fingers, each 0 or last),
-# side (top or bottom: where the poly contacts sit).
+# one more than gates), dummies (indices of dummy fingers, in the outer
+# runs at the row's ends; each is tied to the end slot of the half of the
+# row it lies in), side (top or bottom: where the poly contacts sit).
 # Output (dict): slots {{net xc} ...}, gates {{net xc dummy} ...},
 # diff {y0 y1}, pad_edge (um: outer edge of the gate metal1 pads), x1 (um:
 # right end of the diffusion), pitch (um). Units: um.
@@ -71,7 +72,7 @@ namespace eval cesmo::lib {
             set dummy [expr {$j in $dummies}]
             if {$dummy} {
                 # tie the dummy's gate in li to the end slot outside it
-                set k [expr {$j == 0 ? 0 : $n}]
+                set k [expr {2 * $j < $n ? 0 : $n}]
                 set xs [expr {$x0 + $k * $pitch}]
                 set cx0 [expr {$xs + $cd}]
                 set cx1 [expr {$cx0 + $lc}]

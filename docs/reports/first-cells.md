@@ -47,7 +47,7 @@ with parasitics = "rc", ring cells with "c".
 |---|---|---|---|
 | pair_cc_min | pair, W 0.42 um x 4 fingers a half, 1 row, in the deep n-well ring | 313.11 | 64.3 |
 | pair_cc_test | pair, W 7.5 um x 16 fingers a half, 2 rows, in the deep n-well ring | 1146.6 | 333.9 |
-| pair_cc_large | pair, W 10 um x 32 fingers a half, 4 rows, in the deep n-well ring | 2458.6 | 787.6 |
+| pair_cc_large | pair, W 10 um x 32 fingers a half, 4 rows, 1 dummy a row end, in the deep n-well ring | 2458.6 | 787.6 |
 | ring_min | deep n-well ring around one probe finger (W 0.42 um) | 110.35 | 13.9 |
 | ring_test | deep n-well ring around a 22 x 42 um area | 1619.8 | 334.2 |
 | ring_large | deep n-well ring around a 150 x 100 um area | 17457 | 4008.8 |
