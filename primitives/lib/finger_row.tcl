@@ -2,7 +2,7 @@
 # a contacted slot between every two fingers and at both ends, a poly
 # contact on every finger on one side (top or bottom), metal1 on every slot
 # and on every poly contact. A dummy finger has no metal1 on its gate: its
-# poly contact is tied in li to the end slot on its outer side.
+# poly contact is tied in li to the end slot of its half of the row.
 # Input (dict): x0 y0 (um, lower left of the diffusion), w l (um, finger
 # width and length), gates (net of each finger), slots (net of each slot,
 # one more than gates), dummies (indices of dummy fingers, in the outer
