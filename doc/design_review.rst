@@ -1,0 +1,196 @@
+..
+   ----------------------------------------------------------------------------
+   design_review.rst  Findings against the plan and what holds them
+   ----------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1. Findings
+===========
+
+Each finding against the plan and the specification has one row below. The
+failing case is the one that showed the fault. Severity is high where a
+binding row, LVS or CI would fail or read falsely, and medium where a stretch
+row, a proof, a planted fault or a budget would. The last column names the
+test or run that holds the fix today, or the row of ``signoff/pending`` for
+the part that will bring it while that part is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - M2 copies M1 at a drain about 0.5 V higher. With lambda of 0.05 to
+       0.1 /V the two tails differ by 2.5 to 5 %, and the IF sees
+       (4/pi) dI abs(Z_load) at 1 GHz, so lo_if_db reads about -32 to
+       -26 dB at typ against a limit of -35 dB.
+     - high
+     - Hold M2's drain near M1's (cascode or matched drain voltage). Sizing
+       predicts the tail imbalance and the lo_if_db it gives, with the
+       mismatch share at 2 sigma, and the prediction is compared with the
+       feedthru bench within 6 dB.
+     - Not built yet: ``brief:sizing``, ``brief:bench:feedthru`` (rows
+       lo_if_ft_db and lo_if_ft_mc_db).
+   * - R2
+     - Resistor and MIM arrays outside the deep n-well extract with their
+       bodies on a floating substrate node, so the extracted cell has a port
+       that the schematic lacks and LVS fails on every build.
+     - high
+     - ``cesmo::guard_ring`` with dnw = 1 closes the deep n-well with an
+       n-well ring and draws an outer p-tap ring to VSS around it. With
+       dnw = 0 it draws the plain p-tap ring that every part outside the
+       deep n-well sits in. The ring check reads the layers and holds that
+       every part is ringed.
+     - LVS of ring_min, ring_test, ring_large, ring_ptap_test and the three
+       pair_cc cells in the sign-off run of report *First cells through
+       sign-off*, section 3 (no substrate port in any extracted netlist).
+       Not built yet: ``brief:check:rings``,
+       ``brief:fault:guard_ring_deleted``.
+   * - R3
+     - The 30-sample IIP2 row reran the two-level ip3 bench, 66 transients of
+       120 ns or more. With the feedthrough samples, corners and faults, CI
+       took an estimated 57 to 124 min on 2 cores against 60 min.
+     - high
+     - IIP2 comes from a one-level ip2 bench. The two ip3 levels run at the
+       three corners only. Budgets are set by count from one timed transient
+       on the first extracted layout.
+     - Not built yet: ``brief:bench:ip2``, ``brief:bench:ip3``.
+   * - R4
+     - A fault built with ``make`` ran sign-off again inside each copy, and 25
+       to 35 pF in 50 fF MIM units is 500 to 700 units, which takes 5 to
+       8 min of R+C extraction per copy.
+     - medium
+     - Fault copies use the build-only targets (``make views``,
+       ``make layout``). DC-block and bypass capacitors are a few MIM units
+       of 20 to 30 um a side.
+     - Not built yet: ``brief:primitive:mim_array`` (large-unit form),
+       ``brief:layout:micromixer``, the ``brief:fault:*`` rows.
+   * - R5
+     - The datasheet ran inside CI. Three values on five axes is 243 runs a
+       parameter, 15 to 50 min for three parameters.
+     - medium
+     - ``make datasheet`` runs outside CI, one condition at a time about typ
+       (at most 20 runs a parameter). CI runs only a one-parameter smoke on
+       the schematic at typ.
+     - Not built yet: ``brief:view:datasheet``.
+   * - R6
+     - The S11 bench drove LOP high and LON low, but the on-chip coupling
+       MIMs block DC. All four switches sat at I/2, which is not the state
+       the row names, and .noise in that state gives no differential gain.
+     - high
+     - The quad's gate nets lo_gp and lo_gn are named in the schematic and
+       labelled in the top cell. The bench forces them with DC sources
+       (``xdut.lo_gp``) so that the on pair stays in saturation. ngspice
+       holds a top-level source on a subcircuit's net at the forced voltage
+       (probe run before the first issue).
+     - Not built yet: ``brief:schematic:micromixer``,
+       ``brief:bench:sparam``, ``brief:bench:noise``.
+   * - R7
+     - With parasitics = "c", equal devices at equal voltages carry equal
+       currents, so the pair rows read 0 % even with a 10 ohm strap on one
+       side (about 9 % real error).
+     - high
+     - The pair, mirror, quad, resistor and route test cells are extracted
+       with parasitics = "rc". Where Magic cannot extract resistance on a
+       cell without MOS, the row stays pending with a 'tool:' reason and a
+       capacitance-only figure is never reported as met.
+     - pair_cc cells: parasitics = "rc" in ``signoff/primitives.toml``. A
+       scratch copy with a longer source path on the A fingers moved
+       pair_cc_mismatch_pct from 0.0079 % to 0.271 % at typ, with I(A) the
+       lower (report *First cells through sign-off*, section 2). Not built
+       yet for the other primitives: ``brief:primitive:*``.
+   * - R8
+     - cg_half_width patched in the sizing source lets the replica and VB3
+       follow, so Zin stays at 53 to 59 ohm and S11 at -22 to -29 dB, and the
+       consistency check moves with the patch. Neither entry catches it.
+     - medium
+     - The patch halves the CG width where the parameter file is written,
+       after the replica and the predictions (a drawn-width error). By hand
+       Zin rises to about 70 ohm and S11 to about -15 dB, which the -10 dB
+       row does not catch on a centred design, so that entry stays as a
+       listed miss with its measured figure. cg_half_width_match holds the
+       simulated Zin at typ within 20 % of the 50 ohm target and catches it.
+     - Not built yet: ``brief:fault:cg_half_width``,
+       ``brief:fault:cg_half_width_match``.
+   * - R9
+     - With IIP3 near +2 to +7 dBm, IM3 at -30 dBm is 64 to 74 dBc down,
+       near the error of default reltol and linearize on a 1 GHz switching
+       waveform. The slope reads 1.5 to 2.5 and the binding row fails
+       falsely.
+     - high
+     - reltol and the maximum step are set so that halving both moves IM3 by
+       under 0.3 dB on the switching bench at typ and ff. Tone levels keep
+       IM3 at least 20 dB above that floor. iip3_dbm is printed only when
+       the slope is 3 +/- 0.3 dB/dB.
+     - Not built yet: ``brief:bench:ip3``.
+   * - R10
+     - Type I S11 is zero at 1.0 GHz by design. scikit-rf gives 0 or 1e-16
+       (-inf or -320 dB) and ngspice a larger residue, so a 0.1 dB / 1 degree
+       comparison fails or gives NaN on a correct model.
+     - medium
+     - The balun proof compares complex S-parameters, abs(dS) <= 1e-3, and
+       compares phase only where abs(S) >= 0.1.
+     - Not built yet: ``brief:proof:balun``.
+   * - R11
+     - One 10 ns window gives one exponential sample of the noise, where
+       +/-0.5 dB needs about 70 windows. A fully-on switch reads negative
+       thermal noise in the kit.
+     - medium
+     - The record is set by count (at least 64 windows of 10 ns) and only
+       the IF nets and the supply current are saved. .noise runs with the on
+       pair in saturation.
+     - Not built yet: ``brief:bench:noise``.
+   * - R12
+     - A P1dB sweep in 1 dB steps from -30 dBm past compression at ff takes
+       20 to 25 transients a corner.
+     - medium
+     - Secant search on the gain drop from the -30 dBm reference, at most
+       6 points.
+     - Not built yet: ``brief:bench:p1db``.
+   * - R13
+     - ``make netlists`` used only the kit's xschemrc and CACE netlists with
+       its own, so tcleval attributes stayed unresolved.
+     - high
+     - ``make netlists`` passes ``--tcl 'source build/params/micromixer.tcl'``
+       and the CACE xschemrc sources the same file. A test shows two
+       parameter files differing in one width give netlists differing in
+       exactly that device.
+     - Not built yet: ``brief:schematic:micromixer``,
+       ``brief:view:datasheet``.
+   * - R14
+     - A summary script computed the worst figure and the verdict of each
+       row, a second judge beside sign-off.
+     - medium
+     - Verdicts and worst figures are read from sign-off's report.json.
+       ``datasheet/stats.tcl`` adds only Monte Carlo statistics and checks
+       that its worst sample equals sign-off's figure. The planted fault
+       mc_best_not_worst must fail that agreement on a committed case.
+     - Not built yet: ``brief:view:datasheet``,
+       ``brief:fault:mc_best_not_worst``.
+   * - R15
+     - The replica bias scales with Rb and VDD, about 0.64x at ss to 1.4x at
+       ff of typ, so 8 mA at ff holds only if typ stays under about 5.9 mA.
+     - high
+     - Sizing predicts Idd at all three corners and keeps ff under 8 mA with
+       margin, or the design uses a bias that spreads less.
+     - Not built yet: ``brief:sizing``, and the idd_ma row at the three
+       corners with ``brief:bench:conv``.
+   * - S1
+     - IM2 is at 10 MHz (100 ns period). A 50 ns window with 5 mV of DC
+       offset between IFP and IFN reads about 6.4 mV of false IM2 by the
+       single-bin DFT, so IIP2 prints near -18 dBm whatever the circuit
+       does, and the datasheet median with it.
+     - medium
+     - The ip2 and ip3 windows are whole multiples of 100 ns. The IIP2
+       method check adds a DC offset between IFP and IFN.
+     - A scratch ngspice deck (not committed, ngspice 45, 2026-12-23): a
+       5 mV DC level read by the single-bin DFT at 10 MHz gave 6.37 mV over
+       50 ns and 0.010 mV over 100 ns. Not built yet: ``brief:bench:ip2``
+       carries the rule.

@@ -1,34 +1,39 @@
 # Cesmo
 
-Magic Tcl layout primitives for SkyWater sky130 thick-oxide RF cells, and a
-sub-GHz micromixer built from them (RF 1.1 GHz, LO 1.0 GHz, IF 100 MHz,
-3.3 V), for an RF lab's ISM-band receiver front ends on shuttle runs. Each
+Cesmo is a set of Magic Tcl layout primitives for SkyWater sky130 thick-oxide
+RF cells, and a sub-GHz micromixer built from them (RF 1.1 GHz, LO 1.0 GHz,
+IF 100 MHz, 3.3 V) for ISM-band receiver front ends on shuttle runs. Each
 primitive is one Tcl proc that takes a parameter dict, draws one cell and
-returns its name; the micromixer is assembled from those cells only.
+returns its name. The micromixer is assembled from those cells only.
 
-The specification is the locked limits files in `signoff/`
-(`micromixer.limits.toml`, `primitives.limits.toml`). What is not built or
-not met yet is listed, a row each, in `signoff/pending`.
+The specification is the pair of locked limits files in `signoff/`
+(`micromixer.limits.toml`, `primitives.limits.toml`). Every part of it that
+is not built or not met yet has a row in `signoff/pending`.
 
-## Commands
+## 1. Commands
+
+The flow is driven by make from the project's root.
 
 | command | does |
 |---|---|
-| `make` | builds every view from source (`make views`) and runs sign-off: the main job |
+| `make` | builds every view from source (`make views`) and runs sign-off |
 | `make views` | builds every view from source and runs nothing else |
-| `make test` | the project's own tests (`tests/run-all`, ending `N passed, N failed`), then `make`, then prints `signoff/pending` |
+| `make test` | the own tests (`tests/run-all`, ending `N passed, N failed`), then `make`, then prints `signoff/pending` |
 
 CI (`.ci/run`) installs what it uses and runs `make test` with an empty HOME.
 
-## Sign-off
+## 2. Sign-off
 
 Sign-off is the machine's `signoff` command, configured in
 `signoff/primitives.toml` (the micromixer's configuration comes with the
 block). The project does not write, wrap or test the checks it makes. Its
-last line is the verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
-means every failing item is on the pending list, and is not a sign-off.
+last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failing item is on the pending list, which
+is not a sign-off.
 
-## Tools
+## 3. Tools
+
+The project needs the following tools and kit on the machine.
 
 | tool | used for |
 |---|---|
@@ -42,7 +47,9 @@ means every failing item is on the pending list, and is not a sign-off.
 
 No package from a registry is used yet.
 
-## What is here
+## 4. Contents
+
+The repository is laid out as follows.
 
 | path | holds |
 |---|---|
@@ -53,6 +60,7 @@ No package from a registry is used yet.
 | `benches/prim/` | benches of the primitive rows (plain ngspice decks) |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | `run-all`, test scripts, `cases/` (inputs written here) |
-| `docs/` | review table (`review.md`) and short reports (`reports/`) |
+| `doc/` | the primitives' datasheet (`primitives.md`), the review table (`design_review.rst`) and short reports (`reports/`) |
 
-Figures and the runs that made them are in `docs/reports/`.
+Figures, each with the run that made it, are in `doc/primitives.md` and
+`doc/reports/`.
