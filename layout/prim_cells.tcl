@@ -1,17 +1,8 @@
-# Builds the primitive test cells that signoff/primitives.toml lists, each
-# as a top cell of its own name holding the primitive's cell(s), with every
-# port painted and labelled on metal in the top cell, and writes
-# build/prim/CELL.gds.
-# Run from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-#         layout/prim_cells.tcl
-# Environment: PRIM_OUT (output folder, default build/prim), PRIM_CELLS
-# (cell names to build, default all). Units: um.
-# Sizes: each primitive at three sizes, the smallest legal, the test
-# instance and a large one. The pair's test instance is a micromixer input
-# device: W = 120 um a half (7.5 um fingers x 2 x 4 units x 2 rows),
-# L = 0.5 um.
+#------------------------------------------------------------------------------
+# prim_cells.tcl  Primitive test cells written as GDS
+#------------------------------------------------------------------------------
 
+# load primitives
 if {[catch {
     foreach f [glob -directory [file join [pwd] primitives] *.tcl] {source $f}
 } err]} {
@@ -19,27 +10,28 @@ if {[catch {
     exit 1
 }
 
-# cell name -> {kind parameters}. The rings' areas are the clear area
-# inside them (um).
+#-------------------------------------------------------------- test cells ----
+# pair_cc_test is the micromixer input device, W = 120 um per half
+# (7.5 um fingers x 2 x 4 units x 2 rows) at L = 0.5 um.
 set prim_cells {
-    pair_cc_min   {pair {w 0.42 l 0.5 nf 2 units 2 rows 1}}
-    pair_cc_test  {pair {w 7.5 l 0.5 nf 2 units 4 rows 2}}
-    pair_cc_large {pair {w 10 l 0.5 nf 2 units 4 rows 4 dummies 2}}
-    ring_min      {ring {dnw 1}}
-    ring_test     {ring {area {0 0 22 42} dnw 1}}
-    ring_large    {ring {area {0 0 150 100} dnw 1}}
+    pair_cc_min    {pair {w 0.42 l 0.5 nf 2 units 2 rows 1}}
+    pair_cc_test   {pair {w 7.5 l 0.5 nf 2 units 4 rows 2}}
+    pair_cc_large  {pair {w 10 l 0.5 nf 2 units 4 rows 4 dummies 2}}
+    ring_min       {ring {dnw 1}}
+    ring_test      {ring {area {0 0 22 42} dnw 1}}
+    ring_large     {ring {area {0 0 150 100} dnw 1}}
     ring_ptap_test {ring {area {0 0 22 42} dnw 0}}
 }
 
-# Paints and labels, in the edit cell, the ports that CELL was drawn with
-# (its instance sits at the origin).
+#---------------------------------------------------------------- builders ----
+# Ports of an instance at the origin
 proc copy_ports {cell} {
     dict for {net r} [cesmo::lib::ports_of $cell] {
         cesmo::lib::port $net {*}$r
     }
 }
 
-# A pair in a guard ring over deep n-well: ports DA DB GA GB S B VDD VSS.
+# Pair in a deep n-well guard ring
 proc build_pair {top params} {
     set pair [cesmo::pair_common_centroid $params]
     magic::load $pair
@@ -52,10 +44,8 @@ proc build_pair {top params} {
     copy_ports $ring
 }
 
-# The probe device of the ring cells: one minimum thick-oxide nMOS finger
-# (W 0.42 um, L 0.5 um), ports D G S on its metal1. Its body is the well
-# that the ring around it taps, so LVS of a ring cell checks the ring's
-# net on the device's body.
+# Minimum nMOS probe for the ring cells. Its body is the well that the
+# ring taps, so LVS of a ring cell checks the ring net on a device body.
 proc probe_nfet {} {
     set name probe_nfet_w0p42_l0p5
     if {[cesmo::lib::exists probe_nfet $name]} {return $name}
@@ -79,9 +69,8 @@ proc probe_nfet {} {
     return $name
 }
 
-# A guard ring around the probe device, which sits 1 um inside the area's
-# lower left corner (the area defaults to the probe's own box): ports D G
-# S B, and with dnw VDD and VSS.
+# Guard ring around the probe. Without an area the ring fits the probe's
+# box, otherwise the probe sits 1 um inside the lower left corner.
 proc build_ring {top params} {
     set probe [probe_nfet]
     magic::load $probe
@@ -105,9 +94,9 @@ proc build_ring {top params} {
     copy_ports $ring
 }
 
-# Builds the cells asked for; fails (exit 1) if any cannot be built. Magic
-# returns 0 from a script that stops on an error, so every error is caught
-# here and turned into exit 1.
+#-------------------------------------------------------------------- main ----
+# Magic returns 0 from a script that stops on an error, so every error is
+# caught and turned into exit 1.
 proc main {} {
     global env prim_cells
     set out build/prim

@@ -1,22 +1,11 @@
-# cesmo::guard_ring: draws, as one cell, a closed thick-oxide p-tap ring
-# around a given area; optionally a deep n-well under the ring and the
-# area, closed by an n-well ring with an n-tap, and an outer p-tap ring
-# outside it so that the substrate around the deep n-well is tapped too.
-# Each ring is tap, contacts, li, mcon and a closed metal1 ring.
-# From the area outwards: GAP, inner p-tap ring (TAP_W), and with dnw = 1:
-# 0.6 um, n-well ring (1.65 um: 1.25 um inside and 0.40 um outside the deep
-# n-well edge) with a 0.5 um n-tap in its middle, 0.6 um, outer p-tap ring
-# (TAP_W).
-# Input (dict, um): area {x0 y0 x1 y1} (the clear area inside the ring, in
-#   the cell's own coordinates), tap_w (ring width, default 0.6), gap
-#   (area to ring, default 0.5), dnw (0 or 1, default 0), tap_net (default
-#   B), nwell_net (default VDD), outer_net (default VSS).
-# Output: the cell's name; ports tap_net (and with dnw nwell_net and
-#   outer_net) labelled on the rings' metal1.
+#------------------------------------------------------------------------------
+# guard_ring.tcl  Thick-oxide tap ring, optional deep n-well
+#------------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] lib lib.tcl]
 
 namespace eval cesmo {
+    #---------------------------------------------------------- parameters ----
     proc guard_ring {params} {
         set me cesmo::guard_ring
         set p [cesmo::lib::params $me $params {
@@ -33,6 +22,7 @@ namespace eval cesmo {
                 $outer_net]]] != 3} {
             error "$me: tap_net, nwell_net and outer_net must differ with dnw"
         }
+        # cell name from parameters
         set U cesmo::lib::name_um
         set name guard_ring
         foreach v $area {append name _[$U $v]}
@@ -48,7 +38,7 @@ namespace eval cesmo {
         }]
     }
 
-    # Draws the checked parameter dict P into the edit cell.
+    #------------------------------------------------------------- drawing ----
     proc guard_ring_draw {p} {
         dict with p {}
         set grow {apply {{r d} {
@@ -56,10 +46,12 @@ namespace eval cesmo {
             list [expr {$x0 - $d}] [expr {$y0 - $d}] \
                  [expr {$x1 + $d}] [expr {$y1 + $d}]
         }}}
+        # inner p-tap ring
         set inner [{*}$grow $area $gap]
         cesmo::guard_ring_tap $inner $tap_w mvpsd mvpsc $tap_net
         if {!$dnw} return
 
+        # deep n-well and n-well ring with n-tap
         set space 0.6
         set nw_in 1.25
         set nw_out [cesmo::kit::rule nwell_dnw_out]
@@ -71,11 +63,14 @@ namespace eval cesmo {
         cesmo::guard_ring_frame nwell $nw0 [expr {$nw_in + $nw_out}]
         set ntap0 [{*}$grow $nw0 [expr {($nw_in + $nw_out - $ntap_w) / 2.0}]]
         cesmo::guard_ring_tap $ntap0 $ntap_w mvnsd mvnsc $nwell_net
+
+        # Outer p-tap ring, to tap the substrate around the deep n-well
         cesmo::guard_ring_tap [{*}$grow $nw1 $space] $tap_w mvpsd mvpsc \
             $outer_net
     }
 
-    # Paints LAYER as a closed frame of width W outside rectangle R.
+    #--------------------------------------------------------------- rings ----
+    # Closed frame of width w outside r
     proc guard_ring_frame {layer r w} {
         lassign $r x0 y0 x1 y1
         set X0 [expr {$x0 - $w}]
@@ -88,9 +83,7 @@ namespace eval cesmo {
         cesmo::lib::rect $layer $x1 $y0 $X1 $y1
     }
 
-    # One tapped ring of width W outside rectangle R: TAP with a centred
-    # contact line (CONTACT) all round, li, mcon and metal1 over it; its
-    # net labelled on the left side's metal1.
+    # Tap ring with centred contacts, port on its left side
     proc guard_ring_tap {r w tap contact net} {
         set lc [cesmo::kit::rule licon]
         set in [expr {($w - $lc) / 2.0}]

@@ -1,26 +1,12 @@
-# cesmo::pair_common_centroid: draws two matched thick-oxide nMOS devices
-# A and B in a common-centroid pattern, as one cell.
-# Each row is one diffusion strip: units of NF fingers (source, drain,
-# source, ... so units share their end sources) in the order (ABBA)^k,
-# with DUMMIES gate-tied dummy fingers at each end tied to the source.
-# With ROWS = 2, 4, ... rows come in mirrored pairs: the lower row of a
-# pair is the complement (BAAB)^k and has its gate contacts below, so both
-# devices share one centroid in x and in y.
-# Routing: metal1 stripes from every slot and gate to metal2 buses; the
-# source, drain-A and drain-B buses lie between the two rows of a pair (the
-# drain-B bus shared), the gate buses outside; metal3 straps on both sides
-# join the buses of one net.
-# Input (dict, lengths in um): device (sky130_fd_pr__nfet_g5v0d10v5),
-#   w (finger width), l (finger length, default 0.5), nf (fingers per unit,
-#   even, default 2), units (units of each device per row, even, default 2),
-#   rows (1 or even, default 1), dummies (1 or 2, default 1), bus_w (metal2
-#   bus width, default 1.0), da db ga gb s (net names, default DA DB GA GB S).
-# Output: the cell's name; its ports DA DB GA GB S are labelled on metal.
-# The body is the well the cell sits in: the cell has no tap of its own.
+#------------------------------------------------------------------------------
+# pair_common_centroid.tcl  Matched nMOS pair, common-centroid pattern
+#------------------------------------------------------------------------------
+# The cell has no tap of its own. Its body is the well it sits in.
 
 source [file join [file dirname [file normalize [info script]]] lib lib.tcl]
 
 namespace eval cesmo {
+    #---------------------------------------------------------- parameters ----
     proc pair_common_centroid {params} {
         set me cesmo::pair_common_centroid
         set p [cesmo::lib::params $me $params {
@@ -50,6 +36,7 @@ namespace eval cesmo {
             error "$me: the nets da db ga gb s must differ, got $nets"
         }
 
+        # cell name from parameters
         set U cesmo::lib::name_um
         set name "pair_cc_[string map {sky130_fd_pr__ {}} $device]_w[$U $w]"
         append name "_l[$U $l]_nf${nf}_u${units}_r${rows}_d${dummies}"
@@ -63,14 +50,16 @@ namespace eval cesmo {
         }]
     }
 
-    # Draws the checked parameter dict P into the edit cell NAME.
+    #------------------------------------------------------------- drawing ----
     proc pair_common_centroid_draw {name p} {
         dict with p {}
         set gap 0.3
         set pattern {}
         for {set k 0} {$k < $units / 2} {incr k} {lappend pattern A B B A}
 
-        # gate and slot nets of a row with pattern PAT
+        # Gate and slot nets of a row and of its complement. The lower row of
+        # a pair is the complement (BAAB)^k with its gate contacts below, so
+        # A and B share one centroid in x and in y.
         set rowlists {}
         foreach pat [list $pattern [string map {A B B A} $pattern]] {
             set g {}
@@ -93,10 +82,7 @@ namespace eval cesmo {
             lappend dummy_idx $d [expr {$nfing - 1 - $d}]
         }
 
-        # Vertical plan from the bottom, in um. A single row: drain-B,
-        # drain-A and source buses below it, gate buses above. A pair of
-        # rows: gate buses, lower row, source/drain buses, upper row, gate
-        # buses.
+        # buses and rows, bottom up
         set R cesmo::kit::rule
         set pad [expr {[$R pc_to_diff] + [$R licon] + [$R mcon_m1_y]}]
         set buses {}
@@ -129,7 +115,7 @@ namespace eval cesmo {
             }
         }
 
-        # rows of fingers, then the stripes from them to the buses
+        # finger rows and stripes
         set stripes {}
         set x1 0
         foreach r $rowspec {
@@ -154,7 +140,7 @@ namespace eval cesmo {
         }
         cesmo::lib::stripes $stripes $buses
 
-        # nets with more than one bus get metal3 straps on both sides
+        # straps for multi-bus nets
         set multi {}
         foreach net [list $s $da $db $ga $gb] {
             set n 0
@@ -175,7 +161,7 @@ namespace eval cesmo {
             set strapped [cesmo::lib::straps $cols $buses]
         }
 
-        # ports: on the left metal3 strap, or on the left end of the bus
+        # ports on left strap or bus end
         foreach net [list $da $db $ga $gb $s] {
             if {[dict exists $strapped $net]} {
                 cesmo::lib::port $net metal3 {*}[dict get $strapped $net]

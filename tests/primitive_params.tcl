@@ -1,12 +1,8 @@
-# Runs the primitives' parameter cases (tests/cases/primitive_params.tcl)
-# inside Magic: each call must draw a new cell or fail with the expected
-# message and leave the cell list as it was.
-# Run from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-#         tests/primitive_params.tcl
-# Output: one line "case NAME pass" or "case NAME fail: WHY" a case, then
-# "cases N". Exit 1 if the cases cannot be run at all.
+#------------------------------------------------------------------------------
+# primitive_params.tcl  Parameter cases of the primitives in Magic
+#------------------------------------------------------------------------------
 
+# one case, pass or the fault
 proc run_case {name proc params expect} {
     set before [lsort [cellname list allcells]]
     set code [catch {cesmo::$proc $params} result]
@@ -29,6 +25,8 @@ proc run_case {name proc params expect} {
     return pass
 }
 
+# Magic returns 0 from a script that stops on an error, so every error is
+# caught and turned into exit 1.
 if {[catch {
     foreach f [glob -directory [file join [pwd] primitives] *.tcl] {source $f}
     source [file join [pwd] tests cases primitive_params.tcl]

@@ -1,10 +1,8 @@
-* pair_cc_large: schematic of the common-centroid pair test cell (size: large),
-* written apart from its layout (layout/prim_cells.tcl). Two matched
-* sky130_fd_pr__nfet_g5v0d10v5 devices A and B, 32 fingers each of
-* W = 10 um, L = 0.5 um, sources common, body B the p-well that the guard
-* ring taps; VDD ties the n-well ring, VSS the outer p-tap ring. The
-* layout's dummy fingers (gate, drain and source on S) are not listed.
-* Ports: DA DB GA GB S B VDD VSS. Units: um.
+*------------------------------------------------------------------------------
+* pair_cc_large.spice  Common-centroid pair test cell, large size
+*------------------------------------------------------------------------------
+
+* The layout's dummy fingers, with gate, drain and source on S, are left out.
 .subckt pair_cc_large DA DB GA GB S B VDD VSS
 XA DA GA S B sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 m=32
 XB DB GB S B sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 m=32

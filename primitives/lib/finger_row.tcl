@@ -1,16 +1,11 @@
-# Paints one row of thick-oxide nMOS gate fingers on one diffusion strip:
-# a contacted slot between every two fingers and at both ends, a poly
-# contact on every finger on one side (top or bottom), metal1 on every slot
-# and on every poly contact. A dummy finger has no metal1 on its gate: its
-# poly contact is tied in li to the end slot of its half of the row.
-# Input (dict): x0 y0 (um, lower left of the diffusion), w l (um, finger
-# width and length), gates (net of each finger), slots (net of each slot,
-# one more than gates), dummies (indices of dummy fingers, in the outer
-# runs at the row's ends; each is tied to the end slot of the half of the
-# row it lies in), side (top or bottom: where the poly contacts sit).
-# Output (dict): slots {{net xc} ...}, gates {{net xc dummy} ...},
-# diff {y0 y1}, pad_edge (um: outer edge of the gate metal1 pads), x1 (um:
-# right end of the diffusion), pitch (um). Units: um.
+#------------------------------------------------------------------------------
+# finger_row.tcl  One row of thick-oxide nMOS gate fingers
+#------------------------------------------------------------------------------
+# A dummy finger gets no metal1 on its gate. Its poly contact is tied in li
+# to the end slot of the half of the row it lies in, and its gate net must
+# be that slot's net. Dummies must lie in the outer runs at the row's ends,
+# because the li tie crosses every gate contact between a dummy and its
+# end slot.
 
 namespace eval cesmo::lib {
     proc finger_row {p} {
@@ -26,9 +21,8 @@ namespace eval cesmo::lib {
         set pitch [expr {$slot + $l}]
         set x1 [expr {$x0 + $n * $pitch + $slot}]
         set y1 [expr {$y0 + $w}]
-        # Side top: poly contacts above the diffusion; bottom: mirrored.
-        # yy maps a height above the diffusion's top (top side) or below its
-        # bottom (bottom side) to an absolute y.
+        # yy turns a height beyond the contact side of the diffusion into an
+        # absolute y. Side bottom is the mirror of side top.
         if {$side eq "top"} {
             set yy [list apply {{edge s h} {expr {$edge + $s * $h}}} $y1 1]
             set yfar $y0
@@ -39,6 +33,7 @@ namespace eval cesmo::lib {
             set sgn -1
         }
 
+        # diffusion and contacted slots
         rect mvndiff $x0 $y0 $x1 $y1
         set out_slots {}
         for {set i 0} {$i <= $n} {incr i} {
@@ -55,6 +50,7 @@ namespace eval cesmo::lib {
             lappend out_slots [list [lindex $slots $i] $xc]
         }
 
+        # gate fingers
         set out_gates {}
         set pc0 [$R pc_to_diff]
         set pc1 [expr {$pc0 + $lc}]
@@ -62,8 +58,7 @@ namespace eval cesmo::lib {
         for {set j 0} {$j < $n} {incr j} {
             set xf [expr {$x0 + $slot + $j * $pitch}]
             set xf1 [expr {$xf + $l}]
-            # gate finger with its end cap on the far side and its contact
-            # head on the near side
+            # finger, end cap, contact head
             rect poly $xf [expr {$yfar - $sgn * [$R poly_endcap]}] \
                 $xf1 [{*}$yy [expr {$pc1 + $pcp}]]
             rect pc [expr {$xf + $pcp}] [{*}$yy $pc0] \
@@ -71,7 +66,7 @@ namespace eval cesmo::lib {
             rect locali $xf [{*}$yy $pc0] $xf1 [{*}$yy $pc1]
             set dummy [expr {$j in $dummies}]
             if {$dummy} {
-                # tie the dummy's gate in li to the end slot outside it
+                # dummy gate to end slot
                 set k [expr {2 * $j < $n ? 0 : $n}]
                 set xs [expr {$x0 + $k * $pitch}]
                 set cx0 [expr {$xs + $cd}]
@@ -88,6 +83,7 @@ namespace eval cesmo::lib {
                         ([lindex $slots $k]) but its gate is [lindex $gates $j]"
                 }
             } else {
+                # gate contact to metal1
                 rect viali [expr {$xf + $pcp}] [{*}$yy $pc0] \
                     [expr {$xf1 - $pcp}] [{*}$yy $pc1]
                 rect metal1 [expr {$xf + $pcp - [$R mcon_m1_x]}] \

@@ -1,21 +1,18 @@
-# Parameter checks shared by the primitives: a primitive states what it
-# takes, and cesmo::lib::params returns the full parameter dict or fails
-# with a message that names the primitive, the parameter and the fault.
-# Nothing is drawn before these checks pass.
-# Input: the caller's name, the dict given, and a spec (below).
-# Output: the dict with defaults filled in. Units: um for lengths.
-#
-# A spec is a list of entries {name kind ?default?}; an entry without a
+#------------------------------------------------------------------------------
+# params.tcl  Parameter checks of the primitives
+#------------------------------------------------------------------------------
+# The spec argument is a list of {name kind ?default?}. An entry without a
 # default is required. Kinds:
-#   {um MIN}          a number >= MIN (um)
-#   {int MIN MAX}     an integer in [MIN, MAX]
-#   net               a net name: a letter, then letters, digits or _
+#   {um MIN}          number >= MIN (um)
+#   {int MIN MAX}     integer in [MIN, MAX]
+#   net               a letter, then letters, digits or _
 #   bool              0 or 1
-#   {device CLASS..}  a device of cesmo::kit whose class is one of CLASS
-#   rect              {x0 y0 x1 y1} in um with x0 < x1 and y0 < y1
+#   {device CLASS..}  kit device whose class is one of CLASS
+#   rect              {x0 y0 x1 y1} (um), x0 < x1 and y0 < y1
 #   {enum V..}        one of the words V
 
 namespace eval cesmo::lib {
+    # Checked dict with defaults filled in
     proc params {caller given spec} {
         if {[catch {dict size $given}]} {
             error "$caller: parameters must be a dict of name value pairs,\
@@ -44,11 +41,13 @@ namespace eval cesmo::lib {
         return $out
     }
 
+    # One value against its kind
     proc check_value {caller name kind value} {
         set what [lindex $kind 0]
         switch -- $what {
             um {
                 set min [lindex $kind 1]
+                # string is double accepts NaN and Inf, which hold an n.
                 if {![string is double -strict $value]
                     || [string match -nocase *n* $value]} {
                     error "$caller: parameter '$name' = '$value' is not a\
@@ -129,7 +128,7 @@ namespace eval cesmo::lib {
         }
     }
 
-    # Checks W and L of DEVICE against the kit's minimum (um).
+    # W and L against kit minimum
     proc check_size {caller device w l} {
         set info [cesmo::kit::device_info $caller $device]
         if {[dict exists $info wmin] && $w < [dict get $info wmin]} {

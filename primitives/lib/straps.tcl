@@ -1,15 +1,11 @@
-# Metal routing shared by the matched-device primitives:
-#   buses         horizontal metal2 buses, one per {net ylo yhi}
-#   stripes       vertical metal1 stripes from a device edge to the first
-#                 bus of their net in their direction, with a via1 there
-#   strap_columns x places of vertical metal3 straps beside an array
-#   straps        the metal3 straps, with a via2 onto every bus of their net
-# Stripes cross the buses of other nets in metal1 under metal2, and straps
-# cross them in metal3 over metal2; only the own net gets a via.
-# Units: um.
+#------------------------------------------------------------------------------
+# straps.tcl  Metal buses, stripes and straps
+#------------------------------------------------------------------------------
+# Stripes pass under the buses of other nets in metal1 and straps pass over
+# them in metal3. A via is placed only where a net meets its own bus.
 
 namespace eval cesmo::lib {
-    # Paints every bus {net ylo yhi} in metal2 from x0 to x1.
+    # Metal2 buses {net ylo yhi}
     proc buses {buses x0 x1} {
         foreach b $buses {
             lassign $b net ylo yhi
@@ -17,9 +13,8 @@ namespace eval cesmo::lib {
         }
     }
 
-    # Paints metal1 stripes {net xc yfrom dir} (dir +1 up, -1 down), each
-    # to the first bus of its own net in its direction, with a via1 that
-    # fills the crossing less the metal1 overlap at the stripe's end.
+    # Metal1 stripes {net xc yfrom dir} to the nearest own bus (dir +1 up,
+    # -1 down). The via1 fills the crossing less the metal1 overlap via1_m.
     proc stripes {stripes buses} {
         set R cesmo::kit::rule
         set hw [expr {[$R via1] / 2.0}]
@@ -48,9 +43,8 @@ namespace eval cesmo::lib {
         }
     }
 
-    # X ranges of straps for NETS beside an array from xl to xr: the first
-    # net nearest the array on both sides. Output: dict net -> {left {x0 x1}
-    # right {x0 x1}}, and the key extent -> {x0 x1} over all straps.
+    # Strap x ranges per side, first net nearest the array. The extra key
+    # extent holds the span of all straps.
     proc strap_columns {nets xl xr width gap} {
         set out [dict create]
         set i 0
@@ -69,9 +63,7 @@ namespace eval cesmo::lib {
         return $out
     }
 
-    # Paints, for each net of COLUMNS, a metal3 strap on each side from the
-    # lowest to the highest bus of that net, with a via2 onto each of them.
-    # Output: dict net -> {x0 y0 x1 y1} of the left strap.
+    # Metal3 straps with via2 on own buses
     proc straps {columns buses} {
         set R cesmo::kit::rule
         set out [dict create]

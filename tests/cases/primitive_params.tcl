@@ -1,48 +1,48 @@
-# Cases for the primitives' parameter checks, read by
-# tests/primitive_params.tcl. Each case: name, primitive proc (in
-# namespace cesmo), parameter dict, expectation. The expectation "draws"
-# means the call must return a new cell; any other text is a fragment that
-# the error message must hold, and the call must draw no cell at all.
-# Limits are tried just past them and at them. Lengths in um.
-# The wrong kit is the made-up name nokit.
+#------------------------------------------------------------------------------
+# primitive_params.tcl  Parameter cases of the primitives
+#------------------------------------------------------------------------------
+# Each case is a name, a proc in namespace cesmo, its parameters and the
+# expected result. "draws" means the call must return a new cell. Any other
+# text must appear in the error message, and no cell may be drawn. The
+# wrong kit is the made-up name nokit.
 
 set cases {
-    {pair_draws_at_w_min        pair_common_centroid {w 0.42}               draws}
-    {pair_w_just_under_min      pair_common_centroid {w 0.415}              "under the kit's minimum 0.42 um"}
-    {pair_w_zero                pair_common_centroid {w 0}                  "under the kit's minimum 0.42 um"}
-    {pair_w_negative            pair_common_centroid {w -1}                 "under its minimum 0 um"}
-    {pair_draws_at_l_min        pair_common_centroid {w 1 l 0.5}            draws}
-    {pair_l_just_under_min      pair_common_centroid {w 1 l 0.495}          "L = 0.495 um is under the kit's minimum 0.50 um"}
-    {pair_w_not_a_number        pair_common_centroid {w 7.5u}               "is not a number of um"}
-    {pair_w_nan                 pair_common_centroid {w NaN}                "is not a number of um"}
-    {pair_w_missing             pair_common_centroid {l 0.5}                "parameter 'w' is missing"}
-    {pair_garbled_odd_dict      pair_common_centroid {w 7.5 l}              "must be a dict"}
-    {pair_unknown_parameter     pair_common_centroid {w 7.5 fingers 2}      "unknown parameter 'fingers'"}
-    {pair_device_nokit          pair_common_centroid {w 7.5 device nokit_fd_pr__nfet_g5v0d10v5} "unknown device 'nokit_fd_pr__nfet_g5v0d10v5'"}
+    {pair_draws_at_w_min        pair_common_centroid {w 0.42}                                    draws}
+    {pair_w_just_under_min      pair_common_centroid {w 0.415}                                   "under the kit's minimum 0.42 um"}
+    {pair_w_zero                pair_common_centroid {w 0}                                       "under the kit's minimum 0.42 um"}
+    {pair_w_negative            pair_common_centroid {w -1}                                      "under its minimum 0 um"}
+    {pair_draws_at_l_min        pair_common_centroid {w 1 l 0.5}                                 draws}
+    {pair_l_just_under_min      pair_common_centroid {w 1 l 0.495}                               "L = 0.495 um is under the kit's minimum 0.50 um"}
+    {pair_w_not_a_number        pair_common_centroid {w 7.5u}                                    "is not a number of um"}
+    {pair_w_nan                 pair_common_centroid {w NaN}                                     "is not a number of um"}
+    {pair_w_missing             pair_common_centroid {l 0.5}                                     "parameter 'w' is missing"}
+    {pair_garbled_odd_dict      pair_common_centroid {w 7.5 l}                                   "must be a dict"}
+    {pair_unknown_parameter     pair_common_centroid {w 7.5 fingers 2}                           "unknown parameter 'fingers'"}
+    {pair_device_nokit          pair_common_centroid {w 7.5 device nokit_fd_pr__nfet_g5v0d10v5}  "unknown device 'nokit_fd_pr__nfet_g5v0d10v5'"}
     {pair_device_pfet           pair_common_centroid {w 7.5 device sky130_fd_pr__pfet_g5v0d10v5} "this primitive draws only nmos_hv"}
-    {pair_device_native         pair_common_centroid {w 7.5 device sky130_fd_pr__nfet_03v3_nvt} "this primitive draws only nmos_hv"}
-    {pair_nf_odd                pair_common_centroid {w 1 nf 3}             "nf = 3 must be even"}
-    {pair_nf_just_under_min     pair_common_centroid {w 1 nf 1}             "outside 2 to 64"}
-    {pair_units_odd             pair_common_centroid {w 1 units 3}          "units = 3 must be even"}
-    {pair_rows_odd              pair_common_centroid {w 1 rows 3}           "rows = 3 must be 1 or even"}
-    {pair_draws_two_rows        pair_common_centroid {w 1 rows 2}           draws}
-    {pair_dummies_just_over_max pair_common_centroid {w 1 dummies 3}        "outside 1 to 2"}
-    {pair_draws_two_dummies     pair_common_centroid {w 1 dummies 2}        draws}
-    {pair_bus_just_under_min    pair_common_centroid {w 1 bus_w 0.315}      "under its minimum 0.32 um"}
-    {pair_net_not_a_name        pair_common_centroid {w 1 da 1x}            "is not a net name"}
-    {pair_nets_equal            pair_common_centroid {w 1 da X db X}        "must differ"}
-    {ring_draws_plain           guard_ring {area {0 0 5 5}}                 draws}
-    {ring_draws_dnw             guard_ring {area {0 0 5 5} dnw 1}           draws}
-    {ring_area_missing          guard_ring {dnw 1}                          "parameter 'area' is missing"}
-    {ring_area_three_numbers    guard_ring {area {0 0 5}}                   "is not {x0 y0 x1 y1}"}
-    {ring_area_not_numbers      guard_ring {area {0 0 five 5}}              "not a number of um"}
-    {ring_area_turned_over      guard_ring {area {5 5 0 0}}                 "empty or turned over"}
-    {ring_area_empty            guard_ring {area {0 0 0 5}}                 "empty or turned over"}
-    {ring_tap_just_under_min    guard_ring {area {0 0 5 5} tap_w 0.405}     "under its minimum 0.41 um"}
-    {ring_draws_at_tap_min      guard_ring {area {0 0 5 5} tap_w 0.41}      draws}
-    {ring_gap_just_under_min    guard_ring {area {0 0 5 5} gap 0.365}       "under its minimum 0.37 um"}
-    {ring_dnw_not_bool          guard_ring {area {0 0 5 5} dnw 2}           "is not 0 or 1"}
-    {ring_unknown_parameter     guard_ring {area {0 0 5 5} dnwell 1}        "unknown parameter 'dnwell'"}
-    {ring_garbled_odd_dict      guard_ring {area}                           "must be a dict"}
-    {ring_nets_equal_dnw        guard_ring {area {0 0 5 5} dnw 1 tap_net VSS} "must differ with dnw"}
+    {pair_device_native         pair_common_centroid {w 7.5 device sky130_fd_pr__nfet_03v3_nvt}  "this primitive draws only nmos_hv"}
+    {pair_nf_odd                pair_common_centroid {w 1 nf 3}                                  "nf = 3 must be even"}
+    {pair_nf_just_under_min     pair_common_centroid {w 1 nf 1}                                  "outside 2 to 64"}
+    {pair_units_odd             pair_common_centroid {w 1 units 3}                               "units = 3 must be even"}
+    {pair_rows_odd              pair_common_centroid {w 1 rows 3}                                "rows = 3 must be 1 or even"}
+    {pair_draws_two_rows        pair_common_centroid {w 1 rows 2}                                draws}
+    {pair_dummies_just_over_max pair_common_centroid {w 1 dummies 3}                             "outside 1 to 2"}
+    {pair_draws_two_dummies     pair_common_centroid {w 1 dummies 2}                             draws}
+    {pair_bus_just_under_min    pair_common_centroid {w 1 bus_w 0.315}                           "under its minimum 0.32 um"}
+    {pair_net_not_a_name        pair_common_centroid {w 1 da 1x}                                 "is not a net name"}
+    {pair_nets_equal            pair_common_centroid {w 1 da X db X}                             "must differ"}
+    {ring_draws_plain           guard_ring           {area {0 0 5 5}}                            draws}
+    {ring_draws_dnw             guard_ring           {area {0 0 5 5} dnw 1}                      draws}
+    {ring_area_missing          guard_ring           {dnw 1}                                     "parameter 'area' is missing"}
+    {ring_area_three_numbers    guard_ring           {area {0 0 5}}                              "is not {x0 y0 x1 y1}"}
+    {ring_area_not_numbers      guard_ring           {area {0 0 five 5}}                         "not a number of um"}
+    {ring_area_turned_over      guard_ring           {area {5 5 0 0}}                            "empty or turned over"}
+    {ring_area_empty            guard_ring           {area {0 0 0 5}}                            "empty or turned over"}
+    {ring_tap_just_under_min    guard_ring           {area {0 0 5 5} tap_w 0.405}                "under its minimum 0.41 um"}
+    {ring_draws_at_tap_min      guard_ring           {area {0 0 5 5} tap_w 0.41}                 draws}
+    {ring_gap_just_under_min    guard_ring           {area {0 0 5 5} gap 0.365}                  "under its minimum 0.37 um"}
+    {ring_dnw_not_bool          guard_ring           {area {0 0 5 5} dnw 2}                      "is not 0 or 1"}
+    {ring_unknown_parameter     guard_ring           {area {0 0 5 5} dnwell 1}                   "unknown parameter 'dnwell'"}
+    {ring_garbled_odd_dict      guard_ring           {area}                                      "must be a dict"}
+    {ring_nets_equal_dnw        guard_ring           {area {0 0 5 5} dnw 1 tap_net VSS}          "must differ with dnw"}
 }
