@@ -49,10 +49,10 @@ the part that will bring it while that part is not built.
        deep n-well sits in. The ring check reads the layers and holds that
        every part is ringed.
      - LVS of ring_min, ring_test, ring_large, ring_ptap_test and the three
-       pair_cc cells in the sign-off run of report *First cells through
-       sign-off*, section 3 (no substrate port in any extracted netlist).
-       Not built yet: ``brief:check:rings``,
-       ``brief:fault:guard_ring_deleted``.
+       pair_cc cells in the sign-off run of commit 62ca95f, whose extracted
+       netlists have exactly the ports of their schematics (datasheet
+       *Cesmo layout primitives*, section 4.2). Not built yet:
+       ``brief:check:rings``, ``brief:fault:guard_ring_deleted``.
    * - R3
      - The 30-sample IIP2 row reran the two-level ip3 bench, 66 transients of
        120 ns or more. With the feedthrough samples, corners and faults, CI
