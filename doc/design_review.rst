@@ -112,10 +112,10 @@ the part that will bring it while that part is not built.
        consistency check moves with the patch. Neither entry catches it.
      - medium
      - The patch halves the CG width where the parameter file is written,
-       after the replica and the predictions (a drawn-width error). By hand
-       Zin rises to about 70 ohm and S11 to about -15 dB, which the -10 dB
-       row does not catch on a centred design, so that entry stays as a
-       listed miss with its measured figure. cg_half_width_match holds the
+       after the replica and the predictions (a drawn-width error). An
+       estimate, not yet simulated, puts Zin near 70 ohm and S11 near
+       -15 dB, which the -10 dB row does not catch on a centred design, so
+       that entry stays as a listed miss with its measured figure. cg_half_width_match holds the
        simulated Zin at typ within 20 % of the 50 ohm target and catches it.
      - Not built yet: ``brief:fault:cg_half_width``,
        ``brief:fault:cg_half_width_match``.
