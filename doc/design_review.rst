@@ -30,14 +30,24 @@ the part that will bring it while that part is not built.
      - M2 copies M1 at a drain about 0.5 V higher. With lambda of 0.05 to
        0.1 /V the two tails differ by 2.5 to 5 %, and the IF sees
        (4/pi) dI abs(Z_load) at 1 GHz, so lo_if_db reads about -32 to
-       -26 dB at typ against a limit of -35 dB.
+       -26 dB at typ against a limit of -35 dB. The kit's sweep
+       (``sizing/gmid.tab``) gives nfet_g5v0d10v5 at L = 0.5 um a gds/Id of
+       0.30 /V at VDS = 1 V, so an uncascoded M2 would leave the tails about
+       27 % apart.
      - high
-     - Hold M2's drain near M1's (cascode or matched drain voltage). Sizing
-       predicts the tail imbalance and the lo_if_db it gives, with the
-       mismatch share at 2 sigma, and the prediction is compared with the
+     - M2 is cascoded by M2c, equal to M3 and biased from the same VB3,
+       through a resistor equal to r. M2's drain then sits at M1's drain
+       voltage, as the M3 side has r from X to M3's source. The series r of
+       the M1 branch sits in M1's source, and M2 has an equal source
+       resistor, so the mirror's Vth mismatch is divided by
+       1 + (gm + gmb) r. Sizing predicts the systematic and the 2 sigma
+       mismatch share of the tail imbalance and the lo_if_db it gives, and
+       prints the same figures for the plan's uncascoded M2 and for a mirror
+       without source resistors. The prediction is compared with the
        feedthru bench within 6 dB.
-     - Not built yet: ``brief:sizing``, ``brief:bench:feedthru`` (rows
-       lo_if_ft_db and lo_if_ft_mc_db).
+     - Tests ``sizing_design`` and the sizing run named in the report
+       *Micromixer sizing*, section 4. Not built yet:
+       ``brief:bench:feedthru`` (rows lo_if_ft_db and lo_if_ft_mc_db).
    * - R2
      - Resistor and MIM arrays outside the deep n-well extract with their
        bodies on a floating substrate node, so the extracted cell has a port
@@ -178,10 +188,46 @@ the part that will bring it while that part is not built.
      - The replica bias scales with Rb and VDD, about 0.64x at ss to 1.4x at
        ff of typ, so 8 mA at ff holds only if typ stays under about 5.9 mA.
      - high
-     - Sizing predicts Idd at all three corners and keeps ff under 8 mA with
-       margin, or the design uses a bias that spreads less.
-     - Not built yet: ``brief:sizing``, and the idd_ma row at the three
-       corners with ``brief:bench:conv``.
+     - Sizing solves the replica, the RF stage and the quad at each of the
+       three corners from the kit tables and the resistor values at that
+       corner, and stops with an error when ff is past 8 mA less a 15 %
+       margin (6.8 mA).
+     - Tests ``sizing_idd_inside`` (2.20 mA tail, 6.79 mA at ff) and
+       ``sizing_idd_past`` (2.25 mA, 6.95 mA, refused), and the sizing run
+       named in the report *Micromixer sizing*, section 4. Not built yet:
+       the idd_ma row at the three corners with ``brief:bench:conv``.
+   * - C1
+     - The LO common mode from a divider across VDD scales with the supply,
+       while the stack below the quad (M1, two r drops, M3) does not. In a
+       run of the sizing, with the RF stage and loads as designed, a VDD
+       divider needs a ratio from 0.867 to 1.0, and at a gain target of
+       13 dB (16 dB with its margin) no ratio holds the quad and M3 in
+       saturation at all three corners.
+     - medium
+     - VLO is taken from a tap of Rb, which is split into Rb_top (VDD to
+       VLO) and Rb_bot (VLO to VB3). VLO then follows VB3 over the corners,
+       and the divider costs no current of its own. Sizing chooses the tap
+       in the middle of the window that the three corners leave.
+     - Tests ``sizing_gain_inside`` (13.5 dB holds) and
+       ``sizing_gain_past`` (14 dB is refused with a headroom message),
+       and the sizing run named in the report *Micromixer sizing*,
+       section 5. The schematic draws the tap with
+       ``brief:schematic:micromixer``.
+   * - C2
+     - ngspice drops ``m=`` on a kit sky130_fd_pr__res_xhigh_po_5p73
+       instance when the circuit sets its current. In a scratch deck, one
+       instance of l = 2.26 um with m=16 fed by 3 mA read 2.347 V, the drop
+       of a single unit, while a voltage source across the same instance
+       read one sixteenth of a unit. A scratch DC operating point of the
+       micromixer written with ``m=`` on its resistors drew 0.55 mA from
+       VDD, against 4.28 mA with every unit a separate instance.
+     - high
+     - Every resistor unit is a separate instance in every netlist the
+       project writes. The parameter file gives each resistor's unit
+       geometry and its counts of parallel (``NAME_n``) and series
+       (``NAME_s``) units.
+     - The scratch decks (not committed, ngspice 45, 2026-12-23). Not
+       built yet: the schematic netlist with ``brief:schematic:micromixer``.
    * - S1
      - IM2 is at 10 MHz (100 ns period). A 50 ns window with 5 mV of DC
        offset between IFP and IFN reads about 6.4 mV of false IM2 by the
