@@ -13,16 +13,20 @@ PRIM_CELLS := pair_cc_min pair_cc_test pair_cc_large \
 PRIM_GDS   := $(PRIM_CELLS:%=build/prim/%.gds)
 PRIM_SRC   := $(wildcard primitives/*.tcl primitives/lib/*.tcl) layout/prim_cells.tcl
 
-.PHONY: all views prims signoff test
+PARAMS     := build/params/micromixer.tcl build/params/micromixer.spice
+
+.PHONY: all views prims params gmid signoff test
 .DELETE_ON_ERROR:
 
 all: views signoff
 
 #----------------------------------------------------------------- views ----
 
-views: prims
+views: params prims
 
 prims: build/prim/.built
+
+params: $(PARAMS)
 
 # One Magic run draws every test cell. The stamp is made only when every GDS
 # is there, because Magic exits 0 from a script that stops on an error.
@@ -30,6 +34,17 @@ build/prim/.built: $(PRIM_SRC)
 	$(MAGIC) layout/prim_cells.tcl </dev/null
 	@for f in $(PRIM_GDS); do test -s $$f || { echo "missing $$f"; exit 1; }; done
 	touch $@
+
+#---------------------------------------------------------------- sizing ----
+
+# One run writes both forms of the parameter file.
+$(PARAMS) &: sizing/micromixer.tcl sizing/targets.tcl sizing/gmid.tab
+	$(TCLSH) sizing/micromixer.tcl -out build/params
+
+# The committed table is rebuilt only on request; the tests hold it equal to
+# a fresh run of its generator.
+gmid:
+	$(TCLSH) sizing/gmid_run.tcl sizing/gmid.tab
 
 #--------------------------------------------------------------- signoff ----
 

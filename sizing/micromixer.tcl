@@ -1,0 +1,996 @@
+#!/usr/bin/env tclsh
+#------------------------------------------------------------------------------
+# micromixer.tcl  Micromixer sizing from targets and kit tables
+#------------------------------------------------------------------------------
+
+namespace eval sizing {
+    variable pi 3.141592653589793
+    variable vds_table 1.0
+    variable required {
+        rs_ohm f_rf_hz f_lo_hz f_if_hz band_hz c_if_f p_lo_dbm
+        z_lo_ohm gain_db gain_margin_db idd_max_ma idd_margin lo_if_db_max s11_db_max
+        vdd_v i_tail_a gmid_in replica_k steer_on steer_margin cc_ratio
+        cb3_ratio cb_lo_units dc_block_frac sat_margin_v sigma_k rg_ohm
+        mim_side_um finger_w_um l_um res_r res_rl res_rb res_rg res_lmax_um
+    }
+}
+
+#-------------------------------------------------------------- complex ----
+namespace eval sizing::cx {
+    proc add {a b} {list [expr {[lindex $a 0] + [lindex $b 0]}] \
+                         [expr {[lindex $a 1] + [lindex $b 1]}]}
+    proc mul {a b} {
+        lassign $a ar ai
+        lassign $b br bi
+        list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+    }
+    proc inv {a} {
+        lassign $a ar ai
+        set d [expr {$ar * $ar + $ai * $ai}]
+        list [expr {$ar / $d}] [expr {-$ai / $d}]
+    }
+    proc div {a b} {mul $a [inv $b]}
+    proc abs {a} {expr {hypot([lindex $a 0], [lindex $a 1])}}
+    proc par {a b} {inv [add [inv $a] [inv $b]]}
+}
+
+#---------------------------------------------------------------- inputs ----
+# Targets are Tcl set lines, read in a safe interpreter
+proc sizing::read_targets {path} {
+    variable required
+    if {![file readable $path]} {error "targets: cannot read '$path'"}
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set i [interp create -safe]
+    set code [catch {$i eval $text} err]
+    if {$code} {
+        interp delete $i
+        error "targets: '$path' does not parse: $err"
+    }
+    set t [dict create]
+    foreach name $required {
+        if {![$i eval [list info exists $name]]} {
+            interp delete $i
+            error "targets: '$path' has no '$name'"
+        }
+        dict set t $name [$i eval [list set $name]]
+    }
+    interp delete $i
+    foreach name $required {
+        if {[string match res_* $name] && $name ne "res_lmax_um"} {
+            foreach k {w lmin} {
+                if {[catch {dict get [dict get $t $name] $k} v]
+                    || ![string is double -strict $v]} {
+                    error "targets: '$name' needs a number '$k'"
+                }
+            }
+        } elseif {$name eq "band_hz"} {
+            set b [dict get $t $name]
+            if {[llength $b] != 2 || ![string is double -strict [lindex $b 0]]
+                || ![string is double -strict [lindex $b 1]]} {
+                error "targets: 'band_hz' must be two frequencies"
+            }
+        } elseif {![string is double -strict [dict get $t $name]]} {
+            error "targets: '$name' = '[dict get $t $name]' is not a number"
+        }
+    }
+    return $t
+}
+
+# Generated kit table: corners, resistor and MIM units, nMOS sweep
+proc sizing::read_table {path} {
+    if {![file readable $path]} {error "table: cannot read '$path'"}
+    set f [open $path]
+    set lines [split [read $f] \n]
+    close $f
+    set tab [dict create corners {} vsb {} vgs {}]
+    set n 0
+    foreach line $lines {
+        incr n
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set w [regexp -all -inline {\S+} $line]
+        set kind [lindex $w 0]
+        set nums [lrange $w 2 end]
+        switch -- $kind {
+            corner {set want 7; set nums [lrange $w 3 4]}
+            res    {set want 5}
+            mim    {set want 5}
+            match  {set want 3; set nums [lrange $w 2 2]}
+            nfet   {set want 11}
+            default {error "table: line $n is not understood: $line"}
+        }
+        if {[llength $w] != $want} {
+            error "table: line $n has [llength $w] fields, expected $want: $line"
+        }
+        foreach x $nums {
+            if {![string is double -strict $x]} {
+                error "table: line $n has '$x' where a number belongs: $line"
+            }
+        }
+        switch -- $kind {
+            corner {
+                lassign $w - name process vdd temp res cap
+                dict lappend tab corners $name
+                dict set tab corner $name [dict create process $process \
+                    vdd $vdd temp $temp res $res cap $cap]
+            }
+            res {
+                lassign $w - c rw rl r
+                dict set tab res $c $rw $rl $r
+            }
+            mim {
+                lassign $w - c mw ml cap
+                dict set tab mim $c [list $mw $ml $cap]
+            }
+            match {
+                dict set tab match [lindex $w 1] [lindex $w 2]
+            }
+            nfet {
+                lassign $w - c vsb vgs id gmid gm gmb gds cgg css
+                set vsb [format %.2f $vsb]
+                set vgs [format %.2f $vgs]
+                if {$vsb ni [dict get $tab vsb]} {dict lappend tab vsb $vsb}
+                if {$vgs ni [dict get $tab vgs]} {dict lappend tab vgs $vgs}
+                dict set tab nfet $c $vsb $vgs [list $id $gm $gmb $gds $cgg $css]
+            }
+        }
+    }
+    if {![llength [dict get $tab corners]]} {error "table: no corner in '$path'"}
+    foreach c [dict get $tab corners] {
+        if {![dict exists $tab nfet $c]} {error "table: no nfet sweep at $c"}
+        if {![dict exists $tab mim $c]} {error "table: no mim unit at $c"}
+        foreach vsb [dict get $tab vsb] {
+            if {![dict exists $tab nfet $c $vsb]
+                || [dict size [dict get $tab nfet $c $vsb]]
+                   != [llength [dict get $tab vgs]]} {
+                error "table: nfet sweep at $c, VSB = $vsb is incomplete"
+            }
+        }
+    }
+    foreach k {nfet_vth0 xhigh_po} {
+        if {![dict exists $tab match $k]} {error "table: no match constant $k"}
+    }
+
+    # rows as lists in VGS order, for the interpolation
+    set grid [dict get $tab vgs]
+    dict set tab vgs0 [lindex $grid 0]
+    dict set tab vgs1 [lindex $grid end]
+    dict set tab step [expr {([lindex $grid end] - [lindex $grid 0]) \
+                             / ([llength $grid] - 1)}]
+    foreach c [dict get $tab corners] {
+        foreach vsb [dict get $tab vsb] {
+            set rows {}
+            foreach vgs $grid {lappend rows [dict get $tab nfet $c $vsb $vgs]}
+            dict set tab rows $c $vsb $rows
+        }
+    }
+    return $tab
+}
+
+#----------------------------------------------------------------- nfet ----
+# Values per um at one bias, VDS of the table: id in uA, gm gmb gds in uS,
+# cgg css in fF. Log of id and the rest linear in VGS, linear in VSB.
+proc sizing::slice {tab c vsb vgs {cols {0 1 2 3 4 5}}} {
+    set lo [dict get $tab vgs0]
+    set step [dict get $tab step]
+    set rows [dict get $tab rows $c $vsb]
+    if {$vgs < $lo - 1e-12 || $vgs > [dict get $tab vgs1] + 1e-12} {
+        error "nfet: VGS = [format %.3f $vgs] V is outside the table"
+    }
+    set i [expr {min(int(($vgs - $lo) / $step), [llength $rows] - 2)}]
+    set a [lindex $rows $i]
+    set b [lindex $rows [expr {$i + 1}]]
+    set t [expr {($vgs - $lo) / $step - $i}]
+    set out {}
+    foreach k $cols {
+        set x [lindex $a $k]
+        set y [lindex $b $k]
+        if {$k == 0} {
+            lappend out [expr {$x * exp($t * log($y / $x))}]
+        } else {
+            lappend out [expr {$x + $t * ($y - $x)}]
+        }
+    }
+    return $out
+}
+
+# Bracketing VSB slices and the weight of the upper one
+proc sizing::vsb_pair {tab vsb} {
+    set grid [dict get $tab vsb]
+    if {$vsb < [lindex $grid 0] - 1e-9 || $vsb > [lindex $grid end] + 1e-9} {
+        error "nfet: VSB = [format %.3f $vsb] V is outside the table"
+    }
+    set vsb [expr {max([lindex $grid 0], min($vsb, [lindex $grid end]))}]
+    set i 0
+    while {$i < [llength $grid] - 2 && $vsb > [lindex $grid [expr {$i + 1}]]} {
+        incr i
+    }
+    set v0 [lindex $grid $i]
+    set v1 [lindex $grid [expr {$i + 1}]]
+    list $v0 $v1 [expr {($vsb - $v0) / ($v1 - $v0)}]
+}
+
+proc sizing::table_at {tab c vsb vgs cols} {
+    lassign [vsb_pair $tab $vsb] v0 v1 t
+    set a [slice $tab $c $v0 $vgs $cols]
+    set b [slice $tab $c $v1 $vgs $cols]
+    set out {}
+    foreach x $a y $b k $cols {
+        if {$k == 0} {
+            lappend out [expr {$x * exp($t * log($y / $x))}]
+        } else {
+            lappend out [expr {$x + $t * ($y - $x)}]
+        }
+    }
+    return $out
+}
+
+proc sizing::nfet {tab c vsb vgs} {
+    lassign [table_at $tab $c $vsb $vgs {0 1 2 3 4 5}] id gm gmb gds cgg css
+    return [dict create id $id gm $gm gmb $gmb gds $gds cgg $cgg css $css]
+}
+
+# Current per um at a drain voltage other than the table's
+proc sizing::id_at {tab c vsb vgs vds} {
+    variable vds_table
+    lassign [table_at $tab $c $vsb $vgs {0 3}] id gds
+    expr {$id + $gds * ($vds - $vds_table)}
+}
+
+# VGS that carries a current density (uA/um)
+proc sizing::vgs_for {tab c density vsb vds} {
+    set grid [dict get $tab vgs]
+    set lo [lindex $grid 0]
+    set hi [lindex $grid end]
+    if {[id_at $tab $c $vsb $hi $vds] < $density} {
+        error "nfet: $density uA/um at VSB = [format %.2f $vsb] V is past\
+            the table at $c"
+    }
+    if {[id_at $tab $c $vsb $lo $vds] > $density} {
+        error "nfet: $density uA/um at VSB = [format %.2f $vsb] V is under\
+            the table at $c"
+    }
+    # Newton on log(id), kept inside the bracket
+    set v [expr {($lo + $hi) / 2.0}]
+    for {set k 0} {$k < 100} {incr k} {
+        lassign [table_at $tab $c $vsb $v {0 1 3}] id gm gds
+        set ie [expr {$id + $gds * ($vds - 1.0)}]
+        if {$ie < $density} {set lo $v} else {set hi $v}
+        set step [expr {$ie > 0 && $gm > 0 ? log($density / $ie) * $ie / $gm : 1e9}]
+        set next [expr {$v + $step}]
+        if {$next <= $lo || $next >= $hi} {set next [expr {($lo + $hi) / 2.0}]}
+        if {abs($next - $v) < 1e-8 || $hi - $lo < 1e-8} {return $next}
+        set v $next
+    }
+    return $v
+}
+
+# Bias point of a device of width w (um) carrying i (A)
+proc sizing::bias {tab c w i vsb vds} {
+    set j [expr {1e6 * $i / $w}]
+    set vgs [vgs_for $tab $c $j $vsb $vds]
+    set p [nfet $tab $c $vsb $vgs]
+    set out [dict create vgs $vgs vsb $vsb vds $vds i $i]
+    foreach k {gm gmb gds} {dict set out $k [expr {1e-6 * $w * [dict get $p $k]}]}
+    foreach k {cgg css} {dict set out $k [expr {1e-15 * $w * [dict get $p $k]}]}
+    dict set out gmid [expr {[dict get $p gm] / [dict get $p id]}]
+    dict set out vdsat [expr {max(2.0 / [dict get $out gmid], 0.1)}]
+    return $out
+}
+
+# Density (uA/um) at which gm/Id has a value, VSB held
+proc sizing::density_for_gmid {tab c gmid vsb} {
+    set lo 0.01
+    set hi 200.0
+    for {set k 0} {$k < 60} {incr k} {
+        set mid [expr {sqrt($lo * $hi)}]
+        set vgs [vgs_for $tab $c $mid $vsb 1.0]
+        set p [nfet $tab $c $vsb $vgs]
+        if {[dict get $p gm] / [dict get $p id] > $gmid} {
+            set lo $mid
+        } else {
+            set hi $mid
+        }
+    }
+    expr {sqrt($lo * $hi)}
+}
+
+#----------------------------------------------------------- resistors ----
+# Unit resistance a + b l of an xhigh_po width at a corner
+proc sizing::res_line {tab c w} {
+    if {![dict exists $tab res $c $w]} {
+        error "table: no xhigh_po units of width $w at $c"
+    }
+    set pts [dict get $tab res $c $w]
+    set ls [lsort -real [dict keys $pts]]
+    if {[llength $ls] < 2} {error "table: one length only for width $w at $c"}
+    set l0 [lindex $ls 0]
+    set l1 [lindex $ls end]
+    set r0 [dict get $pts $l0]
+    set r1 [dict get $pts $l1]
+    set b [expr {($r1 - $r0) / ($l1 - $l0)}]
+    list [expr {$r0 - $b * $l0}] $b
+}
+
+# Parallel units n and series units s of length l for a value at typ
+proc sizing::res_geometry {tab value spec lmax} {
+    set w [dict get $spec w]
+    set lmin [dict get $spec lmin]
+    lassign [res_line $tab typ $w] a b
+    if {$value <= 0} {error "resistor: value $value ohm is not positive"}
+    set n [expr {max(1, int(ceil(($a + $b * $lmin) / $value)))}]
+    set s 1
+    set l [expr {($value * $n / $s - $a) / $b}]
+    while {$l > $lmax} {
+        incr s
+        set l [expr {($value * $n / $s - $a) / $b}]
+    }
+    set l [expr {round($l * 100) / 100.0}]
+    return [dict create w $w l $l n $n s $s]
+}
+
+proc sizing::res_value {tab c g} {
+    lassign [res_line $tab $c [dict get $g w]] a b
+    expr {($a + $b * [dict get $g l]) * [dict get $g s] / double([dict get $g n])}
+}
+
+#------------------------------------------------------------- matching ----
+# Series r that gives (a + c r) || (b + r) = rs. No r >= 0 is an error.
+proc sizing::match_r {a b c rs} {
+    if {$a * $b / ($a + $b) > $rs} {
+        error "match: the devices alone give\
+            [format %.1f [expr {$a * $b / ($a + $b)}]] ohm, over the\
+            $rs ohm target, so no series r >= 0 reaches it"
+    }
+    # c r^2 + (a + c b - rs (1 + c)) r + a b - rs (a + b) = 0
+    set qa $c
+    set qb [expr {$a + $c * $b - $rs * (1 + $c)}]
+    set qc [expr {$a * $b - $rs * ($a + $b)}]
+    set d [expr {$qb * $qb - 4 * $qa * $qc}]
+    expr {(-$qb + sqrt($d)) / (2 * $qa)}
+}
+
+#----------------------------------------------------------------- quad ----
+# Differential gate voltage that puts a fraction on of the tail in one switch
+proc sizing::steer_vd {tab c w itail vsb vds on} {
+    set j [expr {1e6 * $itail / $w}]
+    set grid [dict get $tab vgs]
+    set vmin [lindex $grid 0]
+    set vmax [lindex $grid end]
+    if {[id_at $tab $c $vsb $vmax $vds] < $on * $j} {
+        error "quad: $j uA/um is past the table"
+    }
+    set lo 0.0
+    set hi [expr {$vmax - $vmin}]
+    for {set k 0} {$k < 40} {incr k} {
+        set vd [expr {($lo + $hi) / 2.0}]
+        # on-side VGS that carries the tail with the other side vd lower
+        set a $vmin
+        set b $vmax
+        for {set m 0} {$m < 40} {incr m} {
+            set vg [expr {($a + $b) / 2.0}]
+            set ion [id_at $tab $c $vsb $vg $vds]
+            set voff [expr {$vg - $vd}]
+            set ioff [expr {$voff < $vmin ? 0.0 : [id_at $tab $c $vsb $voff $vds]}]
+            if {$ion + $ioff > $j} {set b $vg} else {set a $vg}
+        }
+        if {$ion / ($ion + $ioff) < $on} {set lo $vd} else {set hi $vd}
+    }
+    expr {($lo + $hi) / 2.0}
+}
+
+proc sizing::steers {t tab w vsb need} {
+    expr {![catch {steer_vd $tab typ $w [dict get $t i_tail_a] $vsb 1.0 \
+                       [dict get $t steer_on]} vd] && $vd <= $need}
+}
+
+# Fewest fingers that steer the tail at the gate swing, tail node at vsb
+proc sizing::quad_width {t tab dname vsb} {
+    upvar 1 $dname d
+    set wf [dict get $t finger_w_um]
+    set i0 [dict get $t i_tail_a]
+    set need [dict get $d vd_need]
+    # vd falls as the width grows; a width whose full tail lies past the
+    # table counts as too narrow
+    set lo 0
+    set hi 200
+    if {![steers $t $tab [expr {$hi * $wf}] $vsb $need]} {
+        error "quad: no width up to $hi fingers steers at [format %.3f $need] V"
+    }
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[steers $t $tab [expr {$mid * $wf}] $vsb $need]} {
+            set hi $mid
+        } else {
+            set lo $mid
+        }
+    }
+    set nq $hi
+    set vd [steer_vd $tab typ [expr {$nq * $wf}] $i0 $vsb 1.0 [dict get $t steer_on]]
+    dict set d nf_q $nq
+    dict set d w_q [expr {$nq * $wf}]
+    dict set d vd_steer $vd
+    dict set d vsb_steer $vsb
+}
+
+#------------------------------------------------------------ selection ----
+# Common part of ranges {lo hi}: greatest low end, least high end
+proc sizing::window {ranges} {
+    if {![llength $ranges]} {error "window: no ranges"}
+    set lo -1e300
+    set hi 1e300
+    foreach r $ranges {
+        lassign $r a b
+        set lo [expr {max($lo, $a)}]
+        set hi [expr {min($hi, $b)}]
+    }
+    list $lo $hi
+}
+
+# Corner whose VLO range {low high ...} is narrowest
+proc sizing::tightest {bounds} {
+    if {![dict size $bounds]} {error "tightest: no corners"}
+    set best ""
+    dict for {c b} $bounds {
+        set span [expr {[lindex $b 1] - [lindex $b 0]}]
+        if {$best eq "" || $span < $least} {
+            set best $c
+            set least $span
+        }
+    }
+    return $best
+}
+
+# Greatest of a list of dB figures
+proc sizing::worst {values} {
+    if {![llength $values]} {error "worst: no values"}
+    set w [lindex $values 0]
+    foreach v $values {set w [expr {max($w, $v)}]}
+    return $w
+}
+
+#--------------------------------------------------------------- corners ----
+# DC solution of replica, RF stage and quad at one corner
+proc sizing::solve_corner {tab c d vlo_alpha} {
+    set vdd [dict get $tab corner $c vdd]
+    set w_in  [dict get $d w_in]
+    set w_rep [dict get $d w_rep]
+    set w_q   [dict get $d w_q]
+    set k     [dict get $d replica_k]
+    set r     [res_value $tab $c [dict get $d res_r]]
+    set rrep  [res_value $tab $c [dict get $d res_rrep]]
+    set rb    [expr {[res_value $tab $c [dict get $d res_rb_top]] \
+                   + [res_value $tab $c [dict get $d res_rb_bot]]}]
+    set rl    [res_value $tab $c [dict get $d res_rl]]
+
+    # replica: Rb carries the replica current into M3r and M1r
+    set irep [root [list ::sizing::replica_residual $tab $c $w_rep $rrep $rb $vdd] \
+                  1e-7 [expr {$vdd / $rb}]]
+    set vb3 [stack_top $tab $c $w_rep $irep $rrep]
+    set vlo [expr {$vb3 + $vlo_alpha * ($vdd - $vb3)}]
+
+    # main stack: M3's gate at VB3, tail from the quad at VLO
+    set vt 1.5
+    for {set it 0} {$it < 20} {incr it} {
+        # the main stack carries k times the replica within a few tens of %
+        set i [root [list ::sizing::stack_residual $tab $c $w_in $r $vt $vb3] \
+                   [expr {0.5 * $k * $irep}] [expr {1.5 * $k * $irep}]]
+        set s1 [expr {$i * $r}]
+        set m1 [bias $tab $c $w_in $i $s1 1.0]
+        set m1 [bias $tab $c $w_in $i $s1 [dict get $m1 vgs]]
+        set x [expr {$s1 + [dict get $m1 vgs]}]
+        set s3 [expr {$x + $i * $r}]
+        set m3 [bias $tab $c $w_in $i $s3 [expr {max($vt - $s3, 0.05)}]]
+        set vif [expr {$vdd - $i * $rl}]
+        set q [bias $tab $c $w_q [expr {$i / 2.0}] $vt [expr {max($vif - $vt, 0.05)}]]
+        set vt_new [expr {$vlo - [dict get $q vgs]}]
+        if {abs($vt_new - $vt) < 1e-5} break
+        set vt [expr {0.5 * ($vt + $vt_new)}]
+    }
+    set qon [bias $tab $c $w_q $i $vt [expr {max($vif - $vt, 0.05)}]]
+    return [dict create vdd $vdd i $i irep $irep vb3 $vb3 vlo $vlo vt $vt \
+        vif $vif x $x s1 $s1 s3 $s3 r $r rl $rl rb $rb m1 $m1 m3 $m3 \
+        q $q qon $qon]
+}
+
+# Root of a rising or falling function inside a bracket (Illinois)
+proc sizing::root {f lo hi} {
+    set flo [{*}$f $lo]
+    set fhi [{*}$f $hi]
+    if {$flo * $fhi > 0} {
+        error "solve: no operating point between $lo and $hi A"
+    }
+    set side 0
+    for {set k 0} {$k < 200} {incr k} {
+        set x [expr {($lo * $fhi - $hi * $flo) / ($fhi - $flo)}]
+        set fx [{*}$f $x]
+        if {abs($fx) < 1e-9 || $hi - $lo < 1e-12} {return $x}
+        if {$fx * $fhi > 0} {
+            set hi $x
+            set fhi $fx
+            if {$side == -1} {set flo [expr {$flo / 2.0}]}
+            set side -1
+        } else {
+            set lo $x
+            set flo $fx
+            if {$side == 1} {set fhi [expr {$fhi / 2.0}]}
+            set side 1
+        }
+    }
+    return $x
+}
+
+proc sizing::replica_residual {tab c w rr rb vdd i} {
+    expr {$vdd - [stack_top $tab $c $w $i $rr] - $i * $rb}
+}
+
+# M3's source plus its VGS against VB3, main stack at current i
+proc sizing::stack_residual {tab c w r vt vb3 i} {
+    set s1 [expr {$i * $r}]
+    set v1 [vgs_for $tab $c [expr {1e6 * $i / $w}] $s1 1.0]
+    set v1 [vgs_for $tab $c [expr {1e6 * $i / $w}] $s1 $v1]
+    set s3 [expr {$s1 + $v1 + $i * $r}]
+    set v3 [vgs_for $tab $c [expr {1e6 * $i / $w}] $s3 [expr {max($vt - $s3, 0.05)}]]
+    expr {$s3 + $v3 - $vb3}
+}
+
+# VB3 of the replica: M1r diode over rrep, rrep, M3r diode
+proc sizing::stack_top {tab c w i rr} {
+    set s1 [expr {$i * $rr}]
+    set m1 [bias $tab $c $w $i $s1 1.0]
+    set m1 [bias $tab $c $w $i $s1 [dict get $m1 vgs]]
+    set s3 [expr {$s1 + [dict get $m1 vgs] + $i * $rr}]
+    set m3 [bias $tab $c $w $i $s3 1.0]
+    set m3 [bias $tab $c $w $i $s3 [dict get $m3 vgs]]
+    expr {$s3 + [dict get $m3 vgs]}
+}
+
+# Headroom bounds on VLO at one corner, in volts
+proc sizing::vlo_bounds {tab c sol vg_pk vif_pk margin} {
+    set m3 [dict get $sol m3]
+    set q [dict get $sol q]
+    set qon [dict get $sol qon]
+    set lower [expr {[dict get $sol s3] + [dict get $m3 vdsat] + $margin \
+                     + [dict get $q vgs]}]
+    set upper [expr {[dict get $sol vif] - $vif_pk - $vg_pk \
+                     + [dict get $qon vgs] - [dict get $qon vdsat] - $margin}]
+    list $lower $upper
+}
+
+#------------------------------------------------------------- RF model ----
+# Input impedance and differential tail current per volt at X, typ
+proc sizing::rf_stage {d sol f} {
+    variable pi
+    set w [expr {2 * $pi * $f}]
+    set m1 [dict get $sol m1]
+    set m3 [dict get $sol m3]
+    set r [dict get $sol r]
+    set g1 [dict get $m1 gm]
+    set c1 [expr {1 + [dict get $m1 gmb] / $g1}]
+    set z1 [list [expr {1.0 / $g1 + $c1 * $r}] 0.0]
+    set g3 [list [expr {[dict get $m3 gm] + [dict get $m3 gmb]}] \
+                 [expr {$w * [dict get $m3 css]}]]
+    set z3 [cx::add [cx::inv $g3] [list $r 0.0]]
+    set yx [list 0.0 [expr {$w * 2 * [dict get $m1 cgg]}]]
+    set ysig [cx::add [cx::inv $z1] [cx::inv $z3]]
+    set zx [cx::inv [cx::add $ysig $yx]]
+    set zdc [list 0.0 [expr {-1.0 / ($w * [dict get $d c_dc])}]]
+    set zin [cx::add $zx $zdc]
+    return [dict create zin $zin zx $zx ysig $ysig]
+}
+
+proc sizing::s11_db {zin rs} {
+    set g [cx::div [cx::add $zin [list [expr {-$rs}] 0.0]] \
+                   [cx::add $zin [list $rs 0.0]]]
+    expr {20 * log10([cx::abs $g])}
+}
+
+# Voltage gain over the available RF voltage
+proc sizing::gain {t d sol rl} {
+    variable pi
+    set rs [dict get $t rs_ohm]
+    set rf [rf_stage $d $sol [dict get $t f_rf_hz]]
+    set zin [dict get $rf zin]
+    set vx [cx::div [cx::mul {2.0 0.0} [dict get $rf zx]] \
+                    [cx::add $zin [list $rs 0.0]]]
+    set idiff [cx::abs [cx::mul $vx [dict get $rf ysig]]]
+    set zl [zload $rl [dict get $t c_if_f] [dict get $t f_if_hz]]
+    expr {2.0 / $pi * $idiff * $zl}
+}
+
+proc sizing::zload {rl c f} {
+    variable pi
+    expr {$rl / hypot(1.0, 2 * $pi * $f * $rl * $c)}
+}
+
+proc sizing::db {x} {expr {20 * log10($x)}}
+
+#---------------------------------------------------------------- sizing ----
+proc sizing::size {t tab} {
+    variable pi
+    foreach c {typ ss_3v0_85c ff_3v6_m40c} {
+        if {$c ni [dict get $tab corners]} {error "table: no corner $c"}
+    }
+    if {abs([dict get $tab corner typ vdd] - [dict get $t vdd_v]) > 1e-9} {
+        error "targets: vdd_v = [dict get $t vdd_v] V, but the table's typ\
+            corner is at [dict get $tab corner typ vdd] V"
+    }
+    set d [dict create]
+    set rs [dict get $t rs_ohm]
+    set i0 [dict get $t i_tail_a]
+    set k [dict get $t replica_k]
+    set wf [dict get $t finger_w_um]
+    set lmax [dict get $t res_lmax_um]
+    dict set d replica_k $k
+    dict set d l_um [dict get $t l_um]
+    dict set d finger_w_um $wf
+
+    # input devices
+    set j [density_for_gmid $tab typ [dict get $t gmid_in] 0.1]
+    set nf [expr {int(ceil(1e6 * $i0 / $j / $wf / $k)) * $k}]
+    set w_in [expr {$nf * $wf}]
+    dict set d nf_in $nf
+    dict set d nf_rep [expr {$nf / $k}]
+    dict set d w_in $w_in
+    dict set d w_rep [expr {$w_in / $k}]
+
+    # input match, r from the devices at their bias
+    set r 50.0
+    for {set it 0} {$it < 20} {incr it} {
+        set s1 [expr {$i0 * $r}]
+        set m1 [bias $tab typ $w_in $i0 $s1 1.0]
+        set m1 [bias $tab typ $w_in $i0 $s1 [dict get $m1 vgs]]
+        set s3 [expr {$s1 + [dict get $m1 vgs] + $i0 * $r}]
+        set m3 [bias $tab typ $w_in $i0 $s3 0.5]
+        set a [expr {1.0 / [dict get $m1 gm]}]
+        set c1 [expr {1 + [dict get $m1 gmb] / [dict get $m1 gm]}]
+        set b [expr {1.0 / ([dict get $m3 gm] + [dict get $m3 gmb])}]
+        set rn [match_r $a $b $c1 $rs]
+        if {abs($rn - $r) < 1e-6} break
+        set r $rn
+    }
+    dict set d r_ohm $r
+
+    # r from parallel units; the replica's k r from 1/k of them
+    set gr [res_geometry $tab $r [dict get $t res_r] $lmax]
+    set n [dict get $gr n]
+    set n [expr {int(ceil($n / double($k))) * $k}]
+    lassign [res_line $tab typ [dict get $gr w]] ra rb_
+    dict set gr n $n
+    dict set gr l [expr {round(($r * $n / [dict get $gr s] - $ra) / $rb_ * 100) / 100.0}]
+    dict set d res_r $gr
+    set grep $gr
+    dict set grep n [expr {$n / $k}]
+    dict set d res_rrep $grep
+
+    # quad: full steering at the LO swing left after the coupling divider
+    set v_side [expr {sqrt(pow(10, [dict get $t p_lo_dbm] / 10.0) * 1e-3 \
+                        * [dict get $t z_lo_ohm])}]
+    set cc [dict get $t cc_ratio]
+    set vg_pk [expr {$v_side * $cc / ($cc + 1.0)}]
+    set vd_need [expr {2 * $vg_pk / [dict get $t steer_margin]}]
+    dict set d v_lo_side $v_side
+    dict set d vg_pk $vg_pk
+    dict set d vd_need $vd_need
+    quad_width $t $tab d 1.5
+
+    # first pass with provisional Rb and RL, then the real ones
+    set cunit [lindex [dict get $tab mim typ] 2]
+    dict set d mim_c $cunit
+    dict set d res_rl [res_geometry $tab 250.0 [dict get $t res_rl] $lmax]
+    set irep [expr {$i0 / $k}]
+    set rbv [expr {1.0 / $irep}]
+    set alpha 0.6
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set rbt [res_geometry $tab [expr {(1 - $alpha) * $rbv}] [dict get $t res_rb] $lmax]
+        set rbb [res_geometry $tab [expr {$alpha * $rbv}] [dict get $t res_rb] $lmax]
+        dict set d res_rb_top $rbt
+        dict set d res_rb_bot $rbb
+
+        # DC block from the band's low edge
+        set flo [lindex [dict get $t band_hz] 0]
+        set cdc [expr {1.0 / (2 * $pi * $flo * [dict get $t dc_block_frac] * $rs)}]
+        set ndc [expr {int(ceil($cdc / $cunit))}]
+        dict set d nc_dc $ndc
+        dict set d c_dc [expr {$ndc * $cunit}]
+
+        # typ solution, Rb for the tail current, RL for the gain
+        set sol [solve_corner $tab typ $d $alpha]
+        set rbv [expr {$rbv * [dict get $sol i] / $i0}]
+        set gv_need [expr {pow(10, ([dict get $t gain_db] + [dict get $t gain_margin_db]) / 20.0)}]
+        set g1 [gain $t $d $sol 1.0]
+        set zl [expr {$gv_need / $g1}]
+        set wc [expr {2 * $pi * [dict get $t f_if_hz] * [dict get $t c_if_f]}]
+        if {$wc * $zl >= 1} {
+            error "gain: [dict get $t gain_db] dB needs a load of\
+                [format %.0f $zl] ohm, which the IF capacitance never allows"
+        }
+        set rl [expr {$zl / sqrt(1 - pow($wc * $zl, 2))}]
+        dict set d rl_ohm $rl
+        dict set d res_rl [res_geometry $tab $rl [dict get $t res_rl] $lmax]
+
+        # VLO window over the corners: tap of Rb, and a VDD divider for the
+        # record
+        set taps {}
+        set ratios {}
+        foreach c [dict get $tab corners] {
+            set s [solve_corner $tab $c $d $alpha]
+            set vif_pk 0.0
+            lassign [vlo_bounds $tab $c $s $vg_pk $vif_pk [dict get $t sat_margin_v]] vl vu
+            set vdd [dict get $s vdd]
+            set span [expr {$vdd - [dict get $s vb3]}]
+            set al [expr {($vl - [dict get $s vb3]) / $span}]
+            set au [expr {($vu - [dict get $s vb3]) / $span}]
+            dict set d bounds $c [list $vl $vu $al $au [dict get $s vif]]
+            lappend taps [list $al $au]
+            lappend ratios [list [expr {$vl / $vdd}] [expr {$vu / $vdd}]]
+        }
+        # a tap or ratio lies between 0 and 1
+        lassign [window [linsert $taps 0 {0.0 1.0}]] win_lo win_hi
+        dict set d vdd_divider_window [window [linsert $ratios 0 {0.0 1.0}]]
+        if {$win_lo > $win_hi} {
+            set c [tightest [dict get $d bounds]]
+            lassign [dict get $d bounds $c] vl vu al au vif
+            if {$vl > $vu} {
+                set worst "at $c ([dict get $tab corner $c vdd] V) the IF\
+                    node sits at [format %.2f $vif] V with RL =\
+                    [format %.0f $rl] ohm, and the quad and M3 need VLO\
+                    from [format %.2f $vl] V up to [format %.2f $vu] V"
+            } else {
+                set worst "the corners need the tap from [format %.3f $win_lo]\
+                    to [format %.3f $win_hi] of the way from VB3 to VDD"
+            }
+            error "headroom: the gain target [dict get $t gain_db] dB\
+                (+[dict get $t gain_margin_db] dB) leaves no LO common mode\
+                that keeps the quad and M3 in saturation: $worst"
+        }
+        set alpha_new [expr {($win_lo + $win_hi) / 2.0}]
+        dict set d vlo_alpha $alpha_new
+        dict set d vlo_window [list $win_lo $win_hi]
+
+        # quad again at the solved tail voltage
+        set nq [dict get $d nf_q]
+        set s [solve_corner $tab typ $d $alpha_new]
+        quad_width $t $tab d [dict get $s vt]
+        if {abs($alpha_new - $alpha) < 1e-4 && $nq == [dict get $d nf_q]} {
+            set alpha $alpha_new
+            break
+        }
+        set alpha $alpha_new
+    }
+    set rbt [res_geometry $tab [expr {(1 - $alpha) * $rbv}] [dict get $t res_rb] $lmax]
+    set rbb [res_geometry $tab [expr {$alpha * $rbv}] [dict get $t res_rb] $lmax]
+    dict set d res_rb_top $rbt
+    dict set d res_rb_bot $rbb
+
+    # gate resistors and capacitors
+    dict set d res_rg [res_geometry $tab [dict get $t rg_ohm] [dict get $t res_rg] $lmax]
+    set sol [solve_corner $tab typ $d $alpha]
+    set cg_side [expr {2 * [dict get $sol q cgg]}]
+    dict set d nc_lo [expr {max(1, int(ceil($cc * $cg_side / $cunit)))}]
+    set cgs3 [dict get $sol m3 cgg]
+    dict set d nc_b3 [expr {max(1, int(ceil([dict get $t cb3_ratio] * $cgs3 / $cunit)))}]
+    dict set d nc_vlo [dict get $t cb_lo_units]
+    dict set d mim_side [dict get $t mim_side_um]
+
+    # predictions
+    dict set d pred [predict $t $tab $d]
+    return $d
+}
+
+#------------------------------------------------------------ predictions ----
+proc sizing::predict {t tab d} {
+    variable pi
+    set p [dict create]
+    set alpha [dict get $d vlo_alpha]
+    set rs [dict get $t rs_ohm]
+    set sol [solve_corner $tab typ $d $alpha]
+    set rf [rf_stage $d $sol [dict get $t f_rf_hz]]
+    dict set p zin_re [lindex [dict get $rf zin] 0]
+    dict set p zin_im [lindex [dict get $rf zin] 1]
+    set s11 {}
+    lassign [dict get $t band_hz] f0 f1
+    for {set n 0} {$n <= 12} {incr n} {
+        set f [expr {$f0 + $n * ($f1 - $f0) / 12.0}]
+        lappend s11 [s11_db [dict get [rf_stage $d $sol $f] zin] $rs]
+    }
+    dict set p s11_db [worst $s11]
+    if {[dict get $p s11_db] > [dict get $t s11_db_max]} {
+        error "s11: [format %.1f [dict get $p s11_db]] dB predicted in the\
+            band, past the [dict get $t s11_db_max] dB limit"
+    }
+
+    foreach c [dict get $tab corners] {
+        set s [solve_corner $tab $c $d $alpha]
+        set idd [expr {2 * [dict get $s i] + [dict get $s irep]}]
+        dict set p idd_ma $c [expr {1e3 * $idd}]
+        dict set p i_tail_ma $c [expr {1e3 * [dict get $s i]}]
+        dict set p gain_db $c [db [gain $t $d $s [dict get $s rl]]]
+        dict set p vif $c [dict get $s vif]
+        dict set p vlo $c [dict get $s vlo]
+        dict set p vb3 $c [dict get $s vb3]
+        dict set p vt $c [dict get $s vt]
+    }
+    set ff [dict get $p idd_ma ff_3v6_m40c]
+    set cap [expr {[dict get $t idd_max_ma] * (1 - [dict get $t idd_margin])}]
+    if {$ff > $cap} {
+        error "idd: [format %.2f $ff] mA at ff_3v6_m40c is past\
+            [format %.2f $cap] mA ([dict get $t idd_max_ma] mA less\
+            [expr {100 * [dict get $t idd_margin]}] % margin)"
+    }
+
+    # tail balance at typ: M2 against M1 and M3
+    set m1 [dict get $sol m1]
+    set i [dict get $sol i]
+    set r [dict get $sol r]
+    set lambda [expr {[dict get $m1 gds] / $i}]
+    # cascode M2c at VB3 with r to M2's drain: M2 sits at M1's VDS
+    set vds1 [dict get $m1 vgs]
+    set vds2 [expr {[dict get $sol s3] - $i * $r - [dict get $sol s1]}]
+    set di_sys [expr {$i * $lambda * ($vds2 - $vds1)}]
+    # M2's drain on the tail, for the record
+    set vds2_plain [expr {[dict get $sol vt] - [dict get $sol s1]}]
+    set di_plain [expr {$i * $lambda * ($vds2_plain - $vds1)}]
+
+    set gm [dict get $m1 gm]
+    set gmb [dict get $m1 gmb]
+    set deg [expr {1 + ($gm + $gmb) * $r}]
+    set avt [dict get $tab match nfet_vth0]
+    set l [dict get $t l_um]
+    set svt [expr {sqrt(2) * 1e3 * $avt / sqrt([dict get $d w_in] * $l)}]
+    set gr [dict get $d res_r]
+    set rarea [expr {[dict get $gr w] * [dict get $gr l] * [dict get $gr n] \
+                     * [dict get $gr s]}]
+    set sr [expr {sqrt(2) * [dict get $tab match xhigh_po] / sqrt($rarea)}]
+    set s_vt [expr {[dict get $m1 gmid] * 1e-3 * $svt / $deg}]
+    set s_r [expr {$gm * $r / $deg * $sr}]
+    # M2c against M3 moves M2's drain by their VGS difference
+    set s_c [expr {$lambda * 1e-3 * $svt / $deg}]
+    set sigma [expr {sqrt($s_vt * $s_vt + $s_r * $s_r + $s_c * $s_c)}]
+    set ks [dict get $t sigma_k]
+    set di_mm [expr {$ks * $sigma * $i}]
+    set di [expr {abs($di_sys) + $di_mm}]
+    set zlo [zload [dict get $sol rl] [dict get $t c_if_f] [dict get $t f_lo_hz]]
+    set vlo_av [expr {sqrt(2 * pow(10, [dict get $t p_lo_dbm] / 10.0) * 1e-3 \
+                        * [dict get $t z_lo_ohm])}]
+    set lo_if [db [expr {4 / $pi * max($di, 1e-12) * $zlo / $vlo_av}]]
+    set lo_if_plain [db [expr {4 / $pi * (abs($di_plain) + $di_mm) * $zlo / $vlo_av}]]
+    # r in M1's drain line as drawn in the plan: Vth mismatch undivided
+    set di_undeg [expr {$ks * [dict get $m1 gmid] * 1e-3 * $svt * $i}]
+    set lo_if_undeg [db [expr {4 / $pi * $di_undeg * $zlo / $vlo_av}]]
+    dict set p di_undeg_ua [expr {1e6 * $di_undeg}]
+    dict set p lo_if_undeg_db $lo_if_undeg
+    dict set p lambda $lambda
+    dict set p svt_mv $svt
+    dict set p sigma_vt_pct [expr {100 * $s_vt}]
+    dict set p sigma_r_pct [expr {100 * $s_r}]
+    dict set p sigma_c_pct [expr {100 * $s_c}]
+    dict set p di_sys_ua [expr {1e6 * $di_sys}]
+    dict set p di_mm_ua [expr {1e6 * $di_mm}]
+    dict set p di_ua [expr {1e6 * $di}]
+    dict set p di_plain_ua [expr {1e6 * $di_plain}]
+    dict set p lo_if_db $lo_if
+    dict set p lo_if_plain_db $lo_if_plain
+    if {$lo_if > [dict get $t lo_if_db_max]} {
+        error "lo_if: [format %.1f $lo_if] dB predicted with a\
+            [format %.1f [expr {1e6 * $di}]] uA tail imbalance, past the\
+            [dict get $t lo_if_db_max] dB limit"
+    }
+    return $p
+}
+
+#---------------------------------------------------------------- output ----
+proc sizing::fmt {x} {
+    if {[string is integer -strict $x]} {return $x}
+    format %.6g $x
+}
+
+# Parameter names and values, in file order
+proc sizing::params {d} {
+    set out {}
+    lappend out l_n [dict get $d l_um] wf_n [dict get $d finger_w_um]
+    foreach k {nf_in nf_rep nf_q} {lappend out $k [dict get $d $k]}
+    foreach {name key} {r res_r rrep res_rrep rl res_rl rbt res_rb_top
+                        rbb res_rb_bot rg res_rg} {
+        set g [dict get $d $key]
+        foreach f {w l n s} {lappend out ${name}_$f [dict get $g $f]}
+    }
+    lappend out mim_w [dict get $d mim_side] mim_l [dict get $d mim_side]
+    foreach k {nc_dc nc_lo nc_b3 nc_vlo} {lappend out $k [dict get $d $k]}
+    return $out
+}
+
+proc sizing::predictions {d} {
+    set p [dict get $d pred]
+    set out {}
+    foreach k {zin_re zin_im s11_db lo_if_db di_sys_ua di_mm_ua di_ua} {
+        lappend out pred_$k [dict get $p $k]
+    }
+    foreach k {idd_ma gain_db i_tail_ma} {
+        dict for {c v} [dict get $p $k] {lappend out pred_${k}_$c $v}
+    }
+    return $out
+}
+
+proc sizing::write_outputs {d dir} {
+    file mkdir $dir
+    set head "generated by sizing/micromixer.tcl from sizing/targets.tcl and\
+        sizing/gmid.tab; do not edit"
+    set rule [string repeat - 78]
+
+    set f [open [file join $dir micromixer.tcl] w]
+    puts $f "#$rule"
+    puts $f "# micromixer.tcl  Micromixer sizes and predictions"
+    puts $f "#$rule"
+    puts $f "# $head\n"
+    foreach {k v} [params $d] {puts $f [format "set %-12s %s" $k [fmt $v]]}
+    puts $f ""
+    foreach {k v} [predictions $d] {puts $f [format "set %-28s %s" $k [fmt $v]]}
+    close $f
+
+    set f [open [file join $dir micromixer.spice] w]
+    puts $f "*$rule"
+    puts $f "* micromixer.spice  Micromixer sizes as parameters"
+    puts $f "*$rule"
+    puts $f "* $head\n"
+    foreach {k v} [params $d] {puts $f [format ".param %-12s = %s" $k [fmt $v]]}
+    close $f
+}
+
+proc sizing::report {d} {
+    set p [dict get $d pred]
+    set out {}
+    lappend out [format "input   nf_in %d (W %.1f um), r %.1f ohm, replica 1:%d" \
+        [dict get $d nf_in] [dict get $d w_in] [dict get $d r_ohm] [dict get $d replica_k]]
+    lappend out [format "quad    nf_q %d (W %.1f um), steers %.0f %% at %.3f V of %.3f V gate swing" \
+        [dict get $d nf_q] [dict get $d w_q] 95 [dict get $d vd_steer] \
+        [expr {2 * [dict get $d vg_pk]}]]
+    lappend out [format "load    RL %.1f ohm" [dict get $d rl_ohm]]
+    lappend out [format "zin     %.1f %+.1fj ohm at 1.1 GHz, s11 %.1f dB worst in band" \
+        [dict get $p zin_re] [dict get $p zin_im] [dict get $p s11_db]]
+    dict for {c v} [dict get $p idd_ma] {
+        lappend out [format "corner  %-12s idd %.2f mA, tail %.3f mA, gain %.1f dB, VB3 %.2f V, VLO %.2f V, tail node %.2f V, IF %.2f V" \
+            $c $v [dict get $p i_tail_ma $c] [dict get $p gain_db $c] \
+            [dict get $p vb3 $c] [dict get $p vlo $c] [dict get $p vt $c] [dict get $p vif $c]]
+    }
+    lassign [dict get $d vlo_window] a b
+    lappend out [format "vlo     tap %.3f of VB3 to VDD (window %.3f to %.3f)" \
+        [dict get $d vlo_alpha] $a $b]
+    lappend out [format "tails   systematic %.2f uA, mismatch %.1f uA at 2 sigma (Vth %.2f %%, r %.2f %% a sigma), lo_if %.1f dB" \
+        [dict get $p di_sys_ua] [dict get $p di_mm_ua] [dict get $p sigma_vt_pct] \
+        [dict get $p sigma_r_pct] [dict get $p lo_if_db]]
+    lappend out [format "tails   without the cascode: systematic %.1f uA, lo_if %.1f dB" \
+        [dict get $p di_plain_ua] [dict get $p lo_if_plain_db]]
+    lappend out [format "tails   r in M1's drain line, no source r: mismatch %.1f uA at 2 sigma, lo_if %.1f dB" \
+        [dict get $p di_undeg_ua] [dict get $p lo_if_undeg_db]]
+    lassign [dict get $d vdd_divider_window] a b
+    lappend out [format "vlo     a divider from VDD would need a ratio from %.3f to %.3f" $a $b]
+    return [join $out \n]
+}
+
+#------------------------------------------------------------------ main ----
+proc sizing::main {argv} {
+    set root [file normalize [file join [file dirname [info script]] ..]]
+    set opts [dict create -targets [file join $root sizing targets.tcl] \
+        -table [file join $root sizing gmid.tab] \
+        -out [file join $root build params]]
+    if {[llength $argv] % 2} {error "usage: micromixer.tcl ?-targets F? ?-table F? ?-out DIR?"}
+    foreach {k v} $argv {
+        if {![dict exists $opts $k]} {error "unknown option '$k'"}
+        dict set opts $k $v
+    }
+    set t [read_targets [dict get $opts -targets]]
+    set tab [read_table [dict get $opts -table]]
+    set d [size $t $tab]
+    write_outputs $d [dict get $opts -out]
+    puts [report $d]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {sizing::main $argv} err]} {
+        puts stderr "sizing: $err"
+        exit 1
+    }
+}

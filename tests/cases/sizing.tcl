@@ -1,0 +1,60 @@
+#------------------------------------------------------------------------------
+# sizing.tcl  Cases of the micromixer sizing script
+#------------------------------------------------------------------------------
+
+# Series r of the input match, worked out below each line:
+#   a = b = 20, c = 1, rs = 50:  (20 + r) / 2 = 50, so r = 80
+#   a = 10, b = 30, c = 1:       r^2 - 60 r - 1700 = 0, r = 30 + sqrt(2600)
+#   a = b = 20, c = 1.2:         1.2 r^2 - 66 r - 1600 = 0,
+#                                r = (66 + sqrt(12036)) / 2.4
+#   a = b = 50, c = 1:           r = 2 rs - 50, so rs = 25 is the edge
+set match_cases {
+    match_equal        {20 20 1   50}    80.0
+    match_unequal      {10 30 1   50}    80.99019514
+    match_unequal_swap {30 10 1   50}    80.99019514
+    match_body         {20 20 1.2 50}    73.21196
+    match_edge_inside  {50 50 1   25.01} 0.02
+    match_edge_past    {50 50 1   24.99} "no series r >= 0"
+}
+
+# Common part of VLO ranges, in both orders
+set window_cases {
+    window_order_a {{0.2 0.9} {0.4 0.7}} {0.4 0.7}
+    window_order_b {{0.4 0.7} {0.2 0.9}} {0.4 0.7}
+    window_crossed {{0.2 0.5} {0.6 0.9}} {0.6 0.5}
+}
+
+# Worst in-band S11 and the narrowest corner, in both orders
+set worst_cases {
+    worst_order_a {-14.0 -12.0} -12.0
+    worst_order_b {-12.0 -14.0} -12.0
+}
+set tightest_cases {
+    tightest_order_a {typ {2.0 3.0} ss {2.5 2.6}} ss
+    tightest_order_b {ss {2.5 2.6} typ {2.0 3.0}} ss
+}
+
+# Targets one step inside and one step past each limit. The gain and
+# supply-current edges were found by runs of the sizing at commit time:
+# the tap of Rb holds a gain target of 13.5 dB and not 14 dB, and a tail
+# of 2.20 mA gives 6.79 mA at ff_3v6_m40c and 2.25 mA gives 6.95 mA. The
+# sized M1 and M3 alone give 21.5 ohm, so no r >= 0 reaches 21 ohm.
+set target_cases {
+    gain_inside      {gain_db 13.5}       ok
+    gain_past        {gain_db 14}         "headroom:"
+    idd_inside       {i_tail_a 2.20e-3}   ok
+    idd_past         {i_tail_a 2.25e-3}   "idd:"
+    rs_past          {rs_ohm 21}          "no series r >= 0"
+    lo_if_past       {lo_if_db_max -41}   "lo_if:"
+    s11_past         {s11_db_max -15}     "s11:"
+    targets_no_key   {- rs_ohm}           "has no 'rs_ohm'"
+    targets_nan      {rs_ohm fifty}       "is not a number"
+    targets_garbled  {+ "set gain_db \{"} "does not parse"
+}
+
+# Tables with one line spoiled
+set table_cases {
+    table_unparsed   {+ "nfet typ 0.0 0.90 3.1 x 38.8 10.0 1.26 0.82 0.51"} "where a number belongs"
+    table_unknown    {+ "fet typ 0.0 0.90"}                                 "not understood"
+    table_short_row  {- "nfet typ 0.0 1.00 "}                               "incomplete"
+}

@@ -1,0 +1,243 @@
+#------------------------------------------------------------------------------
+# sizing.tcl  Sizing script and gm/Id table tests
+#------------------------------------------------------------------------------
+
+set root [pwd]
+source [file join $root sizing micromixer.tcl]
+source [file join $root sizing gmid_run.tcl]
+source [file join $root tests cases sizing.tcl]
+
+set work [file join $root build tests sizing]
+file delete -force $work
+file mkdir $work
+set ncases 0
+
+proc report {name result} {
+    global ncases
+    incr ncases
+    puts "case sizing_$name $result"
+}
+
+# Relative agreement; a factor of 2 either way never passes
+proc within {value ref tol} {
+    expr {$ref != 0 && abs($value - $ref) <= $tol * abs($ref)}
+}
+
+# Error text of a script, or "ok"
+proc outcome {script} {
+    if {[catch {uplevel 1 $script} err]} {return $err}
+    return ok
+}
+
+proc expect {name got want} {
+    if {$want eq "ok"} {
+        if {$got eq "ok"} {report $name pass} else {report $name "fail: $got"}
+    } elseif {$got eq "ok"} {
+        report $name "fail: no error, expected one with '$want'"
+    } elseif {[string first $want $got] < 0} {
+        report $name "fail: the message '$got' lacks '$want'"
+    } else {
+        report $name pass
+    }
+}
+
+proc read_text {path} {
+    set f [open $path]
+    set t [read $f]
+    close $f
+    return $t
+}
+
+proc write_text {path text} {
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+}
+
+# Copy of a file with a line added (+ LINE) or lines starting so dropped
+proc edited {src dst edit} {
+    lassign $edit op arg
+    set lines [split [read_text $src] \n]
+    if {$op eq "+"} {
+        lappend lines $arg
+    } elseif {$op eq "-"} {
+        set kept {}
+        set gone 0
+        foreach l $lines {
+            if {!$gone && [string match "$arg*" $l]} {set gone 1; continue}
+            if {!$gone && [string match "set $arg *" $l]} {set gone 1; continue}
+            lappend kept $l
+        }
+        set lines $kept
+    } else {
+        lappend lines "set $op $arg"
+    }
+    write_text $dst [join $lines \n]
+}
+
+proc run_sizing {targets table out} {
+    outcome {
+        set t [sizing::read_targets $targets]
+        set tab [sizing::read_table $table]
+        set d [sizing::size $t $tab]
+        sizing::write_outputs $d $out
+    }
+}
+
+set targets [file join $root sizing targets.tcl]
+set table   [file join $root sizing gmid.tab]
+
+#------------------------------------------------------------------ helpers ----
+foreach {name value ref tol want} {
+    within_inside   1.09 1.0 0.10 1
+    within_past     1.11 1.0 0.10 0
+    within_double   2.0  1.0 0.10 0
+    within_half     0.5  1.0 0.10 0
+} {
+    set got [within $value $ref $tol]
+    report $name [expr {$got == $want ? "pass" : "fail: within gave $got"}]
+}
+
+foreach {name args want} $match_cases {
+    if {[string is double -strict $want]} {
+        if {[catch {sizing::match_r {*}$args} r]} {
+            report $name "fail: $r"
+        } elseif {abs($r - $want) > 1e-4 * max(1.0, abs($want))} {
+            report $name "fail: r = $r, worked out $want"
+        } else {
+            report $name pass
+        }
+    } else {
+        expect $name [outcome {sizing::match_r {*}$args}] $want
+    }
+}
+
+foreach {name ranges want} $window_cases {
+    set got [sizing::window $ranges]
+    report $name [expr {$got eq $want ? "pass" : "fail: window gave $got"}]
+}
+foreach {name values want} $worst_cases {
+    set got [sizing::worst $values]
+    report $name [expr {$got == $want ? "pass" : "fail: worst gave $got"}]
+}
+foreach {name bounds want} $tightest_cases {
+    set got [sizing::tightest $bounds]
+    report $name [expr {$got eq $want ? "pass" : "fail: tightest gave $got"}]
+}
+
+#---------------------------------------------------------- design as built ----
+set design_ok [outcome {
+    set t [sizing::read_targets $targets]
+    set tab [sizing::read_table $table]
+    set d [sizing::size $t $tab]
+}]
+expect design $design_ok ok
+
+#--------------------------------------------------------------- table vs op ----
+# The sized M1 at its typ bias, from the table and from one ngspice .op
+proc op_gm {d tab dir} {
+    set sol [sizing::solve_corner $tab typ $d [dict get $d vlo_alpha]]
+    set m1 [dict get $sol m1]
+    set s1 [dict get $sol s1]
+    set vg [expr {$s1 + [dict get $m1 vgs]}]
+    file mkdir $dir
+    set corner [dict create name typ process tt vdd 3.3 temp 27]
+    write_text [file join $dir corner.spice] [corner_spice $corner]
+    write_text [file join $dir op.spice] [format {* op: sized M1 at its typ bias
+.include corner.spice
+Xm1 g g s 0 sky130_fd_pr__nfet_g5v0d10v5 W=7.5 L=0.5 m=%d
+Vg g 0 %.6f
+Vs s 0 %.6f
+.control
+save @m.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm] i(vg)
+op
+let gm = @m.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm]
+let id = -i(vg)
+echo "gm = $&gm"
+echo "id = $&id"
+.endc
+.end
+} [dict get $d nf_in] $vg $s1]
+    set here [pwd]
+    cd $dir
+    set code [catch {exec ngspice -b op.spice 2>@1} out]
+    cd $here
+    if {$code} {error "ngspice failed: $out"}
+    if {![regexp -line {^gm = (\S+)$} $out -> gm]
+        || ![regexp -line {^id = (\S+)$} $out -> id]} {
+        error "no gm or id in the ngspice output"
+    }
+    list [dict get $m1 gm] $gm [dict get $sol i] $id
+}
+
+if {$design_ok eq "ok"} {
+    if {[catch {op_gm $d $tab [file join $work op]} r]} {
+        report gm_op "fail: $r"
+    } else {
+        lassign $r gm_tab gm_sim i_tab i_sim
+        if {[within $gm_tab $gm_sim 0.10]} {
+            report gm_op pass
+        } else {
+            report gm_op "fail: gm [format %.4g $gm_tab] S from the table,\
+                [format %.4g $gm_sim] S from .op"
+        }
+        puts [format "note gm table %.5g S, op %.5g S; id table %.5g A, op %.5g A" \
+            $gm_tab $gm_sim $i_tab $i_sim]
+    }
+} else {
+    report gm_op "fail: no design to compare"
+}
+
+#------------------------------------------------------------------ targets ----
+foreach {name edit want} $target_cases {
+    set path [file join $work $name.tcl]
+    edited $targets $path $edit
+    expect $name [run_sizing $path $table [file join $work out_$name]] $want
+}
+expect targets_missing [run_sizing [file join $work nokit_targets.tcl] \
+    $table [file join $work out_missing]] "cannot read"
+
+#-------------------------------------------------------------------- table ----
+foreach {name edit want} $table_cases {
+    set path [file join $work $name.tab]
+    edited $table $path $edit
+    expect $name [run_sizing $targets $path [file join $work out_$name]] $want
+}
+expect table_missing [run_sizing $targets [file join $work nokit.tab] \
+    [file join $work out_table_missing]] "cannot read"
+
+#----------------------------------------------------------------- two runs ----
+set same 1
+set why ""
+foreach run {a b} {
+    if {[catch {exec tclsh [file join $root sizing micromixer.tcl] \
+            -out [file join $work run_$run]} err]} {
+        set same 0
+        set why "run $run failed: $err"
+    }
+}
+if {$same} {
+    foreach f {micromixer.tcl micromixer.spice} {
+        set a [file join $work run_a $f]
+        set b [file join $work run_b $f]
+        if {![file exists $a] || [read_text $a] ne [read_text $b]} {
+            set same 0
+            set why "$f differs between two runs"
+        }
+    }
+}
+report two_runs_equal [expr {$same ? "pass" : "fail: $why"}]
+
+#---------------------------------------------------------- generated table ----
+set fresh [file join $work gmid.tab]
+if {[catch {exec tclsh [file join $root sizing gmid_run.tcl] $fresh \
+        [file join $work gmid] 2>@1} err]} {
+    report table_regenerated "fail: $err"
+} elseif {[read_text $fresh] ne [read_text $table]} {
+    report table_regenerated "fail: sizing/gmid.tab differs from a fresh run\
+        of its generator"
+} else {
+    report table_regenerated pass
+}
+
+puts "cases $ncases"

@@ -18,6 +18,8 @@ The flow is driven by make from the project's root.
 |---|---|
 | `make` | builds every view from source (`make views`) and runs sign-off |
 | `make views` | builds every view from source and runs nothing else |
+| `make params` | sizes the micromixer into `build/params/micromixer.tcl` (Tcl `set` lines) and `build/params/micromixer.spice` (`.param` lines) |
+| `make gmid` | reruns the kit sweep behind the sizing and rewrites the committed table `sizing/gmid.tab` |
 | `make test` | the own tests (`tests/run-all`, ending `N passed, N failed`), then `make`, then prints `signoff/pending` |
 
 CI (`.ci/run`) installs what it uses and runs `make test` with an empty HOME.
@@ -39,9 +41,9 @@ The project needs the following tools and kit on the machine.
 |---|---|
 | `signoff` (the machine's sign-off command) | DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic, netgen), extraction, benches at the corners |
 | Magic 8.3 | drawing the primitives and cells (`magic -dnull -noconsole`, the kit's `sky130A.magicrc`) |
-| ngspice 45 | benches (through `signoff`) |
+| ngspice 45 | benches (through `signoff`), the sizing's kit sweep, one test .op |
 | netgen, KLayout | inside `signoff` |
-| tclsh 8.6 | the own tests |
+| tclsh 8.6 | the sizing script and the own tests |
 | GNU make | the flow |
 | sky130A under `$PDK_ROOT` (default `/opt/pdk`) | the kit: models, Magic technology, device rules |
 
@@ -53,6 +55,7 @@ The repository is laid out as follows.
 
 | path | holds |
 |---|---|
+| `sizing/` | `micromixer.tcl` (sizing), `targets.tcl`, the kit sweep `gmid_sweep.spice` with its driver `gmid_run.tcl` and generated table `gmid.tab` |
 | `primitives/` | one proc `cesmo::NAME` and one cell per file: `guard_ring.tcl`, `pair_common_centroid.tcl` |
 | `primitives/lib/` | helpers the primitives share: kit facts, parameter checks, painting, finger rows, straps |
 | `layout/prim_cells.tcl` | builds the primitive test cells into `build/prim/CELL.gds` |
