@@ -188,6 +188,77 @@ if {$design_ok eq "ok"} {
     report gm_op "fail: no design to compare"
 }
 
+#------------------------------------------------------------ idd vs op ----
+# DC netlist of the core from the parameter values, every resistor unit an
+# instance of its own, at typ: supply current against the prediction
+proc core_netlist {p} {
+    set n "* core: micromixer DC operating point from the parameter file\n"
+    append n ".include corner.spice\n"
+    set fet sky130_fd_pr__nfet_g5v0d10v5
+    set wl "W=[dict get $p wf_n] L=[dict get $p l_n]"
+    foreach {name d g s nf} {
+        M1 X X S1 nf_in  M2 D2 X S2 nf_in  M2c TA VB3 S2c nf_in
+        M3 TB VB3 S3 nf_in  Q1 IFP VLO TA nf_q  Q2 IFN VLO TA nf_q
+        Q3 IFP VLO TB nf_q  Q4 IFN VLO TB nf_q  M3r VB3 VB3 S3r nf_rep
+        M1r XR XR S1R nf_rep
+    } {
+        append n "X$name $d $g $s 0 $fet $wl m=[dict get $p $nf]\n"
+    }
+    foreach {name a b key} {
+        R1 S1 0 r  R2 S2 0 r  R2c S2c D2 r  R3 S3 X r
+        RLp VDD IFP rl  RLn VDD IFN rl  Rbt VDD VLO rbt  Rbb VLO VB3 rbb
+        Rr3 S3r XR rrep  Rr1 S1R 0 rrep
+    } {
+        set w [string map {. p} [format %.2f [dict get $p ${key}_w]]]
+        set l [dict get $p ${key}_l]
+        for {set i 0} {$i < [dict get $p ${key}_n]} {incr i} {
+            set prev $a
+            for {set j 0} {$j < [dict get $p ${key}_s]} {incr j} {
+                set next [expr {$j == [dict get $p ${key}_s] - 1 ? $b : "${name}_${i}_$j"}]
+                set unit sky130_fd_pr__res_xhigh_po_$w
+                append n "X${name}_${i}_$j $prev $next 0 $unit l=$l\n"
+                set prev $next
+            }
+        }
+    }
+    append n "Vdd VDD 0 3.3\n.control\nop\nlet idd = -i(vdd)\n"
+    append n "echo \"idd = \$&idd\"\n.endc\n.end\n"
+    return $n
+}
+
+proc op_idd {d dir} {
+    file mkdir $dir
+    set corner [dict create name typ process tt vdd 3.3 temp 27]
+    write_text [file join $dir corner.spice] [corner_spice $corner]
+    write_text [file join $dir core.spice] [core_netlist [sizing::params $d]]
+    set here [pwd]
+    cd $dir
+    set code [catch {exec ngspice -b core.spice 2>@1} out]
+    cd $here
+    if {$code} {error "ngspice failed: $out"}
+    if {![regexp -line {^idd = (\S+)$} $out -> idd]} {
+        error "no idd in the ngspice output"
+    }
+    return $idd
+}
+
+if {$design_ok eq "ok"} {
+    set pred [expr {1e-3 * [dict get $d pred idd_ma typ]}]
+    if {[catch {op_idd $d [file join $work idd]} idd]} {
+        report idd_op "fail: $idd"
+    } elseif {[within $pred $idd 0.10]} {
+        report idd_op pass
+    } else {
+        report idd_op "fail: Idd [format %.4g $pred] A predicted,\
+            [format %.4g $idd] A from .op"
+    }
+    if {[string is double -strict $idd]} {
+        puts [format "note idd predicted %.5g A, op %.5g A" $pred $idd]
+    }
+} else {
+    report idd_op "fail: no design to compare"
+}
+
 #------------------------------------------------------------------ targets ----
 foreach {name edit want} $target_cases {
     set path [file join $work $name.tcl]
