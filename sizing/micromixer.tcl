@@ -241,6 +241,7 @@ proc sizing::id_at {tab c vsb vgs vds} {
 
 # VGS that carries a current density (uA/um)
 proc sizing::vgs_for {tab c density vsb vds} {
+    variable vds_table
     set grid [dict get $tab vgs]
     set lo [lindex $grid 0]
     set hi [lindex $grid end]
@@ -256,7 +257,7 @@ proc sizing::vgs_for {tab c density vsb vds} {
     set v [expr {($lo + $hi) / 2.0}]
     for {set k 0} {$k < 100} {incr k} {
         lassign [table_at $tab $c $vsb $v {0 1 3}] id gm gds
-        set ie [expr {$id + $gds * ($vds - 1.0)}]
+        set ie [expr {$id + $gds * ($vds - $vds_table)}]
         if {$ie < $density} {set lo $v} else {set hi $v}
         set step [expr {$ie > 0 && $gm > 0 ? log($density / $ie) * $ie / $gm : 1e9}]
         set next [expr {$v + $step}]
@@ -674,6 +675,7 @@ proc sizing::size {t tab} {
     dict set d v_lo_side $v_side
     dict set d vg_pk $vg_pk
     dict set d vd_need $vd_need
+    dict set d steer_on [dict get $t steer_on]
     quad_width $t $tab d 1.5
 
     # first pass with provisional Rb and RL, then the real ones
@@ -945,7 +947,8 @@ proc sizing::report {d} {
     lappend out [format "input   nf_in %d (W %.1f um), r %.1f ohm, replica 1:%d" \
         [dict get $d nf_in] [dict get $d w_in] [dict get $d r_ohm] [dict get $d replica_k]]
     lappend out [format "quad    nf_q %d (W %.1f um), steers %.0f %% at %.3f V of %.3f V gate swing" \
-        [dict get $d nf_q] [dict get $d w_q] 95 [dict get $d vd_steer] \
+        [dict get $d nf_q] [dict get $d w_q] [expr {100 * [dict get $d steer_on]}] \
+        [dict get $d vd_steer] \
         [expr {2 * [dict get $d vg_pk]}]]
     lappend out [format "load    RL %.1f ohm" [dict get $d rl_ohm]]
     lappend out [format "zin     %.1f %+.1fj ohm at 1.1 GHz, s11 %.1f dB worst in band" \
