@@ -9,13 +9,21 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 TCLSH := tclsh
 
 PRIM_CELLS := pair_cc_min pair_cc_test pair_cc_large \
+              pair_id_min pair_id_test pair_id_large \
+              mirror_min mirror_test mirror_large \
+              quad_min quad_test quad_large \
               ring_min ring_test ring_large ring_ptap_test
 PRIM_GDS   := $(PRIM_CELLS:%=build/prim/%.gds)
 PRIM_SRC   := $(wildcard primitives/*.tcl primitives/lib/*.tcl) layout/prim_cells.tcl
 
 PARAMS     := build/params/micromixer.tcl build/params/micromixer.spice
 
-.PHONY: all views prims params gmid signoff test
+# cells drawn common-centroid, which the centroid check holds
+CC_CELLS   := pair_cc_min pair_cc_test pair_cc_large \
+              mirror_min mirror_test mirror_large \
+              quad_min quad_test quad_large
+
+.PHONY: all views prims params gmid centroid signoff test
 .DELETE_ON_ERROR:
 
 all: views signoff
@@ -34,6 +42,14 @@ build/prim/.built: $(PRIM_SRC)
 	$(MAGIC) layout/prim_cells.tcl </dev/null
 	@for f in $(PRIM_GDS); do test -s $$f || { echo "missing $$f"; exit 1; }; done
 	touch $@
+
+#-------------------------------------------------------------- centroid ----
+
+# Every cell is read before the target fails.
+centroid: prims
+	@fail=0; for c in $(CC_CELLS); do \
+	    $(TCLSH) checks/centroid.tcl -gds build/prim/$$c.gds -cell $$c || fail=1; \
+	done; exit $$fail
 
 #---------------------------------------------------------------- sizing ----
 
@@ -58,6 +74,7 @@ signoff: views
 
 test:
 	$(TCLSH) tests/run-all
+	$(MAKE) centroid
 	$(MAKE) all
 	@echo "== signoff/pending"
 	@cat signoff/pending

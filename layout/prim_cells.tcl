@@ -11,16 +11,27 @@ if {[catch {
 }
 
 #-------------------------------------------------------------- test cells ----
-# pair_cc_test is the micromixer input device, W = 120 um per half
-# (7.5 um fingers x 2 x 4 units x 2 rows) at L = 0.5 um.
+# The test sizes are the micromixer's: pair_cc_test is an input device,
+# W = 120 um a half (7.5 um fingers x 2 x 4 units x 2 rows) at L = 0.5 um.
+# The large sizes are the largest the micromixer draws: 48 fingers of
+# 7.5 um for the RF devices and each quad switch.
 set prim_cells {
-    pair_cc_min    {pair {w 0.42 l 0.5 nf 2 units 2 rows 1}}
-    pair_cc_test   {pair {w 7.5 l 0.5 nf 2 units 4 rows 2}}
-    pair_cc_large  {pair {w 10 l 0.5 nf 2 units 4 rows 4 dummies 2}}
-    ring_min       {ring {dnw 1}}
-    ring_test      {ring {area {0 0 22 42} dnw 1}}
-    ring_large     {ring {area {0 0 150 100} dnw 1}}
-    ring_ptap_test {ring {area {0 0 22 42} dnw 0}}
+    pair_cc_min    {pair   {w 0.42 l 0.5 nf 2 units 2 rows 1}}
+    pair_cc_test   {pair   {w 7.5 l 0.5 nf 2 units 4 rows 2}}
+    pair_cc_large  {pair   {w 10 l 0.5 nf 2 units 4 rows 4 dummies 2}}
+    pair_id_min    {pairid {w 0.42 l 0.5 nf 2 units 1 rows 1}}
+    pair_id_test   {pairid {w 7.5 l 0.5 nf 2 units 8 rows 1}}
+    pair_id_large  {pairid {w 7.5 l 0.5 nf 2 units 12 rows 2}}
+    mirror_min     {mirror {w 0.42 l 0.5 nf 2 units 1 ratio 2}}
+    mirror_test    {mirror {w 7.5 l 0.5 nf 2 units 4 ratio 1 split 1 run 2}}
+    mirror_large   {mirror {w 7.5 l 0.5 nf 2 units 24 ratio 1 split 1 run 4}}
+    quad_min       {quad   {w 0.42 l 0.5 nf 2 units 1 rows 2}}
+    quad_test      {quad   {w 7.5 l 0.5 nf 2 units 2 rows 2}}
+    quad_large     {quad   {w 7.5 l 0.5 nf 2 units 6 rows 2}}
+    ring_min       {ring   {dnw 1}}
+    ring_test      {ring   {area {0 0 22 42} dnw 1}}
+    ring_large     {ring   {area {0 0 150 100} dnw 1}}
+    ring_ptap_test {ring   {area {0 0 22 42} dnw 0}}
 }
 
 #---------------------------------------------------------------- builders ----
@@ -31,18 +42,23 @@ proc copy_ports {cell} {
     }
 }
 
-# Pair in a deep n-well guard ring
-proc build_pair {top params} {
-    set pair [cesmo::pair_common_centroid $params]
-    magic::load $pair
+# Matched devices in a deep n-well guard ring
+proc build_in_ring {top proc params} {
+    set cell [cesmo::$proc $params]
+    magic::load $cell
     set area [cesmo::lib::bbox]
     set ring [cesmo::guard_ring [list area $area dnw 1]]
-    cesmo::lib::begin_cell build_pair $top
-    cesmo::lib::place $pair 0 0
+    cesmo::lib::begin_cell build_in_ring $top
+    cesmo::lib::place $cell 0 0
     cesmo::lib::place $ring 0 0
-    copy_ports $pair
+    copy_ports $cell
     copy_ports $ring
 }
+
+proc build_pair   {top params} {build_in_ring $top pair_common_centroid $params}
+proc build_pairid {top params} {build_in_ring $top pair_interdigitated $params}
+proc build_mirror {top params} {build_in_ring $top mirror $params}
+proc build_quad   {top params} {build_in_ring $top gilbert_quad $params}
 
 # Minimum nMOS probe for the ring cells. Its body is the well that the
 # ring taps, so LVS of a ring cell checks the ring net on a device body.

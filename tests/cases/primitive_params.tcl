@@ -45,4 +45,26 @@ set cases {
     {ring_unknown_parameter     guard_ring           {area {0 0 5 5} dnwell 1}                   "unknown parameter 'dnwell'"}
     {ring_garbled_odd_dict      guard_ring           {area}                                      "must be a dict"}
     {ring_nets_equal_dnw        guard_ring           {area {0 0 5 5} dnw 1 tap_net VSS}          "must differ with dnw"}
+    {pid_draws_at_units_min     pair_interdigitated  {w 0.42 units 1}                            draws}
+    {pid_units_just_under_min   pair_interdigitated  {w 1 units 0}                               "outside 1 to 64"}
+    {pid_draws_two_rows         pair_interdigitated  {w 1 units 3 rows 2}                        draws}
+    {pid_rows_odd               pair_interdigitated  {w 1 rows 3}                                "rows = 3 must be 1 or even"}
+    {pid_w_just_under_min       pair_interdigitated  {w 0.415}                                   "under the kit's minimum 0.42 um"}
+    {pid_nets_equal             pair_interdigitated  {w 1 ga X gb X}                             "must differ"}
+    {mirror_draws_1_to_2        mirror               {w 0.42 units 1 ratio 2}                    draws}
+    {mirror_draws_split         mirror               {w 1 units 4 split 1 run 2}                 draws}
+    {mirror_no_symmetric_order  mirror               {w 1 units 1 ratio 1}                       "no symmetric order"}
+    {mirror_units_not_runs      mirror               {w 1 units 3 run 2}                         "no whole number of runs"}
+    {mirror_ratio_just_over_max mirror               {w 1 ratio 17}                              "outside 1 to 16"}
+    {mirror_split_not_bool      mirror               {w 1 split 2}                               "is not 0 or 1"}
+    {mirror_nets_equal          mirror               {w 1 split 1 sr X so X}                     "must differ"}
+    {mirror_device_pfet         mirror               {w 1 device sky130_fd_pr__pfet_g5v0d10v5}   "this primitive draws only nmos_hv"}
+    {mirror_device_nokit        mirror               {w 1 device nokit_fd_pr__nfet_g5v0d10v5}    "unknown device 'nokit_fd_pr__nfet_g5v0d10v5'"}
+    {quad_draws_at_w_min        gilbert_quad         {w 0.42}                                    draws}
+    {quad_rows_just_under_min   gilbert_quad         {w 1 rows 1}                                "outside 2 to 16"}
+    {quad_rows_odd              gilbert_quad         {w 1 rows 3}                                "rows = 3 must be even"}
+    {quad_nf_odd                gilbert_quad         {w 1 nf 3}                                  "nf = 3 must be even"}
+    {quad_nets_equal            gilbert_quad         {w 1 op X on X}                             "must differ"}
+    {quad_w_missing             gilbert_quad         {l 0.5}                                     "parameter 'w' is missing"}
+    {quad_garbled_odd_dict      gilbert_quad         {w 1 l}                                     "must be a dict"}
 }

@@ -1,0 +1,9 @@
+*------------------------------------------------------------------------------
+* pair_id_test.spice  Interdigitated pair test cell, test size
+*------------------------------------------------------------------------------
+
+* The layout's dummy fingers, with gate, drain and source on S, are left out.
+.subckt pair_id_test DA DB GA GB S B VDD VSS
+XA DA GA S B sky130_fd_pr__nfet_g5v0d10v5 W=7.5 L=0.5 m=16
+XB DB GB S B sky130_fd_pr__nfet_g5v0d10v5 W=7.5 L=0.5 m=16
+.ends

@@ -1,0 +1,11 @@
+*------------------------------------------------------------------------------
+* quad_large.spice  Gilbert quad test cell, large size
+*------------------------------------------------------------------------------
+
+* The layout's dummy fingers, each on its tail net, are left out.
+.subckt quad_large TA TB LP LN OP ON B VDD VSS
+XQ1 OP LP TA B sky130_fd_pr__nfet_g5v0d10v5 W=7.5 L=0.5 m=48
+XQ2 ON LN TA B sky130_fd_pr__nfet_g5v0d10v5 W=7.5 L=0.5 m=48
+XQ3 ON LP TB B sky130_fd_pr__nfet_g5v0d10v5 W=7.5 L=0.5 m=48
+XQ4 OP LN TB B sky130_fd_pr__nfet_g5v0d10v5 W=7.5 L=0.5 m=48
+.ends

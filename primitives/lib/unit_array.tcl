@@ -1,0 +1,226 @@
+#------------------------------------------------------------------------------
+# unit_array.tcl  Rows of matched nMOS units with buses and straps
+#------------------------------------------------------------------------------
+# A unit is {gate drain source} over nf fingers, sources outermost. Units
+# next to each other share a source slot; where the source net changes the
+# row breaks into a new diffusion. Every diffusion ends in its dummies,
+# whose gates and slots sit on that diffusion's source net.
+#
+# The stack lists the array from the bottom up: {bus NET}, {row K SIDE}
+# with SIDE the edge that takes the gate contacts (top or bottom), and
+# {space UM}. Slots run to the nearest bus of their net away from the gate
+# contacts, and gates to the nearest one beyond them.
+
+namespace eval cesmo::lib {
+    # Gate and slot nets of the diffusions of one row
+    proc unit_segments {units nf dummies} {
+        set runs {}
+        set run {}
+        foreach u $units {
+            if {[llength $run] && [lindex $run end 2] ne [lindex $u 2]} {
+                lappend runs $run
+                set run {}
+            }
+            lappend run $u
+        }
+        if {[llength $run]} {lappend runs $run}
+
+        set out {}
+        foreach run $runs {
+            set src [lindex $run 0 2]
+            set g {}
+            set sl [list $src]
+            for {set d 0} {$d < $dummies} {incr d} {lappend g $src; lappend sl $src}
+            foreach u $run {
+                lassign $u gn dn
+                for {set f 1} {$f <= $nf} {incr f} {
+                    lappend g $gn
+                    lappend sl [expr {$f % 2 ? $dn : $src}]
+                }
+            }
+            for {set d 0} {$d < $dummies} {incr d} {lappend g $src; lappend sl $src}
+            set n [llength $g]
+            set dum {}
+            for {set d 0} {$d < $dummies} {incr d} {
+                lappend dum $d [expr {$n - 1 - $d}]
+            }
+            lappend out [list $g $sl $dum]
+        }
+        return $out
+    }
+
+    proc unit_array {p} {
+        dict with p {}
+        set R cesmo::kit::rule
+        set pad [expr {[$R pc_to_diff] + [$R licon] + [$R mcon_m1_y]}]
+
+        # buses and rows, bottom up
+        set buses {}
+        set rowspec {}
+        set y 0.0
+        foreach item $stack {
+            switch -- [lindex $item 0] {
+                bus {
+                    set y1 [expr {$y + $bus_w}]
+                    lappend buses [list [lindex $item 1] $y $y1]
+                    set y [expr {$y1 + $gap}]
+                }
+                space {
+                    set y [expr {$y + [lindex $item 1]}]
+                }
+                row {
+                    lassign $item - k side
+                    if {$side eq "top"} {
+                        lappend rowspec [list $y top $k]
+                        set y [expr {$y + $w + $pad + $gap}]
+                    } else {
+                        set y [expr {$y + $pad}]
+                        lappend rowspec [list $y bottom $k]
+                        set y [expr {$y + $w + $gap}]
+                    }
+                }
+                default {error "unit_array: unknown stack item '$item'"}
+            }
+        }
+
+        # diffusions and stripes
+        set stripes {}
+        set x1 0
+        foreach r $rowspec {
+            lassign $r yd side k
+            set sd_dir [expr {$side eq "top" ? -1 : 1}]
+            set x 0.0
+            foreach seg [unit_segments [lindex $rows $k] $nf $dummies] {
+                lassign $seg g sl dum
+                set info [finger_row [dict create x0 $x y0 $yd w $w l $l \
+                    gates $g slots $sl dummies $dum side $side]]
+                set x1 [expr {max($x1, [dict get $info x1])}]
+                set x [expr {[dict get $info x1] + $seg_gap}]
+                lassign [dict get $info diff] dy0 dy1
+                set sd_from [expr {$side eq "top" ? $dy0 : $dy1}]
+                foreach sv [dict get $info slots] {
+                    lappend stripes [list {*}$sv $sd_from $sd_dir]
+                }
+                foreach gv [dict get $info gates] {
+                    lassign $gv net xc dummy
+                    if {!$dummy} {
+                        lappend stripes [list $net $xc \
+                            [dict get $info pad_edge] [expr {-$sd_dir}]]
+                    }
+                }
+            }
+        }
+        stripes $stripes $buses
+
+        # straps for nets with more than one bus
+        set multi {}
+        foreach net $nets {
+            set n 0
+            foreach b $buses {if {[lindex $b 0] eq $net} {incr n}}
+            if {$n > 1} {lappend multi $net}
+        }
+        set margin 0.5
+        if {[llength $multi]} {
+            set cols [strap_columns $multi 0.0 $x1 0.5 $margin]
+            lassign [dict get $cols extent] bx0 bx1
+        } else {
+            set bx0 [expr {-$margin}]
+            set bx1 [expr {$x1 + $margin}]
+        }
+        buses $buses $bx0 $bx1
+        set strapped [dict create]
+        if {[llength $multi]} {
+            set strapped [straps $cols $buses]
+        }
+
+        # ports on the left strap or bus end
+        foreach net $nets {
+            if {[dict exists $strapped $net]} {
+                port $net metal3 {*}[dict get $strapped $net]
+            } else {
+                foreach b $buses {
+                    if {[lindex $b 0] eq $net} {
+                        lassign $b - ylo yhi
+                        port $net metal2 $bx0 $ylo [expr {$bx0 + 0.5}] $yhi
+                        break
+                    }
+                }
+            }
+        }
+    }
+}
+
+namespace eval cesmo::lib {
+    # Checked parameters and cell name of a two-device pair
+    proc pair_setup {me params prefix units_spec} {
+        set p [params $me $params [list \
+            {device {device nmos_hv} sky130_fd_pr__nfet_g5v0d10v5} \
+            {w {um 0}} \
+            {l {um 0} 0.5} \
+            {nf {int 2 64} 2} \
+            [list units $units_spec 2] \
+            {rows {int 1 16} 1} \
+            {dummies {int 1 2} 1} \
+            {bus_w {um 0.32} 1.0} \
+            {da net DA} {db net DB} {ga net GA} {gb net GB} {s net S}]]
+        dict with p {}
+        check_size $me $device $w $l
+        if {$nf % 2} {
+            error "$me: nf = $nf must be even (units share their sources)"
+        }
+        if {$prefix eq "pair_cc" && $units % 2} {
+            error "$me: units = $units must be even (rows are (ABBA)^k)"
+        }
+        if {$rows != 1 && $rows % 2} {
+            error "$me: rows = $rows must be 1 or even (rows pair up mirrored)"
+        }
+        set nets [list $da $db $ga $gb $s]
+        if {[llength [lsort -unique $nets]] != 5} {
+            error "$me: the nets da db ga gb s must differ, got $nets"
+        }
+        set name "${prefix}_[string map {sky130_fd_pr__ {}} $device]_w[name_um $w]"
+        append name "_l[name_um $l]_nf${nf}_u${units}_r${rows}_d${dummies}"
+        append name "_b[name_um $bus_w]"
+        if {$nets ne {DA DB GA GB S}} {append name _[join $nets _]}
+        return [list $p $name]
+    }
+
+    # Pair cell drawn once; pattern gives the upper and lower rows' patterns
+    # of A and B for a number of units
+    proc pair_cell {me params prefix units_spec pattern} {
+        lassign [pair_setup $me $params $prefix $units_spec] p name
+        if {[exists $me $name]} {return $name}
+        begin_cell $me $name
+        return [guarded $name {
+            lassign [{*}$pattern [dict get $p units]] upper lower
+            pair_rows [dict replace $p rows_n [dict get $p rows]] $upper $lower
+        }]
+    }
+
+    # Two-device pair in one row, or in pairs of rows with the lower row of
+    # each pair flipped, from patterns of A and B
+    proc pair_rows {p upper lower} {
+        dict with p {}
+        set unit [dict create A [list $ga $da $s] B [list $gb $db $s]]
+        set rows [list [lmap c $upper {dict get $unit $c}] \
+                       [lmap c $lower {dict get $unit $c}]]
+        set stack {}
+        if {$rows_n == 1} {
+            foreach net [list $db $da $s] {lappend stack [list bus $net]}
+            lappend stack {row 0 top}
+            foreach net [list $ga $gb] {lappend stack [list bus $net]}
+        } else {
+            for {set pr 0} {$pr < $rows_n / 2} {incr pr} {
+                if {$pr > 0} {lappend stack [list space [expr {2 * 0.3}]]}
+                foreach net [list $gb $ga] {lappend stack [list bus $net]}
+                lappend stack {row 1 bottom}
+                foreach net [list $s $da $db $da $s] {lappend stack [list bus $net]}
+                lappend stack {row 0 top}
+                foreach net [list $ga $gb] {lappend stack [list bus $net]}
+            }
+        }
+        unit_array [dict create w $w l $l nf $nf dummies $dummies \
+            bus_w $bus_w gap 0.3 seg_gap 1.0 rows $rows stack $stack \
+            nets [list $s $da $db $ga $gb]]
+    }
+}
