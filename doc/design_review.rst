@@ -61,7 +61,7 @@ the part that will bring it while that part is not built.
      - LVS of ring_min, ring_test, ring_large, ring_ptap_test and the three
        pair_cc cells in the sign-off run of commit 62ca95f, whose extracted
        netlists have exactly the ports of their schematics (datasheet
-       *Cesmo layout primitives*, section 4.2). Not built yet:
+       *Cesmo layout primitives*, section 8.2). Not built yet:
        ``brief:check:rings``, ``brief:fault:guard_ring_deleted``.
    * - R3
      - The 30-sample IIP2 row reran the two-level ip3 bench, 66 transients of
@@ -114,8 +114,12 @@ the part that will bring it while that part is not built.
      - pair_cc cells: parasitics = "rc" in ``signoff/primitives.toml``. A
        scratch copy with a longer source path on the A fingers moved
        pair_cc_mismatch_pct from 0.0079 % to 0.271 % at typ, with I(A) the
-       lower (report *First cells through sign-off*, section 2). Not built
-       yet for the other primitives: ``brief:primitive:*``.
+       lower (report *First cells through sign-off*, section 2). The
+       pair_id, mirror and quad cells are extracted with "rc" too, and
+       their rows read 0.12 to 0.23 %, 0.52 to 0.70 % and 0.003 to
+       0.005 % in the sign-off run of commit a1d8c6f (datasheet *Cesmo
+       layout primitives*, section 8.3), so wiring shows in them. Not built
+       yet: ``brief:primitive:res_array``, ``brief:primitive:diff_route``.
    * - R8
      - cg_half_width patched in the sizing source lets the replica and VB3
        follow, so Zin stays at 53 to 59 ohm and S11 at -22 to -29 dB, and the
@@ -228,6 +232,20 @@ the part that will bring it while that part is not built.
        (``NAME_s``) units.
      - The scratch decks (not committed, ngspice 45, 2026-12-23). Not
        built yet: the schematic netlist with ``brief:schematic:micromixer``.
+   * - C3
+     - In a row pair of the quad, a slot of the lower row and the slot above
+       it share a column. With the buses between the rows in the order TA,
+       OP, ON, TB, the lower row's TB stripes rose to the top bus while the
+       upper row's TA stripes fell to the bottom one in the same column, and
+       likewise for the outputs: LVS of all three quad cells found TA
+       shorted to TB and OP to ON.
+     - high
+     - Between the rows each net of the quad has two buses, in the order
+       TA, TB, ON, OP, ON, OP, TA, TB, so the bus of every lower slot lies
+       below the bus of the slot above it. The order also gives each output
+       and each tail the same stripe length over a column pair.
+     - LVS of quad_min, quad_test and quad_large in the sign-off run of
+       commit a1d8c6f (datasheet *Cesmo layout primitives*, section 6.2).
    * - S1
      - IM2 is at 10 MHz (100 ns period). A 50 ns window with 5 mV of DC
        offset between IFP and IFN reads about 6.4 mV of false IM2 by the

@@ -9,9 +9,9 @@ cell already drawn. A call that fails leaves no cell behind. Lengths are in
 um and are snapped to the kit's 5 nm grid. Unit devices are painted from the
 kit's layer rules. No fixed kit layout is copied.
 
-Two primitives are built so far: the guard ring and the common-centroid pair.
-The figures in section 4 come from the sign-off run of commit 62ca95f
-(section 4.3).
+Five primitives are built so far: the guard ring, the common-centroid and
+interdigitated pairs, the mirror and the Gilbert quad. The figures in
+section 8 come from the sign-off run of commit a1d8c6f (section 8.3).
 
 ## 1. Common conventions
 
@@ -31,6 +31,7 @@ listed below.
 | `paint.tcl` | painting, ports, placement and the guard that deletes a half-drawn cell |
 | `finger_row.tcl` | one row of thick-oxide nMOS gate fingers on one diffusion strip |
 | `straps.tcl` | metal2 buses, metal1 stripes to them, metal3 straps across them |
+| `unit_array.tcl` | rows of matched units drawn from a bus stack, the pair cells' parameters and patterns |
 
 ## 2. guard_ring
 
@@ -134,8 +135,9 @@ the test cells is the p-well that the guard ring taps (net B).
 
 ### 3.3 Contents
 
-Each row has `dummies` dummy fingers at each end, with gate, drain and
-source on S. A dummy's gate is tied in li to the end slot of its half of the
+The pair is drawn by the unit array of `unit_array.tcl`, which the other
+matched primitives share. Each row has `dummies` dummy fingers at each end,
+with gate, drain and source on S. A dummy's gate is tied in li to the end slot of its half of the
 row. Every slot between two fingers and at both ends is contacted and
 carries a metal1 stripe. Every active finger has one poly contact at one end
 (above the diffusion for an upper or single row, below it for a lower row)
@@ -158,16 +160,147 @@ and the gate contacts sit at one end of each finger only. The wiring of the
 two halves is therefore not equal by construction. The capacitance-balance
 row of the pair is not built yet and is listed in `signoff/pending`.
 
-## 4. Test cells
+## 4. pair_interdigitated
+
+`cesmo::pair_interdigitated` draws two matched thick-oxide nMOS devices A
+and B as (AB)^k on one diffusion strip, units of `nf` fingers sharing their
+sources. With two or more rows the lower row of each pair is (BA)^k with its
+gate contacts below. A single row is not common-centroid: the centroids of A
+and B lie one unit apart, which the centroid check reports (1.58 um for
+pair_id_test), so the interdigitated pair is not among the cells that check
+holds.
+
+Its parameters, ports, bus order and contents are those of the
+common-centroid pair (section 3), except that `units` may be odd (1 to 64)
+and the cell name begins with `pair_id_`.
+
+## 5. mirror
+
+`cesmo::mirror` draws a 1:N thick-oxide nMOS current mirror. The reference R
+is diode-connected in the cell (its drain slots are on the gate net G) and
+the output O has `ratio` times its units. Units come in runs of `run` units
+of one device, ordered so that the row reads the same from both ends, with
+the reference runs spread evenly over each half. The order is therefore
+common-centroid in x. The micromixer's bias uses no pMOS, so the mirror
+draws the nMOS device only. With `split = 1` the reference and the output have
+their own sources SR and SO, and the row breaks into a new diffusion where
+the source changes. Every diffusion ends in its dummies.
+
+### 5.1 Parameters
+
+The parameters are listed below. The reference has `nf x units` fingers and
+the output `nf x units x ratio`.
+
+| name | unit | default | legal range | meaning |
+|---|---|---|---|---|
+| device | | sky130_fd_pr__nfet_g5v0d10v5 | nMOS 5 V devices only | device of both |
+| w | um | required | >= 0.42 | finger width |
+| l | um | 0.5 | >= 0.5 | finger length |
+| nf | | 2 | 2 to 64, even | fingers per unit |
+| units | | 2 | 1 to 64, a whole number of runs | reference units |
+| ratio | | 1 | 1 to 16 | output units per reference unit |
+| run | | 1 | 1 to 16 | units in one run of a device |
+| split | | 0 | 0 or 1 | separate sources SR and SO |
+| dummies | | 1 | 1 or 2 | dummy fingers at each end of every diffusion |
+| bus_w | um | 1.0 | >= 0.32 | width of the metal2 buses |
+| g do s sr so | | G DO S SR SO | net names, all different | gate and reference drain, output drain, common source, or the two sources with split |
+
+The reference and output run counts must not both be odd, since no order of
+them reads the same from both ends. The cell is named
+`mirror_nfet_g5v0d10v5_wW_lL_nfNF_uUNITS_nRATIO_rRUN_sSPLIT_dDUMMIES_bBUS_W`.
+
+### 5.2 Ports and buses
+
+The ports are G, DO and S, or G, DO, SR and SO with split. The bus order from
+the bottom up is DO, G, S (or SO, SR), row, G. G has two buses and is
+labelled on its left metal3 strap. The other ports are labelled on the left
+end of their metal2 bus.
+
+## 6. gilbert_quad
+
+`cesmo::gilbert_quad` draws the four switches of a Gilbert mixer. Q1 and Q2
+share the tail TA, Q3 and Q4 the tail TB. Q1 and Q4 drive the output OP, Q2
+and Q3 the output ON. Q1 and Q3 switch on LP, Q2 and Q4 on LN.
+
+Each tail's units lie in their own diffusion as (Q Q' Q' Q)^k, so the two
+devices of a tail share one centroid. Each row holds both tails' diffusions,
+and the rows of a pair hold them in crossed order (TA then TB above, TB then
+TA below), so all four devices share one centroid in x and y.
+
+### 6.1 Parameters
+
+The parameters are listed below. Each switch has `nf x 2 units x rows`
+fingers.
+
+| name | unit | default | legal range | meaning |
+|---|---|---|---|---|
+| device | | sky130_fd_pr__nfet_g5v0d10v5 | nMOS 5 V devices only | switch device |
+| w | um | required | >= 0.42 | finger width |
+| l | um | 0.5 | >= 0.5 | finger length |
+| nf | | 2 | 2 to 64, even | fingers per unit |
+| units | | 1 | 1 to 32 | repeats of (Q Q' Q' Q) in each diffusion |
+| rows | | 2 | 2 to 16, even | rows of fingers |
+| dummies | | 1 | 1 or 2 | dummy fingers at each end of every diffusion |
+| bus_w | um | 1.0 | >= 0.32 | width of the metal2 buses |
+| ta tb lp ln op on | | TA TB LP LN OP ON | net names, all different | tails, LO gates, outputs |
+
+The cell is named `quad_nfet_g5v0d10v5_wW_lL_nfNF_uUNITS_rROWS_dDUMMIES_bBUS_W`.
+
+### 6.2 Ports and buses
+
+Every net has two buses and is labelled on its left metal3 strap. A slot of
+the lower row and the slot above it in the upper row share a column, so the
+lower slot's bus must lie below the upper slot's. The bus order for each pair
+of rows, from the bottom up, is given below.
+
+| part | bus order from the bottom |
+|---|---|
+| below the lower row | LP, LN |
+| between the rows | TA, TB, ON, OP, ON, OP, TA, TB |
+| above the upper row | LP, LN |
+
+Over a column pair the stripes of each output run over the same total
+length (five bus pitches), as do those of each tail (one bus pitch), and
+each LO net's bus is next to one of the two rows. The gate contacts sit at
+one end of each finger. The quad's capacitance-balance row is not built yet
+and is listed in `signoff/pending`.
+
+## 7. Centroid check
+
+`checks/centroid.tcl` holds the common-centroid cells to their pattern. It
+flattens a cell of a GDS file in Magic, extracts it, and reads the device
+list of the extraction: each transistor's position and its gate, drain and
+source nets. Instance names are never read. Devices are grouped by their
+terminal nets (gate, and drain and source in either order), and a device
+with every terminal on one net is a dummy. The cell passes when every group
+shares one centroid within 2 grid steps (0.01 um) in x and in y, and a dummy
+ends every row of devices. The output names the worst pair of groups and
+their offset. `make centroid` runs it on every common-centroid cell
+(pair_cc, mirror and quad cells), and `make test` runs that target.
+
+The check's own cases (`tests/centroid.tcl`, with device lists in
+`tests/cases/centroid/`) hold offsets of 2 steps (passes) and 2.5 steps
+(fails), three groups whose worst pair must be named in both file orders, a
+row that ends in an active device, and an empty, a garbled and a missing
+device list and a missing layout, which must each fail with a message.
+
+The planted fault quad_off_centroid (`tests/faults/quad_off_centroid.patch`)
+trades the first Q1 unit of the upper row with the Q2 unit beside it. Every
+net and size stays as drawn, so LVS is clean, and the centroid check must
+fail. Sign-off builds the patched copy with `make prims` and runs
+`make centroid` there.
+
+## 8. Test cells
 
 Every primitive is built at three sizes (smallest legal, test instance,
 largest) by `layout/prim_cells.tcl` into `build/prim/CELL.gds`. Each test
 cell's schematic is written apart from its layout in `cells/prim/CELL.spice`.
 
-### 4.1 Cells
+### 8.1 Cells
 
-The test cells are listed below with their ports. A pair cell is a pair
-inside a guard ring with `dnw = 1`, whose area is the pair's bounding box.
+The test cells are listed below with their ports. A pair, mirror or quad
+cell is the primitive inside a guard ring with `dnw = 1`, whose area is the
+primitive's bounding box.
 A ring cell holds one probe finger (W 0.42 um, L 0.5 um, ports D G S), whose
 body is the well the ring taps, so that LVS checks the ring's net on a
 device body. Without an area the ring fits the probe's box. Otherwise the
@@ -178,20 +311,32 @@ probe sits 1 um inside the area's lower left corner.
 | pair_cc_min | w 0.42, nf 2, units 2, rows 1 (4 fingers a half) | DA DB GA GB S B VDD VSS |
 | pair_cc_test | w 7.5, nf 2, units 4, rows 2 (16 fingers a half, W = 120 um) | DA DB GA GB S B VDD VSS |
 | pair_cc_large | w 10, nf 2, units 4, rows 4, dummies 2 (32 fingers a half) | DA DB GA GB S B VDD VSS |
+| pair_id_min | w 0.42, nf 2, units 1, rows 1 (2 fingers a half) | DA DB GA GB S B VDD VSS |
+| pair_id_test | w 7.5, nf 2, units 8, rows 1 (16 fingers a half) | DA DB GA GB S B VDD VSS |
+| pair_id_large | w 7.5, nf 2, units 12, rows 2 (48 fingers a half) | DA DB GA GB S B VDD VSS |
+| mirror_min | w 0.42, nf 2, units 1, ratio 2 (2 and 4 fingers) | G DO S B VDD VSS |
+| mirror_test | w 7.5, nf 2, units 4, ratio 1, split 1, run 2 (8 fingers each) | G DO SR SO B VDD VSS |
+| mirror_large | w 7.5, nf 2, units 24, ratio 1, split 1, run 4 (48 fingers each) | G DO SR SO B VDD VSS |
+| quad_min | w 0.42, nf 2, units 1, rows 2 (8 fingers a switch) | TA TB LP LN OP ON B VDD VSS |
+| quad_test | w 7.5, nf 2, units 2, rows 2 (16 fingers a switch) | TA TB LP LN OP ON B VDD VSS |
+| quad_large | w 7.5, nf 2, units 6, rows 2 (48 fingers a switch) | TA TB LP LN OP ON B VDD VSS |
 | ring_min | dnw 1, area of the probe | D G S B VDD VSS |
 | ring_test | dnw 1, area 22 x 42 um | D G S B VDD VSS |
 | ring_large | dnw 1, area 150 x 100 um | D G S B VDD VSS |
 | ring_ptap_test | dnw 0, area 22 x 42 um | D G S B |
 
 pair_cc_test is the size of a micromixer input device (W = 120 um a half,
-L = 0.5 um).
+L = 0.5 um). The large sizes of the interdigitated pair, the mirror and the
+quad have 48 fingers of 7.5 um a device, the width of the micromixer's RF
+devices (M1, M2, M2c, M3). The sizing asks 42 fingers for each quad switch,
+and the quad draws multiples of 4 units.
 
-### 4.2 Area, wiring and checks
+### 8.2 Area, wiring and checks
 
 Every cell below was clean in drc (the kit's KLayout deck and Magic's full
-rules), lvs and pex in the run of section 4.3. Area is sign-off's
-CELL.area_um2 and wiring capacitance is pex's CELL.wiring_fF. Pair cells are
-extracted with parasitics = "rc", ring cells with "c". The extracted netlist
+rules), lvs and pex in the run of section 8.3. Area is sign-off's
+CELL.area_um2 and wiring capacitance is pex's CELL.wiring_fF. Pair, mirror
+and quad cells are extracted with parasitics = "rc", ring cells with "c". The extracted netlist
 of every cell, read after the run, has exactly the ports of its schematic.
 
 | cell | area um2 | wiring fF |
@@ -199,26 +344,46 @@ of every cell, read after the run, has exactly the ports of its schematic.
 | pair_cc_min | 313.11 | 64.3 |
 | pair_cc_test | 1146.6 | 333.9 |
 | pair_cc_large | 2578.6 | 820.8 |
+| pair_id_min | 260.09 | 49.4 |
+| pair_id_test | 897.61 | 255.8 |
+| pair_id_large | 2088.2 | 693.2 |
+| mirror_min | 279.88 | 55.1 |
+| mirror_test | 756.84 | 196.5 |
+| mirror_large | 2812.6 | 837.6 |
+| quad_min | 994.58 | 281.5 |
+| quad_test | 2036.5 | 646.7 |
+| quad_large | 4117.1 | 1441.1 |
 | ring_min | 110.35 | 13.9 |
 | ring_test | 1619.8 | 334.2 |
 | ring_large | 17457 | 4008.8 |
 | ring_ptap_test | 1095.1 | 0.46 |
 
-### 4.3 Row figures
+### 8.3 Row figures
 
-The row pair_cc_mismatch_pct (at most 1 %) is measured by
-`benches/prim/pair_cc.spice` on the R+C extracted pair_cc_test, with both
-gates at 1.1 V, both drains at vdd/2, and source and body at 0 V. The run
-was `signoff run signoff/primitives.toml` inside `bash .ci/run` with an empty
-HOME, on a clean clone of commit 62ca95f (2026-12-23), and ended SIGNOFF OPEN
-with the rows of the primitives not built yet pending. It gave the following
-figures.
+The rows were measured by `signoff run signoff/primitives.toml` inside
+`bash .ci/run` with an empty HOME, on a clean clone of commit a1d8c6f
+(2026-12-23), each bench on the R+C extracted test cell. The run ended
+SIGNOFF OPEN with the rows not built yet pending, caught the fault
+quad_off_centroid, and gave the following figures (each limit is at most
+1 %).
 
-| corner | I(A) mA | I(B) mA | mismatch_pct % |
-|---|---|---|---|
-| typ | 2.09963 | 2.09980 | 0.00787 |
-| ss_3v0_85c | 1.69833 | 1.69844 | 0.00647 |
-| ff_3v6_m40c | 2.63180 | 2.63206 | 0.00980 |
+| row | bench conditions | typ | ss_3v0_85c | ff_3v6_m40c |
+|---|---|---|---|---|
+| pair_cc_mismatch_pct | both gates 1.1 V, drains vdd/2, source and body 0 V | 0.00787 | 0.00647 | 0.00980 |
+| pair_id_mismatch_pct | gates 2.4 V, drains 1.8 V, source 1.2 V, body 0 V | 0.162 | 0.120 | 0.227 |
+| mirror_ratio_err_pct | 2 mA into G, DO held at V(G), SR and SO at 0 V | 0.595 | 0.519 | 0.700 |
+| quad_imbalance_pct | LP = LN = 0.9 vdd, outputs 0.8 vdd, 2 mA from each tail | 0.00386 | 0.00321 | 0.00483 |
 
-The ring cells carry no electrical row. The capacitance-balance row of the
-pair (pair_cc_cap_imbalance_pct) is not measured yet.
+The halves' currents were 2.0996 and 2.0998 mA for pair_cc at typ, 0.6547
+and 0.6536 mA for pair_id, 2.000 mA in and 2.012 mA out of the mirror, and
+2.00004 and 1.99996 mA at the quad's outputs.
+
+The mirror's error, the largest, comes from wiring that is not equal by
+construction: SR's bus lies next to the row and SO's one pitch further,
+and the reference's 2 mA reaches its drains through the G bus and straps.
+In the micromixer M1 and M2 sit on source resistors of 51.8 ohm, beside
+which this wiring is small, but the layout of the block must keep the two
+source connections equal.
+
+The ring cells carry no electrical row. The capacitance-balance rows of the
+pairs and the quad are not measured yet.
