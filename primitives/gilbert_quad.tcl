@@ -9,23 +9,13 @@ namespace eval cesmo {
     #---------------------------------------------------------- parameters ----
     proc gilbert_quad {params} {
         set me cesmo::gilbert_quad
-        set p [cesmo::lib::params $me $params {
-            {device {device nmos_hv} sky130_fd_pr__nfet_g5v0d10v5}
-            {w {um 0}}
-            {l {um 0} 0.5}
-            {nf {int 2 64} 2}
+        set p [cesmo::lib::unit_params $me $params {
             {units {int 1 32} 1}
             {rows {int 2 16} 2}
-            {dummies {int 1 2} 1}
-            {bus_w {um 0.32} 1.0}
             {ta net TA} {tb net TB} {lp net LP} {ln net LN} {op net OP}
             {on net ON}
         }]
         dict with p {}
-        cesmo::lib::check_size $me $device $w $l
-        if {$nf % 2} {
-            error "$me: nf = $nf must be even (units share their sources)"
-        }
         if {$rows % 2} {
             error "$me: rows = $rows must be even (rows pair up crossed)"
         }

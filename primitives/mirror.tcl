@@ -9,24 +9,14 @@ namespace eval cesmo {
     #---------------------------------------------------------- parameters ----
     proc mirror {params} {
         set me cesmo::mirror
-        set p [cesmo::lib::params $me $params {
-            {device {device nmos_hv} sky130_fd_pr__nfet_g5v0d10v5}
-            {w {um 0}}
-            {l {um 0} 0.5}
-            {nf {int 2 64} 2}
+        set p [cesmo::lib::unit_params $me $params {
             {units {int 1 64} 2}
             {ratio {int 1 16} 1}
             {run {int 1 16} 1}
             {split bool 0}
-            {dummies {int 1 2} 1}
-            {bus_w {um 0.32} 1.0}
             {g net G} {do net DO} {s net S} {sr net SR} {so net SO}
         }]
         dict with p {}
-        cesmo::lib::check_size $me $device $w $l
-        if {$nf % 2} {
-            error "$me: nf = $nf must be even (units share their sources)"
-        }
         if {$units % $run} {
             error "$me: units = $units is no whole number of runs of $run"
         }

@@ -49,6 +49,25 @@ namespace eval cesmo::lib {
         return $out
     }
 
+    # Checked parameters of a unit-array primitive: the device and finger
+    # entries every one takes, then its own
+    proc unit_params {me params own} {
+        set p [params $me $params [concat {
+            {device {device nmos_hv} sky130_fd_pr__nfet_g5v0d10v5}
+            {w {um 0}}
+            {l {um 0} 0.5}
+            {nf {int 2 64} 2}
+            {dummies {int 1 2} 1}
+            {bus_w {um 0.32} 1.0}
+        } $own]]
+        check_size $me [dict get $p device] [dict get $p w] [dict get $p l]
+        if {[dict get $p nf] % 2} {
+            error "$me: nf = [dict get $p nf] must be even (units share\
+                their sources)"
+        }
+        return $p
+    }
+
     proc unit_array {p} {
         dict with p {}
         set R cesmo::kit::rule
@@ -153,21 +172,11 @@ namespace eval cesmo::lib {
 namespace eval cesmo::lib {
     # Checked parameters and cell name of a two-device pair
     proc pair_setup {me params prefix units_spec} {
-        set p [params $me $params [list \
-            {device {device nmos_hv} sky130_fd_pr__nfet_g5v0d10v5} \
-            {w {um 0}} \
-            {l {um 0} 0.5} \
-            {nf {int 2 64} 2} \
+        set p [unit_params $me $params [list \
             [list units $units_spec 2] \
             {rows {int 1 16} 1} \
-            {dummies {int 1 2} 1} \
-            {bus_w {um 0.32} 1.0} \
             {da net DA} {db net DB} {ga net GA} {gb net GB} {s net S}]]
         dict with p {}
-        check_size $me $device $w $l
-        if {$nf % 2} {
-            error "$me: nf = $nf must be even (units share their sources)"
-        }
         if {$prefix eq "pair_cc" && $units % 2} {
             error "$me: units = $units must be even (rows are (ABBA)^k)"
         }
