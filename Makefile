@@ -8,10 +8,10 @@ export PDK_ROOT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TCLSH := tclsh
 
-PRIM_CELLS := pair_cc_min pair_cc_test pair_cc_large \
+PRIM_CELLS := pair_cc_min pair_cc_test pair_cc_large pair_cc_e2 \
               pair_id_min pair_id_test pair_id_large \
               mirror_min mirror_test mirror_large \
-              quad_min quad_test quad_large \
+              quad_min quad_test quad_large quad_e2 \
               ring_min ring_test ring_large ring_ptap_test
 PRIM_GDS   := $(PRIM_CELLS:%=build/prim/%.gds)
 PRIM_SRC   := $(wildcard primitives/*.tcl primitives/lib/*.tcl) layout/prim_cells.tcl
@@ -19,9 +19,9 @@ PRIM_SRC   := $(wildcard primitives/*.tcl primitives/lib/*.tcl) layout/prim_cell
 PARAMS     := build/params/micromixer.tcl build/params/micromixer.spice
 
 # cells drawn common-centroid, which the centroid check holds
-CC_CELLS   := pair_cc_min pair_cc_test pair_cc_large \
+CC_CELLS   := pair_cc_min pair_cc_test pair_cc_large pair_cc_e2 \
               mirror_min mirror_test mirror_large \
-              quad_min quad_test quad_large
+              quad_min quad_test quad_large quad_e2
 
 .PHONY: all views prims params gmid centroid signoff test
 .DELETE_ON_ERROR:

@@ -19,8 +19,9 @@ set prim_cells {
     pair_cc_min    {pair   {w 0.42 l 0.5 nf 2 units 2 rows 1}}
     pair_cc_test   {pair   {w 7.5 l 0.5 nf 2 units 4 rows 2}}
     pair_cc_large  {pair   {w 10 l 0.5 nf 2 units 4 rows 4 dummies 2}}
+    pair_cc_e2     {pair   {w 7.5 l 0.5 nf 2 units 4 rows 2 gate_ends 2}}
     pair_id_min    {pairid {w 0.42 l 0.5 nf 2 units 1 rows 1}}
-    pair_id_test   {pairid {w 7.5 l 0.5 nf 2 units 8 rows 1}}
+    pair_id_test   {pairid {w 7.5 l 0.5 nf 2 units 4 rows 2}}
     pair_id_large  {pairid {w 7.5 l 0.5 nf 2 units 12 rows 2}}
     mirror_min     {mirror {w 0.42 l 0.5 nf 2 units 1 ratio 2}}
     mirror_test    {mirror {w 7.5 l 0.5 nf 2 units 4 ratio 1 split 1 run 2}}
@@ -28,6 +29,7 @@ set prim_cells {
     quad_min       {quad   {w 0.42 l 0.5 nf 2 units 1 rows 2}}
     quad_test      {quad   {w 7.5 l 0.5 nf 2 units 2 rows 2}}
     quad_large     {quad   {w 7.5 l 0.5 nf 2 units 6 rows 2}}
+    quad_e2        {quad   {w 7.5 l 0.5 nf 2 units 2 rows 2 gate_ends 2}}
     ring_min       {ring   {dnw 1}}
     ring_test      {ring   {area {0 0 22 42} dnw 1}}
     ring_large     {ring   {area {0 0 150 100} dnw 1}}

@@ -29,6 +29,7 @@ namespace eval cesmo {
         set name "quad_[string map {sky130_fd_pr__ {}} $device]_w[$U $w]"
         append name "_l[$U $l]_nf${nf}_u${units}_r${rows}_d${dummies}"
         append name "_b[$U $bus_w]"
+        if {$gate_ends == 2} {append name _e2}
         if {$nets ne {TA TB LP LN OP ON}} {append name _[join $nets _]}
 
         if {[cesmo::lib::exists $me $name]} {return $name}
@@ -75,6 +76,6 @@ namespace eval cesmo {
         }
         cesmo::lib::unit_array [dict create w $w l $l nf $nf dummies $dummies \
             bus_w $bus_w gap 0.3 seg_gap 1.0 rows $rowlist stack $stack \
-            nets [list $ta $tb $op $on $lp $ln]]
+            ends $gate_ends nets [list $ta $tb $op $on $lp $ln]]
     }
 }

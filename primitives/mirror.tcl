@@ -36,6 +36,7 @@ namespace eval cesmo {
         set name "mirror_[string map {sky130_fd_pr__ {}} $device]_w[$U $w]"
         append name "_l[$U $l]_nf${nf}_u${units}_n${ratio}_r${run}"
         append name "_s${split}_d${dummies}_b[$U $bus_w]"
+        if {$gate_ends == 2} {append name _e2}
         set base [expr {$split ? {G DO SR SO} : {G DO S}}]
         if {$nets ne $base} {append name _[join $nets _]}
 
@@ -81,6 +82,6 @@ namespace eval cesmo {
         lappend stack {row 0 top} [list bus $g]
         cesmo::lib::unit_array [dict create w $w l $l nf $nf dummies $dummies \
             bus_w $bus_w gap 0.3 seg_gap 1.0 rows [list $row] stack $stack \
-            nets [list {*}$sources $do $g]]
+            ends $gate_ends nets [list {*}$sources $do $g]]
     }
 }

@@ -8,8 +8,32 @@
 # end slot.
 
 namespace eval cesmo::lib {
+    # Second gate contact at the slot side of a finger. The slots' stripes
+    # pass beside it, so its mcon is a single cut and its metal1 pad and the
+    # metal1 line back to the first contact are narrow enough to keep
+    # 0.14 um from them.
+    proc far_contact {xf xf1 yfar sgn yy} {
+        set R cesmo::kit::rule
+        set pc0 [$R pc_to_diff]
+        set pc1 [expr {$pc0 + [$R licon]}]
+        set pcp [$R pc_poly]
+        set at [list apply {{edge s h} {expr {$edge - $s * $h}}} $yfar $sgn]
+        set xc [expr {($xf + $xf1) / 2.0}]
+        set hc [expr {[$R licon] / 2.0}]
+        set hp [expr {$hc + [$R mcon_m1_y]}]
+        rect pc [expr {$xf + $pcp}] [{*}$at $pc0] [expr {$xf1 - $pcp}] [{*}$at $pc1]
+        rect locali $xf [{*}$at $pc0] $xf1 [{*}$at $pc1]
+        rect viali [expr {$xc - $hc}] [{*}$at $pc0] [expr {$xc + $hc}] [{*}$at $pc1]
+        rect metal1 [expr {$xc - $hp}] [{*}$at [expr {$pc0 - [$R mcon_m1_x]}]] \
+            [expr {$xc + $hp}] [{*}$at [expr {$pc1 + [$R mcon_m1_x]}]]
+        set hl [$R gate_line]
+        rect metal1 [expr {$xc - $hl}] [{*}$at $pc0] [expr {$xc + $hl}] \
+            [{*}$yy $pc0]
+    }
+
     proc finger_row {p} {
         set R cesmo::kit::rule
+        set ends 1
         dict with p {}
         set n [llength $gates]
         if {[llength $slots] != $n + 1} {
@@ -58,8 +82,10 @@ namespace eval cesmo::lib {
         for {set j 0} {$j < $n} {incr j} {
             set xf [expr {$x0 + $slot + $j * $pitch}]
             set xf1 [expr {$xf + $l}]
-            # finger, end cap, contact head
-            rect poly $xf [expr {$yfar - $sgn * [$R poly_endcap]}] \
+            # finger, end cap or far head, contact head
+            set far [expr {$ends == 2 && $j ni $dummies ? $pc1 + $pcp \
+                               : [$R poly_endcap]}]
+            rect poly $xf [expr {$yfar - $sgn * $far}] \
                 $xf1 [{*}$yy [expr {$pc1 + $pcp}]]
             rect pc [expr {$xf + $pcp}] [{*}$yy $pc0] \
                 [expr {$xf1 - $pcp}] [{*}$yy $pc1]
@@ -90,6 +116,7 @@ namespace eval cesmo::lib {
                     [{*}$yy [expr {$pc0 - [$R mcon_m1_y]}]] \
                     [expr {$xf1 - $pcp + [$R mcon_m1_x]}] \
                     [{*}$yy [expr {$pc1 + [$R mcon_m1_y]}]]
+                if {$ends == 2} {far_contact $xf $xf1 $yfar $sgn $yy}
             }
             lappend out_gates [list [lindex $gates $j] \
                 [expr {$xf + $l / 2.0}] $dummy]

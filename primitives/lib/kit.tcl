@@ -31,6 +31,7 @@ namespace eval cesmo::kit {
     dict set rules mcon_m1_y     0.03
     dict set rules m1_min        0.14  ;# met1.1
     dict set rules m1_space      0.14  ;# met1.2
+    dict set rules gate_line     0.12  ;# half width, 0.145 from a slot stripe at L = 0.5
     dict set rules via1          0.26  ;# via.1a + 2 via.4a, as Magic draws it
     dict set rules via1_m        0.03  ;# via.5a - via.4a, one direction
     dict set rules m2_space      0.14  ;# met2.2

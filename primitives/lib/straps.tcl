@@ -43,21 +43,24 @@ namespace eval cesmo::lib {
         }
     }
 
-    # Strap x ranges per side, first net nearest the array. The extra key
-    # extent holds the span of all straps.
+    # Strap x ranges per side. The first net is nearest the array on the
+    # left and farthest on the right, so each net's straps together lie as
+    # far out as any other's. The extra key extent holds the span of all.
     proc strap_columns {nets xl xr width gap} {
         set out [dict create]
+        set n [llength $nets]
+        set pitch [expr {$width + [cesmo::kit::rule m3_space]}]
         set i 0
         foreach net $nets {
-            set off [expr {$gap + $i * ($width + [cesmo::kit::rule m3_space])}]
+            set offl [expr {$gap + $i * $pitch}]
+            set offr [expr {$gap + ($n - 1 - $i) * $pitch}]
             dict set out $net left \
-                [list [expr {$xl - $off - $width}] [expr {$xl - $off}]]
+                [list [expr {$xl - $offl - $width}] [expr {$xl - $offl}]]
             dict set out $net right \
-                [list [expr {$xr + $off}] [expr {$xr + $off + $width}]]
+                [list [expr {$xr + $offr}] [expr {$xr + $offr + $width}]]
             incr i
         }
-        set n [llength $nets]
-        set off [expr {$gap + ($n - 1) * ($width + [cesmo::kit::rule m3_space])}]
+        set off [expr {$gap + ($n - 1) * $pitch}]
         dict set out extent [list [expr {$xl - $off - $width}] \
             [expr {$xr + $off + $width}]]
         return $out

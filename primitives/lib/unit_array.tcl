@@ -59,6 +59,7 @@ namespace eval cesmo::lib {
             {nf {int 2 64} 2}
             {dummies {int 1 2} 1}
             {bus_w {um 0.32} 1.0}
+            {gate_ends {int 1 2} 1}
         } $own]]
         check_size $me [dict get $p device] [dict get $p w] [dict get $p l]
         if {[dict get $p nf] % 2} {
@@ -69,6 +70,7 @@ namespace eval cesmo::lib {
     }
 
     proc unit_array {p} {
+        set ends 1
         dict with p {}
         set R cesmo::kit::rule
         set pad [expr {[$R pc_to_diff] + [$R licon] + [$R mcon_m1_y]}]
@@ -112,7 +114,7 @@ namespace eval cesmo::lib {
             foreach seg [unit_segments [lindex $rows $k] $nf $dummies] {
                 lassign $seg g sl dum
                 set info [finger_row [dict create x0 $x y0 $yd w $w l $l \
-                    gates $g slots $sl dummies $dum side $side]]
+                    gates $g slots $sl dummies $dum side $side ends $ends]]
                 set x1 [expr {max($x1, [dict get $info x1])}]
                 set x [expr {[dict get $info x1] + $seg_gap}]
                 lassign [dict get $info diff] dy0 dy1
@@ -190,6 +192,7 @@ namespace eval cesmo::lib {
         set name "${prefix}_[string map {sky130_fd_pr__ {}} $device]_w[name_um $w]"
         append name "_l[name_um $l]_nf${nf}_u${units}_r${rows}_d${dummies}"
         append name "_b[name_um $bus_w]"
+        if {$gate_ends == 2} {append name _e2}
         if {$nets ne {DA DB GA GB S}} {append name _[join $nets _]}
         return [list $p $name]
     }
@@ -219,17 +222,21 @@ namespace eval cesmo::lib {
             lappend stack {row 0 top}
             foreach net [list $ga $gb] {lappend stack [list bus $net]}
         } else {
+            # A lower slot's bus lies below the bus of the slot above it,
+            # and each net of A has the mirror of a net of B's stripes.
             for {set pr 0} {$pr < $rows_n / 2} {incr pr} {
                 if {$pr > 0} {lappend stack [list space [expr {2 * 0.3}]]}
-                foreach net [list $gb $ga] {lappend stack [list bus $net]}
+                foreach net [list $ga $gb] {lappend stack [list bus $net]}
                 lappend stack {row 1 bottom}
-                foreach net [list $s $da $db $da $s] {lappend stack [list bus $net]}
+                foreach net [list $s $da $db $da $db $s] {
+                    lappend stack [list bus $net]
+                }
                 lappend stack {row 0 top}
                 foreach net [list $ga $gb] {lappend stack [list bus $net]}
             }
         }
         unit_array [dict create w $w l $l nf $nf dummies $dummies \
             bus_w $bus_w gap 0.3 seg_gap 1.0 rows $rows stack $stack \
-            nets [list $s $da $db $ga $gb]]
+            ends $gate_ends nets [list $s $da $db $ga $gb]]
     }
 }
