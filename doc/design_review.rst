@@ -246,6 +246,34 @@ the part that will bring it while that part is not built.
        and each tail the same stripe length over a column pair.
      - LVS of quad_min, quad_test and quad_large in the sign-off run of
        commit a1d8c6f (datasheet *Cesmo layout primitives*, section 6.2).
+   * - C4
+     - A reading of the extracted pair_cc_test (commit e972ae4) found the
+       halves' wiring unequal by construction: drain A had two buses and
+       drain B one shared bus, and the GB bus lay outermost beside the
+       ring. The new capacitance bench read C(DA) 96.5 fF against C(DB)
+       90.4 fF on that layout, 6.5 % apart against a 2 % limit.
+     - high
+     - The buses between a row pair are S, DA, DB, DA, DB, S and the gate
+       buses GA, GB on both sides, so each net of A has the mirror of a
+       net of B's stripes, with the same metals and vias. The right-hand
+       straps are in the reverse order of the left-hand ones.
+     - Rows pair_cc_cap_imbalance_pct (0.16 to 0.17 %),
+       pair_id_cap_imbalance_pct (0.17 to 0.18 %) and
+       quad_cap_imbalance_pct (0.36 to 0.47 %) in the sign-off run of
+       commit ebbe333 (report *RF symmetry of the matched primitives*,
+       sections 1 and 2).
+   * - C5
+     - The pair's gates were contacted at one end only, about 35 ohm a half
+       from the GA port, which beside a 50 ohm source costs decibels of
+       noise figure in the RF devices.
+     - medium
+     - The option gate_ends = 2 contacts every active finger at both ends,
+       in the pairs, the mirror and the quad. The RF devices of the
+       micromixer are to use it.
+     - pair_cc_e2 and quad_e2 clean in drc, lvs and pex in the sign-off run
+       of commit ebbe333; the bench gate_r read 34.3 ohm a half with one
+       contact and 15.7 ohm with two (report *RF symmetry of the matched
+       primitives*, section 4).
    * - S1
      - IM2 is at 10 MHz (100 ns period). A 50 ns window with 5 mV of DC
        offset between IFP and IFN reads about 6.4 mV of false IM2 by the

@@ -11,7 +11,7 @@ kit's layer rules. No fixed kit layout is copied.
 
 Five primitives are built so far: the guard ring, the common-centroid and
 interdigitated pairs, the mirror and the Gilbert quad. The figures in
-section 8 come from the sign-off run of commit a1d8c6f (section 8.3).
+section 8 come from the sign-off run of commit ebbe333 (section 8.3).
 
 ## 1. Common conventions
 
@@ -29,7 +29,7 @@ listed below.
 | `kit.tcl` | the allowed devices with their minimum W and L, and the layout rule values the painters use |
 | `params.tcl` | the parameter checks |
 | `paint.tcl` | painting, ports, placement and the guard that deletes a half-drawn cell |
-| `finger_row.tcl` | one row of thick-oxide nMOS gate fingers on one diffusion strip |
+| `finger_row.tcl` | one row of thick-oxide nMOS gate fingers on one diffusion strip, gate contacts at one end or both |
 | `straps.tcl` | metal2 buses, metal1 stripes to them, metal3 straps across them |
 | `unit_array.tcl` | rows of matched units drawn from a bus stack, the pair cells' parameters and patterns |
 
@@ -110,11 +110,13 @@ of width `w`.
 | rows | | 1 | 1, or 2 to 16 even | rows of fingers |
 | dummies | | 1 | 1 or 2 | dummy fingers at each row end |
 | bus_w | um | 1.0 | >= 0.32 | width of the metal2 buses |
+| gate_ends | | 1 | 1 or 2 | poly contacts at one end of every active finger, or at both |
 | da db ga gb s | | DA DB GA GB S | net names, all different | drain A, drain B, gate A, gate B, common source |
 
 The cell is named
-`pair_cc_nfet_g5v0d10v5_wW_lL_nfNF_uUNITS_rROWS_dDUMMIES_bBUS_W`, with the
-five nets added when they are not the defaults.
+`pair_cc_nfet_g5v0d10v5_wW_lL_nfNF_uUNITS_rROWS_dDUMMIES_bBUS_W`, with `_e2`
+added for contacts at both ends and the five nets added when they are not
+the defaults.
 
 ### 3.2 Ports
 
@@ -148,17 +150,23 @@ of their own net, where a via1 is placed. Buses are `bus_w` wide with
 | rows | bus order from the bottom |
 |---|---|
 | 1 | DB, DA, S, row, GA, GB |
-| each pair of rows | GB, GA, lower row, S, DA, DB, DA, S, upper row, GA, GB |
+| each pair of rows | GA, GB, lower row, S, DA, DB, DA, DB, S, upper row, GA, GB |
 
-Nets with more than one bus are joined by 0.5 um metal3 straps on both sides
-of the array, 0.5 um from it, with a via2 onto every bus of their net.
-Stripes pass under other nets' buses in metal1 and straps pass over them in
-metal3.
+In a row pair the lower row's slot and the upper row's slot above it share
+a column, so the lower slot's bus lies below the upper one's, and each net
+of A has the mirror of a net of B's stripes. Nets with more than one bus are
+joined by 0.5 um metal3 straps on both sides of the array, 0.5 um from it,
+with a via2 onto every bus of their net. The order of the straps on the
+right is the reverse of that on the left. Stripes pass under other nets'
+buses in metal1 and straps pass over them in metal3.
 
-Note that in a row pair drain A has two buses and drain B one shared bus,
-and the gate contacts sit at one end of each finger only. The wiring of the
-two halves is therefore not equal by construction. The capacitance-balance
-row of the pair is not built yet and is listed in `signoff/pending`.
+With `gate_ends 2` every active finger also has a poly contact at its slot
+side: one mcon cut under a metal1 pad 0.23 um wide, joined to the first
+contact by a metal1 line 0.24 um wide along the finger, 0.145 um from the
+slots' stripes. Dummies keep one contact. A single-row pair is not
+symmetric in its drain wiring, because its drain buses lie at different
+distances from the row. The report *RF symmetry of the matched primitives*
+gives the wiring's figures.
 
 ## 4. pair_interdigitated
 
@@ -172,7 +180,8 @@ holds.
 
 Its parameters, ports, bus order and contents are those of the
 common-centroid pair (section 3), except that `units` may be odd (1 to 64)
-and the cell name begins with `pair_id_`.
+and the cell name begins with `pair_id_`. Its test instance has two rows, so
+that its drains are wired alike.
 
 ## 5. mirror
 
@@ -203,6 +212,7 @@ the output `nf x units x ratio`.
 | split | | 0 | 0 or 1 | separate sources SR and SO |
 | dummies | | 1 | 1 or 2 | dummy fingers at each end of every diffusion |
 | bus_w | um | 1.0 | >= 0.32 | width of the metal2 buses |
+| gate_ends | | 1 | 1 or 2 | poly contacts at one end of every active finger, or at both |
 | g do s sr so | | G DO S SR SO | net names, all different | gate and reference drain, output drain, common source, or the two sources with split |
 
 The reference and output run counts must not both be odd, since no order of
@@ -242,6 +252,7 @@ fingers.
 | rows | | 2 | 2 to 16, even | rows of fingers |
 | dummies | | 1 | 1 or 2 | dummy fingers at each end of every diffusion |
 | bus_w | um | 1.0 | >= 0.32 | width of the metal2 buses |
+| gate_ends | | 1 | 1 or 2 | poly contacts at one end of every active finger, or at both |
 | ta tb lp ln op on | | TA TB LP LN OP ON | net names, all different | tails, LO gates, outputs |
 
 The cell is named `quad_nfet_g5v0d10v5_wW_lL_nfNF_uUNITS_rROWS_dDUMMIES_bBUS_W`.
@@ -261,9 +272,8 @@ of rows, from the bottom up, is given below.
 
 Over a column pair the stripes of each output run over the same total
 length (five bus pitches), as do those of each tail (one bus pitch), and
-each LO net's bus is next to one of the two rows. The gate contacts sit at
-one end of each finger. The quad's capacitance-balance row is not built yet
-and is listed in `signoff/pending`.
+each LO net's bus is next to one of the two rows. The metal3 straps on the
+right are in the reverse order of those on the left.
 
 ## 7. Centroid check
 
@@ -311,8 +321,9 @@ probe sits 1 um inside the area's lower left corner.
 | pair_cc_min | w 0.42, nf 2, units 2, rows 1 (4 fingers a half) | DA DB GA GB S B VDD VSS |
 | pair_cc_test | w 7.5, nf 2, units 4, rows 2 (16 fingers a half, W = 120 um) | DA DB GA GB S B VDD VSS |
 | pair_cc_large | w 10, nf 2, units 4, rows 4, dummies 2 (32 fingers a half) | DA DB GA GB S B VDD VSS |
+| pair_cc_e2 | as pair_cc_test, gate_ends 2 | DA DB GA GB S B VDD VSS |
 | pair_id_min | w 0.42, nf 2, units 1, rows 1 (2 fingers a half) | DA DB GA GB S B VDD VSS |
-| pair_id_test | w 7.5, nf 2, units 8, rows 1 (16 fingers a half) | DA DB GA GB S B VDD VSS |
+| pair_id_test | w 7.5, nf 2, units 4, rows 2 (16 fingers a half) | DA DB GA GB S B VDD VSS |
 | pair_id_large | w 7.5, nf 2, units 12, rows 2 (48 fingers a half) | DA DB GA GB S B VDD VSS |
 | mirror_min | w 0.42, nf 2, units 1, ratio 2 (2 and 4 fingers) | G DO S B VDD VSS |
 | mirror_test | w 7.5, nf 2, units 4, ratio 1, split 1, run 2 (8 fingers each) | G DO SR SO B VDD VSS |
@@ -320,6 +331,7 @@ probe sits 1 um inside the area's lower left corner.
 | quad_min | w 0.42, nf 2, units 1, rows 2 (8 fingers a switch) | TA TB LP LN OP ON B VDD VSS |
 | quad_test | w 7.5, nf 2, units 2, rows 2 (16 fingers a switch) | TA TB LP LN OP ON B VDD VSS |
 | quad_large | w 7.5, nf 2, units 6, rows 2 (48 fingers a switch) | TA TB LP LN OP ON B VDD VSS |
+| quad_e2 | as quad_test, gate_ends 2 | TA TB LP LN OP ON B VDD VSS |
 | ring_min | dnw 1, area of the probe | D G S B VDD VSS |
 | ring_test | dnw 1, area 22 x 42 um | D G S B VDD VSS |
 | ring_large | dnw 1, area 150 x 100 um | D G S B VDD VSS |
@@ -342,17 +354,19 @@ of every cell, read after the run, has exactly the ports of its schematic.
 | cell | area um2 | wiring fF |
 |---|---|---|
 | pair_cc_min | 313.11 | 64.3 |
-| pair_cc_test | 1146.6 | 333.9 |
-| pair_cc_large | 2578.6 | 820.8 |
+| pair_cc_test | 1248.2 | 362.8 |
+| pair_cc_large | 2666.9 | 851.5 |
+| pair_cc_e2 | 1248.2 | 407.7 |
 | pair_id_min | 260.09 | 49.4 |
-| pair_id_test | 897.61 | 255.8 |
-| pair_id_large | 2088.2 | 693.2 |
+| pair_id_test | 1248.2 | 363.9 |
+| pair_id_large | 2222.8 | 733.2 |
 | mirror_min | 279.88 | 55.1 |
 | mirror_test | 756.84 | 196.5 |
 | mirror_large | 2812.6 | 837.6 |
-| quad_min | 994.58 | 281.5 |
+| quad_min | 994.58 | 281.7 |
 | quad_test | 2036.5 | 646.7 |
-| quad_large | 4117.1 | 1441.1 |
+| quad_large | 4117.1 | 1441.2 |
+| quad_e2 | 2036.5 | 736.9 |
 | ring_min | 110.35 | 13.9 |
 | ring_test | 1619.8 | 334.2 |
 | ring_large | 17457 | 4008.8 |
@@ -361,22 +375,27 @@ of every cell, read after the run, has exactly the ports of its schematic.
 ### 8.3 Row figures
 
 The rows were measured by `signoff run signoff/primitives.toml` inside
-`bash .ci/run` with an empty HOME, on a clean clone of commit a1d8c6f
+`bash .ci/run` with an empty HOME, on a clean clone of commit ebbe333
 (2026-12-23), each bench on the R+C extracted test cell. The run ended
-SIGNOFF OPEN with the rows not built yet pending, caught the fault
-quad_off_centroid, and gave the following figures (each limit is at most
-1 %).
+SIGNOFF OPEN with the rows not built yet pending, and caught the fault
+quad_off_centroid. The current rows have a limit of 1 % and the
+capacitance rows one of 2 %. The run gave the following figures.
 
 | row | bench conditions | typ | ss_3v0_85c | ff_3v6_m40c |
 |---|---|---|---|---|
-| pair_cc_mismatch_pct | both gates 1.1 V, drains vdd/2, source and body 0 V | 0.00787 | 0.00647 | 0.00980 |
-| pair_id_mismatch_pct | gates 2.4 V, drains 1.8 V, source 1.2 V, body 0 V | 0.162 | 0.120 | 0.227 |
+| pair_cc_mismatch_pct | both gates 1.1 V, drains vdd/2, source and body 0 V | 0.00179 | 0.00148 | 0.00223 |
+| pair_cc_cap_imbalance_pct | the same bias, .ac at 100 MHz | 0.166 | 0.172 | 0.160 |
+| pair_id_mismatch_pct | gates 2.4 V, drains 1.8 V, source 1.2 V, body 0 V | 0.00176 | 0.00129 | 0.00244 |
+| pair_id_cap_imbalance_pct | the same bias, .ac at 100 MHz | 0.176 | 0.179 | 0.172 |
 | mirror_ratio_err_pct | 2 mA into G, DO held at V(G), SR and SO at 0 V | 0.595 | 0.519 | 0.700 |
 | quad_imbalance_pct | LP = LN = 0.9 vdd, outputs 0.8 vdd, 2 mA from each tail | 0.00386 | 0.00321 | 0.00483 |
+| quad_cap_imbalance_pct | a second quad_test, tails at 0.5 vdd, .ac at 100 MHz | 0.409 | 0.357 | 0.471 |
 
-The halves' currents were 2.0996 and 2.0998 mA for pair_cc at typ, 0.6547
-and 0.6536 mA for pair_id, 2.000 mA in and 2.012 mA out of the mirror, and
-2.00004 and 1.99996 mA at the quad's outputs.
+The halves' currents at typ were 2.0979 and 2.0979 mA for pair_cc, 0.6527
+and 0.6527 mA for pair_id, 2.000 mA in and 2.012 mA out of the mirror, and
+2.00004 and 1.99996 mA at the quad's outputs. The port capacitances behind
+the capacitance rows, and the gate resistance of pair_cc_test and
+pair_cc_e2, are in the report *RF symmetry of the matched primitives*.
 
 The mirror's error, the largest, comes from wiring that is not equal by
 construction: SR's bus lies next to the row and SO's one pitch further,
@@ -385,5 +404,4 @@ In the micromixer M1 and M2 sit on source resistors of 51.8 ohm, beside
 which this wiring is small, but the layout of the block must keep the two
 source connections equal.
 
-The ring cells carry no electrical row. The capacitance-balance rows of the
-pairs and the quad are not measured yet.
+The ring cells carry no electrical row.
