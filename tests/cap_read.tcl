@@ -3,17 +3,12 @@
 #------------------------------------------------------------------------------
 
 set root [pwd]
+set prefix cap_read
+source [file join $root tests lib.tcl]
 source [file join $root sizing gmid_run.tcl]
 set work [file join $root build tests cap_read]
 file delete -force $work
 file mkdir $work
-set ncases 0
-
-proc report {name result} {
-    global ncases
-    incr ncases
-    puts "case cap_read_$name $result"
-}
 
 # The port-capacitance loop of a bench, from its foreach line to its end
 proc bench_loop {path} {

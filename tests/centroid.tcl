@@ -3,15 +3,10 @@
 #------------------------------------------------------------------------------
 
 set root [pwd]
+set prefix centroid
+source [file join $root tests lib.tcl]
 source [file join $root checks centroid.tcl]
 set cases [file join $root tests cases centroid]
-set ncases 0
-
-proc report {name result} {
-    global ncases
-    incr ncases
-    puts "case centroid_$name $result"
-}
 
 # Pass flag and text of the check on one device list
 proc run_ext {path} {

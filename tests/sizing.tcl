@@ -3,6 +3,8 @@
 #------------------------------------------------------------------------------
 
 set root [pwd]
+set prefix sizing
+source [file join $root tests lib.tcl]
 source [file join $root sizing micromixer.tcl]
 source [file join $root sizing gmid_run.tcl]
 source [file join $root tests cases sizing.tcl]
@@ -10,13 +12,6 @@ source [file join $root tests cases sizing.tcl]
 set work [file join $root build tests sizing]
 file delete -force $work
 file mkdir $work
-set ncases 0
-
-proc report {name result} {
-    global ncases
-    incr ncases
-    puts "case sizing_$name $result"
-}
 
 # Relative agreement; a factor of 2 either way never passes
 proc within {value ref tol} {
