@@ -23,7 +23,7 @@ CC_CELLS   := pair_cc_min pair_cc_test pair_cc_large pair_cc_e2 \
               mirror_min mirror_test mirror_large \
               quad_min quad_test quad_large quad_e2
 
-.PHONY: all views prims params gmid centroid signoff test
+.PHONY: all views prims params gmid centroid rings signoff test
 .DELETE_ON_ERROR:
 
 all: views signoff
@@ -51,6 +51,14 @@ centroid: prims
 	    $(TCLSH) checks/centroid.tcl -gds build/prim/$$c.gds -cell $$c || fail=1; \
 	done; exit $$fail
 
+#----------------------------------------------------------------- rings ----
+
+# Every test cell is read before the target fails.
+rings: prims
+	@fail=0; for c in $(PRIM_CELLS); do \
+	    $(TCLSH) checks/rings.tcl -gds build/prim/$$c.gds -cell $$c || fail=1; \
+	done; exit $$fail
+
 #---------------------------------------------------------------- sizing ----
 
 # One run writes both forms of the parameter file.
@@ -75,6 +83,7 @@ signoff: views
 test:
 	$(TCLSH) tests/run-all
 	$(MAKE) centroid
+	$(MAKE) rings
 	$(MAKE) all
 	@echo "== signoff/pending"
 	@cat signoff/pending
