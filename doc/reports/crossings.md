@@ -1,0 +1,48 @@
+# Crossings of the corner ranges
+
+Before a block's corners count as closed, its shortest benches run once at
+the crossings of the specification's ranges that its three corners leave
+out: slow devices cold at both supply ends, fast devices hot at the low
+supply, and resistors and capacitors skewed against the transistors. A row
+that misses at a crossing is mended and the crossing kept as a corner, or
+listed in `signoff/pending`.
+
+## 1. Primitives
+
+The primitive benches were run with `signoff sim build/crossings.toml BENCH`
+on the R+C extracted test cells at commit ad7b3bf (2026-12-23). The
+configuration `build/crossings.toml` is a scratch copy of
+`signoff/primitives.toml` without its faults, with the five corners below
+added, and is not committed.
+
+| corner | process | vdd V | temp C | R and C |
+|---|---|---|---|---|
+| ss_m40c_3v0 | ss | 3.0 | -40 | nominal |
+| ss_m40c_3v6 | ss | 3.6 | -40 | nominal |
+| ff_85c_3v0 | ff | 3.0 | 85 | nominal |
+| ss_3v0_85c_rc_low | ss | 3.0 | 85 | low |
+| ff_3v6_m40c_rc_high | ff | 3.6 | -40 | high |
+
+The rows read as follows (%, with the three specification corners for
+comparison). Every row holds at every crossing.
+
+| row (limit) | typ | ss_3v0_85c | ff_3v6_m40c | ss_m40c_3v0 | ss_m40c_3v6 | ff_85c_3v0 | ss rc low | ff rc high |
+|---|---|---|---|---|---|---|---|---|
+| pair_cc_mismatch_pct (1) | 0.0018 | 0.0015 | 0.0022 | 0.0013 | 0.0012 | 0.0024 | 0.0015 | 0.0022 |
+| pair_cc_cap_imbalance_pct (2) | 0.166 | 0.172 | 0.160 | 0.170 | 0.170 | 0.163 | 0.172 | 0.160 |
+| pair_id_mismatch_pct (1) | 0.0018 | 0.0013 | 0.0024 | 0.0004 | 0.0004 | 0.0032 | 0.0013 | 0.0024 |
+| pair_id_cap_imbalance_pct (2) | 0.176 | 0.179 | 0.172 | 0.178 | 0.178 | 0.172 | 0.179 | 0.172 |
+| mirror_ratio_err_pct (1) | 0.595 | 0.519 | 0.700 | 0.662 | 0.662 | 0.550 | 0.519 | 0.700 |
+| quad_imbalance_pct (1) | 0.0039 | 0.0032 | 0.0048 | 0.0036 | 0.0038 | 0.0040 | 0.0032 | 0.0048 |
+| quad_cap_imbalance_pct (2) | 0.409 | 0.357 | 0.471 | 0.319 | 0.436 | 0.389 | 0.357 | 0.471 |
+
+These cells hold no resistor or capacitor device, and the extracted wiring
+does not follow the kit's R and C corners, so the skewed corners read the
+same as their unskewed ones. The pair_id and mirror benches bias their cells
+from fixed voltages or currents, so their two ss -40 C crossings agree. The
+pair_id bench at ss and -40 C runs its halves at 0.103 mA, a sixth of typ,
+because its gate-source voltage is held at 1.2 V.
+
+The resistor array, MIM array and shielded route are not built yet, so their
+rows' crossings stand in `signoff/pending` under
+`brief:study:crossings:primitives`.
