@@ -30,6 +30,9 @@ set prim_cells {
     quad_test      {quad   {w 7.5 l 0.5 nf 2 units 2 rows 2}}
     quad_large     {quad   {w 7.5 l 0.5 nf 2 units 6 rows 2}}
     quad_e2        {quad   {w 7.5 l 0.5 nf 2 units 2 rows 2 gate_ends 2}}
+    mim_min        {mim    {w 2 units_a 1}}
+    mim_test       {mim    {w 20 units_a 4 units_b 2}}
+    mim_large      {mim    {w 30 units_a 12 cols 4}}
     ring_min       {ring   {dnw 1}}
     ring_test      {ring   {area {0 0 22 42} dnw 1}}
     ring_large     {ring   {area {0 0 150 100} dnw 1}}
@@ -44,12 +47,14 @@ proc copy_ports {cell} {
     }
 }
 
-# Matched devices in a deep n-well guard ring
-proc build_in_ring {top proc params} {
+# A primitive in its guard ring: matched devices over a deep n-well, the
+# passives in a plain p-tap ring to VSS
+proc build_in_ring {top proc params {dnw 1}} {
     set cell [cesmo::$proc $params]
     magic::load $cell
     set area [cesmo::lib::bbox]
-    set ring [cesmo::guard_ring [list area $area dnw 1]]
+    set net [expr {$dnw ? "B" : "VSS"}]
+    set ring [cesmo::guard_ring [list area $area dnw $dnw tap_net $net]]
     cesmo::lib::begin_cell build_in_ring $top
     cesmo::lib::place $cell 0 0
     cesmo::lib::place $ring 0 0
@@ -61,6 +66,7 @@ proc build_pair   {top params} {build_in_ring $top pair_common_centroid $params}
 proc build_pairid {top params} {build_in_ring $top pair_interdigitated $params}
 proc build_mirror {top params} {build_in_ring $top mirror $params}
 proc build_quad   {top params} {build_in_ring $top gilbert_quad $params}
+proc build_mim    {top params} {build_in_ring $top mim_array $params 0}
 
 # Minimum nMOS probe for the ring cells. Its body is the well that the
 # ring taps, so LVS of a ring cell checks the ring net on a device body.

@@ -67,4 +67,12 @@ set cases {
     {quad_nets_equal            gilbert_quad         {w 1 op X on X}                             "must differ"}
     {quad_w_missing             gilbert_quad         {l 0.5}                                     "parameter 'w' is missing"}
     {quad_garbled_odd_dict      gilbert_quad         {w 1 l}                                     "must be a dict"}
+    {mim_draws_at_w_min         mim_array            {w 2}                                       draws}
+    {mim_w_just_under_min       mim_array            {w 1.995}                                   "under its minimum 2 um"}
+    {mim_w_just_over_max        mim_array            {w 30.005}                                  "over the kit's 30 um unit"}
+    {mim_draws_ratio            mim_array            {w 2 units_a 2 units_b 1}                   draws}
+    {mim_no_symmetric_order     mim_array            {w 2 units_a 1 units_b 1}                   "no symmetric order"}
+    {mim_rows_not_whole         mim_array            {w 2 units_a 5 cols 2}                      "do not fill whole rows"}
+    {mim_nets_equal             mim_array            {w 2 units_b 2 a X b X}                     "must differ"}
+    {mim_device_nfet            mim_array            {w 2 device sky130_fd_pr__nfet_g5v0d10v5}   "this primitive draws only mim"}
 }
