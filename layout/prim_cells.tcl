@@ -33,6 +33,9 @@ set prim_cells {
     mim_min        {mim    {w 2 units_a 1}}
     mim_test       {mim    {w 20 units_a 4 units_b 2}}
     mim_large      {mim    {w 30 units_a 12 cols 4}}
+    res_min        {res    {device sky130_fd_pr__res_xhigh_po_0p35 l 0.51 units_a 1 units_b 2}}
+    res_test       {res    {device sky130_fd_pr__res_xhigh_po_1p41 l 4 units_a 4 units_b 2}}
+    res_large      {res    {device sky130_fd_pr__res_xhigh_po_5p73 l 2.26 units_a 16 units_b 2}}
     ring_min       {ring   {dnw 1}}
     ring_test      {ring   {area {0 0 22 42} dnw 1}}
     ring_large     {ring   {area {0 0 150 100} dnw 1}}
@@ -67,6 +70,7 @@ proc build_pairid {top params} {build_in_ring $top pair_interdigitated $params}
 proc build_mirror {top params} {build_in_ring $top mirror $params}
 proc build_quad   {top params} {build_in_ring $top gilbert_quad $params}
 proc build_mim    {top params} {build_in_ring $top mim_array $params 0}
+proc build_res    {top params} {build_in_ring $top res_array $params 0}
 
 # Minimum nMOS probe for the ring cells. Its body is the well that the
 # ring taps, so LVS of a ring cell checks the ring net on a device body.

@@ -63,20 +63,6 @@ namespace eval cesmo {
         return $m4
     }
 
-    # Order of A and B read the same from both ends, B spread evenly
-    proc mim_order {na nb} {
-        set total [expr {$na + $nb}]
-        set half [expr {$total / 2}]
-        set middle {}
-        if {$total % 2} {set middle [expr {$na % 2 ? "A" : "B"}]}
-        set hb [expr {$nb / 2}]
-        set order [lrepeat $half A]
-        for {set i 0} {$i < $hb} {incr i} {
-            lset order [expr {int(($i + 0.5) * $half / double($hb))}] B
-        }
-        return [concat $order $middle [lreverse $order]]
-    }
-
     #------------------------------------------------------- large units ----
     proc mim_array_single {p} {
         dict with p {}
@@ -101,7 +87,8 @@ namespace eval cesmo {
         dict with p {}
         set gx 2.0
         set gy 5.0
-        set order [concat D [mim_order $units_a $units_b] D]
+        set order [concat D [string map {S B F A} \
+            [cesmo::lib::symmetric_order $units_b $units_a]] D]
         set n [llength $order]
         set px [expr {$w + $gx}]
         set py [expr {$w + $gy}]

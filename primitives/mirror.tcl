@@ -43,24 +43,9 @@ namespace eval cesmo {
         if {[cesmo::lib::exists $me $name]} {return $name}
         cesmo::lib::begin_cell $me $name
         return [cesmo::lib::guarded $name {
-            cesmo::mirror_draw $name $p [mirror_order $rr $ro]
+            cesmo::mirror_draw $name $p \
+                [string map {S R F O} [cesmo::lib::symmetric_order $rr $ro]]
         }]
-    }
-
-    # Runs of R and O in an order that reads the same from both ends, the
-    # R runs spread evenly over each half
-    proc mirror_order {rr ro} {
-        set total [expr {$rr + $ro}]
-        set half [expr {$total / 2}]
-        set middle {}
-        if {$total % 2} {set middle [expr {$rr % 2 ? "R" : "O"}]}
-        set hr [expr {$rr / 2}]
-        set order [lrepeat $half O]
-        for {set i 0} {$i < $hr} {incr i} {
-            set k [expr {int(($i + 0.5) * $half / double($hr))}]
-            lset order $k R
-        }
-        return [concat $order $middle [lreverse $order]]
     }
 
     #------------------------------------------------------------- drawing ----

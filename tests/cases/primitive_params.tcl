@@ -75,4 +75,11 @@ set cases {
     {mim_rows_not_whole         mim_array            {w 2 units_a 5 cols 2}                      "do not fill whole rows"}
     {mim_nets_equal             mim_array            {w 2 units_b 2 a X b X}                     "must differ"}
     {mim_device_nfet            mim_array            {w 2 device sky130_fd_pr__nfet_g5v0d10v5}   "this primitive draws only mim"}
+    {res_draws_at_l_min         res_array            {l 0.51}                                    draws}
+    {res_l_just_under_min       res_array            {l 0.505}                                   "under its minimum 0.51 um"}
+    {res_draws_wide             res_array            {device sky130_fd_pr__res_xhigh_po_5p73 l 1 units_a 2}  draws}
+    {res_no_symmetric_order     res_array            {l 1 units_a 1 units_b 1}                   "no symmetric order"}
+    {res_nets_equal             res_array            {l 1 a1 X b2 X}                             "must differ"}
+    {res_device_nfet            res_array            {l 1 device sky130_fd_pr__nfet_g5v0d10v5}   "this primitive draws only res_xhigh"}
+    {res_l_missing              res_array            {units_a 2}                                 "parameter 'l' is missing"}
 }

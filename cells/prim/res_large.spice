@@ -1,0 +1,25 @@
+*------------------------------------------------------------------------------
+* res_large.spice  Resistor array test cell 16:2 units, large size
+*------------------------------------------------------------------------------
+
+* The dummy unit at each end, its heads tied together, is left out.
+.subckt res_large A1 A2 B1 B2 VSS
+XA1 A1 A2 VSS sky130_fd_pr__res_xhigh_po_5p73 l=2.26
+XA2 A1 A2 VSS sky130_fd_pr__res_xhigh_po_5p73 l=2.26
+XA3 A1 A2 VSS sky130_fd_pr__res_xhigh_po_5p73 l=2.26
+XA4 A1 A2 VSS sky130_fd_pr__res_xhigh_po_5p73 l=2.26
+XA5 A1 A2 VSS sky130_fd_pr__res_xhigh_po_5p73 l=2.26
+XA6 A1 A2 VSS sky130_fd_pr__res_xhigh_po_5p73 l=2.26
+XA7 A1 A2 VSS sky130_fd_pr__res_xhigh_po_5p73 l=2.26
+XA8 A1 A2 VSS sky130_fd_pr__res_xhigh_po_5p73 l=2.26
+XA9 A1 A2 VSS sky130_fd_pr__res_xhigh_po_5p73 l=2.26
+XA10 A1 A2 VSS sky130_fd_pr__res_xhigh_po_5p73 l=2.26
+XA11 A1 A2 VSS sky130_fd_pr__res_xhigh_po_5p73 l=2.26
+XA12 A1 A2 VSS sky130_fd_pr__res_xhigh_po_5p73 l=2.26
+XA13 A1 A2 VSS sky130_fd_pr__res_xhigh_po_5p73 l=2.26
+XA14 A1 A2 VSS sky130_fd_pr__res_xhigh_po_5p73 l=2.26
+XA15 A1 A2 VSS sky130_fd_pr__res_xhigh_po_5p73 l=2.26
+XA16 A1 A2 VSS sky130_fd_pr__res_xhigh_po_5p73 l=2.26
+XB1 B1 B2 VSS sky130_fd_pr__res_xhigh_po_5p73 l=2.26
+XB2 B1 B2 VSS sky130_fd_pr__res_xhigh_po_5p73 l=2.26
+.ends

@@ -1,0 +1,10 @@
+*------------------------------------------------------------------------------
+* res_min.spice  Resistor array test cell 1:2 units, min size
+*------------------------------------------------------------------------------
+
+* The dummy unit at each end, its heads tied together, is left out.
+.subckt res_min A1 A2 B1 B2 VSS
+XA1 A1 A2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=0.51
+XB1 B1 B2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=0.51
+XB2 B1 B2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=0.51
+.ends
