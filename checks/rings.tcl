@@ -12,7 +12,7 @@ namespace eval rings {
     variable ptap  {psubdiff psubdiffcont mvpsubdiff mvpsubdiffcont}
     variable nwell {nwell}
     variable fets  {nmos mvnmos nnmos mvnnmos pmos mvpmos}
-    variable res   {uhrpoly xhrpoly}
+    variable res   {xpolyres uhrpoly xhrpoly}
     variable mim   {mimcap mimcap2}
 }
 

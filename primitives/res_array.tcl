@@ -16,7 +16,7 @@ namespace eval cesmo {
         set p [cesmo::lib::params $me $params {
             {device {device res_xhigh} sky130_fd_pr__res_xhigh_po_1p41}
             {l {um 0.51}}
-            {units_a {int 1 64} 1}
+            {units_a {int 1 64} 2}
             {units_b {int 1 64} 1}
             {bus_w {um 0.32} 1.0}
             {a1 net A1} {a2 net A2} {b1 net B1} {b2 net B2}
