@@ -14,6 +14,7 @@ PRIM_CELLS := pair_cc_min pair_cc_test pair_cc_large pair_cc_e2 \
               quad_min quad_test quad_large quad_e2 \
               mim_min mim_test mim_large \
               res_min res_test res_large \
+              route_min route_test route_large \
               ring_min ring_test ring_large ring_ptap_test
 PRIM_GDS   := $(PRIM_CELLS:%=build/prim/%.gds)
 PRIM_SRC   := $(wildcard primitives/*.tcl primitives/lib/*.tcl) layout/prim_cells.tcl

@@ -36,6 +36,9 @@ set prim_cells {
     res_min        {res    {device sky130_fd_pr__res_xhigh_po_0p35 l 0.51 units_a 1 units_b 2}}
     res_test       {res    {device sky130_fd_pr__res_xhigh_po_1p41 l 4 units_a 4 units_b 2}}
     res_large      {res    {device sky130_fd_pr__res_xhigh_po_5p73 l 2.26 units_a 16 units_b 2}}
+    route_min      {route  {path {0 0 10 0}}}
+    route_test     {route  {path {0 0 40 0 40 20 0 20}}}
+    route_large    {route  {path {0 0 150 0 150 40 0 40}}}
     ring_min       {ring   {dnw 1}}
     ring_test      {ring   {area {0 0 22 42} dnw 1}}
     ring_large     {ring   {area {0 0 150 100} dnw 1}}
@@ -53,7 +56,7 @@ proc copy_ports {cell} {
 # A primitive in its guard ring: matched devices over a deep n-well, the
 # passives in a plain p-tap ring to VSS
 proc build_in_ring {top proc params {dnw 1}} {
-    set cell [cesmo::$proc $params]
+    set cell [expr {[llength $params] ? [cesmo::$proc $params] : $proc}]
     magic::load $cell
     set area [cesmo::lib::bbox]
     set net [expr {$dnw ? "B" : "VSS"}]
@@ -71,6 +74,48 @@ proc build_mirror {top params} {build_in_ring $top mirror $params}
 proc build_quad   {top params} {build_in_ring $top gilbert_quad $params}
 proc build_mim    {top params} {build_in_ring $top mim_array $params 0}
 proc build_res    {top params} {build_in_ring $top res_array $params 0}
+# Route in a p-tap ring, with a probe MIM from each line to the shield so
+# that LVS has a device on every net: P's beyond its start, N's beyond its
+# end, each 4 um out on a 3 um pad, its top plate tied to the nearer shield.
+proc build_route {top params} {
+    set cell [cesmo::diff_route $params]
+    set path [dict get $params path]
+    set w 0.8
+    set pitch 1.6
+    cesmo::lib::begin_cell build_route ${top}_core
+    cesmo::lib::place $cell 0 0
+    set ports [cesmo::lib::ports_of $cell]
+    set last [expr {[llength $path] - 2}]
+    foreach {net i j} [list P 0 2 N $last [expr {$last - 2}]] {
+        lassign [lrange $path $i [expr {$i + 1}]] ex ey
+        lassign [lrange $path $j [expr {$j + 1}]] ox oy
+        # outward direction at this end, its left normal
+        set dx [expr {$ex > $ox ? 1 : ($ex < $ox ? -1 : 0)}]
+        set dy [expr {$ey > $oy ? 1 : ($ey < $oy ? -1 : 0)}]
+        lassign [lrange [dict get $ports $net] 1 4] x0 y0 x1 y1
+        set cx [expr {($x0 + $x1) / 2.0}]
+        set cy [expr {($y0 + $y1) / 2.0}]
+        set off [expr {($cx - $ex) * (-$dy) + ($cy - $ey) * $dx}]
+        set sgn [expr {$off > 0 ? 1 : -1}]
+        set sx [expr {$ex + $sgn * 1.5 * $pitch * (-$dy)}]
+        set sy [expr {$ey + $sgn * 1.5 * $pitch * $dx}]
+        set px [expr {$cx + 5.5 * $dx}]
+        set py [expr {$cy + 5.5 * $dy}]
+        cesmo::lib::track metal3 [list $cx $cy] [list $px $py] $w
+        cesmo::lib::rect metal3 [expr {$px - 1.5}] [expr {$py - 1.5}] \
+            [expr {$px + 1.5}] [expr {$py + 1.5}]
+        cesmo::lib::mim_unit [expr {$px - 1.0}] [expr {$py - 1.0}] 2.0
+        # top plate back to the shield's end on metal4
+        set kx [expr {$px + ($sx - $cx) * abs($dy)}]
+        set ky [expr {$py + ($sy - $cy) * abs($dx)}]
+        cesmo::lib::track metal4 [list $px $py] [list $kx $ky] 0.6
+        cesmo::lib::track metal4 [list $kx $ky] [list $sx $sy] 0.6
+        cesmo::lib::rect via3 [expr {$sx - 0.16}] [expr {$sy - 0.16}] \
+            [expr {$sx + 0.16}] [expr {$sy + 0.16}]
+    }
+    copy_ports $cell
+    build_in_ring $top ${top}_core {} 0
+}
 
 # Minimum nMOS probe for the ring cells. Its body is the well that the
 # ring taps, so LVS of a ring cell checks the ring net on a device body.

@@ -48,21 +48,6 @@ namespace eval cesmo {
         }]
     }
 
-    #--------------------------------------------------------------- units ----
-    # One unit with its lower left mimcap corner at (x, y); the top plate's
-    # metal4 box is returned.
-    proc mim_unit {x y w} {
-        set x1 [expr {$x + $w}]
-        set y1 [expr {$y + $w}]
-        cesmo::lib::rect mimcap $x $y $x1 $y1
-        cesmo::lib::rect mimcapcontact [expr {$x + 0.2}] [expr {$y + 0.2}] \
-            [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
-        set m4 [list [expr {$x + 0.195}] [expr {$y + 0.195}] \
-                     [expr {$x1 - 0.195}] [expr {$y1 - 0.195}]]
-        cesmo::lib::rect metal4 {*}$m4
-        return $m4
-    }
-
     #------------------------------------------------------- large units ----
     proc mim_array_single {p} {
         dict with p {}
@@ -71,7 +56,7 @@ namespace eval cesmo {
         set pitch [expr {$w + $gap}]
         for {set r 0} {$r < $rows} {incr r} {
             for {set c 0} {$c < $cols} {incr c} {
-                mim_unit [expr {$c * $pitch}] [expr {$r * $pitch}] $w
+                cesmo::lib::mim_unit [expr {$c * $pitch}] [expr {$r * $pitch}] $w
             }
         }
         set xr [expr {($cols - 1) * $pitch + $w}]
@@ -113,7 +98,7 @@ namespace eval cesmo {
                 mim_dummy $x 0 $w
                 continue
             }
-            set m4 [mim_unit $x 0 $w]
+            set m4 [cesmo::lib::mim_unit $x 0 $w]
             set xc [expr {$x + $w / 2.0}]
             if {$u eq "A"} {
                 cesmo::lib::rect metal4 [expr {$xc - 0.3}] [lindex $m4 3] \
@@ -144,7 +129,7 @@ namespace eval cesmo {
 
     # Dummy unit whose top plate is tied to the sheet beside it
     proc mim_dummy {x y w} {
-        set m4 [mim_unit $x $y $w]
+        set m4 [cesmo::lib::mim_unit $x $y $w]
         set yc [expr {$y + $w / 2.0}]
         set xe [expr {$x + $w}]
         cesmo::lib::rect metal4 [lindex $m4 2] [expr {$yc - 0.3}] \

@@ -109,4 +109,13 @@ namespace eval cesmo::lib {
         magic::select clear
         return $b
     }
+
+    # Rectangle of a track from a to b (points), width w, corners filled
+    proc track {layer a b w} {
+        lassign $a x0 y0
+        lassign $b x1 y1
+        set h [expr {$w / 2.0}]
+        rect $layer [expr {min($x0, $x1) - $h}] [expr {min($y0, $y1) - $h}] \
+            [expr {max($x0, $x1) + $h}] [expr {max($y0, $y1) + $h}]
+    }
 }

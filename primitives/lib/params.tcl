@@ -9,6 +9,7 @@
 #   bool              0 or 1
 #   {device CLASS..}  kit device whose class is one of CLASS
 #   rect              {x0 y0 x1 y1} (um), x0 < x1 and y0 < y1
+#   points            {x0 y0 x1 y1 ...} (um), two points or more
 #   {enum V..}        one of the words V
 
 namespace eval cesmo::lib {
@@ -110,6 +111,20 @@ namespace eval cesmo::lib {
                 if {$x0 >= $x1 || $y0 >= $y1} {
                     error "$caller: parameter '$name' = '$value' is empty or\
                         turned over (needs x0 < x1 and y0 < y1)"
+                }
+                return $value
+            }
+            points {
+                if {[catch {llength $value} n] || $n < 4 || $n % 2} {
+                    error "$caller: parameter '$name' = '$value' is not a\
+                        list of two or more points x y"
+                }
+                foreach v $value {
+                    if {![string is double -strict $v]
+                        || [string match -nocase *n* $v]} {
+                        error "$caller: parameter '$name' holds '$v', not a\
+                            number of um"
+                    }
                 }
                 return $value
             }

@@ -1,0 +1,10 @@
+*------------------------------------------------------------------------------
+* route_large.spice  Shielded differential route test cell, large size
+*------------------------------------------------------------------------------
+
+* The wiring of P, N and the shield S holds no device; a 2 um probe MIM
+* from each line to the shield gives LVS one on every net.
+.subckt route_large P N S VSS
+XCP S P sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCN S N sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+.ends
