@@ -82,4 +82,13 @@ set cases {
     {res_nets_equal             res_array            {l 1 a1 X b2 X}                             "must differ"}
     {res_device_nfet            res_array            {l 1 device sky130_fd_pr__nfet_g5v0d10v5}   "this primitive draws only res_xhigh"}
     {res_l_missing              res_array            {units_a 2}                                 "parameter 'l' is missing"}
+    {route_draws_straight       diff_route           {path {0 0 10 0}}                           draws}
+    {route_draws_u              diff_route           {path {0 0 20 0 20 12 0 12}}                draws}
+    {route_path_one_point       diff_route           {path {0 0}}                                "not a list of two or more points"}
+    {route_path_odd             diff_route           {path {0 0 10}}                             "not a list of two or more points"}
+    {route_path_not_number      diff_route           {path {0 0 ten 0}}                          "holds 'ten', not a number of um"}
+    {route_diagonal             diff_route           {path {0 0 10 10}}                          "neither along x nor along y"}
+    {route_segment_short        diff_route           {path {0 0 9.995 0}}                        "under 10 um"}
+    {route_w_just_under_min     diff_route           {path {0 0 10 0} w 0.395}                   "under its minimum 0.4 um"}
+    {route_nets_equal           diff_route           {path {0 0 10 0} plus X minus X}            "must differ"}
 }
