@@ -61,8 +61,11 @@ the part that will bring it while that part is not built.
      - LVS of ring_min, ring_test, ring_large, ring_ptap_test and the three
        pair_cc cells in the sign-off run of commit 62ca95f, whose extracted
        netlists have exactly the ports of their schematics (datasheet
-       *Cesmo layout primitives*, section 8.2). Not built yet:
-       ``brief:check:rings``, ``brief:fault:guard_ring_deleted``.
+       *Cesmo layout primitives*, section 12.2). The ring check
+       (``make rings``) on every test cell, with its cases, and the fault
+       guard_ring_deleted, caught in the sign-off run of commit a0d4905,
+       where the resistor, MIM and route cells, each in a ring to VSS, were
+       clean in LVS (datasheet, section 11).
    * - R3
      - The 30-sample IIP2 row reran the two-level ip3 bench, 66 transients of
        120 ns or more. With the feedthrough samples, corners and faults, CI
@@ -80,8 +83,10 @@ the part that will bring it while that part is not built.
      - Fault copies use the build-only targets (``make views``,
        ``make layout``). DC-block and bypass capacitors are a few MIM units
        of 20 to 30 um a side.
-     - Not built yet: ``brief:primitive:mim_array`` (large-unit form),
-       ``brief:layout:micromixer``, the ``brief:fault:*`` rows.
+     - mim_large, twelve 30 um units in the large-unit form, clean in drc,
+       lvs and pex in the sign-off run of commit a0d4905 (datasheet *Cesmo
+       layout primitives*, section 8). The fault entries use ``make
+       prims`` as their build. Not built yet: ``brief:layout:micromixer``.
    * - R5
      - The datasheet ran inside CI. Three values on five axes is 243 runs a
        parameter, 15 to 50 min for three parameters.
@@ -118,8 +123,11 @@ the part that will bring it while that part is not built.
        pair_id, mirror and quad cells are extracted with "rc" too, and
        their rows read 0.12 to 0.23 %, 0.52 to 0.70 % and 0.003 to
        0.005 % in the sign-off run of commit a1d8c6f (datasheet *Cesmo
-       layout primitives*, section 8.3), so wiring shows in them. Not built
-       yet: ``brief:primitive:res_array``, ``brief:primitive:diff_route``.
+       layout primitives*, section 12.3), so wiring shows in them. The
+       resistor and route cells were extracted with "rc" in the run of
+       commit a0d4905, and Magic's resistance extraction served both (122
+       and 35 wire resistors in their netlists); their rows read 0.06 to
+       0.09 % and 0.40 to 0.44 %.
    * - R8
      - cg_half_width patched in the sizing source lets the replica and VB3
        follow, so Zin stays at 53 to 59 ohm and S11 at -22 to -29 dB, and the
@@ -274,6 +282,33 @@ the part that will bring it while that part is not built.
        of commit ebbe333; the bench gate_r read 34.3 ohm a half with one
        contact and 15.7 ohm with two (report *RF symmetry of the matched
        primitives*, section 4).
+   * - C6
+     - The kit's xhigh_po body carries a temperature coefficient in its
+       model card (tc1 about -2.5e-3 /K), but the body is an expression
+       resistor and ngspice applies none: res_test read 1494.5 ohm at typ,
+       1493.6 ohm at ss and -40 C and 1492.1 ohm at ff and 85 C. Silicon
+       would move the micromixer's Rb and RL by about 15 % at 85 C, which
+       no bench sees.
+     - medium
+     - None in the project: the kit's model is what sign-off simulates, and
+       the sizing follows it. The finding stands open so that the
+       micromixer's datasheet names the missing temperature coefficient
+       beside its corner figures.
+     - The crossings of the resistor array (report *Crossings of the corner
+       ranges*, section 1; report *Passive primitives against hand
+       figures*, section 1).
+   * - C7
+     - In the MIM ratio array the buses add a fixed capacitance to each
+       capacitor, which pulls the ratio towards 1. With 10 um units and one
+       metal3 sheet under units and buses, mim_ratio_err_pct read 2.97 %
+       at typ against 1 %.
+     - high
+     - The bottom plate is a sheet under each row, joined beyond the buses;
+       the buses are 0.6 um wide in the middle of 5 um gaps; the units of
+       the test instance are 20 um. The row then read 0.44 to 0.56 %.
+     - Row mim_ratio_err_pct in the sign-off run of commit a0d4905 and the
+       four attempts in the report *Passive primitives against hand
+       figures*, section 2.
    * - S1
      - IM2 is at 10 MHz (100 ns period). A 50 ns window with 5 mV of DC
        offset between IFP and IFN reads about 6.4 mV of false IM2 by the

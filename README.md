@@ -20,7 +20,7 @@ The flow is driven by make from the project's root.
 | `make views` | builds every view from source and runs nothing else |
 | `make params` | sizes the micromixer into `build/params/micromixer.tcl` (Tcl `set` lines) and `build/params/micromixer.spice` (`.param` lines) |
 | `make gmid` | reruns the kit sweep behind the sizing and rewrites the committed table `sizing/gmid.tab` |
-| `make test` | the own tests (`tests/run-all`, ending `N passed, N failed`), the centroid check (`make centroid`), then `make`, then prints `signoff/pending` |
+| `make test` | the own tests (`tests/run-all`, ending `N passed, N failed`), the centroid and ring checks (`make centroid`, `make rings`), then `make`, then prints `signoff/pending` |
 
 CI (`.ci/run`) installs what it uses and runs `make test` with an empty HOME.
 
@@ -56,9 +56,9 @@ The repository is laid out as follows.
 | path | holds |
 |---|---|
 | `sizing/` | `micromixer.tcl` (sizing), `targets.tcl`, the kit sweep `gmid_sweep.spice` with its driver `gmid_run.tcl` and generated table `gmid.tab` |
-| `primitives/` | one proc `cesmo::NAME` and one cell per file: `guard_ring.tcl`, `pair_common_centroid.tcl`, `pair_interdigitated.tcl`, `mirror.tcl`, `gilbert_quad.tcl` |
-| `primitives/lib/` | helpers the primitives share: kit facts, parameter checks, painting, finger rows, straps, the unit array |
-| `checks/` | own layout checks: `centroid.tcl` (common-centroid patterns, `make centroid`) |
+| `primitives/` | one proc `cesmo::NAME` and one cell per file: `guard_ring.tcl`, `pair_common_centroid.tcl`, `pair_interdigitated.tcl`, `mirror.tcl`, `gilbert_quad.tcl`, `res_array.tcl`, `mim_array.tcl`, `diff_route.tcl` |
+| `primitives/lib/` | helpers the primitives share: kit facts, parameter checks, painting, finger rows, straps, the unit array, symmetric orders, the MIM unit |
+| `checks/` | own layout checks: `centroid.tcl` (common-centroid patterns, `make centroid`), `rings.tcl` (guard and deep n-well rings, `make rings`) |
 | `layout/prim_cells.tcl` | builds the primitive test cells into `build/prim/CELL.gds` |
 | `cells/prim/` | SPICE schematics of the test cells, written apart from the layouts |
 | `benches/prim/` | benches of the primitive rows (plain ngspice decks) |

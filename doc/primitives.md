@@ -9,9 +9,12 @@ cell already drawn. A call that fails leaves no cell behind. Lengths are in
 um and are snapped to the kit's 5 nm grid. Unit devices are painted from the
 kit's layer rules. No fixed kit layout is copied.
 
-Five primitives are built so far: the guard ring, the common-centroid and
-interdigitated pairs, the mirror and the Gilbert quad. The figures in
-section 8 come from the sign-off run of commit ebbe333 (section 8.3).
+All eight primitives are built: the guard ring, the common-centroid and
+interdigitated pairs, the mirror, the Gilbert quad, the resistor array, the
+MIM array and the shielded differential route. The figures of the pairs,
+the mirror and the quad in section 12 come from the sign-off run of commit
+ebbe333, and those of the passives from that of commit a0d4905
+(section 12.3).
 
 ## 1. Common conventions
 
@@ -32,6 +35,8 @@ listed below.
 | `finger_row.tcl` | one row of thick-oxide nMOS gate fingers on one diffusion strip, gate contacts at one end or both |
 | `straps.tcl` | metal2 buses, metal1 stripes to them, metal3 straps across them |
 | `unit_array.tcl` | rows of matched units drawn from a bus stack, the pair cells' parameters and patterns |
+| `order.tcl` | the order of two kinds of unit that reads the same from both ends |
+| `mim.tcl` | one MIM capacitor unit |
 
 ## 2. guard_ring
 
@@ -275,7 +280,79 @@ length (five bus pitches), as do those of each tail (one bus pitch), and
 each LO net's bus is next to one of the two rows. The metal3 straps on the
 right are in the reverse order of those on the left.
 
-## 7. Centroid check
+## 7. res_array
+
+`cesmo::res_array` draws two matched resistors A and B of
+sky130_fd_pr__res_xhigh_po units. The units stand side by side in one row
+in an order that reads the same from both ends, with a dummy unit at each
+end whose two heads are tied together over it in metal1. The units of a
+resistor are in parallel: their upper heads run to a metal2 bus above the
+row and their lower heads to one below, in the order A1, B1 above and A2,
+B2 below counted from the row, so each resistor has one bus next to the
+row and one farther out. Series units are not drawn, as the micromixer
+sizes every resistor as parallel units.
+
+| name | unit | default | legal range | meaning |
+|---|---|---|---|---|
+| device | | sky130_fd_pr__res_xhigh_po_1p41 | an xhigh_po width variant | unit width 0.35, 0.69, 1.41, 2.85 or 5.73 um |
+| l | um | required | >= 0.51 | unit length as Magic extracts it (the body is drawn 0.16 um shorter) |
+| units_a | | 2 | 1 to 64 | units of A |
+| units_b | | 1 | 1 to 64 | units of B (one of the two counts even) |
+| bus_w | um | 1.0 | >= 0.32 | width of the metal2 buses |
+| a1 a2 b1 b2 | | A1 A2 B1 B2 | net names, all different | upper and lower ends of A and B |
+
+Each unit's heads are 2.16 um long, with an mcon area inset 0.1 um (one
+centred cut on the narrowest units) under a metal1 pad. Units are 2 um
+apart. The ports are labelled on the left ends of the four buses.
+
+## 8. mim_array
+
+`cesmo::mim_array` draws sky130_fd_pr__cap_mim_m3_1 units of `w` um a side
+on metal3 bottom plates (net BOT). With `units_b = 0` it draws the
+large-unit form: `units_a` units in rows of `cols`, 2 um apart, their top
+plates joined by one metal4 sheet (net A), for DC-block and bypass
+capacitors. Otherwise A and B units alternate in one row in an order that
+reads the same from both ends, A's top plates reach a 0.6 um metal4 bus
+above the row and B's one below, and a ring of dummy units (a row above, a
+row below and one unit at each row end) closes the array, each dummy's top
+plate tied to its bottom plate by a via3 beside it. The bottom plate is a
+metal3 sheet under each row, the rows joined at both ends beyond the buses,
+so no bus lies over a plate.
+
+| name | unit | default | legal range | meaning |
+|---|---|---|---|---|
+| w | um | required | 2 to 30 | unit side |
+| units_a | | 1 | 1 to 64 | units of A |
+| units_b | | 0 | 0 to 64 | units of B, 0 for the large-unit form |
+| cols | | 1 | 1 to 16 | units a row in the large-unit form |
+| a b bot | | A B BOT | net names, all different | top plates of A and B, the bottom plate |
+
+A unit is the mimcap square, a mimcapcontact inset 0.2 um and a metal4 top
+plate inset 0.195 um. Rows of the ratio form are 5 um apart and units
+2 um apart.
+
+## 9. diff_route
+
+`cesmo::diff_route` draws two lines P and N on metal3 along a Manhattan
+path, between two shield lines on metal3 and over a metal2 plane four
+pitches wide, the shields tied to the plane by via2 every 5 um (net S). At
+a bend the inner line is shorter by one pitch. Where a bend would add to
+the difference already there, the lines swap sides in the middle of the
+segment before it: N jogs across on metal3 and P bridges over it on metal4
+through two via3. A U of two bends of the same sense therefore leaves the
+lines equal in length, and an L of one bend leaves them one pitch apart.
+
+| name | unit | default | legal range | meaning |
+|---|---|---|---|---|
+| path | um | required | two or more points x y, each segment along x or y and 10 um or longer | centre line |
+| w | um | 0.8 | >= 0.4 | width of every line |
+| space | um | 0.8 | >= 0.3 | space between lines |
+| plus minus shield | | P N S | net names, all different | the lines and the shield |
+
+P is labelled at its start, N at its end and S on a shield line at the
+start.
+
+## 10. Centroid check
 
 `checks/centroid.tcl` holds the common-centroid cells to their pattern. It
 flattens a cell of a GDS file in Magic, extracts it, and reads the device
@@ -300,17 +377,48 @@ net and size stays as drawn, so LVS is clean, and the centroid check must
 fail. Sign-off builds the patched copy with `make prims` and runs
 `make centroid` there.
 
-## 8. Test cells
+## 11. Ring check
+
+`checks/rings.tcl` holds that every part sits in its rings. It flattens a
+cell of a GDS file in Magic, saves it as a .mag file and reads the
+rectangles of its layers; cell and instance names are never read. Each ring
+layer's tiles are merged along whole edges, and the layout is cut into
+cells between the edges of all shapes. A part is inside a closed ring when
+no path through cells free of the ring's layer leads from it to the
+outside. The check holds the following.
+
+| part | must be inside |
+|---|---|
+| transistor out of any deep n-well, xhigh_po body, MIM capacitor | a closed p-tap ring |
+| transistor in a deep n-well | a closed p-tap ring inside that deep n-well |
+| deep n-well | a closed n-well ring, and a closed outer p-tap ring |
+
+A failure names the part and its box in um. `make rings` runs it on every
+test cell, and `make test` runs that target. Its cases (`tests/rings.tcl`,
+layouts in `tests/cases/rings/`) hold a ring with a gap one contact wide, a
+ring missing one side, two parts of which only one is ringed in both file
+orders, a deep n-well without its outer ring, the inner ring of a deep
+n-well missing one side (the survivor of the seeded fault draw on the pair),
+a MIM capacitor beside a ringed xhigh_po body, a layout with no part, and a
+garbled and a missing layout. The planted fault guard_ring_deleted
+(`tests/faults/guard_ring_deleted.patch`) leaves the tap diffusion and
+contacts of the guard ring's inner ring out; sign-off builds the copy with
+`make prims` and runs `make rings` there, which must fail.
+
+## 12. Test cells
 
 Every primitive is built at three sizes (smallest legal, test instance,
 largest) by `layout/prim_cells.tcl` into `build/prim/CELL.gds`. Each test
 cell's schematic is written apart from its layout in `cells/prim/CELL.spice`.
 
-### 8.1 Cells
+### 12.1 Cells
 
 The test cells are listed below with their ports. A pair, mirror or quad
 cell is the primitive inside a guard ring with `dnw = 1`, whose area is the
-primitive's bounding box.
+primitive's bounding box. A resistor, MIM or route cell is the primitive
+inside a plain p-tap ring to VSS. A route cell also has a 2 um probe MIM
+from each line to the shield, P's beyond its start and N's beyond its end,
+so that LVS has a device on every net.
 A ring cell holds one probe finger (W 0.42 um, L 0.5 um, ports D G S), whose
 body is the well the ring taps, so that LVS checks the ring's net on a
 device body. Without an area the ring fits the probe's box. Otherwise the
@@ -332,6 +440,15 @@ probe sits 1 um inside the area's lower left corner.
 | quad_test | w 7.5, nf 2, units 2, rows 2 (16 fingers a switch) | TA TB LP LN OP ON B VDD VSS |
 | quad_large | w 7.5, nf 2, units 6, rows 2 (48 fingers a switch) | TA TB LP LN OP ON B VDD VSS |
 | quad_e2 | as quad_test, gate_ends 2 | TA TB LP LN OP ON B VDD VSS |
+| res_min | 0p35, l 0.51, units 1 and 2 | A1 A2 B1 B2 VSS |
+| res_test | 1p41, l 4, units 4 and 2 | A1 A2 B1 B2 VSS |
+| res_large | 5p73, l 2.26, units 16 and 2 (the micromixer's r and 8 r) | A1 A2 B1 B2 VSS |
+| mim_min | w 2, one unit | A BOT VSS |
+| mim_test | w 20, units 4 and 2, dummy ring | A B BOT VSS |
+| mim_large | w 30, 12 units in rows of 4 (the DC block) | A BOT VSS |
+| route_min | path 0 0 10 0 | P N S VSS |
+| route_test | path 0 0 40 0 40 20 0 20 | P N S VSS |
+| route_large | path 0 0 150 0 150 40 0 40 | P N S VSS |
 | ring_min | dnw 1, area of the probe | D G S B VDD VSS |
 | ring_test | dnw 1, area 22 x 42 um | D G S B VDD VSS |
 | ring_large | dnw 1, area 150 x 100 um | D G S B VDD VSS |
@@ -343,12 +460,13 @@ quad have 48 fingers of 7.5 um a device, the width of the micromixer's RF
 devices (M1, M2, M2c, M3). The sizing asks 42 fingers for each quad switch,
 and the quad draws multiples of 4 units.
 
-### 8.2 Area, wiring and checks
+### 12.2 Area, wiring and checks
 
 Every cell below was clean in drc (the kit's KLayout deck and Magic's full
-rules), lvs and pex in the run of section 8.3. Area is sign-off's
-CELL.area_um2 and wiring capacitance is pex's CELL.wiring_fF. Pair, mirror
-and quad cells are extracted with parasitics = "rc", ring cells with "c". The extracted netlist
+rules), lvs and pex in the runs of section 12.3. Area is sign-off's
+CELL.area_um2 and wiring capacitance is pex's CELL.wiring_fF. Pair, mirror,
+quad, resistor and route cells are extracted with parasitics = "rc", MIM and
+ring cells with "c". The extracted netlist
 of every cell, read after the run, has exactly the ports of its schematic.
 
 | cell | area um2 | wiring fF |
@@ -367,18 +485,28 @@ of every cell, read after the run, has exactly the ports of its schematic.
 | quad_test | 2036.5 | 646.7 |
 | quad_large | 4117.1 | 1441.2 |
 | quad_e2 | 2036.5 | 736.9 |
+| res_min | 173.69 | 11.8 |
+| res_test | 476.89 | 27.1 |
+| res_large | 2309.8 | 136.2 |
+| mim_min | 29.67 | 1.6 |
+| mim_test | 13059 | 455.1 |
+| mim_large | 12603 | 1200.7 |
+| route_min | 238.33 | 17.0 |
+| route_test | 1528.7 | 89.8 |
+| route_large | 7970.8 | 282.1 |
 | ring_min | 110.35 | 13.9 |
 | ring_test | 1619.8 | 334.2 |
 | ring_large | 17457 | 4008.8 |
 | ring_ptap_test | 1095.1 | 0.46 |
 
-### 8.3 Row figures
+### 12.3 Row figures
 
-The rows were measured by `signoff run signoff/primitives.toml` inside
-`bash .ci/run` with an empty HOME, on a clean clone of commit ebbe333
-(2026-12-23), each bench on the R+C extracted test cell. The run ended
-SIGNOFF OPEN with the rows not built yet pending, and caught the fault
-quad_off_centroid. The current rows have a limit of 1 % and the
+The rows of the pairs, the mirror and the quad were measured by `signoff
+run signoff/primitives.toml` inside `bash .ci/run` with an empty HOME, on a
+clean clone of commit ebbe333 (2026-12-23), each bench on the extracted test
+cell; that run ended SIGNOFF OPEN with the passives still pending and caught
+the fault quad_off_centroid. The rows of the passives come from the run of
+commit a0d4905, which ended SIGNOFF PASS and caught both planted faults. The current rows have a limit of 1 % and the
 capacitance rows one of 2 %. The run gave the following figures.
 
 | row | bench conditions | typ | ss_3v0_85c | ff_3v6_m40c |
@@ -390,6 +518,9 @@ capacitance rows one of 2 %. The run gave the following figures.
 | mirror_ratio_err_pct | 2 mA into G, DO held at V(G), SR and SO at 0 V | 0.595 | 0.519 | 0.700 |
 | quad_imbalance_pct | LP = LN = 0.9 vdd, outputs 0.8 vdd, 2 mA from each tail | 0.00386 | 0.00321 | 0.00483 |
 | quad_cap_imbalance_pct | a second quad_test, tails at 0.5 vdd, .ac at 100 MHz | 0.409 | 0.357 | 0.471 |
+| res_ratio_err_pct (limit 0.5) | 0.1 V across each resistor at vdd/2 | 0.072 | 0.060 | 0.085 |
+| mim_ratio_err_pct | top plates at vdd/2, .ac at 100 MHz | 0.493 | 0.441 | 0.556 |
+| route_imbalance_pct (limit 2) | lines at vdd/2, .ac at 100 MHz | 0.417 | 0.397 | 0.436 |
 
 The halves' currents at typ were 2.0979 and 2.0979 mA for pair_cc, 0.6527
 and 0.6527 mA for pair_id, 2.000 mA in and 2.012 mA out of the mirror, and
@@ -404,4 +535,5 @@ In the micromixer M1 and M2 sit on source resistors of 51.8 ohm, beside
 which this wiring is small, but the layout of the block must keep the two
 source connections equal.
 
-The ring cells carry no electrical row.
+The report *Passive primitives against hand figures* compares the passives'
+figures with hand calculations. The ring cells carry no electrical row.

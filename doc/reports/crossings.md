@@ -10,7 +10,9 @@ listed in `signoff/pending`.
 ## 1. Primitives
 
 The primitive benches were run with `signoff sim build/crossings.toml BENCH`
-on the R+C extracted test cells at commit ad7b3bf (2026-12-23). The
+on the extracted test cells, the pair, mirror and quad benches at commit
+ad7b3bf and the resistor, MIM and route benches at commit a0d4905
+(2026-12-23). The
 configuration `build/crossings.toml` is a scratch copy of
 `signoff/primitives.toml` without its faults, with the five corners below
 added, and is not committed.
@@ -35,14 +37,20 @@ comparison). Every row holds at every crossing.
 | mirror_ratio_err_pct (1) | 0.595 | 0.519 | 0.700 | 0.662 | 0.662 | 0.550 | 0.519 | 0.700 |
 | quad_imbalance_pct (1) | 0.0039 | 0.0032 | 0.0048 | 0.0036 | 0.0038 | 0.0040 | 0.0032 | 0.0048 |
 | quad_cap_imbalance_pct (2) | 0.409 | 0.357 | 0.471 | 0.319 | 0.436 | 0.389 | 0.357 | 0.471 |
+| res_ratio_err_pct (0.5) | 0.072 | 0.060 | 0.085 | 0.070 | 0.068 | 0.070 | 0.085 | 0.058 |
+| mim_ratio_err_pct (1) | 0.493 | 0.441 | 0.556 | 0.493 | 0.493 | 0.493 | 0.556 | 0.441 |
+| route_imbalance_pct (2) | 0.417 | 0.397 | 0.436 | 0.417 | 0.417 | 0.417 | 0.436 | 0.397 |
 
-These cells hold no resistor or capacitor device, and the extracted wiring
-does not follow the kit's R and C corners, so the skewed corners read the
-same as their unskewed ones. The pair_id and mirror benches bias their cells
-from fixed voltages or currents, so their two ss -40 C crossings agree. The
-pair_id bench at ss and -40 C runs its halves at 0.103 mA, a sixth of typ,
-because its gate-source voltage is held at 1.2 V.
+The pair, mirror and quad cells hold no resistor or capacitor device, and
+the extracted wiring does not follow the kit's R and C corners, so for them
+the skewed corners read the same as their unskewed ones. The resistor,
+MIM and route cells follow the R and C corners and not the process or the
+temperature, so their skewed corners trade places with the unskewed ones.
+Note that the resistor array reads the same at -40 C and 85 C, because
+ngspice applies no temperature coefficient to the kit's xhigh_po body
+(report *Passive primitives against hand figures*, section 1).
 
-The resistor array, MIM array and shielded route are not built yet, so their
-rows' crossings stand in `signoff/pending` under
-`brief:study:crossings:primitives`.
+The pair_id and mirror benches bias their cells from fixed voltages or
+currents, so their two ss -40 C crossings agree. The pair_id bench at ss
+and -40 C runs its halves at 0.103 mA, a sixth of typ, because its
+gate-source voltage is held at 1.2 V.
