@@ -7,6 +7,8 @@
 # check holds that the groups share one centroid within the tolerance, and
 # that a dummy ends every row (devices at one y).
 
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+
 namespace eval centroid {
     variable tol_steps 2
 }
@@ -122,64 +124,15 @@ proc centroid::check {name unit devices tol} {
     return [list $ok $out]
 }
 
-#---------------------------------------------------------------- extract ----
-# Flattened extraction of one cell of a GDS file into dir
-proc centroid::extract {gds cell dir} {
-    global env
-    if {![file readable $gds]} {error "no layout '$gds'"}
-    if {![info exists env(PDK_ROOT)]} {error "PDK_ROOT is not set"}
-    file delete -force $dir
-    file mkdir $dir
-    set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    set script [file join $dir extract.tcl]
-    set f [open $script w]
-    puts $f [list gds read [file normalize $gds]]
-    puts $f "if {\[cellname list exists [list $cell]\] eq \"0\"} {puts stderr\
-        \"no cell $cell in the layout\"; quit -noprompt}"
-    puts $f [list load $cell]
-    puts $f [list flatten ${cell}_flat]
-    puts $f [list load ${cell}_flat]
-    puts $f "extract no all"
-    puts $f "extract all"
-    puts $f "quit -noprompt"
-    close $f
-    set here [pwd]
-    cd $dir
-    set code [catch {exec magic -dnull -noconsole -rcfile $rc extract.tcl \
-        </dev/null >& extract.log} err]
-    cd $here
-    set ext [file join $dir ${cell}_flat.ext]
-    if {![file exists $ext]} {
-        error "Magic wrote no device list for $cell (see\
-            [file join $dir extract.log])"
-    }
-    return $ext
-}
-
 #------------------------------------------------------------------- main ----
 proc centroid::main {argv} {
     variable tol_steps
-    set opts [dict create -tol $tol_steps -gds "" -cell "" -ext "" -dir ""]
-    if {[llength $argv] % 2} {error "options come in pairs"}
-    foreach {k v} $argv {
-        if {![dict exists $opts $k]} {error "unknown option '$k'"}
-        dict set opts $k $v
-    }
-    dict with opts {}
-    if {${-ext} eq ""} {
-        if {${-gds} eq "" || ${-cell} eq ""} {
-            error "give -ext FILE, or -gds FILE and -cell NAME"
-        }
-        set dir ${-dir}
-        if {$dir eq ""} {set dir [file join build checks centroid ${-cell}]}
-        set ext [extract ${-gds} ${-cell} $dir]
-        set name ${-cell}
-    } else {
-        set ext ${-ext}
-        set name [file rootname [file tail $ext]]
-    }
+    set opts [checks::options $argv \
+        [dict create -tol $tol_steps -gds "" -cell "" -ext "" -dir ""]]
+    lassign [checks::layout_input $opts -ext centroid \
+        {{extract no all} {extract all}} .ext] name ext
     lassign [read_ext $ext] unit devices
-    lassign [check $name $unit $devices ${-tol}] ok lines
+    lassign [check $name $unit $devices [dict get $opts -tol]] ok lines
     foreach l $lines {puts "centroid $name: $l"}
     puts "centroid $name: [expr {$ok ? {pass} : {FAIL}}]"
     return $ok

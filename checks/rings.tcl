@@ -8,6 +8,8 @@
 # must be ringed inside that well: their outside is everything out of the
 # deep n-well.
 
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+
 namespace eval rings {
     variable ptap  {psubdiff psubdiffcont mvpsubdiff mvpsubdiffcont}
     variable nwell {nwell}
@@ -254,57 +256,10 @@ proc rings::check {unit layers} {
     return [list $ok $out]
 }
 
-#---------------------------------------------------------------- flatten ----
-# Flattened copy of one cell of a GDS file as a .mag file in dir
-proc rings::flatten {gds cell dir} {
-    global env
-    if {![file readable $gds]} {error "no layout '$gds'"}
-    if {![info exists env(PDK_ROOT)]} {error "PDK_ROOT is not set"}
-    file delete -force $dir
-    file mkdir $dir
-    set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    set mag [file join [file normalize $dir] ${cell}_flat.mag]
-    set f [open [file join $dir flatten.tcl] w]
-    puts $f [list gds read [file normalize $gds]]
-    puts $f [list load $cell]
-    puts $f [list flatten ${cell}_flat]
-    puts $f [list load ${cell}_flat]
-    puts $f [list save $mag]
-    puts $f "quit -noprompt"
-    close $f
-    set here [pwd]
-    cd $dir
-    catch {exec magic -dnull -noconsole -rcfile $rc flatten.tcl </dev/null \
-        >& flatten.log}
-    cd $here
-    if {![file exists $mag]} {
-        error "Magic wrote no flattened layout for $cell (see\
-            [file join $dir flatten.log])"
-    }
-    return $mag
-}
-
 #------------------------------------------------------------------- main ----
 proc rings::main {argv} {
-    set opts [dict create -gds "" -cell "" -mag "" -dir ""]
-    if {[llength $argv] % 2} {error "options come in pairs"}
-    foreach {k v} $argv {
-        if {![dict exists $opts $k]} {error "unknown option '$k'"}
-        dict set opts $k $v
-    }
-    dict with opts {}
-    if {${-mag} eq ""} {
-        if {${-gds} eq "" || ${-cell} eq ""} {
-            error "give -mag FILE, or -gds FILE and -cell NAME"
-        }
-        set dir ${-dir}
-        if {$dir eq ""} {set dir [file join build checks rings ${-cell}]}
-        set mag [flatten ${-gds} ${-cell} $dir]
-        set name ${-cell}
-    } else {
-        set mag ${-mag}
-        set name [file rootname [file tail $mag]]
-    }
+    set opts [checks::options $argv [dict create -gds "" -cell "" -mag "" -dir ""]]
+    lassign [checks::layout_input $opts -mag rings {{save %OUT%}} .mag] name mag
     lassign [read_mag $mag] unit layers
     lassign [check $unit $layers] ok lines
     foreach l $lines {puts "rings $name: $l"}

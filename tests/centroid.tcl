@@ -42,8 +42,8 @@ expect no_dummy [file join $cases no_dummy.devices] fail "ends the row and is no
 expect empty   [file join $cases empty.devices]    error "the device list is empty"
 expect garbled [file join $cases garbled.devices]  error "garbled device line, '1x0'"
 expect missing_list [file join $cases nokit.devices] error "no device list"
-if {[catch {centroid::extract [file join $cases nokit.gds] quad_test \
-        [file join $root build tests centroid missing]} err]} {
+if {[catch {checks::flat_magic [file join $cases nokit.gds] quad_test \
+        [file join $root build tests centroid missing] {} .ext} err]} {
     if {[string first "no layout" $err] >= 0} {
         report missing_layout pass
     } else {

@@ -42,8 +42,8 @@ foreach {name verdict text} {
     }
 }
 
-if {[catch {rings::flatten [file join $cases nokit.gds] ring_test \
-        [file join $root build tests rings missing]} err]
+if {[catch {checks::flat_magic [file join $cases nokit.gds] ring_test \
+        [file join $root build tests rings missing] {} .mag} err]
     && [string first "no layout" $err] >= 0} {
     report missing_layout pass
 } else {
