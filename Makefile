@@ -26,14 +26,22 @@ CC_CELLS   := pair_cc_min pair_cc_test pair_cc_large pair_cc_e2 \
               mirror_min mirror_test mirror_large \
               quad_min quad_test quad_large quad_e2
 
-.PHONY: all views prims params gmid centroid rings signoff test
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_TCL := set undo_type memory; set top_is_subckt 1; \
+              append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem; \
+              source $(CURDIR)/build/params/micromixer.tcl
+# xschem reads and writes its settings under HOME, so each run has its own.
+XSCHEM      = HOME=$$(mktemp -d) xschem -n -s -q -x --rcfile $(XSCHEMRC)
+
+.PHONY: all views prims params gmid netlists benches compare centroid rings \
+        signoff test
 .DELETE_ON_ERROR:
 
 all: views signoff
 
 #----------------------------------------------------------------- views ----
 
-views: params prims
+views: params netlists benches prims
 
 prims: build/prim/.built
 
@@ -45,6 +53,35 @@ build/prim/.built: $(PRIM_SRC)
 	$(MAGIC) layout/prim_cells.tcl </dev/null
 	@for f in $(PRIM_GDS); do test -s $$f || { echo "missing $$f"; exit 1; }; done
 	touch $@
+
+#-------------------------------------------------------------- netlists ----
+
+netlists: build/netlists/micromixer.spice
+
+build/netlists/micromixer.spice: xschem/micromixer.sch xschem/micromixer.sym \
+        xschem/counts.tcl $(PARAMS)
+	@mkdir -p $(@D)
+	$(XSCHEM) --tcl '$(XSCHEM_TCL)' -o $(@D) -N $(@F) $<
+	$(TCLSH) xschem/counts.tcl build/params/micromixer.tcl $@
+
+# The conditions a testbench marks for CACE become the parameters that
+# signoff sets.
+benches: build/benches/sparam.spice
+
+build/benches/%.spice: benches/tb_%.sch xschem/micromixer.sym $(PARAMS)
+	@mkdir -p $(@D)
+	$(XSCHEM) --tcl '$(subst set top_is_subckt 1;,,$(XSCHEM_TCL))' \
+	    -o $(@D) -N $*.raw.spice $<
+	sed 's/CACE{\([a-z_]*\)}/{\1}/g' $(@D)/$*.raw.spice > $@
+
+#--------------------------------------------------------------- compare ----
+
+# The sparam bench on the schematic at the three corners, then the sizing's
+# predictions against it.
+compare: views
+	signoff sim signoff/micromixer.toml sparam --schematic
+	$(TCLSH) sizing/compare.tcl sizing/targets.tcl build/params/micromixer.tcl \
+	    build/signoff/micromixer.sim.sparam/spec/sparam
 
 #-------------------------------------------------------------- centroid ----
 
@@ -78,6 +115,7 @@ gmid:
 # signoff exits 0 on PASS and OPEN, and non-zero on FAIL and ERROR.
 signoff: views
 	signoff run signoff/primitives.toml
+	signoff run signoff/micromixer.toml
 	@echo "== primitive rows at each corner (build/signoff/primitives/spec/values.csv)"
 	@cat build/signoff/primitives/spec/values.csv
 
@@ -87,6 +125,7 @@ test:
 	$(TCLSH) tests/run-all
 	$(MAKE) centroid
 	$(MAKE) rings
+	$(MAKE) compare
 	$(MAKE) all
 	@echo "== signoff/pending"
 	@cat signoff/pending

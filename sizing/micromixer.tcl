@@ -894,6 +894,9 @@ proc sizing::params {d} {
     set out {}
     lappend out l_n [dict get $d l_um] wf_n [dict get $d finger_w_um]
     foreach k {nf_in nf_rep nf_q} {lappend out $k [dict get $d $k]}
+    foreach k {w_in w_rep w_q} {lappend out $k [dict get $d $k]}
+    # the common-gate device's own entries, for the schematic's M3
+    lappend out nf_cg [dict get $d nf_in] w_cg [dict get $d w_in]
     foreach {name key} {r res_r rrep res_rrep rl res_rl rbt res_rb_top
                         rbb res_rb_bot rg res_rg} {
         set g [dict get $d $key]

@@ -1,0 +1,115 @@
+#!/usr/bin/env tclsh
+#------------------------------------------------------------------------------
+# compare.tcl  Sizing predictions against the simulated schematic
+#------------------------------------------------------------------------------
+# The input resistance at 1.1 GHz is held to the targets' source resistance
+# itself, never to a figure worked out again from the parameter file.
+
+namespace eval compare {
+    variable zin_tol 0.20
+    variable idd_tol 0.20
+    variable corners {typ ss_3v0_85c ff_3v6_m40c}
+}
+
+# Tcl set lines of a file, read in a safe interpreter
+proc compare::read_sets {path what} {
+    if {![file readable $path]} {error "no $what file '$path'"}
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set i [interp create -safe]
+    if {[catch {$i eval $text} err]} {
+        interp delete $i
+        error "$what file '$path' does not parse: $err"
+    }
+    set out [dict create]
+    foreach v [$i eval info vars] {
+        if {[$i eval [list array exists $v]]} continue
+        dict set out $v [$i eval [list set $v]]
+    }
+    interp delete $i
+    return $out
+}
+
+# Figures a bench printed as "name = number" in one run log
+proc compare::read_log {path} {
+    if {![file readable $path]} {error "no simulation log '$path'"}
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set out [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> k v]} {
+            if {![string is double -strict $v]} {
+                error "$path: '$k' reads '$v', not a number"
+            }
+            dict set out $k $v
+        }
+    }
+    return $out
+}
+
+proc compare::need {dict key where} {
+    if {![dict exists $dict $key]} {error "$where has no '$key'"}
+    set v [dict get $dict $key]
+    if {![string is double -strict $v]} {error "$where: '$key' is '$v'"}
+    return $v
+}
+
+# Verdict lines and a pass flag
+proc compare::check {targets pred simdir} {
+    variable zin_tol
+    variable idd_tol
+    variable corners
+    set out {}
+    set ok 1
+    set rs [need $targets rs_ohm "targets"]
+    set typ [read_log [file join $simdir typ run.log]]
+    set zre [need $typ zin_re_ohm "the typ run"]
+    set err [expr {($zre - $rs) / $rs}]
+    set line [format "Re(Zin) at 1.1 GHz %.2f ohm against the %.0f ohm\
+        target, %+.1f %% (limit %.0f %%)" $zre $rs [expr {100 * $err}] \
+        [expr {100 * $zin_tol}]]
+    if {abs($err) > $zin_tol} {
+        lappend out "zin FAIL: $line"
+        set ok 0
+    } else {
+        lappend out "zin pass: $line"
+    }
+    foreach c $corners {
+        set sim [need [read_log [file join $simdir $c run.log]] idd_ma "the $c run"]
+        set want [need $pred pred_idd_ma_$c "the predictions"]
+        set err [expr {($sim - $want) / $want}]
+        set line [format "Idd at %s %.3f mA against %.3f mA predicted, %+.1f %%\
+            (limit %.0f %%)" $c $sim $want [expr {100 * $err}] \
+            [expr {100 * $idd_tol}]]
+        if {abs($err) > $idd_tol} {
+            lappend out "idd FAIL: $line"
+            set ok 0
+        } else {
+            lappend out "idd pass: $line"
+        }
+    }
+    return [list $ok $out]
+}
+
+proc compare::main {argv} {
+    if {[llength $argv] != 3} {
+        error "usage: compare.tcl TARGETS PREDICTIONS SIMDIR"
+    }
+    lassign $argv tpath ppath simdir
+    set targets [read_sets $tpath targets]
+    set pred [read_sets $ppath predictions]
+    lassign [check $targets $pred $simdir] ok lines
+    foreach l $lines {puts "compare $l"}
+    puts "compare: [expr {$ok ? {pass} : {FAIL}}]"
+    return $ok
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {compare::main $argv} ok]} {
+        puts "compare: FAIL: $ok"
+        exit 1
+    }
+    exit [expr {!$ok}]
+}
