@@ -1,0 +1,72 @@
+#------------------------------------------------------------------------------
+# compare.tcl  Sizing-against-schematic comparison tests
+#------------------------------------------------------------------------------
+
+set root [pwd]
+set prefix compare
+source [file join $root tests lib.tcl]
+source [file join $root sizing compare.tcl]
+source [file join $root tests cases compare.tcl]
+set work [file join $root build tests compare]
+file delete -force $work
+file mkdir $work
+
+# Run logs of one case under dir
+proc write_logs {dir zin idds {garble ""}} {
+    foreach c {typ ss_3v0_85c ff_3v6_m40c} idd $idds {
+        file mkdir [file join $dir $c]
+        set f [open [file join $dir $c run.log] w]
+        puts $f "idd_ma = [expr {$garble eq $c ? {x4.0} : $idd}]"
+        if {$c eq "typ"} {puts $f "zin_re_ohm = $zin"}
+        close $f
+    }
+}
+
+proc verdict {targets pred dir} {
+    if {[catch {compare::check $targets $pred $dir} r]} {return [list error $r]}
+    lassign $r ok lines
+    return [list [expr {$ok ? "pass" : "fail"}] [join $lines \n]]
+}
+
+set targets [dict create rs_ohm $rs]
+foreach {name figs want text} $compare_cases {
+    set dir [file join $work $name]
+    write_logs $dir [lindex $figs 0] [lrange $figs 1 3]
+    lassign [verdict $targets $pred $dir] got out
+    if {$got ne $want} {
+        report $name "fail: gave $got, expected $want: $out"
+    } elseif {$text ne "" && [string first $text $out] < 0} {
+        report $name "fail: the output lacks '$text': $out"
+    } else {
+        report $name pass
+    }
+}
+
+# inputs that must fail
+set dir [file join $work missing_ff]
+write_logs $dir 50 {4.0 3.0 5.0}
+file delete -force [file join $dir ff_3v6_m40c]
+foreach {name args text} [list \
+    missing_log [list $targets $pred $dir] "no simulation log" \
+    garbled_log [list $targets $pred [file join $work garbled]] "not a number" \
+    no_prediction [list $targets [dict remove $pred pred_idd_ma_ss_3v0_85c] \
+        [file join $work all_inside]] "has no 'pred_idd_ma_ss_3v0_85c'" \
+] {
+    if {$name eq "garbled_log"} {
+        write_logs [file join $work garbled] 50 {4.0 3.0 5.0} ss_3v0_85c
+    }
+    lassign [verdict {*}$args] got out
+    if {$got eq "error" && [string first $text $out] >= 0} {
+        report $name pass
+    } else {
+        report $name "fail: gave $got: $out"
+    }
+}
+if {[catch {compare::read_sets [file join $work nokit.tcl] predictions} err]
+    && [string first "no predictions file" $err] >= 0} {
+    report missing_predictions pass
+} else {
+    report missing_predictions "fail: a missing file gave '$err'"
+}
+
+puts "cases $ncases"
