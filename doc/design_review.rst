@@ -105,8 +105,13 @@ the part that will bring it while that part is not built.
        (``xdut.lo_gp``) so that the on pair stays in saturation. ngspice
        holds a top-level source on a subcircuit's net at the forced voltage
        (probe run before the first issue).
-     - Not built yet: ``brief:schematic:micromixer``,
-       ``brief:bench:sparam``, ``brief:bench:noise``.
+     - The sparam bench on the schematic of commit 1766cf4 forces
+       ``xdut.lo_gp`` and ``xdut.lo_gn`` to VLO + 0.3 V and VLO - 0.3 V and
+       checks the state in its first lines: the on pair's Vgs 1.31 V against
+       the off pair's 0.71 V at typ, with the on switch's Vds 0.74 V, read 1
+       at all three corners and five crossings (report *Micromixer
+       schematic*, section 3). Not built yet: ``brief:bench:noise``, and the
+       layout's label of the gate nets with ``brief:layout:micromixer``.
    * - R7
      - With parasitics = "c", equal devices at equal voltages carry equal
        currents, so the pair rows read 0 % even with a 10 ohm strap on one
@@ -134,13 +139,13 @@ the part that will bring it while that part is not built.
        consistency check moves with the patch. Neither entry catches it.
      - medium
      - The patch halves the CG width where the parameter file is written,
-       after the replica and the predictions (a drawn-width error). An
-       estimate, not yet simulated, puts Zin near 70 ohm and S11 near
-       -15 dB, which the -10 dB row does not catch on a centred design, so
-       that entry stays as a listed miss with its measured figure. cg_half_width_match holds the
-       simulated Zin at typ within 20 % of the 50 ohm target and catches it.
-     - Not built yet: ``brief:fault:cg_half_width``,
-       ``brief:fault:cg_half_width_match``.
+       after the replica and the predictions (a drawn-width error). The
+       plan's estimate put Zin near 70 ohm. cg_half_width_match holds the
+       simulated Re(Zin) at typ within 20 % of the 50 ohm target.
+     - The entry cg_half_width_match in the run of commit 1766cf4: under the
+       patch the schematic read Re(Zin) 52.95 ohm (+5.9 %), so it is not
+       caught and stands in ``signoff/pending`` with that figure (finding
+       C8). Not built yet: ``brief:fault:cg_half_width`` with the layout.
    * - R9
      - With IIP3 near +2 to +7 dBm, IM3 at -30 dBm is 64 to 74 dBc down,
        near the error of default reltol and linearize on a 1 GHz switching
@@ -184,7 +189,12 @@ the part that will bring it while that part is not built.
        and the CACE xschemrc sources the same file. A test shows two
        parameter files differing in one width give netlists differing in
        exactly that device.
-     - Not built yet: ``brief:schematic:micromixer``,
+     - ``make netlists`` runs xschem in batch with the kit's xschemrc, an
+       empty HOME, and ``--tcl`` holding ``source
+       build/params/micromixer.tcl`` (and ``set top_is_subckt 1``, so the
+       netlist is a .subckt). The test ``netlist_one_width`` netlists the
+       schematic with two parameter files that differ in w_cg and finds
+       exactly the line of M3 changed. Not built yet: the CACE xschemrc with
        ``brief:view:datasheet``.
    * - R14
      - A summary script computed the worst figure and the verdict of each
@@ -206,8 +216,12 @@ the part that will bring it while that part is not built.
        margin (6.8 mA).
      - Tests ``sizing_idd_inside`` (2.20 mA tail, 6.79 mA at ff) and
        ``sizing_idd_past`` (2.25 mA, 6.95 mA, refused), and the sizing run
-       named in the report *Micromixer sizing*, section 4. Not built yet:
-       the idd_ma row at the three corners with ``brief:bench:conv``.
+       named in the report *Micromixer sizing*, section 4. ``make compare``
+       on the schematic of commit 1766cf4 read Idd 4.33, 2.94 and 6.29 mA
+       with the quad static, 1.5 to 2.0 % over the predictions, and at
+       most 6.29 mA over the five crossings (report *Micromixer
+       schematic*, section 3). Not built yet: the idd_ma row at the three
+       corners with ``brief:bench:conv``.
    * - C1
      - The LO common mode from a divider across VDD scales with the supply,
        while the stack below the quad (M1, two r drops, M3) does not. In a
@@ -309,6 +323,18 @@ the part that will bring it while that part is not built.
      - Row mim_ratio_err_pct in the sign-off run of commit a0d4905 and the
        four attempts in the report *Passive primitives against hand
        figures*, section 2.
+   * - C8
+     - The fault cg_half_width_match is not caught. With M3 at half width
+       the schematic read Re(Zin) 52.95 ohm at typ, inside the 20 % that
+       the comparison allows, because the series r of 51.8 ohm beside
+       1/gm of about 49 ohm sets most of the input resistance.
+     - medium
+     - None: the design is not made weaker so that the fault is caught, and
+       the comparison's limit is the plan's. The miss stands in
+       ``signoff/pending`` with its figure. The entry cg_half_width against
+       s11_db comes with the layout.
+     - The fault run of ``signoff run signoff/micromixer.toml`` at commit
+       1766cf4 (report *Micromixer schematic*, section 4).
    * - S1
      - IM2 is at 10 MHz (100 ns period). A 50 ns window with 5 mV of DC
        offset between IFP and IFN reads about 6.4 mV of false IM2 by the

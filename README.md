@@ -20,6 +20,9 @@ The flow is driven by make from the project's root.
 | `make views` | builds every view from source and runs nothing else |
 | `make params` | sizes the micromixer into `build/params/micromixer.tcl` (Tcl `set` lines) and `build/params/micromixer.spice` (`.param` lines) |
 | `make gmid` | reruns the kit sweep behind the sizing and rewrites the committed table `sizing/gmid.tab` |
+| `make netlists` | netlists `xschem/micromixer.sch` with the parameter file into `build/netlists/micromixer.spice` and holds its unit counts to the file |
+| `make benches` | turns each testbench `benches/tb_NAME.sch` into the plain deck `build/benches/NAME.spice` |
+| `make compare` | runs the sparam bench on the schematic at the three corners and compares the sizing's predictions with it |
 | `make test` | the own tests (`tests/run-all`, ending `N passed, N failed`), the centroid and ring checks (`make centroid`, `make rings`), then `make`, then prints `signoff/pending` |
 
 CI (`.ci/run`) installs what it uses and runs `make test` with an empty HOME.
@@ -27,9 +30,9 @@ CI (`.ci/run`) installs what it uses and runs `make test` with an empty HOME.
 ## 2. Sign-off
 
 Sign-off is the machine's `signoff` command, configured in
-`signoff/primitives.toml` (the micromixer's configuration comes with the
-block). The project does not write, wrap or test the checks it makes. Its
-last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`signoff/primitives.toml` and `signoff/micromixer.toml`. The project does
+not write, wrap or test the checks it makes. Its last line is the verdict,
+and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is on the pending list, which
 is not a sign-off.
 
@@ -42,6 +45,7 @@ The project needs the following tools and kit on the machine.
 | `signoff` (the machine's sign-off command) | DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic, netgen), extraction, benches at the corners |
 | Magic 8.3 | drawing the primitives and cells (`magic -dnull -noconsole`, the kit's `sky130A.magicrc`) |
 | ngspice 45 | benches (through `signoff`), the sizing's kit sweep, one test .op |
+| xschem 3.4 | the micromixer schematic, symbol and testbenches (batch netlisting with the kit's xschemrc) |
 | netgen, KLayout | inside `signoff` |
 | tclsh 8.6 | the sizing script and the own tests |
 | GNU make | the flow |
@@ -55,7 +59,9 @@ The repository is laid out as follows.
 
 | path | holds |
 |---|---|
-| `sizing/` | `micromixer.tcl` (sizing), `targets.tcl`, the kit sweep `gmid_sweep.spice` with its driver `gmid_run.tcl` and generated table `gmid.tab` |
+| `sizing/` | `micromixer.tcl` (sizing), `targets.tcl`, the kit sweep `gmid_sweep.spice` with its driver `gmid_run.tcl` and generated table `gmid.tab`, `compare.tcl` (predictions against the schematic) |
+| `xschem/` | `micromixer.sch`, `micromixer.sym`, `counts.tcl` (unit counts against the parameter file) |
+| `benches/` | `tb_sparam.sch` (xschem testbench of the micromixer) |
 | `primitives/` | one proc `cesmo::NAME` and one cell per file: `guard_ring.tcl`, `pair_common_centroid.tcl`, `pair_interdigitated.tcl`, `mirror.tcl`, `gilbert_quad.tcl`, `res_array.tcl`, `mim_array.tcl`, `diff_route.tcl` |
 | `primitives/lib/` | helpers the primitives share: kit facts, parameter checks, painting, finger rows, straps, the unit array, symmetric orders, the MIM unit |
 | `checks/` | own layout checks: `centroid.tcl` (common-centroid patterns, `make centroid`), `rings.tcl` (guard and deep n-well rings, `make rings`) |

@@ -54,3 +54,26 @@ The pair_id and mirror benches bias their cells from fixed voltages or
 currents, so their two ss -40 C crossings agree. The pair_id bench at ss
 and -40 C runs its halves at 0.103 mA, a sixth of typ, because its
 gate-source voltage is held at 1.2 V.
+
+## 2. Micromixer, schematic
+
+The sparam bench was run with `signoff sim build/crossings_mm.toml sparam
+--schematic` on the schematic netlist of commit 1766cf4 (2026-12-23). The
+scratch configuration is `signoff/micromixer.toml` without its faults and
+with the five corners of section 1, and is not committed.
+
+| corner | Idd mA | VLO V | Re(Zin) ohm | Im(Zin) ohm | s11_db (limit -10) |
+|---|---|---|---|---|---|
+| typ | 4.33 | 3.04 | 47.4 | -19.1 | -13.55 |
+| ss_3v0_85c | 2.94 | 2.79 | 58.2 | -26.0 | -11.67 |
+| ff_3v6_m40c | 6.29 | 3.28 | 37.4 | -15.1 | -12.79 |
+| ss_m40c_3v0 | 2.59 | 2.83 | 49.4 | -20.4 | -13.26 |
+| ss_m40c_3v6 | 4.56 | 3.32 | 44.2 | -16.9 | -14.00 |
+| ff_85c_3v0 | 4.09 | 2.75 | 49.9 | -21.4 | -12.92 |
+| ss_3v0_85c_rc_low | 3.72 | 2.80 | 48.9 | -22.0 | -12.63 |
+| ff_3v6_m40c_rc_high | 4.83 | 3.27 | 46.3 | -17.0 | -14.27 |
+
+The quad stayed static at every crossing (the bench's check read 1), and
+s11_db held at each, the worst being the specification corner ss_3v0_85c.
+The block keeps working at every crossing, so no corner was added. The same
+study on the extracted layout waits for the layout.
