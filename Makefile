@@ -66,7 +66,7 @@ build/netlists/micromixer.spice: xschem/micromixer.sch xschem/micromixer.sym \
 
 # The conditions a testbench marks for CACE become the parameters that
 # signoff sets.
-benches: build/benches/sparam.spice
+benches: build/benches/sparam.spice build/benches/tails.spice
 
 build/benches/%.spice: benches/tb_%.sch xschem/micromixer.sym $(PARAMS)
 	@mkdir -p $(@D)
@@ -76,12 +76,15 @@ build/benches/%.spice: benches/tb_%.sch xschem/micromixer.sym $(PARAMS)
 
 #--------------------------------------------------------------- compare ----
 
-# The sparam bench on the schematic at the three corners, then the sizing's
-# predictions against it.
+# The sparam bench on the schematic at the three corners and the tails
+# bench over 300 mismatch samples, then the sizing's predictions against
+# them.
 compare: views
 	signoff sim signoff/micromixer.toml sparam --schematic
+	signoff sim signoff/micromixer.toml tails --schematic --samples 300
 	$(TCLSH) sizing/compare.tcl sizing/targets.tcl build/params/micromixer.tcl \
-	    build/signoff/micromixer.sim.sparam/spec/sparam
+	    build/signoff/micromixer.sim.sparam/spec/sparam \
+	    build/signoff/micromixer.sim.tails/spec/tails
 
 #-------------------------------------------------------------- centroid ----
 

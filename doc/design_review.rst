@@ -46,7 +46,11 @@ the part that will bring it while that part is not built.
        without source resistors. The prediction is compared with the
        feedthru bench within 6 dB.
      - Tests ``sizing_design`` and the sizing run named in the report
-       *Micromixer sizing*, section 4. Not built yet:
+       *Micromixer sizing*, section 4. On the schematic M2 carries M1's
+       current to the fourth digit at the three corners, and over 300
+       mismatch samples the tails differ by 17.33 uA at mean plus 2 sigma
+       against 17.25 uA predicted (report *Micromixer schematic*,
+       sections 2 and 5, ``make compare``). Not built yet:
        ``brief:bench:feedthru`` (rows lo_if_ft_db and lo_if_ft_mc_db).
    * - R2
      - Resistor and MIM arrays outside the deep n-well extract with their

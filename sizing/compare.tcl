@@ -8,6 +8,8 @@
 namespace eval compare {
     variable zin_tol 0.20
     variable idd_tol 0.20
+    variable tail_factor 2.0
+    variable min_samples 30
     variable corners {typ ss_3v0_85c ff_3v6_m40c}
 }
 
@@ -93,14 +95,46 @@ proc compare::check {targets pred simdir} {
     return [list $ok $out]
 }
 
-proc compare::main {argv} {
-    if {[llength $argv] != 3} {
-        error "usage: compare.tcl TARGETS PREDICTIONS SIMDIR"
+# Tail imbalance of the mismatch samples (logs SAMPLEDIR/*_sample_*/run.log)
+# against the prediction: mean plus 2 sigma within a factor of 2
+proc compare::check_tails {pred sampledir} {
+    variable tail_factor
+    variable min_samples
+    set logs [lsort [glob -nocomplain -directory $sampledir *_sample_*/run.log]]
+    if {[llength $logs] < $min_samples} {
+        error "[llength $logs] mismatch samples in '$sampledir', fewer than\
+            $min_samples"
     }
-    lassign $argv tpath ppath simdir
+    set vals {}
+    foreach l $logs {lappend vals [need [read_log $l] di_ua $l]}
+    set n [llength $vals]
+    set mean [expr {[tcl::mathop::+ {*}$vals] / double($n)}]
+    set ss 0.0
+    foreach v $vals {set ss [expr {$ss + ($v - $mean) ** 2}]}
+    set sigma [expr {sqrt($ss / ($n - 1))}]
+    set sim [expr {abs($mean) + 2 * $sigma}]
+    set want [need $pred pred_di_ua "the predictions"]
+    set ratio [expr {$want > 0 ? $sim / $want : 1e9}]
+    set line [format "tail imbalance %.2f uA (mean %.2f, sigma %.2f over %d\
+        samples) against %.2f uA predicted, ratio %.2f (limit %.0fx)" \
+        $sim $mean $sigma $n $want $ratio $tail_factor]
+    if {$ratio > $tail_factor || $ratio < 1.0 / $tail_factor} {
+        return [list 0 [list "tails FAIL: $line"]]
+    }
+    return [list 1 [list "tails pass: $line"]]
+}
+
+proc compare::main {argv} {
+    if {[llength $argv] != 4} {
+        error "usage: compare.tcl TARGETS PREDICTIONS SIMDIR SAMPLEDIR"
+    }
+    lassign $argv tpath ppath simdir sampledir
     set targets [read_sets $tpath targets]
     set pred [read_sets $ppath predictions]
     lassign [check $targets $pred $simdir] ok lines
+    lassign [check_tails $pred $sampledir] ok2 lines2
+    set ok [expr {$ok && $ok2}]
+    lappend lines {*}$lines2
     foreach l $lines {puts "compare $l"}
     puts "compare: [expr {$ok ? {pass} : {FAIL}}]"
     return $ok

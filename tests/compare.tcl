@@ -69,4 +69,42 @@ if {[catch {compare::read_sets [file join $work nokit.tcl] predictions} err]
     report missing_predictions "fail: a missing file gave '$err'"
 }
 
+#-------------------------------------------------------------------- tails ----
+# 40 samples alternating +a and -a have mean 0 and sigma a sqrt(40/39)
+proc write_samples {dir n total {garble -1}} {
+    set a [expr {$total / 2.0 / sqrt($n / ($n - 1.0))}]
+    for {set k 1} {$k <= $n} {incr k} {
+        file mkdir [file join $dir typ_sample_$k]
+        set f [open [file join $dir typ_sample_$k run.log] w]
+        set v [expr {$k % 2 ? $a : -$a}]
+        puts $f "di_ua = [expr {$k == $garble ? {1.0e} : $v}]"
+        close $f
+    }
+}
+
+set tpred [dict create pred_di_ua $pred_di]
+foreach {name total want} $tail_cases {
+    set dir [file join $work $name]
+    write_samples $dir 40 $total
+    if {[catch {compare::check_tails $tpred $dir} r]} {
+        report $name "fail: $r"
+        continue
+    }
+    lassign $r ok lines
+    set got [expr {$ok ? "pass" : "fail"}]
+    report $name [expr {$got eq $want ? "pass" : "fail: gave $got: $lines"}]
+}
+foreach {name n garble text} {
+    tails_too_few   29  -1 "fewer than 30"
+    tails_garbled   40   7 "not a number"
+} {
+    set dir [file join $work $name]
+    write_samples $dir $n 17.25 $garble
+    if {[catch {compare::check_tails $tpred $dir} err] && [string first $text $err] >= 0} {
+        report $name pass
+    } else {
+        report $name "fail: gave '$err'"
+    }
+}
+
 puts "cases $ncases"

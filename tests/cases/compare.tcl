@@ -19,3 +19,15 @@ set compare_cases {
     idd_low_past_ff  {50.0 4.0   3.0   3.99}  fail "idd FAIL: Idd at ff_3v6_m40c"
     idd_high_inside  {50.0 4.79  3.59  5.99}  pass ""
 }
+
+# Tail imbalance: the predicted total (systematic plus 2 sigma) and the
+# simulated 2 sigma of each case, from 40 samples of +a and -a. The limit is
+# a factor of 2, 8.625 to 34.5 uA here.
+set pred_di 17.25
+set tail_cases {
+    tails_inside_high  34.3  pass
+    tails_past_high    34.7  fail
+    tails_inside_low   8.7   pass
+    tails_past_low     8.55  fail
+}
+

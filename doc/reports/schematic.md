@@ -75,9 +75,18 @@ than the 70 ohm the plan estimated for a design without that r. The fault
 stays listed in `signoff/pending` with its figure; the design is not
 changed to catch it (design review R8 and C8).
 
-## 5. Not compared yet
+## 5. Tail imbalance
 
-The sizing's gain, lo_if_db and tail imbalance are compared with the
-schematic when the conv and feedthru benches exist. The predicted tail
-imbalance is a 2 sigma mismatch share, which needs the spread of the
-feedthru bench's 30 seeded samples.
+The bench tails reads the DC currents of M2c (tail A) and M3 (tail B) by
+device name, so it runs on the schematic only. `make compare` runs it over
+300 mismatch samples at typ (`signoff sim signoff/micromixer.toml tails
+--schematic --samples 300`) and holds the mean plus 2 sigma of the
+difference within a factor of 2 of the sizing's prediction. At commit
+1766cf4 with this bench added, the difference had a mean of 0.06 uA and a
+sigma of 8.64 uA over the 300 samples, so 17.33 uA against the 17.25 uA
+predicted (0 uA systematic and 17.25 uA at 2 sigma), a ratio of 1.00.
+
+## 6. Not compared yet
+
+The sizing's gain and lo_if_db are compared with the schematic when the
+conv and feedthru benches exist.
