@@ -241,8 +241,8 @@ the part that will bring it while that part is not built.
      - Tests ``sizing_gain_inside`` (13.5 dB holds) and
        ``sizing_gain_past`` (14 dB is refused with a headroom message),
        and the sizing run named in the report *Micromixer sizing*,
-       section 5. The schematic draws the tap with
-       ``brief:schematic:micromixer``.
+       section 5. The schematic draws the tap (Rb_top and Rb_bot, VLO at
+       3.05 V at typ in the report *Micromixer schematic*, section 3).
    * - C2
      - ngspice drops ``m=`` on a kit sky130_fd_pr__res_xhigh_po_5p73
        instance when the circuit sets its current. In a scratch deck, one
@@ -256,8 +256,11 @@ the part that will bring it while that part is not built.
        project writes. The parameter file gives each resistor's unit
        geometry and its counts of parallel (``NAME_n``) and series
        (``NAME_s``) units.
-     - The scratch decks (not committed, ngspice 45, 2026-12-23). Not
-       built yet: the schematic netlist with ``brief:schematic:micromixer``.
+     - The scratch decks (not committed, ngspice 45, 2026-12-23). The
+       schematic draws each unit as an instance vector, and
+       ``xschem/counts.tcl`` holds the vectors to the parameter file's
+       counts in ``make netlists`` (report *Micromixer schematic*,
+       section 1).
    * - C3
      - In a row pair of the quad, a slot of the lower row and the slot above
        it share a column. With the buses between the rows in the order TA,

@@ -158,6 +158,8 @@ show.
 - The mismatch share counts the threshold of M1, M2 and M2c and the bodies
   of the source resistors, not their heads.
 
-The comparison with the simulated schematic (Zin within 20 % of 50 ohm, gain
-1.5 dB, Idd 20 %, lo_if_db 6 dB) comes with the schematic and stands in
-`signoff/pending` under `brief:schematic:micromixer`.
+The comparison with the simulated schematic of Zin (20 % of 50 ohm), Idd
+(20 %) and the tail imbalance (a factor of 2) is in the report *Micromixer
+schematic*. That of gain (1.5 dB) and lo_if_db (6 dB) comes with the conv
+and feedthru benches and stands in `signoff/pending` under
+`brief:compare:gain_lo_if`.
