@@ -162,4 +162,4 @@ The comparison with the simulated schematic of Zin (20 % of 50 ohm), Idd
 (20 %) and the tail imbalance (a factor of 2) is in the report *Micromixer
 schematic*. That of gain (1.5 dB) and lo_if_db (6 dB) comes with the conv
 and feedthru benches and stands in `signoff/pending` under
-`brief:compare:gain_lo_if`.
+`brief:schematic:micromixer`, narrowed to that comparison.
