@@ -80,8 +80,9 @@ proc build_res    {top params} {build_in_ring $top res_array $params 0}
 proc build_route {top params} {
     set cell [cesmo::diff_route $params]
     set path [dict get $params path]
-    set w 0.8
-    set pitch 1.6
+    set w [expr {[dict exists $params w] ? [dict get $params w] : 0.8}]
+    set space [expr {[dict exists $params space] ? [dict get $params space] : 0.8}]
+    set pitch [expr {$w + $space}]
     cesmo::lib::begin_cell build_route ${top}_core
     cesmo::lib::place $cell 0 0
     set ports [cesmo::lib::ports_of $cell]

@@ -413,7 +413,6 @@ proc sizing::quad_width {t tab dname vsb} {
     dict set d nf_q $nq
     dict set d w_q [expr {$nq * $wf}]
     dict set d vd_steer $vd
-    dict set d vsb_steer $vsb
 }
 
 #------------------------------------------------------------ selection ----
@@ -549,13 +548,13 @@ proc sizing::stack_top {tab c w i rr} {
 }
 
 # Headroom bounds on VLO at one corner, in volts
-proc sizing::vlo_bounds {tab c sol vg_pk vif_pk margin} {
+proc sizing::vlo_bounds {tab c sol vg_pk margin} {
     set m3 [dict get $sol m3]
     set q [dict get $sol q]
     set qon [dict get $sol qon]
     set lower [expr {[dict get $sol s3] + [dict get $m3 vdsat] + $margin \
                      + [dict get $q vgs]}]
-    set upper [expr {[dict get $sol vif] - $vif_pk - $vg_pk \
+    set upper [expr {[dict get $sol vif] - $vg_pk \
                      + [dict get $qon vgs] - [dict get $qon vdsat] - $margin}]
     list $lower $upper
 }
@@ -672,7 +671,6 @@ proc sizing::size {t tab} {
     set cc [dict get $t cc_ratio]
     set vg_pk [expr {$v_side * $cc / ($cc + 1.0)}]
     set vd_need [expr {2 * $vg_pk / [dict get $t steer_margin]}]
-    dict set d v_lo_side $v_side
     dict set d vg_pk $vg_pk
     dict set d vd_need $vd_need
     dict set d steer_on [dict get $t steer_on]
@@ -680,7 +678,6 @@ proc sizing::size {t tab} {
 
     # first pass with provisional Rb and RL, then the real ones
     set cunit [lindex [dict get $tab mim typ] 2]
-    dict set d mim_c $cunit
     dict set d res_rl [res_geometry $tab 250.0 [dict get $t res_rl] $lmax]
     set irep [expr {$i0 / $k}]
     set rbv [expr {1.0 / $irep}]
@@ -719,8 +716,7 @@ proc sizing::size {t tab} {
         set ratios {}
         foreach c [dict get $tab corners] {
             set s [solve_corner $tab $c $d $alpha]
-            set vif_pk 0.0
-            lassign [vlo_bounds $tab $c $s $vg_pk $vif_pk [dict get $t sat_margin_v]] vl vu
+            lassign [vlo_bounds $tab $c $s $vg_pk [dict get $t sat_margin_v]] vl vu
             set vdd [dict get $s vdd]
             set span [expr {$vdd - [dict get $s vb3]}]
             set al [expr {($vl - [dict get $s vb3]) / $span}]

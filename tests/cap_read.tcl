@@ -28,7 +28,7 @@ proc bench_loop {path} {
     return [lreplace $out 0 0 "foreach src vc1"]
 }
 
-# A 30 um x 30 um MIM unit at 2 fF/um2 of drawn area: 1800 fF by hand
+# A 30 um x 30 um MIM unit at 2 fF/um2 of drawn area: 1800 fF
 set hand 1800.0
 if {[catch {
     set loop [bench_loop [file join $root benches prim pair_cc.spice]]
@@ -57,10 +57,10 @@ if {[catch {
     cd $root
     report mim "fail: $c"
 } elseif {abs($c - $hand) > 0.10 * $hand} {
-    report mim "fail: read [format %.1f $c] fF, [format %.0f $hand] fF by hand"
+    report mim "fail: read [format %.1f $c] fF, [format %.0f $hand] fF from the drawn area"
 } else {
     report mim pass
-    puts [format "note cap_read MIM 30 x 30 um: read %.1f fF, hand %.0f fF" $c $hand]
+    puts [format "note cap_read MIM 30 x 30 um: read %.1f fF, drawn area %.0f fF" $c $hand]
 }
 
 puts "cases $ncases"

@@ -17,7 +17,7 @@ bench puts 0.1 V across each resistor at a common mode of vdd/2.
 The kit's model gives one unit a body of 2000 ohm/sq x (L - 0.0592) /
 (W - 0.056) = 2000 x 3.9408 / 1.354 = 5821 ohm and two heads of
 188.2 / (1.354 + 1.41) = 68.1 ohm, 5957 ohm in all. The sizing table's two
-lengths give 47.7 + 1477.2 x 4 = 5956.5 ohm at typ, which agrees. By hand,
+lengths give 47.7 + 1477.2 x 4 = 5956.5 ohm at typ, which agrees. From these,
 A is 1489 ohm and B 2979 ohm, a ratio of exactly 2.
 
 | corner | R(A) ohm | R(B) ohm | ratio | res_ratio_err_pct (limit 0.5) |
@@ -46,8 +46,9 @@ common bottom plate, in the order A B A A B A, closed by a ring of dummy
 units with top and bottom tied. Its bench reads each capacitor between its
 terminal and BOT by .ac at 100 MHz.
 
-By hand a unit is 2 fF/um2 over its drawn area plus 0.19 fF/um of perimeter
-(the values of the kit's Magic device generator), 800 + 15.2 = 815.2 fF. A is then 3261 fF and B 1630 fF.
+A unit is 2 fF/um2 over its drawn area plus 0.19 fF/um of perimeter (the
+values of the kit's Magic device generator), 800 + 15.2 = 815.2 fF. A is
+then 3261 fF and B 1630 fF.
 
 | corner | C(A) fF | C(B) fF | ratio | mim_ratio_err_pct (limit 1) |
 |---|---|---|---|---|
@@ -80,7 +81,7 @@ plane. Both bends turn the same way, so the lines swap in the middle of the
 line carries a 2 um probe MIM to the shield at one end (P at its start, N
 at its end) so that LVS has a device on each net.
 
-By hand, with Magic's extraction values for metal3 over metal2 (86.2 aF/um2
+With Magic's extraction values for metal3 over metal2 (86.2 aF/um2
 of area and 69.9 aF/um of edge) and metal3 to metal3 at 0.8 um (74.0 aF/um
 at 0.4 um, so about 37 aF/um), 100 um of line gives 6.9 fF of area,
 14.0 fF of edges to the plane and 7.4 fF to its two neighbours, 28.3 fF.

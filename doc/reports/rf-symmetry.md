@@ -67,7 +67,7 @@ side of the outer bus, the next row's buses on the other).
 
 The benches' capacitance loop was run once on a known capacitor, a
 sky130_fd_pr__cap_mim_m3_1 unit of 30 um x 30 um drawn. At 2 fF/um2 its
-drawn area gives 1800 fF by hand. The loop, taken line by line from
+drawn area gives 1800 fF. The loop, taken line by line from
 `benches/prim/pair_cc.spice` by the test `tests/cap_read.tcl`, read
 1818.0 fF at typ, 1.0 % above the hand figure (the kit's model adds 0.15 um
 to each side). The test runs in `make test` with a 10 % limit, which a
