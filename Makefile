@@ -26,6 +26,14 @@ CC_CELLS   := pair_cc_min pair_cc_test pair_cc_large pair_cc_e2 \
               mirror_min mirror_test mirror_large \
               quad_min quad_test quad_large quad_e2
 
+ROUTE_CELLS := route_min route_test route_large
+
+# unit-array cells, whose matched nets the cut check holds
+CUT_CELLS  := pair_cc_min pair_cc_test pair_cc_large pair_cc_e2 \
+              pair_id_min pair_id_test pair_id_large \
+              mirror_min mirror_test mirror_large \
+              quad_min quad_test quad_large quad_e2
+
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_TCL := set undo_type memory; set top_is_subckt 1; \
               append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem; \
@@ -34,7 +42,7 @@ XSCHEM_TCL := set undo_type memory; set top_is_subckt 1; \
 XSCHEM      = HOME=$$(mktemp -d) xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
 .PHONY: all views prims params gmid netlists benches compare centroid rings \
-        signoff test
+        shield cuts signoff test
 .DELETE_ON_ERROR:
 
 all: views signoff
@@ -102,6 +110,22 @@ rings: prims
 	    $(TCLSH) checks/rings.tcl -gds build/prim/$$c.gds -cell $$c || fail=1; \
 	done; exit $$fail
 
+#---------------------------------------------------------------- shield ----
+
+# Every route cell is read before the target fails.
+shield: prims
+	@fail=0; for c in $(ROUTE_CELLS); do \
+	    $(TCLSH) checks/shield.tcl -gds build/prim/$$c.gds -cell $$c || fail=1; \
+	done; exit $$fail
+
+#------------------------------------------------------------------ cuts ----
+
+# Every unit-array cell is read before the target fails.
+cuts: prims
+	@fail=0; for c in $(CUT_CELLS); do \
+	    $(TCLSH) checks/cuts.tcl -gds build/prim/$$c.gds -cell $$c || fail=1; \
+	done; exit $$fail
+
 #---------------------------------------------------------------- sizing ----
 
 # One run writes both forms of the parameter file.
@@ -128,6 +152,8 @@ test:
 	$(TCLSH) tests/run-all
 	$(MAKE) centroid
 	$(MAKE) rings
+	$(MAKE) shield
+	$(MAKE) cuts
 	$(MAKE) compare
 	$(MAKE) all
 	@echo "== signoff/pending"

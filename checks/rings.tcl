@@ -13,6 +13,7 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 namespace eval rings {
     variable ptap  {psubdiff psubdiffcont mvpsubdiff mvpsubdiffcont}
     variable nwell {nwell}
+    variable ntap  {nsubdiff nsubdiffcont mvnsubdiff mvnsubdiffcont}
     variable fets  {nmos mvnmos nnmos mvnnmos pmos mvpmos}
     variable res   {xpolyres uhrpoly xhrpoly}
     variable mim   {mimcap mimcap2}
@@ -153,12 +154,14 @@ proc rings::flood {nx ny blockedvar seeds} {
 proc rings::check {unit layers} {
     variable ptap
     variable nwell
+    variable ntap
     variable fets
     variable res
     variable mim
     set tap [merge [rects $layers $ptap]]
     set nw  [merge [rects $layers $nwell]]
     set dnw [merge [rects $layers dnwell]]
+    set nt  [merge [rects $layers $ntap]]
     set parts {}
     foreach {kind names} [list transistor $fets "xhigh_po body" $res "MIM capacitor" $mim] {
         foreach r [merge [rects $layers $names]] {lappend parts [list $kind $r]}
@@ -167,12 +170,12 @@ proc rings::check {unit layers} {
         return [list 0 [list "no transistor, xhigh_po body, MIM capacitor or\
             deep n-well to hold"]]
     }
-    lassign [grid [concat $tap $nw $dnw [lmap p $parts {lindex $p 1}]]] xs ys
+    lassign [grid [concat $tap $nw $dnw $nt [lmap p $parts {lindex $p 1}]]] xs ys
     set nx [expr {[llength $xs] - 1}]
     set ny [expr {[llength $ys] - 1}]
 
     # blocked cells of each ring layer, cells of the deep n-well
-    foreach {var rs} [list tapb $tap nwb $nw dnwc $dnw] {
+    foreach {var rs} [list tapb $tap nwb $nw dnwc $dnw ntc $nt] {
         array set $var {}
         foreach r $rs {
             lassign [span $xs $ys $r] i0 i1 j0 j1
@@ -180,6 +183,13 @@ proc rings::check {unit layers} {
                 for {set j $j0} {$j <= $j1} {incr j} {set ${var}($i,$j) 1}
             }
         }
+    }
+
+    # An n-tap outside the n-well does not tie the well, so only n-tap
+    # over n-well closes the well's tap ring.
+    array set ntb {}
+    foreach c [array names ntc] {
+        if {[info exists nwb($c)]} {set ntb($c) 1}
     }
 
     # the margin, and everything out of the deep n-well
@@ -195,6 +205,7 @@ proc rings::check {unit layers} {
     array set out_tap [flood $nx $ny tapb $margin]
     array set in_dnw  [flood $nx $ny tapb $outside_dnw]
     array set out_nw  [flood $nx $ny nwb $margin]
+    array set out_nt  [flood $nx $ny ntb $margin]
 
     set out {}
     set ok 1
@@ -236,6 +247,17 @@ proc rings::check {unit layers} {
         set jc [expr {($j0 + $j1) / 2}]
         if {[info exists out_nw($ic,$jc)]} {
             lappend out "deep n-well at $at is not closed by an n-well ring"
+            set ok 0
+        }
+        set open [info exists out_nt($ic,$jc)]
+        foreach p $parts {
+            lassign [span $xs $ys [lindex $p 1]] a0 a1 b0 b1
+            if {$a0 >= $i0 && $a1 <= $i1 && $b0 >= $j0 && $b1 <= $j1
+                && [info exists out_nt($a0,$b0)]} {set open 1}
+        }
+        if {$open} {
+            lappend out "deep n-well at $at is not closed by an n-tap ring\
+                in its n-well"
             set ok 0
         }
         set bare 0

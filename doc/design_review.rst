@@ -65,7 +65,7 @@ the part that will bring it while that part is not built.
      - LVS of ring_min, ring_test, ring_large, ring_ptap_test and the three
        pair_cc cells in the sign-off run of commit 62ca95f, whose extracted
        netlists have exactly the ports of their schematics (datasheet
-       *Cesmo layout primitives*, section 12.2). The ring check
+       *Cesmo layout primitives*, section 14.2). The ring check
        (``make rings``) on every test cell, with its cases, and the fault
        guard_ring_deleted, caught in the sign-off run of commit a0d4905,
        where the resistor, MIM and route cells, each in a ring to VSS, were
@@ -132,7 +132,7 @@ the part that will bring it while that part is not built.
        pair_id, mirror and quad cells are extracted with "rc" too, and
        their rows read 0.12 to 0.23 %, 0.52 to 0.70 % and 0.003 to
        0.005 % in the sign-off run of commit a1d8c6f (datasheet *Cesmo
-       layout primitives*, section 12.3), so wiring shows in them. The
+       layout primitives*, section 14.3), so wiring shows in them. The
        resistor and route cells were extracted with "rc" in the run of
        commit a0d4905, and Magic's resistance extraction served both (122
        and 35 wire resistors in their netlists); their rows read 0.06 to
@@ -354,3 +354,96 @@ the part that will bring it while that part is not built.
        5 mV DC level read by the single-bin DFT at 10 MHz gave 6.37 mV over
        50 ns and 0.010 mV over 100 ns. Not built yet: ``brief:bench:ip2``
        carries the rule.
+   * - SR1
+     - Conversion gain has no margin and fails at a required crossing. With
+       the quad held static, the tail current per available volt bounds the
+       gain at (2/pi) g_t abs(RL parallel 1 pF): 9.45, 9.09 and 9.35 dB at
+       typ, ss and ff, and 7.74 dB at ss, 85 C, 3.0 V with R and C low,
+       against 8 dB. The sizing predicts 11.0 dB, about 1.4 dB high.
+     - high
+     - The sizing's gain model is calibrated against the schematic, and RL,
+       or a bias that makes the gain a resistor ratio, is sized for 8 dB
+       plus margin at every corner and crossing. The conv bench joins the
+       crossings run.
+     - Not built yet: ``brief:bench:conv``.
+   * - SR2
+     - S11 at ss reaches -10 dB once layout capacitance is counted. The
+       schematic writes zero junction areas and perimeters on every MOS,
+       and the DC block's metal3 bottom plate (about 0.12 pF of area,
+       0.18 pF with edges) sits on RF. With both, s11_db at ss reads
+       -9.97 dB, and the CG half-width fault sits 1.1 to 1.3 dB from the
+       nominal.
+     - high
+     - Junction areas from the kit's formulas in the schematic. The sizing
+       predicts S11 at all three corners with the plate and a routing
+       allowance, the schematic holds every corner at -12 dB or better, and
+       the plate's orientation is chosen on purpose.
+     - Not built yet: ``brief:bench:conv``.
+   * - SR3
+     - The Monte Carlo feedthrough budget lacks two systematic terms. At
+       -35 dB the IF allows 32 to 38 uA of equivalent tail imbalance, and
+       the random part's worst of 30 samples is about 21 uA. The tails'
+       output admittances at 2 GHz differ (0.214 against 0.568 mS), so the
+       2LO ripple on the tail nodes adds about 10 to 29 uA, and each ohm of
+       unequal source return adds about 15 to 18 uA.
+     - high
+     - The sizing adds both terms, the nominal feedthrough at typ on the
+       schematic is compared with the prediction, and M1/R1 and M2/R2 are
+       laid out as one centroid group with one VSS return.
+     - Not built yet: ``brief:bench:feedthru``.
+   * - SR4
+     - The LO swing is modelled as a matched 50 ohm load. The LO pins
+       present at least 305 ohm of reactance a side, and a lossless balun
+       matched at its input is a 100 ohm differential source, so the gates
+       see about 0.38 V a side, twice the 0.19 V that the quad and the VLO
+       window were sized for.
+     - medium
+     - The LO swing is taken from the balun model's .ac on the block's LO
+       pins, and the quad and the VLO tap are re-sized from it.
+     - Not built yet: ``brief:proof:balun``.
+   * - SR5
+     - A common-gate LNA matched to 50 ohm has a gm of about 20 mS, so into
+       this block's 50 ohm input its voltage gain is about 0 dB and the
+       chain's noise figure is the mixer's own.
+     - medium
+     - The LNA-to-mixer interface is chosen before the next release's
+       limits are written: current mode into X (a mixer variant), or a
+       buffer into 50 ohm.
+     - Not built yet: ``brief:next:cg_lna``.
+   * - L1
+     - The layout-fault draw at commit 6cecd73 deleted the right side of
+       the n-tap (VDD) ring at ring_test's deep n-well edge (tap, li1,
+       metal1, nsdm and contacts) and kept the n-well frame. Three sides
+       still tie the n-well, so drc, lvs, pex and the ring check passed it.
+     - medium
+     - The ring check requires a closed n-tap ring, counted only where the
+       n-tap lies on n-well, round the centre of every deep n-well and
+       every part inside it.
+     - Cases ``rings_dnw_ntap_*`` and ``rings_dnw_two_ntap_*`` and the
+       planted fault ntap_ring_side (``make rings`` on the patched copy).
+   * - L2
+     - The layout-fault draw at commit 6cecd73 cut a 10 um x 0.8 um hole in
+       route_test's metal2 shield plane under the gap between P and N. The
+       plane stays one net and both lines lose equally, so drc, lvs, pex
+       and route_imbalance_pct (0.436 to 0.440 %) passed it.
+     - medium
+     - The shield check rebuilds the shield lines and the plane cover
+       between the shields' outer edges from the route cell's name and
+       requires both whole.
+     - Cases ``shield_*`` and the planted fault shield_hole (``make
+       shield`` on the patched copy).
+   * - L3
+     - The layout-fault draw at commit 6cecd73 deleted one of the three
+       via1 cuts joining the OP drain stripe of one Q4 unit to the OP bus
+       in quad_test. drc, lvs, pex and both quad rows (changes under 0.002
+       points) passed it.
+     - medium
+     - The cut check names every metal2 bus from its labels, counts the
+       cuts of each stripe-to-bus crossing from the tech's squares-grid
+       rule, and requires equal sorted counts and totals on each matched
+       pair. The mirror's sources SR and SO are no pair, because the row
+       breaks give them different numbers of crossings, so a lost cut
+       there is not caught.
+     - Cases ``cuts_*`` (among them hand_count, 3 cuts in a 0.94 um via
+       area) and the planted fault via_cut_deleted (``make cuts`` on the
+       patched copy).

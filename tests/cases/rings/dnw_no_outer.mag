@@ -16,4 +16,9 @@ rect -500 -500 600 -380
 rect -500 1880 600 2000
 rect -500 -380 -380 1880
 rect 480 -380 600 1880
+<< mvnsubdiff >>
+rect -1050 -1050 1150 -950
+rect -1050 2450 1150 2550
+rect -1050 -950 -950 2450
+rect 1050 -950 1150 2450
 << end >>

@@ -20,4 +20,9 @@ rect -1500 -1500 1600 -1380
 rect -1500 2880 1600 3000
 rect -1500 -1380 -1380 2880
 rect 1480 -1380 1600 2880
+<< mvnsubdiff >>
+rect -1050 -1050 1150 -950
+rect -1050 2450 1150 2550
+rect -1050 -950 -950 2450
+rect 1050 -950 1150 2450
 << end >>

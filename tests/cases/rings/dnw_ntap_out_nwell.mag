@@ -1,0 +1,28 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< dnwell >>
+rect -1000 -1000 1100 2500
+<< nwell >>
+rect -1100 -1100 1200 -900
+rect -1100 2400 1200 2600
+rect -1100 -900 -900 2400
+rect 1000 -900 1200 2400
+<< mvnmos >>
+rect 0 0 100 1500
+<< mvpsubdiff >>
+rect -500 -500 600 -380
+rect -500 1880 600 2000
+rect -500 -380 -380 1880
+rect 480 -380 600 1880
+rect -1500 -1500 1600 -1380
+rect -1500 2880 1600 3000
+rect -1500 -1380 -1380 2880
+rect 1480 -1380 1600 2880
+<< mvnsubdiff >>
+rect -1300 -1300 1400 -1200
+rect -1300 2700 1400 2800
+rect -1300 -1200 -1200 2700
+rect 1300 -1200 1400 2700
+<< end >>

@@ -12,9 +12,9 @@ kit's layer rules. No fixed kit layout is copied.
 All eight primitives are built: the guard ring, the common-centroid and
 interdigitated pairs, the mirror, the Gilbert quad, the resistor array, the
 MIM array and the shielded differential route. The figures of the pairs,
-the mirror and the quad in section 12 come from the sign-off run of commit
+the mirror and the quad in section 14 come from the sign-off run of commit
 ebbe333, and those of the passives from that of commit a0d4905
-(section 12.3).
+(section 14.3).
 
 ## 1. Common conventions
 
@@ -391,7 +391,11 @@ outside. The check holds the following.
 |---|---|
 | transistor out of any deep n-well, xhigh_po body, MIM capacitor | a closed p-tap ring |
 | transistor in a deep n-well | a closed p-tap ring inside that deep n-well |
-| deep n-well | a closed n-well ring, and a closed outer p-tap ring |
+| deep n-well | a closed n-well ring, a closed n-tap ring over that n-well, and a closed outer p-tap ring |
+
+An n-tap counts towards the ring only where it lies on n-well, because an
+n-tap off the well does not tie it. The n-tap ring must close round the
+deep n-well's centre and round every part inside it.
 
 A failure names the part and its box in um. `make rings` runs it on every
 test cell, and `make test` runs that target. Its cases (`tests/rings.tcl`,
@@ -400,18 +404,117 @@ ring missing one side, two parts of which only one is ringed in both file
 orders, a deep n-well without its outer ring, the inner ring of a deep
 n-well missing one side (the survivor of the seeded fault draw on the pair),
 a MIM capacitor beside a ringed xhigh_po body, a layout with no part, and a
-garbled and a missing layout. The planted fault guard_ring_deleted
-(`tests/faults/guard_ring_deleted.patch`) leaves the tap diffusion and
-contacts of the guard ring's inner ring out; sign-off builds the copy with
-`make prims` and runs `make rings` there, which must fail.
+garbled and a missing layout. The n-tap ring has its own cases: one side
+missing, a gap of one grid step (0.005 um), a whole ring drawn off the
+n-well, and two deep n-wells of which either one lacks a side, where only
+that one may be named.
 
-## 12. Test cells
+Two planted faults hold the check on the built cells. Sign-off builds each
+patched copy with `make prims` and runs `make rings` there, which must
+fail.
+
+| fault | patch | what it leaves out |
+|---|---|---|
+| guard_ring_deleted | `tests/faults/guard_ring_deleted.patch` | the tap diffusion and contacts of the guard ring's inner ring |
+| ntap_ring_side | `tests/faults/ntap_ring_side.patch` | the right side of the n-tap ring round every deep n-well (tap, contacts, li and metal1), the n-well frame kept |
+
+The second is the survivor of the layout-fault draw on ring_test. Three
+sides still tie the n-well, so drc, lvs and pex pass it. On the patched
+copy (commit after 6cecd73, `make prims` then `tclsh checks/rings.tcl
+-gds build/prim/ring_test.gds -cell ring_test`) the check read "deep
+n-well at (-2.950, -2.950) to (24.950, 44.950) um is not closed by an
+n-tap ring in its n-well", and every nominal test cell passed `make
+rings`.
+
+## 12. Shield check
+
+`checks/shield.tcl` holds the route's shielding whole. It finds each route
+cell of a GDS file by its name (route_ followed by the path, w and space),
+flattens it in Magic and reads its metal2 and metal3 rectangles, a via
+counting as both of its metals. From the name it rebuilds the two shield
+lines and the plane cover with the offset rule of `cesmo::diff_route`. The
+cover runs between the outer edges of the shields, 1.5 pitches plus w/2 on
+each side of the path, and takes in the outer corner of every bend. The
+cell passes only when the cover is whole metal2 and each shield line whole
+metal3, with no area left uncovered. A failure gives the uncovered area in
+um2 and the first places where it lies. `make shield` runs it on the three
+route cells, and `make test` runs that target.
+
+Its cases (`tests/shield.tcl`, layouts in `tests/cases/shield/`) use an L
+route of 10 um legs. They hold an intact route, a hole of one grid step
+(0.000025 um2), a cut in the left shield line and one in the right, each of
+which must name only its own line, a notch into the plane's edge and one
+into a bend's corner, a garbled layout, a missing layout, three garbled
+route names and a GDS without a route cell. In the notch case the cover
+reaches 1.5 x 1.6 + 0.8 / 2 = 2.8 um below the path and the notch 2.2 um,
+over 2.0 um of x, so 1.2 um2 is uncovered by hand, and the check must
+report 1.200000 um2.
+
+The planted fault shield_hole (`tests/faults/shield_hole.patch`) cuts a
+hole of 10 um by the line space in the plane under the gap between P and
+N, on a first segment of 12 um or more. It is the survivor of the
+layout-fault draw on route_test: drc, lvs and pex pass it, and
+route_imbalance_pct moved only from 0.436 to 0.440 % because both lines
+lose equally. On the patched copy route_test and route_large read "plane
+uncovered 8.000000 um^2 at (1.000, -0.400) to (11.000, 0.400) um", and
+route_min, whose one segment is 10 um, is left whole. The three nominal
+route cells pass.
+
+## 13. Cut-count check
+
+`checks/cuts.tcl` holds the via1 cuts of matched nets equal in the
+unit-array cells. It flattens a cell in Magic and reads its metal2, via1,
+via2 and metal3 shapes and its port labels. Each metal2 bus takes its net
+from a label on it, or through via2 from a labelled metal3 strap; a bus
+with no name or two names fails the cell. Via1 areas on one bus that
+overlap in x make one stripe-to-bus crossing, and each area holds the cuts
+that the tech's squares-grid rule for VIA1 (border 55 nm, cut 150 nm,
+space 170 nm) writes into it. The two nets of a pair must hold the same
+cut counts crossing by crossing, as sorted lists, and in total. A failure
+names the net, the crossing and both counts. `make cuts` runs it on every
+unit-array cell, and `make test` runs that target.
+
+The pairs below are held. A pair names a net, or NET@K for the K-th bus of
+the net from the bottom.
+
+| cells | pairs | ratio |
+|---|---|---|
+| pair_cc, pair_id | DA/DB, GA/GB | 1:1 |
+| quad | OP/ON, LP/LN, TA/TB | 1:1 |
+| mirror | G@1/DO (reference drains against output drains) | 1:N |
+
+The mirror's reference is diode-connected, so its drains land on the
+lowest G bus below the row. In a 1:N mirror each reference crossing stands
+for N output crossings. The sources are no pair, because SR and SO hold
+different numbers of crossings (7 and 10 in mirror_test), set by where the
+row breaks into diffusions, so a lost cut on SR or SO is not caught.
+
+At a bus width of 1.0 um and a via1 margin of 0.03 um the via area is
+0.94 um long, which holds (940 - 2 x 55 + 170) / 320 = 3.1, so 3 cuts by
+hand. A third cut needs 900 nm, so 895 nm holds 2. The case hand_count
+requires 3, 3 and 2 cuts for 0.94, 0.90 and 0.895 um. Outside CI, a count
+of the 150 nm squares on layer 68/44 of quad_test's GDS gave 3 cuts at a
+nominal crossing and 2 at the patched one. Every crossing of the nominal
+test cells holds 3 cuts. The cases (`tests/cuts.tcl`, layouts in
+`tests/cases/cuts/`) also hold one cut fewer on either net of a pair, in
+both orders, an area just short of the third cut and one just long enough,
+and a missing layout, a garbled layout, an unnamed bus and a layout
+without a matched pair, which must each fail.
+
+The planted fault via_cut_deleted (`tests/faults/via_cut_deleted.patch`)
+draws the via1 area of the first OP stripe one cut pitch shorter, so that
+crossing holds 2 cuts. It is the survivor of the layout-fault draw on
+quad_test: drc, lvs, pex and both quad rows passed it. On the patched copy
+every quad cell fails ("OP has 2 cuts at (3.305, 15.030) um where ON has
+3" in quad_test), and the pair and mirror cells pass.
+
+## 14. Test cells
 
 Every primitive is built at three sizes (smallest legal, test instance,
 largest) by `layout/prim_cells.tcl` into `build/prim/CELL.gds`. Each test
 cell's schematic is written apart from its layout in `cells/prim/CELL.spice`.
 
-### 12.1 Cells
+### 14.1 Cells
 
 The test cells are listed below with their ports. A pair, mirror or quad
 cell is the primitive inside a guard ring with `dnw = 1`, whose area is the
@@ -460,10 +563,10 @@ quad have 48 fingers of 7.5 um a device, the width of the micromixer's RF
 devices (M1, M2, M2c, M3). The sizing asks 42 fingers for each quad switch,
 and the quad draws multiples of 4 units.
 
-### 12.2 Area, wiring and checks
+### 14.2 Area, wiring and checks
 
 Every cell below was clean in drc (the kit's KLayout deck and Magic's full
-rules), lvs and pex in the runs of section 12.3. Area is sign-off's
+rules), lvs and pex in the runs of section 14.3. Area is sign-off's
 CELL.area_um2 and wiring capacitance is pex's CELL.wiring_fF. Pair, mirror,
 quad, resistor and route cells are extracted with parasitics = "rc", MIM and
 ring cells with "c". The extracted netlist
@@ -499,7 +602,7 @@ of every cell, read after the run, has exactly the ports of its schematic.
 | ring_large | 17457 | 4008.8 |
 | ring_ptap_test | 1095.1 | 0.46 |
 
-### 12.3 Row figures
+### 14.3 Row figures
 
 The rows of the pairs, the mirror and the quad were measured by `signoff
 run signoff/primitives.toml` inside `bash .ci/run` with an empty HOME, on a
