@@ -33,74 +33,8 @@ namespace eval cuts {
 }
 
 #------------------------------------------------------------------- read ----
-# Tech name, magscale {a b}, rectangles by layer and labels
-# {layer x0 y0 x1 y1 text port} of a Magic .mag file
 proc cuts::read_mag {path} {
-    if {![file readable $path]} {error "no layout '$path'"}
-    set f [open $path]
-    set lines [split [read $f] \n]
-    close $f
-    set tech ""
-    set scale ""
-    set layers [dict create]
-    set labels {}
-    set layer ""
-    set n 0
-    foreach line $lines {
-        incr n
-        set w [regexp -all -inline {\S+} $line]
-        switch -- [lindex $w 0] {
-            tech {set tech [lindex $w 1]}
-            magscale {
-                if {![regexp {^magscale\s+(\d+)\s+(\d+)\s*$} $line -> a b]
-                    || $b == 0} {
-                    error "$path:$n: garbled magscale line: $line"
-                }
-                set scale [list $a $b]
-            }
-            rect {
-                if {[llength $w] != 5} {
-                    error "$path:$n: garbled rect line: $line"
-                }
-                foreach v [lrange $w 1 4] {
-                    if {![string is entier -strict $v]} {
-                        error "$path:$n: garbled rect line, '$v' where a\
-                            coordinate belongs: $line"
-                    }
-                }
-                dict lappend layers $layer [lrange $w 1 4]
-            }
-            rlabel - flabel {
-                set rest [lrange $w 2 end]
-                if {[lindex $rest 0] eq "s"} {set rest [lrange $rest 1 end]}
-                set need [expr {[lindex $w 0] eq "rlabel" ? 6 : 11}]
-                if {[llength $rest] < $need} {
-                    error "$path:$n: garbled label line: $line"
-                }
-                foreach v [lrange $rest 0 3] {
-                    if {![string is entier -strict $v]} {
-                        error "$path:$n: garbled label line, '$v' where a\
-                            coordinate belongs: $line"
-                    }
-                }
-                lappend labels [list [lindex $w 1] {*}[lrange $rest 0 3] \
-                    [join [lrange $rest [expr {$need - 1}] end] " "] 0]
-            }
-            port {
-                if {![llength $labels]} {
-                    error "$path:$n: port line with no label before it"
-                }
-                lset labels end 6 1
-            }
-            default {
-                regexp {^<< (\S+) >>$} $line -> layer
-            }
-        }
-    }
-    if {$tech eq ""} {error "$path: no tech line"}
-    if {$scale eq ""} {error "$path: no magscale line"}
-    if {![dict size $layers]} {error "$path: the layout holds no shapes"}
-    return [list $tech $scale $layers $labels]
+    return [checks::read_mag $path]
 }
 
 #------------------------------------------------------------------- rule ----

@@ -22,36 +22,8 @@ namespace eval rings {
 #------------------------------------------------------------------- read ----
 # Rectangles by layer from a Magic .mag file, and the size of its unit in um
 proc rings::read_mag {path} {
-    if {![file readable $path]} {error "no layout '$path'"}
-    set f [open $path]
-    set lines [split [read $f] \n]
-    close $f
-    set layers [dict create]
-    set layer ""
-    set unit ""
-    set n 0
-    foreach line $lines {
-        incr n
-        if {[regexp {^magscale\s+(\d+)\s+(\d+)\s*$} $line -> a b]} {
-            set unit [expr {0.01 * $a / $b}]
-        } elseif {[regexp {^<< (\S+) >>$} $line -> layer]} {
-        } elseif {[regexp {^rect\s} $line]} {
-            set w [regexp -all -inline {\S+} $line]
-            if {[llength $w] != 5} {
-                error "$path:$n: garbled rect line: $line"
-            }
-            foreach v [lrange $w 1 4] {
-                if {![string is entier -strict $v]} {
-                    error "$path:$n: garbled rect line, '$v' where a\
-                        coordinate belongs: $line"
-                }
-            }
-            dict lappend layers $layer [lrange $w 1 4]
-        }
-    }
-    if {$unit eq ""} {error "$path: no magscale line"}
-    if {![dict size $layers]} {error "$path: the layout holds no shapes"}
-    return [list $unit $layers]
+    lassign [checks::read_mag $path] - scale layers
+    return [list [expr {0.01 * [lindex $scale 0] / [lindex $scale 1]}] $layers]
 }
 
 proc rings::rects {layers names} {

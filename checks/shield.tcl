@@ -234,43 +234,11 @@ proc shield::check {name unit layers} {
 }
 
 #------------------------------------------------------------------- read ----
-# Rectangles by layer from a Magic .mag file, and the size of its unit in
-# um. Magic leaves out the magscale line when every coordinate fits the
-# 0.01 um grid (route_min does), so its absence means magscale 1 1.
+# Rectangles by layer and the size of the unit in um. route_min's flat
+# layout fits the 0.01 um grid, so Magic writes it without a magscale line.
 proc shield::read_mag {path} {
-    if {![file readable $path]} {error "no layout '$path'"}
-    set f [open $path]
-    set lines [split [read $f] \n]
-    close $f
-    if {[lindex $lines 0] ne "magic"} {error "$path: not a Magic layout"}
-    set layers [dict create]
-    set layer ""
-    set unit 0.01
-    set n 0
-    foreach line $lines {
-        incr n
-        if {[regexp {^magscale\s} $line]} {
-            if {![regexp {^magscale\s+([1-9]\d*)\s+([1-9]\d*)\s*$} $line -> a b]} {
-                error "$path:$n: garbled magscale line: $line"
-            }
-            set unit [expr {0.01 * $a / $b}]
-        } elseif {[regexp {^<< (\S+) >>$} $line -> layer]} {
-        } elseif {[regexp {^rect\s} $line]} {
-            set words [regexp -all -inline {\S+} $line]
-            if {[llength $words] != 5} {
-                error "$path:$n: garbled rect line: $line"
-            }
-            foreach v [lrange $words 1 4] {
-                if {![string is entier -strict $v]} {
-                    error "$path:$n: garbled rect line, '$v' where a\
-                        coordinate belongs: $line"
-                }
-            }
-            dict lappend layers $layer [lrange $words 1 4]
-        }
-    }
-    if {![dict size $layers]} {error "$path: the layout holds no shapes"}
-    return [list $unit $layers]
+    lassign [checks::read_mag $path] - scale layers
+    return [list [expr {0.01 * [lindex $scale 0] / [lindex $scale 1]}] $layers]
 }
 
 # Route cells listed by the Magic run; a layout without one cannot pass

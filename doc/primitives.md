@@ -420,11 +420,12 @@ fail.
 
 The second is the survivor of the layout-fault draw on ring_test. Three
 sides still tie the n-well, so drc, lvs and pex pass it. On the patched
-copy (commit after 6cecd73, `make prims` then `tclsh checks/rings.tcl
+copy (commit f5539de, `make prims` then `tclsh checks/rings.tcl
 -gds build/prim/ring_test.gds -cell ring_test`) the check read "deep
 n-well at (-2.950, -2.950) to (24.950, 44.950) um is not closed by an
 n-tap ring in its n-well", and every nominal test cell passed `make
-rings`.
+rings`. The sign-off run of that commit caught all five planted faults of
+the primitives.
 
 ## 12. Shield check
 
@@ -456,7 +457,8 @@ N, on a first segment of 12 um or more. It is the survivor of the
 layout-fault draw on route_test: drc, lvs and pex pass it, and
 route_imbalance_pct moved only from 0.436 to 0.440 % because both lines
 lose equally. On the patched copy route_test and route_large read "plane
-uncovered 8.000000 um^2 at (1.000, -0.400) to (11.000, 0.400) um", and
+uncovered 8.000000 um^2 at (1.000, -0.400) to (11.000, 0.400) um" (commit
+f5539de, sign-off run catching all five planted faults), and
 route_min, whose one segment is 10 um, is left whole. The three nominal
 route cells pass.
 
