@@ -448,7 +448,7 @@ which must name only its own line, a notch into the plane's edge and one
 into a bend's corner, a garbled layout, a missing layout, three garbled
 route names and a GDS without a route cell. In the notch case the cover
 reaches 1.5 x 1.6 + 0.8 / 2 = 2.8 um below the path and the notch 2.2 um,
-over 2.0 um of x, so 1.2 um2 is uncovered by hand, and the check must
+over 2.0 um of x, so the hand figure is 1.2 um2 uncovered, and the check must
 report 1.200000 um2.
 
 The planted fault shield_hole (`tests/faults/shield_hole.patch`) cuts a
