@@ -38,11 +38,12 @@ XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_TCL := set undo_type memory; set top_is_subckt 1; \
               append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem; \
               source $(CURDIR)/build/params/micromixer.tcl
+BENCH_TCL  := append XSCHEM_LIBRARY_PATH :$(CURDIR)/benches
 # xschem reads and writes its settings under HOME, so each run has its own.
 XSCHEM      = HOME=$$(mktemp -d) xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
 .PHONY: all views prims params gmid netlists benches compare centroid rings \
-        shield cuts signoff test
+        shield cuts balun signoff test
 .DELETE_ON_ERROR:
 
 all: views signoff
@@ -74,25 +75,28 @@ build/netlists/micromixer.spice: xschem/micromixer.sch xschem/micromixer.sym \
 
 # The conditions a testbench marks for CACE become the parameters that
 # signoff sets.
-benches: build/benches/sparam.spice build/benches/tails.spice
+benches: build/benches/sparam.spice build/benches/tails.spice build/benches/lo.spice
 
-build/benches/%.spice: benches/tb_%.sch xschem/micromixer.sym $(PARAMS)
+build/benches/%.spice: benches/tb_%.sch xschem/micromixer.sym benches/marchand.sym \
+        benches/marchand.spice $(PARAMS)
 	@mkdir -p $(@D)
-	$(XSCHEM) --tcl '$(subst set top_is_subckt 1;,,$(XSCHEM_TCL))' \
+	$(XSCHEM) --tcl '$(subst set top_is_subckt 1;,,$(XSCHEM_TCL)); $(BENCH_TCL)' \
 	    -o $(@D) -N $*.raw.spice $<
 	sed 's/CACE{\([a-z_]*\)}/{\1}/g' $(@D)/$*.raw.spice > $@
 
 #--------------------------------------------------------------- compare ----
 
-# The sparam bench on the schematic at the three corners and the tails
-# bench over 300 mismatch samples, then the sizing's predictions against
-# them.
+# The sparam bench on the schematic at the three corners, the tails bench
+# over 300 mismatch samples and the LO bench, then the sizing's
+# predictions against them.
 compare: views
 	signoff sim signoff/micromixer.toml sparam --schematic
 	signoff sim signoff/micromixer.toml tails --schematic --samples 300
+	signoff sim signoff/micromixer.toml lo --schematic
 	$(TCLSH) sizing/compare.tcl sizing/targets.tcl build/params/micromixer.tcl \
 	    build/signoff/micromixer.sim.sparam/spec/sparam \
-	    build/signoff/micromixer.sim.tails/spec/tails
+	    build/signoff/micromixer.sim.tails/spec/tails \
+	    build/signoff/micromixer.sim.lo/spec/lo
 
 #-------------------------------------------------------------- centroid ----
 
@@ -126,6 +130,14 @@ cuts: prims
 	    $(TCLSH) checks/cuts.tcl -gds build/prim/$$c.gds -cell $$c || fail=1; \
 	done; exit $$fail
 
+#----------------------------------------------------------------- balun ----
+
+# The venv is made by .ci/run from tests/balun/requirements.txt.
+BALUN_PY ?= build/venv-balun/bin/python
+
+balun:
+	$(BALUN_PY) -B -m pytest -q tests/balun
+
 #---------------------------------------------------------------- sizing ----
 
 # One run writes both forms of the parameter file.
@@ -154,6 +166,7 @@ test:
 	$(MAKE) rings
 	$(MAKE) shield
 	$(MAKE) cuts
+	$(MAKE) balun
 	$(MAKE) compare
 	$(MAKE) all
 	@echo "== signoff/pending"

@@ -168,7 +168,13 @@ the part that will bring it while that part is not built.
      - medium
      - The balun proof compares complex S-parameters, abs(dS) <= 1e-3, and
        compares phase only where abs(S) >= 0.1.
-     - Not built yet: ``brief:proof:balun``.
+     - ``make balun`` (75 pytest cases: scikit-rf against table 3.1 of the
+       thesis chapter, the ngspice model against scikit-rf within 2.19e-7),
+       tests ``sizing_lo_thevenin_*`` and ``sizing_lo_swing_hand``, and
+       ``make compare``, whose lo bench read 0.4015 V at the gates at typ
+       against 0.4198 V predicted (-4.4 %, limit 10 %). The quad is
+       re-sized to 9 fingers and the VLO tap to 0.647 (report *LO drive*,
+       sections 2 to 4).
    * - R11
      - One 10 ns window gives one exponential sample of the noise, where
        +/-0.5 dB needs about 70 windows. A fully-on switch reads negative
@@ -218,8 +224,8 @@ the part that will bring it while that part is not built.
        three corners from the kit tables and the resistor values at that
        corner, and stops with an error when ff is past 8 mA less a 15 %
        margin (6.8 mA).
-     - Tests ``sizing_idd_inside`` (2.20 mA tail, 6.79 mA at ff) and
-       ``sizing_idd_past`` (2.25 mA, 6.95 mA, refused), and the sizing run
+     - Tests ``sizing_idd_inside`` (2.18 mA tail, 6.74 mA at ff) and
+       ``sizing_idd_past`` (2.20 mA, 6.81 mA, refused), and the sizing run
        named in the report *Micromixer sizing*, section 4. ``make compare``
        on the schematic of commit 1766cf4 read Idd 4.33, 2.94 and 6.29 mA
        with the quad static, 1.5 to 2.0 % over the predictions, and at
@@ -238,11 +244,12 @@ the part that will bring it while that part is not built.
        VLO) and Rb_bot (VLO to VB3). VLO then follows VB3 over the corners,
        and the divider costs no current of its own. Sizing chooses the tap
        in the middle of the window that the three corners leave.
-     - Tests ``sizing_gain_inside`` (13.5 dB holds) and
-       ``sizing_gain_past`` (14 dB is refused with a headroom message),
-       and the sizing run named in the report *Micromixer sizing*,
-       section 5. The schematic draws the tap (Rb_top and Rb_bot, VLO at
-       3.05 V at typ in the report *Micromixer schematic*, section 3).
+     - Tests ``sizing_gain_inside`` (12.9 dB holds since the LO swing
+       comes from the balun model) and ``sizing_gain_past`` (13 dB is
+       refused with a headroom message), and the sizing run named in the
+       report *Micromixer sizing*, section 5. The schematic draws the tap
+       (Rb_top and Rb_bot, VLO at 2.98 V at typ in the lo bench of the
+       report *LO drive*, section 3).
    * - C2
      - ngspice drops ``m=`` on a kit sky130_fd_pr__res_xhigh_po_5p73
        instance when the circuit sets its current. In a scratch deck, one
@@ -400,7 +407,13 @@ the part that will bring it while that part is not built.
      - medium
      - The LO swing is taken from the balun model's .ac on the block's LO
        pins, and the quad and the VLO tap are re-sized from it.
-     - Not built yet: ``brief:proof:balun``.
+     - ``make balun`` (75 pytest cases: scikit-rf against table 3.1 of the
+       thesis chapter, the ngspice model against scikit-rf within 2.19e-7),
+       tests ``sizing_lo_thevenin_*`` and ``sizing_lo_swing_hand``, and
+       ``make compare``, whose lo bench read 0.4015 V at the gates at typ
+       against 0.4198 V predicted (-4.4 %, limit 10 %). The quad is
+       re-sized to 9 fingers and the VLO tap to 0.647 (report *LO drive*,
+       sections 2 to 4).
    * - SR5
      - A common-gate LNA matched to 50 ohm has a gm of about 20 mS, so into
        this block's 50 ohm input its voltage gain is about 0 dB and the

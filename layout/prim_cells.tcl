@@ -14,7 +14,7 @@ if {[catch {
 # The test sizes are the micromixer's: pair_cc_test is an input device,
 # W = 120 um a half (7.5 um fingers x 2 x 4 units x 2 rows) at L = 0.5 um.
 # The large sizes are the largest the micromixer draws: 48 fingers of
-# 7.5 um for the RF devices and each quad switch.
+# 7.5 um for the RF devices.
 set prim_cells {
     pair_cc_min    {pair   {w 0.42 l 0.5 nf 2 units 2 rows 1}}
     pair_cc_test   {pair   {w 7.5 l 0.5 nf 2 units 4 rows 2}}

@@ -10,6 +10,7 @@ namespace eval compare {
     variable idd_tol 0.20
     variable tail_factor 2.0
     variable min_samples 30
+    variable lo_tol 0.10
     variable corners {typ ss_3v0_85c ff_3v6_m40c}
 }
 
@@ -124,17 +125,42 @@ proc compare::check_tails {pred sampledir} {
     return [list 1 [list "tails pass: $line"]]
 }
 
-proc compare::main {argv} {
-    if {[llength $argv] != 4} {
-        error "usage: compare.tcl TARGETS PREDICTIONS SIMDIR SAMPLEDIR"
+# Gate swing a side from the balun model's .ac at typ (LODIR/typ/run.log)
+# against the prediction; the side farther off decides
+proc compare::check_lo {pred lodir} {
+    variable lo_tol
+    set log [read_log [file join $lodir typ run.log]]
+    set want [need $pred pred_lo_gate_v "the predictions"]
+    set worst ""
+    foreach side {lo_gp_v lo_gn_v} {
+        set sim [need $log $side "the typ LO run"]
+        set err [expr {($sim - $want) / $want}]
+        if {$worst eq "" || abs($err) > abs([lindex $worst 2])} {
+            set worst [list $side $sim $err]
+        }
     }
-    lassign $argv tpath ppath simdir sampledir
+    lassign $worst side sim err
+    set line [format "LO gate swing %s %.4f V at typ against %.4f V\
+        predicted, %+.1f %% (limit %.0f %%)" $side $sim $want \
+        [expr {100 * $err}] [expr {100 * $lo_tol}]]
+    if {abs($err) > $lo_tol} {
+        return [list 0 [list "lo FAIL: $line"]]
+    }
+    return [list 1 [list "lo pass: $line"]]
+}
+
+proc compare::main {argv} {
+    if {[llength $argv] != 5} {
+        error "usage: compare.tcl TARGETS PREDICTIONS SIMDIR SAMPLEDIR LODIR"
+    }
+    lassign $argv tpath ppath simdir sampledir lodir
     set targets [read_sets $tpath targets]
     set pred [read_sets $ppath predictions]
     lassign [check $targets $pred $simdir] ok lines
     lassign [check_tails $pred $sampledir] ok2 lines2
-    set ok [expr {$ok && $ok2}]
-    lappend lines {*}$lines2
+    lassign [check_lo $pred $lodir] ok3 lines3
+    set ok [expr {$ok && $ok2 && $ok3}]
+    lappend lines {*}$lines2 {*}$lines3
     foreach l $lines {puts "compare $l"}
     puts "compare: [expr {$ok ? {pass} : {FAIL}}]"
     return $ok

@@ -10,6 +10,7 @@ namespace eval sizing {
         rs_ohm f_rf_hz f_lo_hz f_if_hz band_hz c_if_f p_lo_dbm
         z_lo_ohm gain_db gain_margin_db idd_max_ma idd_margin lo_if_db_max s11_db_max
         vdd_v i_tail_a gmid_in replica_k steer_on steer_margin cc_ratio
+        lo_swing_margin
         cb3_ratio cb_lo_units dc_block_frac sat_margin_v sigma_k rg_ohm
         mim_side_um finger_w_um l_um res_r res_rl res_rb res_rg res_lmax_um
     }
@@ -559,6 +560,55 @@ proc sizing::vlo_bounds {tab c sol vg_pk margin} {
     list $lower $upper
 }
 
+# Common VLO window of the corners as taps of Rb from VB3 to VDD, with the
+# bounds of each corner and a VDD divider's window kept for the record
+proc sizing::vlo_window {t tab dname alpha vg} {
+    upvar 1 $dname d
+    set taps {}
+    set ratios {}
+    foreach c [dict get $tab corners] {
+        set s [solve_corner $tab $c $d $alpha]
+        lassign [vlo_bounds $tab $c $s $vg [dict get $t sat_margin_v]] vl vu
+        set vdd [dict get $s vdd]
+        set span [expr {$vdd - [dict get $s vb3]}]
+        set al [expr {($vl - [dict get $s vb3]) / $span}]
+        set au [expr {($vu - [dict get $s vb3]) / $span}]
+        dict set d bounds $c [list $vl $vu $al $au [dict get $s vif]]
+        lappend taps [list $al $au]
+        lappend ratios [list [expr {$vl / $vdd}] [expr {$vu / $vdd}]]
+    }
+    # a tap or ratio lies between 0 and 1
+    dict set d vdd_divider_window [window [linsert $ratios 0 {0.0 1.0}]]
+    window [linsert $taps 0 {0.0 1.0}]
+}
+
+# Fewest quad fingers, from the present count up to most, that leave a VLO
+# window; the window only opens as the quad widens
+proc sizing::widest_needed {t tab dname alpha vg most} {
+    upvar 1 $dname d
+    set wf [dict get $d finger_w_um]
+    set open {apply {{t tab d alpha vg wf n} {
+        dict set d nf_q $n
+        dict set d w_q [expr {$n * $wf}]
+        lassign [sizing::vlo_window $t $tab d $alpha $vg] lo hi
+        expr {$lo <= $hi}
+    }}}
+    set lo [dict get $d nf_q]
+    set hi $lo
+    set step 1
+    while {![{*}$open $t $tab $d $alpha $vg $wf $hi]} {
+        set lo $hi
+        if {$hi >= $most} {return $most}
+        set hi [expr {min($most, $hi + $step)}]
+        set step [expr {2 * $step}]
+    }
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[{*}$open $t $tab $d $alpha $vg $wf $mid]} {set hi $mid} else {set lo $mid}
+    }
+    return $hi
+}
+
 #------------------------------------------------------------- RF model ----
 # Input impedance and differential tail current per volt at X, typ
 proc sizing::rf_stage {d sol f} {
@@ -607,8 +657,49 @@ proc sizing::zload {rl c f} {
 
 proc sizing::db {x} {expr {20 * log10($x)}}
 
+#--------------------------------------------------------------- LO drive ----
+# Differential Thevenin source of a lossless balun matched at its input,
+# as one side's half: {peak volts, ohms}
+proc sizing::lo_thevenin {t} {
+    set p [expr {pow(10, [dict get $t p_lo_dbm] / 10.0) * 1e-3}]
+    set rth [expr {2.0 * [dict get $t z_lo_ohm]}]
+    set voc [expr {sqrt(8 * $p * $rth)}]
+    list [expr {$voc / 2.0}] [expr {$rth / 2.0}]
+}
+
+# Peak gate swing a side: the source half into the coupling capacitor and
+# the gate, Rg to the AC-grounded VLO beside the gates of one side
+proc sizing::lo_swing {t cc cg rg} {
+    variable pi
+    lassign [lo_thevenin $t] voc rth
+    set w [expr {2 * $pi * [dict get $t f_lo_hz]}]
+    set zc [list 0.0 [expr {-1.0 / ($w * $cc)}]]
+    set zg [cx::inv [list [expr {1.0 / $rg}] [expr {$w * $cg}]]]
+    set den [cx::add [list $rth 0.0] [cx::add $zc $zg]]
+    expr {$voc * [cx::abs [cx::div $zg $den]]}
+}
+
 #---------------------------------------------------------------- sizing ----
+# The quad's width and the coupling capacitors set the gate load, and the
+# load sets the swing that the quad is sized for, so the sizing is run
+# again at the swing it predicts until the two agree within 2 %. Whole
+# fingers and capacitor units can leave no exact agreement, so after the
+# second pass each new swing is the mean of the last two.
 proc sizing::size {t tab} {
+    set cc [dict get $t cc_ratio]
+    lassign [lo_thevenin $t] voc
+    set vg [expr {$voc * $cc / ($cc + 1.0)}]
+    for {set pass 0} {$pass < 12} {incr pass} {
+        set d [size_at $t $tab $vg]
+        set next [dict get $d vg_lo]
+        if {abs($next - $vg) <= 0.02 * $vg} {return $d}
+        set vg [expr {$pass ? ($vg + $next) / 2.0 : $next}]
+    }
+    error "LO swing: the sizing did not settle on a gate swing in 12 passes\
+        (sized for [format %.4f $vg] V, predicts [format %.4f $next] V)"
+}
+
+proc sizing::size_at {t tab vg_pk} {
     variable pi
     foreach c {typ ss_3v0_85c ff_3v6_m40c} {
         if {$c ni [dict get $tab corners]} {error "table: no corner $c"}
@@ -665,11 +756,8 @@ proc sizing::size {t tab} {
     dict set grep n [expr {$n / $k}]
     dict set d res_rrep $grep
 
-    # quad: full steering at the LO swing left after the coupling divider
-    set v_side [expr {sqrt(pow(10, [dict get $t p_lo_dbm] / 10.0) * 1e-3 \
-                        * [dict get $t z_lo_ohm])}]
+    # quad: full steering at the gate swing given
     set cc [dict get $t cc_ratio]
-    set vg_pk [expr {$v_side * $cc / ($cc + 1.0)}]
     set vd_need [expr {2 * $vg_pk / [dict get $t steer_margin]}]
     dict set d vg_pk $vg_pk
     dict set d vd_need $vd_need
@@ -710,24 +798,17 @@ proc sizing::size {t tab} {
         dict set d rl_ohm $rl
         dict set d res_rl [res_geometry $tab $rl [dict get $t res_rl] $lmax]
 
-        # VLO window over the corners: tap of Rb, and a VDD divider for the
-        # record
-        set taps {}
-        set ratios {}
-        foreach c [dict get $tab corners] {
-            set s [solve_corner $tab $c $d $alpha]
-            lassign [vlo_bounds $tab $c $s $vg_pk [dict get $t sat_margin_v]] vl vu
-            set vdd [dict get $s vdd]
-            set span [expr {$vdd - [dict get $s vb3]}]
-            set al [expr {($vl - [dict get $s vb3]) / $span}]
-            set au [expr {($vu - [dict get $s vb3]) / $span}]
-            dict set d bounds $c [list $vl $vu $al $au [dict get $s vif]]
-            lappend taps [list $al $au]
-            lappend ratios [list [expr {$vl / $vdd}] [expr {$vu / $vdd}]]
+        # VLO window over the corners at the high swing; the quad is widened
+        # until one exists, as a wider quad sits at a lower VGS
+        set vg_hi [expr {$vg_pk * (1 + [dict get $t lo_swing_margin])}]
+        lassign [vlo_window $t $tab d $alpha $vg_hi] win_lo win_hi
+        if {$win_lo > $win_hi} {
+            set nq [widest_needed $t $tab d $alpha $vg_hi 200]
+            dict set d nf_q $nq
+            dict set d w_q [expr {$nq * $wf}]
+            dict set d nf_q_floor $nq
+            lassign [vlo_window $t $tab d $alpha $vg_hi] win_lo win_hi
         }
-        # a tap or ratio lies between 0 and 1
-        lassign [window [linsert $taps 0 {0.0 1.0}]] win_lo win_hi
-        dict set d vdd_divider_window [window [linsert $ratios 0 {0.0 1.0}]]
         if {$win_lo > $win_hi} {
             set c [tightest [dict get $d bounds]]
             lassign [dict get $d bounds $c] vl vu al au vif
@@ -752,6 +833,10 @@ proc sizing::size {t tab} {
         set nq [dict get $d nf_q]
         set s [solve_corner $tab typ $d $alpha_new]
         quad_width $t $tab d [dict get $s vt]
+        if {[dict exists $d nf_q_floor] && [dict get $d nf_q] < [dict get $d nf_q_floor]} {
+            dict set d nf_q [dict get $d nf_q_floor]
+            dict set d w_q [expr {[dict get $d nf_q] * $wf}]
+        }
         if {abs($alpha_new - $alpha) < 1e-4 && $nq == [dict get $d nf_q]} {
             set alpha $alpha_new
             break
@@ -768,6 +853,9 @@ proc sizing::size {t tab} {
     set sol [solve_corner $tab typ $d $alpha]
     set cg_side [expr {2 * [dict get $sol q cgg]}]
     dict set d nc_lo [expr {max(1, int(ceil($cc * $cg_side / $cunit)))}]
+    dict set d cg_side $cg_side
+    dict set d vg_lo [lo_swing $t [expr {[dict get $d nc_lo] * $cunit}] \
+        $cg_side [res_value $tab typ [dict get $d res_rg]]]
     set cgs3 [dict get $sol m3 cgg]
     dict set d nc_b3 [expr {max(1, int(ceil([dict get $t cb3_ratio] * $cgs3 / $cunit)))}]
     dict set d nc_vlo [dict get $t cb_lo_units]
@@ -912,6 +1000,7 @@ proc sizing::predictions {d} {
     foreach k {idd_ma gain_db i_tail_ma} {
         dict for {c v} [dict get $p $k] {lappend out pred_${k}_$c $v}
     }
+    lappend out pred_lo_gate_v [dict get $d vg_lo]
     return $out
 }
 

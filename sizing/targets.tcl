@@ -28,6 +28,8 @@ set replica_k       8
 set steer_on        0.95
 set steer_margin    2
 set cc_ratio        6
+# VLO window held at a swing 25 % high: LO power up to 2 dB over 0 dBm
+set lo_swing_margin 0.25
 set cb3_ratio       20
 set cb_lo_units     2
 set dc_block_frac   0.2

@@ -107,4 +107,50 @@ foreach {name n garble text} {
     }
 }
 
+#----------------------------------------------------------------------- lo ----
+proc write_lo {dir gp gn {garble 0}} {
+    file mkdir [file join $dir typ]
+    set f [open [file join $dir typ run.log] w]
+    puts $f "lo_gp_v = [expr {$garble ? {0.4.1} : $gp}]"
+    puts $f "lo_gn_v = $gn"
+    close $f
+}
+
+set lpred [dict create pred_lo_gate_v $pred_lo]
+foreach {name figs want text} $lo_cases {
+    set dir [file join $work $name]
+    write_lo $dir {*}$figs
+    if {[catch {compare::check_lo $lpred $dir} r]} {
+        report $name "fail: $r"
+        continue
+    }
+    lassign $r ok lines
+    set got [expr {$ok ? "pass" : "fail"}]
+    if {$got ne $want} {
+        report $name "fail: gave $got, expected $want: $lines"
+    } elseif {$text ne "" && [string first $text [join $lines]] < 0} {
+        report $name "fail: the output lacks '$text': $lines"
+    } else {
+        report $name pass
+    }
+}
+foreach {name garble text} {
+    lo_garbled  1 "not a number"
+    lo_missing  0 "no simulation log"
+} {
+    set dir [file join $work $name]
+    if {$name eq "lo_garbled"} {write_lo $dir 0.4 0.4 $garble}
+    if {[catch {compare::check_lo $lpred $dir} err] && [string first $text $err] >= 0} {
+        report $name pass
+    } else {
+        report $name "fail: gave '$err'"
+    }
+}
+if {[catch {compare::check_lo [dict create] [file join $work lo_inside]} err]
+    && [string first "pred_lo_gate_v" $err] >= 0} {
+    report lo_no_prediction pass
+} else {
+    report lo_no_prediction "fail: gave '$err'"
+}
+
 puts "cases $ncases"

@@ -120,6 +120,21 @@ foreach {name bounds want} $tightest_cases {
     report $name [expr {$got eq $want ? "pass" : "fail: tightest gave $got"}]
 }
 
+foreach {name t want} $lo_cases {
+    lassign [sizing::lo_thevenin $t] v r
+    lassign $want wv wr
+    if {abs($v - $wv) > 1e-4 || abs($r - $wr) > 1e-9} {
+        report $name "fail: [format {%.4f V behind %.1f ohm} $v $r], worked out $want"
+    } else {
+        report $name pass
+    }
+}
+foreach {name t cc cg rg want} $lo_swing_cases {
+    set v [sizing::lo_swing $t $cc $cg $rg]
+    report $name [expr {abs($v - $want) <= 1e-3 * $want ? "pass"
+        : "fail: [format %.4f $v] V, worked out $want V"}]
+}
+
 #---------------------------------------------------------- design as built ----
 set design_ok [outcome {
     set t [sizing::read_targets $targets]

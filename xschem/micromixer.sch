@@ -195,7 +195,7 @@ mult=1}
 C {devices/lab_pin.sym} 300 -630 0 0 {name=l92 lab=VDD}
 C {devices/lab_pin.sym} 300 -570 0 0 {name=l93 lab=IFN}
 C {devices/lab_pin.sym} 280 -600 0 0 {name=l94 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 900 -600 0 0 {name=RBT[3:0]
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 900 -600 0 0 {name=RBT[2:0]
 L="tcleval($rbt_l)"
 model=res_xhigh_po_1p41
 spiceprefix=X
@@ -235,7 +235,7 @@ MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 500 70 0 0 {name=l112 lab=X}
 C {devices/lab_pin.sym} 500 130 0 0 {name=l113 lab=RF}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -200 0 0 {name=CLP[1:0]
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -200 0 0 {name=CLP
 model=cap_mim_m3_1
 W="tcleval($mim_w)"
 L="tcleval($mim_l)"
@@ -243,7 +243,7 @@ MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -230 0 0 {name=l115 lab=lo_gp}
 C {devices/lab_pin.sym} 1100 -170 0 0 {name=l116 lab=LOP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -200 0 0 {name=CLN[1:0]
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -200 0 0 {name=CLN
 model=cap_mim_m3_1
 W="tcleval($mim_w)"
 L="tcleval($mim_l)"

@@ -31,3 +31,15 @@ set tail_cases {
     tails_past_low     8.55  fail
 }
 
+
+# LO gate swing a side: predicted 0.40 V, so the 10 % limit is 0.36 to
+# 0.44 V. Each case gives lo_gp_v and lo_gn_v at typ; the side farther off
+# must be named, whichever it is.
+set pred_lo 0.40
+set lo_cases {
+    lo_inside       {0.43   0.43}   pass ""
+    lo_high_past    {0.4405 0.40}   fail "lo FAIL: LO gate swing lo_gp_v 0.4405"
+    lo_low_past     {0.40   0.3595} fail "lo FAIL: LO gate swing lo_gn_v 0.3595"
+    lo_gp_farther   {0.437  0.41}   pass "lo_gp_v 0.4370"
+    lo_gn_farther   {0.41   0.437}  pass "lo_gn_v 0.4370"
+}

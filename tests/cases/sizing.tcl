@@ -35,15 +35,16 @@ set tightest_cases {
 }
 
 # Targets one step inside and one step past each limit. The gain and
-# supply-current edges were found by runs of the sizing at commit time:
-# the tap of Rb holds a gain target of 13.5 dB and not 14 dB, and a tail
-# of 2.20 mA gives 6.79 mA at ff_3v6_m40c and 2.25 mA gives 6.95 mA. The
+# supply-current edges were found by runs of the sizing at commit time,
+# with the LO swing of the balun model: the tap of Rb holds a gain target
+# of 12.9 dB (the quad widened to 121 fingers) and not 13 dB, and a tail of
+# 2.18 mA gives 6.74 mA at ff_3v6_m40c and 2.20 mA gives 6.81 mA. The
 # sized M1 and M3 alone give 21.5 ohm, so no r >= 0 reaches 21 ohm.
 set target_cases {
-    gain_inside      {gain_db 13.5}       ok
-    gain_past        {gain_db 14}         "headroom:"
-    idd_inside       {i_tail_a 2.20e-3}   ok
-    idd_past         {i_tail_a 2.25e-3}   "idd:"
+    gain_inside      {gain_db 12.9}       ok
+    gain_past        {gain_db 13}         "headroom:"
+    idd_inside       {i_tail_a 2.18e-3}   ok
+    idd_past         {i_tail_a 2.20e-3}   "idd:"
     rs_past          {rs_ohm 21}          "no series r >= 0"
     lo_if_past       {lo_if_db_max -41}   "lo_if:"
     s11_past         {s11_db_max -15}     "s11:"
@@ -57,4 +58,18 @@ set table_cases {
     table_unparsed   {+ "nfet typ 0.0 0.90 3.1 x 38.8 10.0 1.26 0.82 0.51"} "where a number belongs"
     table_unknown    {+ "fet typ 0.0 0.90"}                                 "not understood"
     table_short_row  {- "nfet typ 0.0 1.00 "}                               "incomplete"
+}
+
+# LO source and gate swing. A lossless balun matched at its input turns
+# 0 dBm available from 50 ohm into a 100 ohm differential source with
+# sqrt(8 x 1 mW x 100 ohm) = 0.8944 V peak open circuit, so one side's half
+# is 0.4472 V behind 50 ohm. Into 3.6 pF of coupling and 0.6 pF of gate
+# (Rg 1 Tohm) at 1 GHz: Zc = -j44.21 ohm, Zg = -j265.26 ohm, and
+# 0.4472 x 265.26 / |50 - j309.47| = 0.4472 x 0.8461 = 0.3784 V.
+set lo_cases {
+    lo_thevenin_0dbm  {p_lo_dbm 0 z_lo_ohm 50 f_lo_hz 1e9}  {0.4472 50.0}
+    lo_thevenin_3dbm  {p_lo_dbm 3 z_lo_ohm 50 f_lo_hz 1e9}  {0.6317 50.0}
+}
+set lo_swing_cases {
+    lo_swing_hand     {p_lo_dbm 0 z_lo_ohm 50 f_lo_hz 1e9}  3.6e-12 0.6e-12 1e12 0.3784
 }

@@ -22,10 +22,14 @@ The flow is driven by make from the project's root.
 | `make gmid` | reruns the kit sweep behind the sizing and rewrites the committed table `sizing/gmid.tab` |
 | `make netlists` | netlists `xschem/micromixer.sch` with the parameter file into `build/netlists/micromixer.spice` and holds its unit counts to the file |
 | `make benches` | turns each testbench `benches/tb_NAME.sch` into the plain deck `build/benches/NAME.spice` |
-| `make compare` | runs the sparam bench on the schematic at the three corners and compares the sizing's predictions with it |
-| `make test` | the own tests (`tests/run-all`, ending `N passed, N failed`), the centroid and ring checks (`make centroid`, `make rings`), then `make`, then prints `signoff/pending` |
+| `make compare` | runs the sparam, tails and lo benches on the schematic and compares the sizing's predictions with them |
+| `make centroid`, `make rings`, `make shield`, `make cuts` | the own layout checks on the primitive test cells |
+| `make balun` | the scikit-rf proof of the Marchand balun model (pytest, ending `N passed`) |
+| `make test` | the own tests (`tests/run-all`, ending `N passed, N failed`), the layout checks, the balun proof, `make compare`, then `make`, then prints `signoff/pending` |
 
-CI (`.ci/run`) installs what it uses and runs `make test` with an empty HOME.
+CI (`.ci/run`) installs what it uses, makes the virtual environment
+`build/venv-balun` from `tests/balun/requirements.txt`, and runs `make test`
+with an empty HOME.
 
 ## 2. Sign-off
 
@@ -51,7 +55,9 @@ The project needs the following tools and kit on the machine.
 | GNU make | the flow |
 | sky130A under `$PDK_ROOT` (default `/opt/pdk`) | the kit: models, Magic technology, device rules |
 
-No package from a registry is used yet.
+From PyPI, pinned in `tests/balun/requirements.txt`, the balun proof uses
+scikit-rf and pytest with their dependencies. Python is used for nothing
+else.
 
 ## 4. Contents
 
@@ -61,15 +67,15 @@ The repository is laid out as follows.
 |---|---|
 | `sizing/` | `micromixer.tcl` (sizing), `targets.tcl`, the kit sweep `gmid_sweep.spice` with its driver `gmid_run.tcl` and generated table `gmid.tab`, `compare.tcl` (predictions against the schematic) |
 | `xschem/` | `micromixer.sch`, `micromixer.sym`, `counts.tcl` (unit counts against the parameter file) |
-| `benches/` | `tb_sparam.sch` (xschem testbench of the micromixer) |
+| `benches/` | xschem testbenches of the micromixer (`tb_sparam.sch`, `tb_tails.sch`, `tb_lo.sch`), the bench-only Marchand balun model `marchand.spice` and its symbol `marchand.sym` |
 | `primitives/` | one proc `cesmo::NAME` and one cell per file: `guard_ring.tcl`, `pair_common_centroid.tcl`, `pair_interdigitated.tcl`, `mirror.tcl`, `gilbert_quad.tcl`, `res_array.tcl`, `mim_array.tcl`, `diff_route.tcl` |
 | `primitives/lib/` | helpers the primitives share: kit facts, parameter checks, painting, finger rows, straps, the unit array, symmetric orders, the MIM unit |
-| `checks/` | own layout checks: `centroid.tcl` (common-centroid patterns, `make centroid`), `rings.tcl` (guard and deep n-well rings, `make rings`) |
+| `checks/` | own layout checks: `centroid.tcl` (common-centroid patterns, `make centroid`), `rings.tcl` (guard and deep n-well rings, `make rings`), `shield.tcl` (the route's shields and plane, `make shield`), `cuts.tcl` (via1 cuts of matched nets, `make cuts`) |
 | `layout/prim_cells.tcl` | builds the primitive test cells into `build/prim/CELL.gds` |
 | `cells/prim/` | SPICE schematics of the test cells, written apart from the layouts |
 | `benches/prim/` | benches of the primitive rows (plain ngspice decks) |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `tests/` | `run-all`, test scripts, `cases/` (inputs written here), `faults/` (planted faults) |
+| `tests/` | `run-all`, test scripts, `cases/` (inputs written here), `faults/` (planted faults), `balun/` (the pytest proof of the balun model) |
 | `doc/` | the primitives' datasheet (`primitives.md`), the review table (`design_review.rst`) and short reports (`reports/`) |
 
 Figures, each with the run that made it, are in `doc/primitives.md` and

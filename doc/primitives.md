@@ -562,8 +562,9 @@ probe sits 1 um inside the area's lower left corner.
 pair_cc_test is the size of a micromixer input device (W = 120 um a half,
 L = 0.5 um). The large sizes of the interdigitated pair, the mirror and the
 quad have 48 fingers of 7.5 um a device, the width of the micromixer's RF
-devices (M1, M2, M2c, M3). The sizing asks 42 fingers for each quad switch,
-and the quad draws multiples of 4 units.
+devices (M1, M2, M2c, M3). Since the LO swing is taken from the balun model,
+the sizing asks 9 fingers for each quad switch (report *LO drive*), and the
+quad draws multiples of 4 units.
 
 ### 14.2 Area, wiring and checks
 

@@ -2,9 +2,11 @@
 
 The micromixer is sized by `sizing/micromixer.tcl` from the targets in
 `sizing/targets.tcl` and a table of the kit's devices, `sizing/gmid.tab`. The
-figures below come from `make params` in `bash .ci/run` on a clean clone of
-commit b714749 (2026-12-23). The table was written by `make gmid` at the same
-commit (ngspice 45, sky130A under `/opt/pdk`).
+figures below come from `make params` on the commit that holds this
+revision of the report (2026-12-23), after the LO swing was taken from the
+balun model (report *LO drive*). The table was written by `make gmid` at
+commit b714749 (ngspice 45, sky130A under `/opt/pdk`) and has not changed
+since.
 
 ## 1. Circuit
 
@@ -47,9 +49,12 @@ The script then works through the design in this order.
 2. The input match (1/gm1 + c r) || (1/(gm3 + gmb3) + r) = 50 ohm gives r,
    with c = 1 + gmb1/gm1 for M1's source resistor. No r >= 0 is an error.
 3. The quad is the narrowest whose pair puts 95 % of the tail in one switch
-   at half the LO swing at the gates. The swing is the 0.224 V a side that
-   0 dBm gives into a matched 50 ohm load at each balun output, times the
-   coupling divider Cc/(Cc + Cg) with Cc = 6 Cg.
+   at half the LO swing at the gates. The swing comes from the lossless
+   balun as a 100 ohm differential source of 0.894 V peak open circuit,
+   one side's half (0.447 V behind 50 ohm) driving Cc in series with the
+   gates of one side and Rg, at 1.0 GHz. Cc is the next whole number of MIM
+   units above 6 Cg. The swing depends on Cg and Cc, so the whole sizing is
+   repeated at the swing it predicts until the two agree within 2 %.
 4. RL gives the gain target of 8 dB plus 3 dB of margin from
    Gv = (2/pi) |i_diff / v_avail| |RL || 1 pF| at 100 MHz, with the input
    network solved at 1.1 GHz.
@@ -57,8 +62,10 @@ The script then works through the design in this order.
    replica stack, then the main stack with M3's gate at VB3, and the tail
    node from the quad at VLO. The lower bound on VLO keeps M3 and M2c in
    saturation (tail node above M3's source by Vdsat plus 0.1 V), and the
-   upper bound keeps the on switch in saturation at the LO peak. The tap of
-   Rb is chosen in the middle of the window the three corners leave.
+   upper bound keeps the on switch in saturation at the LO peak. The window
+   is taken with the swing 25 % high (LO power up to 2 dB over 0 dBm), and
+   the quad is widened until one is left. The tap of Rb is chosen in the
+   middle of the window the three corners leave.
 6. The tail imbalance is the systematic part from M2's drain voltage plus
    2 sigma of mismatch. The mismatch share uses the kit's constants of
    8.2 mV um for the threshold of one device and 4.64 % um for one xhigh_po
@@ -75,19 +82,20 @@ are at typ.
 |---|---|---|---|
 | M1, M2, M2c, M3 | `nf_in` | 48 fingers, W = 360 um | |
 | M1r, M3r | `nf_rep` | 6 fingers, W = 45 um | |
-| Q1 to Q4 | `nf_q` | 42 fingers, W = 315 um | |
+| Q1 to Q4 | `nf_q` | 9 fingers, W = 67.5 um | |
 | r (four) | `r_w r_l r_n` | 16 units of 5.73 um x 2.26 um in parallel | 51.8 ohm |
 | 8 r (two, replica) | `rrep_*` | 2 units of 5.73 um x 2.26 um in parallel | 414 ohm |
-| RL (two) | `rl_*` | 3 units of 5.73 um x 2.37 um in parallel | 288.8 ohm |
-| Rb_top | `rbt_*` | 4 units of 1.41 um x 2.59 um in parallel | 968 ohm |
-| Rb_bot | `rbb_*` | 2 units of 1.41 um x 3.38 um in parallel | 2.52 kohm |
+| RL (two) | `rl_*` | 3 units of 5.73 um x 2.35 um in parallel | 286.8 ohm |
+| Rb_top | `rbt_*` | 3 units of 1.41 um x 2.39 um in parallel | 1.19 kohm |
+| Rb_bot | `rbb_*` | 2 units of 1.41 um x 2.94 um in parallel | 2.20 kohm |
 | Rg (two) | `rg_*` | 1 unit of 0.69 um x 3.17 um | 10.0 kohm |
 | DC block | `nc_dc` | 11 MIM units | 20.0 pF |
-| LO coupling (two) | `nc_lo` | 2 MIM units | 3.6 pF |
+| LO coupling (two) | `nc_lo` | 1 MIM unit | 1.8 pF |
 | VB3 bypass | `nc_b3` | 4 MIM units | 7.3 pF |
 | VLO bypass | `nc_vlo` | 2 MIM units | 3.6 pF |
 
-The LO tap sits 0.723 of the way from VB3 to VDD.
+The LO tap sits 0.647 of the way from VB3 to VDD, in a window of 0.638 to
+0.657 at the high swing. The gates are predicted to swing 0.420 V a side.
 
 ## 4. Predictions
 
@@ -97,15 +105,15 @@ typ, with the DC block and the gate capacitance at X, and S11 is the worst of
 
 | figure | typ | ss_3v0_85c | ff_3v6_m40c |
 |---|---|---|---|
-| Zin at 1.1 GHz | 48.1 - j17.6 ohm | | |
+| Zin at 1.1 GHz | 47.6 - j17.4 ohm | | |
 | S11, worst in band | -14.4 dB | | |
 | tail current | 2.00 mA | 1.35 mA | 2.91 mA |
-| Idd | 4.26 mA | 2.88 mA | 6.20 mA |
+| Idd | 4.26 mA | 2.88 mA | 6.21 mA |
 | voltage gain | 11.0 dB | 11.0 dB | 10.7 dB |
-| VB3 | 2.39 V | 2.28 V | 2.48 V |
-| VLO | 3.05 V | 2.80 V | 3.29 V |
-| tail node | 1.82 V | 1.62 V | 2.03 V |
-| IF node | 2.72 V | 2.55 V | 2.88 V |
+| VB3 | 2.39 V | 2.29 V | 2.49 V |
+| VLO | 2.98 V | 2.75 V | 3.21 V |
+| tail node | 1.62 V | 1.43 V | 1.82 V |
+| IF node | 2.73 V | 2.56 V | 2.89 V |
 
 The tail imbalance at typ is 0 uA systematic and 17.2 uA at 2 sigma (0.38 %
 a sigma from the threshold, 0.21 % from r), so lo_if_db is predicted at
@@ -119,9 +127,9 @@ run, and the following alternatives were rejected.
 
 | choice | alternative | alternative's figure | chosen figure |
 |---|---|---|---|
-| M2 cascoded by M2c through r | M2's drain on the tail | 540 uA systematic, lo_if -10.1 dB | 0 uA, lo_if -40.3 dB |
+| M2 cascoded by M2c through r | M2's drain on the tail | 392 uA systematic, lo_if -12.8 dB | 0 uA, lo_if -40.3 dB |
 | r in the sources of M1 and M2 | r in M1's drain line | 34.9 uA at 2 sigma, lo_if -34.2 dB | 17.2 uA, -40.3 dB |
-| VLO from a tap of Rb | divider across VDD | ratio 0.867 to 1.0, no ratio at a 13 dB target | tap 0.445 to 1.0, holds to 13.5 dB |
+| VLO from a tap of Rb | divider across VDD | no ratio (0.914 to 0.894) | tap 0.638 to 0.657, holds to 12.9 dB |
 
 The review table holds these as findings R1 and C1.
 
@@ -138,9 +146,12 @@ The own tests (`tests/sizing.tcl`, in `make test`) hold the following.
 - The match equation at four points worked out in the case file, and on
   both sides of the edge where r reaches 0.
 - A target just past each limit is refused with a message: a 21 ohm input
-  (the devices alone give 21.5 ohm), a 14 dB gain target (13.5 dB holds), a
-  2.25 mA tail (6.95 mA at ff; 2.20 mA gives 6.79 mA), an lo_if limit of
-  -41 dB and an S11 limit of -15 dB.
+  (the devices alone give 21.5 ohm), a 13 dB gain target (12.9 dB holds,
+  with the quad widened to 121 fingers), a 2.20 mA tail (6.81 mA at ff;
+  2.18 mA gives 6.74 mA), an lo_if limit of -41 dB and an S11 limit of
+  -15 dB.
+- The balun's Thevenin source at 0 and 3 dBm, and the gate swing of one
+  worked case (3.6 pF of coupling, 0.6 pF of gate, 0.3784 V).
 - Missing and garbled targets and tables are refused, two runs give equal
   files, and `sizing/gmid.tab` equals a fresh run of its generator.
 
@@ -151,8 +162,9 @@ show.
 
 - The quad switches instantly in the gain figure. Finite switching and the
   capacitance at the tail nodes take some of the 3 dB margin.
-- The LO swing is the matched-load value. The gates are a capacitive load on
-  the balun, so the real swing differs.
+- The gate load is the table's Cgg of the balanced quad. The lo bench
+  reads a larger load (0.903 of the pin swing against 0.939 predicted), so
+  the predicted swing is 4.4 % high at typ.
 - The gate capacitance at X is taken to ground, and the wiring of the layout
   is not included.
 - The mismatch share counts the threshold of M1, M2 and M2c and the bodies
