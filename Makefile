@@ -42,8 +42,8 @@ BENCH_TCL  := append XSCHEM_LIBRARY_PATH :$(CURDIR)/benches
 # xschem reads and writes its settings under HOME, so each run has its own.
 XSCHEM      = HOME=$$(mktemp -d) xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
-.PHONY: all views prims params gmid netlists benches compare centroid rings \
-        shield cuts balun signoff test
+.PHONY: all views prims params gmid netlists benches compare crossings \
+        centroid rings shield cuts balun signoff test
 .DELETE_ON_ERROR:
 
 all: views signoff
@@ -75,10 +75,11 @@ build/netlists/micromixer.spice: xschem/micromixer.sch xschem/micromixer.sym \
 
 # The conditions a testbench marks for CACE become the parameters that
 # signoff sets.
-benches: build/benches/sparam.spice build/benches/tails.spice build/benches/lo.spice
+benches: build/benches/sparam.spice build/benches/tails.spice build/benches/lo.spice \
+         build/benches/conv.spice build/benches/lopass.spice
 
 build/benches/%.spice: benches/tb_%.sch xschem/micromixer.sym benches/marchand.sym \
-        benches/marchand.spice $(PARAMS)
+        benches/marchand.spice benches/if_dft.spice $(PARAMS)
 	@mkdir -p $(@D)
 	$(XSCHEM) --tcl '$(subst set top_is_subckt 1;,,$(XSCHEM_TCL)); $(BENCH_TCL)' \
 	    -o $(@D) -N $*.raw.spice $<
@@ -87,16 +88,35 @@ build/benches/%.spice: benches/tb_%.sch xschem/micromixer.sym benches/marchand.s
 #--------------------------------------------------------------- compare ----
 
 # The sparam bench on the schematic at the three corners, the tails bench
-# over 300 mismatch samples and the LO bench, then the sizing's
-# predictions against them.
+# over 300 mismatch samples, the two LO benches and the conv bench, then
+# the sizing's predictions and the LO port's passivity against them.
+# A row that misses makes signoff sim exit non-zero; the comparison still
+# runs, and a run that left no log fails it, as the old runs are removed
+# first.
 compare: views
-	signoff sim signoff/micromixer.toml sparam --schematic
-	signoff sim signoff/micromixer.toml tails --schematic --samples 300
-	signoff sim signoff/micromixer.toml lo --schematic
+	rm -rf build/signoff/micromixer.sim.*
+	-signoff sim signoff/micromixer.toml sparam --schematic
+	-signoff sim signoff/micromixer.toml tails --schematic --samples 300
+	-signoff sim signoff/micromixer.toml lo --schematic
+	-signoff sim signoff/micromixer.toml lopass --schematic
+	-signoff sim signoff/micromixer.toml conv --schematic
 	$(TCLSH) sizing/compare.tcl sizing/targets.tcl build/params/micromixer.tcl \
 	    build/signoff/micromixer.sim.sparam/spec/sparam \
 	    build/signoff/micromixer.sim.tails/spec/tails \
-	    build/signoff/micromixer.sim.lo/spec/lo
+	    build/signoff/micromixer.sim.lo/spec/lo \
+	    build/signoff/micromixer.sim.lopass/spec/lopass \
+	    build/signoff/micromixer.sim.conv/spec/conv
+
+#------------------------------------------------------------- crossings ----
+
+# The shortest benches at the crossings of the corner ranges, on the
+# schematic, outside CI. The faults are left out of the copy.
+crossings: views
+	sed '/^#-* faults/,$$d' signoff/micromixer.toml > build/crossings_mm.toml
+	cat benches/crossings.toml >> build/crossings_mm.toml
+	signoff sim build/crossings_mm.toml sparam --schematic
+	signoff sim build/crossings_mm.toml conv --schematic
+	signoff sim build/crossings_mm.toml lopass --schematic
 
 #-------------------------------------------------------------- centroid ----
 

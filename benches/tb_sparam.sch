@@ -6,6 +6,17 @@ S {}
 E {}
 T {tb_sparam: S11 of the micromixer with the quad held static} 0 -400 0 0 0.4 0.4 {}
 C {micromixer.sym} 400 0 0 0 {name=xdut}
+C {devices/capa.sym} 250 -100 0 0 {name=Cplate value=0.18p m=1}
+C {devices/lab_pin.sym} 250 -130 0 0 {name=l90 lab=rf}
+C {devices/gnd.sym} 250 -70 0 0 {name=l91 lab=GND}
+C {devices/capa.sym} 300 -160 0 0 {name=Croute value=0.05p m=1}
+C {devices/lab_pin.sym} 300 -190 0 0 {name=l92 lab=rf}
+C {devices/gnd.sym} 300 -130 0 0 {name=l93 lab=GND}
+C {devices/code_shown.sym} 0 -300 0 0 {name=layout only_toplevel=false value="
+* Bench allowance for the layout, not part of the block: the DC block's
+* metal3 bottom plate on RF (about 0.12 pF of area, 0.18 pF with edges)
+* and 0.05 pF of routing from the RF pad.
+"}
 C {devices/lab_pin.sym} 300 -40 0 0 {name=l1 lab=rf}
 C {devices/lab_pin.sym} 300 20 0 0 {name=l2 lab=lop}
 C {devices/lab_pin.sym} 300 40 0 0 {name=l3 lab=lon}

@@ -341,14 +341,17 @@ the part that will bring it while that part is not built.
      - The fault cg_half_width_match is not caught. With M3 at half width
        the schematic read Re(Zin) 52.95 ohm at typ, inside the 20 % that
        the comparison allows, because the series r of 51.8 ohm beside
-       1/gm of about 49 ohm sets most of the input resistance.
+       1/gm of about 49 ohm sets most of the input resistance. With the
+       re-centred sizing (gmid_in 6, r 32.0 ohm) it read 55.78 ohm,
+       +11.6 %.
      - medium
      - None: the design is not made weaker so that the fault is caught, and
        the comparison's limit is the plan's. The miss stands in
        ``signoff/pending`` with its figure. The entry cg_half_width against
        s11_db comes with the layout.
      - The fault run of ``signoff run signoff/micromixer.toml`` at commit
-       1766cf4 (report *Micromixer schematic*, section 4).
+       1766cf4 (report *Micromixer schematic*, section 4), and again on
+       the commit that re-centred the design.
    * - S1
      - IM2 is at 10 MHz (100 ns period). A 50 ns window with 5 mV of DC
        offset between IFP and IFN reads about 6.4 mV of false IM2 by the
@@ -371,8 +374,18 @@ the part that will bring it while that part is not built.
      - The sizing's gain model is calibrated against the schematic, and RL,
        or a bias that makes the gain a resistor ratio, is sized for 8 dB
        plus margin at every corner and crossing. The conv bench joins the
-       crossings run.
-     - Not built yet: ``brief:bench:conv``.
+       crossings run. The static model read 1.9 dB high against the conv
+       bench, so the sizing carries a gain calibration of -1.9 dB, and the
+       replica bias is kept (a constant-gm probe gained too little on S11
+       for the pfet mirror and start-up it adds, report *Conversion gain*,
+       section 5).
+     - The conv bench (``tb_conv.sch``, row conv_gain_db on the schematic)
+       reads 11.23, 10.88 and 10.99 dB at typ, ss and ff, and 9.20 dB or
+       more at every crossing (``make crossings``). ``make compare`` holds
+       the gain at typ within 1.5 dB of the sizing (11.23 against
+       11.00 dB). Method checks in ``tests/conv.tcl`` (report *Conversion
+       gain*, sections 2 to 4, and *Crossings of the corner ranges*,
+       section 2).
    * - SR2
      - S11 at ss reaches -10 dB once layout capacitance is counted. The
        schematic writes zero junction areas and perimeters on every MOS,
@@ -384,8 +397,17 @@ the part that will bring it while that part is not built.
      - Junction areas from the kit's formulas in the schematic. The sizing
        predicts S11 at all three corners with the plate and a routing
        allowance, the schematic holds every corner at -12 dB or better, and
-       the plate's orientation is chosen on purpose.
-     - Not built yet: ``brief:bench:conv``.
+       the plate's orientation is chosen on purpose. The plate faces RF,
+       where it adds to the pin's capacitance but not to X. Three attempts
+       (narrower input devices, a match centred below 50 ohm, a
+       constant-gm bias) reached -11.12, -11.28 and -11.52 dB at ss, so the
+       -12 dB goal is not met. The committed design is the first attempt.
+     - ``sizing/micromixer.tcl`` writes ad, as, pd and ps from the finger
+       count and width, and predicts S11 at the three corners with the
+       0.23 pF allowance. The sparam bench carries the allowance and reads
+       -13.28, -11.12 and -12.30 dB, and -11.12 dB or better at every
+       crossing. The unmet goal stands as ``miss:recentre:s11_goal``
+       (report *Conversion gain*, section 5).
    * - SR3
      - The Monte Carlo feedthrough budget lacks two systematic terms. At
        -35 dB the IF allows 32 to 38 uA of equivalent tail imbalance, and
@@ -423,6 +445,27 @@ the part that will bring it while that part is not built.
        limits are written: current mode into X (a mixer variant), or a
        buffer into 50 ohm.
      - Not built yet: ``brief:next:cg_lna``.
+   * - SR6
+     - The LO pins oscillate into a lossless balun. With the LO pins bare
+       their common-mode Re(Z) is negative above about 1.9 GHz (-53 ohm
+       at typ), and the lossless Type I balun presents a pure reactance in
+       common mode, so the block oscillates near 7.8 GHz. The conv bench of
+       commit 95d8ef6 read 8.68 dB at typ with its 20 ns settle, because
+       the oscillation grows slowly, and -10.16 dB with a 60 ns settle.
+     - high
+     - An xhigh_po resistor of 100 ohm (RLOP, RLON, eight units each) in
+       series with each LO pin. The lopass bench reads the least real part
+       of each pin's impedance from 10 MHz to 30 GHz in common and in
+       differential mode, and ``make compare`` requires it above 0 ohm at
+       the three corners. The conv bench's settling figure does not see a
+       slowly growing oscillation, so the lopass check, not the gain, is
+       the guard.
+     - ``make compare`` (least Re(Z) 72.80 ohm, common mode at
+       ff_3v6_m40c), ``make crossings`` (65.5 ohm or more), and the method
+       checks ``lopass_known_load`` and ``lopass_negative_load`` on
+       resistor networks of known impedance. Not built yet:
+       ``micromixer:spec:port_re_min_ohm`` (the ports bench, with RF in
+       both static states).
    * - L1
      - The layout-fault draw at commit 6cecd73 deleted the right side of
        the n-tap (VDD) ring at ring_test's deep n-well edge (tap, li1,

@@ -11,6 +11,7 @@ namespace eval compare {
     variable tail_factor 2.0
     variable min_samples 30
     variable lo_tol 0.10
+    variable gain_tol_db 1.5
     variable corners {typ ss_3v0_85c ff_3v6_m40c}
 }
 
@@ -149,18 +150,60 @@ proc compare::check_lo {pred lodir} {
     return [list 1 [list "lo pass: $line"]]
 }
 
-proc compare::main {argv} {
-    if {[llength $argv] != 5} {
-        error "usage: compare.tcl TARGETS PREDICTIONS SIMDIR SAMPLEDIR LODIR"
+# Least real part of the LO pins' impedance in each mode at every corner
+# (PASSDIR/CORNER/run.log): the block is passive at the LO port only where
+# both stay above 0 ohm
+proc compare::check_passive {passdir} {
+    variable corners
+    set least ""
+    foreach c $corners {
+        set log [read_log [file join $passdir $c run.log]]
+        foreach mode {cm dm} {
+            set re [need $log lo_${mode}_re_min_ohm "the $c LO port run"]
+            if {$least eq "" || $re < [lindex $least 0]} {
+                set least [list $re $mode $c]
+            }
+        }
     }
-    lassign $argv tpath ppath simdir sampledir lodir
+    lassign $least re mode c
+    set line [format "LO port least Re(Z) %.2f ohm (%s mode at %s), limit\
+        above 0 ohm" $re $mode $c]
+    if {$re <= 0} {
+        return [list 0 [list "lopass FAIL: $line"]]
+    }
+    return [list 1 [list "lopass pass: $line"]]
+}
+
+# Conversion gain at typ (CONVDIR/typ/run.log) against the prediction
+proc compare::check_gain {pred convdir} {
+    variable gain_tol_db
+    set sim [need [read_log [file join $convdir typ run.log]] gain_db \
+        "the typ conversion run"]
+    set want [need $pred pred_gain_db_typ "the predictions"]
+    set err [expr {$sim - $want}]
+    set line [format "conversion gain %.2f dB at typ against %.2f dB\
+        predicted, %+.2f dB (limit %.1f dB)" $sim $want $err $gain_tol_db]
+    if {abs($err) > $gain_tol_db} {
+        return [list 0 [list "gain FAIL: $line"]]
+    }
+    return [list 1 [list "gain pass: $line"]]
+}
+
+proc compare::main {argv} {
+    if {[llength $argv] != 7} {
+        error "usage: compare.tcl TARGETS PREDICTIONS SIMDIR SAMPLEDIR LODIR\
+            PASSDIR CONVDIR"
+    }
+    lassign $argv tpath ppath simdir sampledir lodir passdir convdir
     set targets [read_sets $tpath targets]
     set pred [read_sets $ppath predictions]
     lassign [check $targets $pred $simdir] ok lines
     lassign [check_tails $pred $sampledir] ok2 lines2
     lassign [check_lo $pred $lodir] ok3 lines3
-    set ok [expr {$ok && $ok2 && $ok3}]
-    lappend lines {*}$lines2 {*}$lines3
+    lassign [check_passive $passdir] ok4 lines4
+    lassign [check_gain $pred $convdir] ok5 lines5
+    set ok [expr {$ok && $ok2 && $ok3 && $ok4 && $ok5}]
+    lappend lines {*}$lines2 {*}$lines3 {*}$lines4 {*}$lines5
     foreach l $lines {puts "compare $l"}
     puts "compare: [expr {$ok ? {pass} : {FAIL}}]"
     return $ok

@@ -12,7 +12,8 @@ namespace eval sizing {
         vdd_v i_tail_a gmid_in replica_k steer_on steer_margin cc_ratio
         lo_swing_margin
         cb3_ratio cb_lo_units dc_block_frac sat_margin_v sigma_k rg_ohm
-        mim_side_um finger_w_um l_um res_r res_rl res_rb res_rg res_lmax_um
+        rlo_ohm mim_side_um finger_w_um l_um res_r res_rl res_rb res_rg res_rlo
+        res_lmax_um c_rf_allow_f gain_cal_db cg_cal
     }
 }
 
@@ -611,6 +612,15 @@ proc sizing::widest_needed {t tab dname alpha vg most} {
 
 #------------------------------------------------------------- RF model ----
 # Input impedance and differential tail current per volt at X, typ
+# Input impedance at the RF pin, with the layout's allowance at RF
+proc sizing::rf_pin {t d sol f} {
+    variable pi
+    set rf [rf_stage $d $sol $f]
+    set ysh [list 0.0 [expr {2 * $pi * $f * [dict get $t c_rf_allow_f]}]]
+    dict set rf zpin [cx::inv [cx::add [cx::inv [dict get $rf zin]] $ysh]]
+    return $rf
+}
+
 proc sizing::rf_stage {d sol f} {
     variable pi
     set w [expr {2 * $pi * $f}]
@@ -637,17 +647,19 @@ proc sizing::s11_db {zin rs} {
     expr {20 * log10([cx::abs $g])}
 }
 
-# Voltage gain over the available RF voltage
+# Voltage gain over the available RF voltage. The static model reads high
+# against the conversion bench (finite switching, tail-node capacitance),
+# so the calibration of the targets is applied.
 proc sizing::gain {t d sol rl} {
     variable pi
     set rs [dict get $t rs_ohm]
-    set rf [rf_stage $d $sol [dict get $t f_rf_hz]]
-    set zin [dict get $rf zin]
-    set vx [cx::div [cx::mul {2.0 0.0} [dict get $rf zx]] \
-                    [cx::add $zin [list $rs 0.0]]]
+    set rf [rf_pin $t $d $sol [dict get $t f_rf_hz]]
+    set zpin [dict get $rf zpin]
+    set vpin [cx::div [cx::mul {2.0 0.0} $zpin] [cx::add $zpin [list $rs 0.0]]]
+    set vx [cx::div [cx::mul $vpin [dict get $rf zx]] [dict get $rf zin]]
     set idiff [cx::abs [cx::mul $vx [dict get $rf ysig]]]
     set zl [zload $rl [dict get $t c_if_f] [dict get $t f_if_hz]]
-    expr {2.0 / $pi * $idiff * $zl}
+    expr {2.0 / $pi * $idiff * $zl * pow(10, [dict get $t gain_cal_db] / 20.0)}
 }
 
 proc sizing::zload {rl c f} {
@@ -667,15 +679,16 @@ proc sizing::lo_thevenin {t} {
     list [expr {$voc / 2.0}] [expr {$rth / 2.0}]
 }
 
-# Peak gate swing a side: the source half into the coupling capacitor and
-# the gate, Rg to the AC-grounded VLO beside the gates of one side
-proc sizing::lo_swing {t cc cg rg} {
+# Peak gate swing a side: the source half through the LO pin's series
+# resistor into the coupling capacitor and the gate, Rg to the AC-grounded
+# VLO beside the gates of one side
+proc sizing::lo_swing {t rlo cc cg rg} {
     variable pi
     lassign [lo_thevenin $t] voc rth
     set w [expr {2 * $pi * [dict get $t f_lo_hz]}]
     set zc [list 0.0 [expr {-1.0 / ($w * $cc)}]]
     set zg [cx::inv [list [expr {1.0 / $rg}] [expr {$w * $cg}]]]
-    set den [cx::add [list $rth 0.0] [cx::add $zc $zg]]
+    set den [cx::add [list [expr {$rth + $rlo}] 0.0] [cx::add $zc $zg]]
     expr {$voc * [cx::abs [cx::div $zg $den]]}
 }
 
@@ -850,11 +863,13 @@ proc sizing::size_at {t tab vg_pk} {
 
     # gate resistors and capacitors
     dict set d res_rg [res_geometry $tab [dict get $t rg_ohm] [dict get $t res_rg] $lmax]
+    dict set d res_rlo [res_geometry $tab [dict get $t rlo_ohm] [dict get $t res_rlo] $lmax]
     set sol [solve_corner $tab typ $d $alpha]
-    set cg_side [expr {2 * [dict get $sol q cgg]}]
+    set cg_side [expr {2 * [dict get $t cg_cal] * [dict get $sol q cgg]}]
     dict set d nc_lo [expr {max(1, int(ceil($cc * $cg_side / $cunit)))}]
     dict set d cg_side $cg_side
-    dict set d vg_lo [lo_swing $t [expr {[dict get $d nc_lo] * $cunit}] \
+    dict set d vg_lo [lo_swing $t [res_value $tab typ [dict get $d res_rlo]] \
+        [expr {[dict get $d nc_lo] * $cunit}] \
         $cg_side [res_value $tab typ [dict get $d res_rg]]]
     set cgs3 [dict get $sol m3 cgg]
     dict set d nc_b3 [expr {max(1, int(ceil([dict get $t cb3_ratio] * $cgs3 / $cunit)))}]
@@ -873,16 +888,22 @@ proc sizing::predict {t tab d} {
     set alpha [dict get $d vlo_alpha]
     set rs [dict get $t rs_ohm]
     set sol [solve_corner $tab typ $d $alpha]
-    set rf [rf_stage $d $sol [dict get $t f_rf_hz]]
-    dict set p zin_re [lindex [dict get $rf zin] 0]
-    dict set p zin_im [lindex [dict get $rf zin] 1]
-    set s11 {}
+    set rf [rf_pin $t $d $sol [dict get $t f_rf_hz]]
+    dict set p zin_re [lindex [dict get $rf zpin] 0]
+    dict set p zin_im [lindex [dict get $rf zpin] 1]
     lassign [dict get $t band_hz] f0 f1
-    for {set n 0} {$n <= 12} {incr n} {
-        set f [expr {$f0 + $n * ($f1 - $f0) / 12.0}]
-        lappend s11 [s11_db [dict get [rf_stage $d $sol $f] zin] $rs]
+    set worst_all {}
+    foreach c [dict get $tab corners] {
+        set s [solve_corner $tab $c $d $alpha]
+        set s11 {}
+        for {set n 0} {$n <= 12} {incr n} {
+            set f [expr {$f0 + $n * ($f1 - $f0) / 12.0}]
+            lappend s11 [s11_db [dict get [rf_pin $t $d $s $f] zpin] $rs]
+        }
+        dict set p s11_corner $c [worst $s11]
+        lappend worst_all [worst $s11]
     }
-    dict set p s11_db [worst $s11]
+    dict set p s11_db [worst $worst_all]
     if {[dict get $p s11_db] > [dict get $t s11_db_max]} {
         error "s11: [format %.1f [dict get $p s11_db]] dB predicted in the\
             band, past the [dict get $t s11_db_max] dB limit"
@@ -974,6 +995,17 @@ proc sizing::fmt {x} {
 }
 
 # Parameter names and values, in file order
+# Drain and source areas (um2) and perimeters (um) of nf fingers of total
+# width w, by the formulas of the kit's xschem symbol (0.29 um diffusion
+# beside each finger, drains on the odd slots)
+proc sizing::junctions {nf w} {
+    set wf [expr {double($w) / $nf}]
+    set nd [expr {($nf + 1) / 2}]
+    set ns [expr {($nf + 2) / 2}]
+    dict create ad [expr {$nd * $wf * 0.29}] as [expr {$ns * $wf * 0.29}] \
+        pd [expr {2 * $nd * ($wf + 0.29)}] ps [expr {2 * $ns * ($wf + 0.29)}]
+}
+
 proc sizing::params {d} {
     set out {}
     lappend out l_n [dict get $d l_um] wf_n [dict get $d finger_w_um]
@@ -982,12 +1014,18 @@ proc sizing::params {d} {
     # the common-gate device's own entries, for the schematic's M3
     lappend out nf_cg [dict get $d nf_in] w_cg [dict get $d w_in]
     foreach {name key} {r res_r rrep res_rrep rl res_rl rbt res_rb_top
-                        rbb res_rb_bot rg res_rg} {
+                        rbb res_rb_bot rg res_rg rlo res_rlo} {
         set g [dict get $d $key]
         foreach f {w l n s} {lappend out ${name}_$f [dict get $g $f]}
     }
     lappend out mim_w [dict get $d mim_side] mim_l [dict get $d mim_side]
     foreach k {nc_dc nc_lo nc_b3 nc_vlo} {lappend out $k [dict get $d $k]}
+
+    # junctions of each device kind from the sizes written above
+    foreach kind {in rep q cg} {
+        set j [junctions [dict get $out nf_$kind] [dict get $out w_$kind]]
+        dict for {k v} $j {lappend out ${k}_$kind $v}
+    }
     return $out
 }
 
@@ -997,7 +1035,7 @@ proc sizing::predictions {d} {
     foreach k {zin_re zin_im s11_db lo_if_db di_sys_ua di_mm_ua di_ua} {
         lappend out pred_$k [dict get $p $k]
     }
-    foreach k {idd_ma gain_db i_tail_ma} {
+    foreach k {idd_ma gain_db i_tail_ma s11_corner} {
         dict for {c v} [dict get $p $k] {lappend out pred_${k}_$c $v}
     }
     lappend out pred_lo_gate_v [dict get $d vg_lo]

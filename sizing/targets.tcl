@@ -23,7 +23,7 @@ set s11_db_max      -10
 
 #---------------------------------------------------------------- choices ----
 set i_tail_a        2.0e-3
-set gmid_in         10
+set gmid_in         6
 set replica_k       8
 set steer_on        0.95
 set steer_margin    2
@@ -36,6 +36,23 @@ set dc_block_frac   0.2
 set sat_margin_v    0.1
 set sigma_k         2
 set rg_ohm          10e3
+# in series with each LO pin: the quad's gates present a negative real part
+# in common mode above 1.9 GHz (-53 ohm at 3.7 GHz), which the lossless
+# balun's purely reactive common mode cannot damp
+set rlo_ohm         100
+
+#------------------------------------------------------------ calibration ----
+# Layout allowance at the RF pin: the DC block's metal3 bottom plate
+# (0.18 pF with edges) and 0.05 pF of routing, as the benches carry it
+set c_rf_allow_f    0.23e-12
+# Measured on the schematic at typ with gmid_in 8 (RL 363 ohm, 18 quad
+# fingers): the conv bench read 11.05 dB where the static gain model gives
+# 12.94 dB, and the lo bench read 0.348 V at the gates, which the model
+# gives with 1.83 times the table's Cgg of the balanced quad. With gmid_in
+# 6 the same factors predict the gain 0.23 dB under the bench and the
+# swing 0.3 % over it.
+set gain_cal_db     -1.9
+set cg_cal          1.8
 set mim_side_um     30
 set finger_w_um     7.5
 set l_um            0.5
@@ -45,4 +62,5 @@ set res_r           {w 5.73 lmin 2.0}
 set res_rl          {w 5.73 lmin 2.0}
 set res_rb          {w 1.41 lmin 2.0}
 set res_rg          {w 0.69 lmin 2.0}
+set res_rlo         {w 5.73 lmin 2.0}
 set res_lmax_um     40

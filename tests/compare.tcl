@@ -153,4 +153,83 @@ if {[catch {compare::check_lo [dict create] [file join $work lo_inside]} err]
     report lo_no_prediction "fail: gave '$err'"
 }
 
+#------------------------------------------------------------- case helpers ----
+# Case from a check's result {ok lines}: its verdict against want, and
+# text, where given, found in its lines
+proc judge {name r want {text ""}} {
+    lassign $r ok lines
+    set got [expr {$ok ? "pass" : "fail"}]
+    if {$got ne $want} {
+        report $name "fail: gave $got, expected $want: $lines"
+    } elseif {$text ne "" && [string first $text [join $lines]] < 0} {
+        report $name "fail: the output lacks '$text': $lines"
+    } else {
+        report $name pass
+    }
+}
+
+# Case of a script that must stop with an error holding text
+proc must_fail {name text script} {
+    if {[catch {uplevel 1 $script} err] && [string first $text $err] >= 0} {
+        report $name pass
+    } else {
+        report $name "fail: gave '$err'"
+    }
+}
+
+#------------------------------------------------------------------ lopass ----
+proc write_passive {dir figs {garble ""}} {
+    foreach c {typ ss_3v0_85c ff_3v6_m40c} pair $figs {
+        file mkdir [file join $dir $c]
+        set f [open [file join $dir $c run.log] w]
+        lassign $pair cm dm
+        puts $f "lo_cm_re_min_ohm = [expr {$garble eq $c ? {3x.1} : $cm}]"
+        puts $f "lo_dm_re_min_ohm = $dm"
+        close $f
+    }
+}
+
+foreach {name figs want text} $passive_cases {
+    set dir [file join $work $name]
+    write_passive $dir $figs
+    if {[catch {compare::check_passive $dir} r]} {
+        report $name "fail: $r"
+        continue
+    }
+    judge $name $r $want $text
+}
+set dir [file join $work pass_garbled]
+write_passive $dir {{38.2 87.2} {33.2 95.1} {37.8 76.9}} ss_3v0_85c
+must_fail pass_garbled "not a number" {compare::check_passive $dir}
+set dir [file join $work pass_missing]
+write_passive $dir {{38.2 87.2} {33.2 95.1} {37.8 76.9}}
+file delete -force [file join $dir typ]
+must_fail pass_missing "no simulation log" {compare::check_passive $dir}
+
+#-------------------------------------------------------------------- gain ----
+proc write_gain {dir value} {
+    file mkdir [file join $dir typ]
+    set f [open [file join $dir typ run.log] w]
+    puts $f "gain_db = $value"
+    close $f
+}
+set gpred [dict create pred_gain_db_typ $gain_pred]
+foreach {name value want} $gain_cases {
+    set dir [file join $work $name]
+    write_gain $dir $value
+    if {[catch {compare::check_gain $gpred $dir} r]} {
+        report $name "fail: $r"
+        continue
+    }
+    judge $name $r $want
+}
+foreach {name value text} {
+    gain_garbled  1.2.3  "not a number"
+    gain_missing  ""     "no simulation log"
+} {
+    set dir [file join $work $name]
+    if {$value ne ""} {write_gain $dir $value}
+    must_fail $name $text {compare::check_gain $gpred $dir}
+}
+
 puts "cases $ncases"

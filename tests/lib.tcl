@@ -10,3 +10,90 @@ proc report {name result} {
     incr ncases
     puts "case ${prefix}_$name $result"
 }
+
+# Whole text of a file, and a file written from text
+proc read_text {path} {
+    set f [open $path]
+    set t [read $f]
+    close $f
+    return $t
+}
+
+proc write_text {path text} {
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+}
+
+#------------------------------------------------------------- bench decks ----
+# ngspice is the command run_deck starts; a test may point it elsewhere.
+set ngspice ngspice
+
+# Batch run of deck with dir as the working directory, output kept in log
+proc run_deck {deck log {dir ""}} {
+    global root ngspice
+    if {$dir eq ""} {set dir $root}
+    set here [pwd]
+    cd $dir
+    set code [catch {exec $ngspice -b $deck 2>@1} out opts]
+    cd $here
+    write_text $log $out\n
+    if {$code} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] ne "CHILDSTATUS"} {
+            error "ngspice did not run: $out"
+        }
+        error "ngspice exit [lindex $ec 2]: [lrange [split $out \n] end-2 end]"
+    }
+}
+
+# Figures printed as "name = value" in a run log
+proc read_figures {log names} {
+    if {![file exists $log]} {error "no simulation log $log"}
+    set text [read_text $log]
+    set figures [dict create]
+    foreach name $names {
+        if {![regexp -line "^$name = (.*)\$" $text -> value]} {
+            error "$log has no '$name'"
+        }
+        set value [string trim $value]
+        if {![string is double -strict $value]
+                || [regexp -nocase {nan|inf} $value]} {
+            error "$name '$value' in $log is not a number"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# The generated bench with its micromixer block replaced by model, and
+# its lines passed through filter if one is given. The supply is set here
+# because signoff sets it on the real runs.
+proc copy_bench {deck model out {filter ""}} {
+    if {![file exists $deck]} {error "no generated deck $deck"}
+    set kept {}
+    set inside 0
+    set found 0
+    foreach line [split [read_text $deck] \n] {
+        if {$inside} {
+            if {[regexp -nocase {^\.ends\M} $line]} {set inside 0}
+        } elseif {[regexp -nocase {^\.subckt\s+micromixer\s} $line]} {
+            set inside 1
+            set found 1
+        } else {
+            lappend kept $line
+        }
+    }
+    if {!$found} {error "$deck has no .subckt micromixer block"}
+    if {$inside} {error "the micromixer block of $deck has no .ends"}
+    if {[lsearch -regexp $kept {^[^*].*sky130_fd_pr}] >= 0} {
+        error "$deck holds kit devices outside the micromixer block"
+    }
+    set end [lsearch -regexp -nocase $kept {^\.end\s*$}]
+    if {$end < 0} {error "$deck has no .end"}
+    if {$filter ne ""} {set kept [{*}$filter $kept]}
+    set kept [linsert $kept $end ".include $model"]
+    set kept [linsert $kept 1 ".param vdd=3.3"]
+    write_text $out [join $kept \n]
+}
+

@@ -9,13 +9,6 @@ set work [file join $root build tests netlist]
 file delete -force $work
 file mkdir $work
 
-proc read_text {path} {
-    set f [open $path]
-    set t [read $f]
-    close $f
-    return $t
-}
-
 # Netlist of the schematic with a parameter file, in dir
 proc netlist {params dir} {
     global env root
@@ -25,7 +18,21 @@ proc netlist {params dir} {
     exec env HOME=[file join $dir home] xschem -n -s -q -x --rcfile $rc \
         --tcl $tcl -o $dir -N micromixer.spice \
         [file join $root xschem micromixer.sch] >& [file join $dir xschem.log]
-    return [split [read_text [file join $dir micromixer.spice]] \n]
+    return [logical_lines [read_text [file join $dir micromixer.spice]]]
+}
+
+# xschem wraps long instance lines, and where it wraps follows their
+# length, so continuation lines are joined before lines are compared
+proc logical_lines {text} {
+    set out {}
+    foreach l [split $text \n] {
+        if {[string match "+*" $l] && [llength $out]} {
+            lset out end "[lindex $out end] [string trimleft [string range $l 1 end]]"
+        } else {
+            lappend out $l
+        }
+    }
+    return $out
 }
 
 # w_cg is the common-gate device's width alone, so one line must change

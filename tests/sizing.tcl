@@ -36,18 +36,6 @@ proc expect {name got want} {
     }
 }
 
-proc read_text {path} {
-    set f [open $path]
-    set t [read $f]
-    close $f
-    return $t
-}
-
-proc write_text {path text} {
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-}
 
 # Copy of a file with a line added (+ LINE) or lines starting so dropped
 proc edited {src dst edit} {
@@ -129,8 +117,8 @@ foreach {name t want} $lo_cases {
         report $name pass
     }
 }
-foreach {name t cc cg rg want} $lo_swing_cases {
-    set v [sizing::lo_swing $t $cc $cg $rg]
+foreach {name t rlo cc cg rg want} $lo_swing_cases {
+    set v [sizing::lo_swing $t $rlo $cc $cg $rg]
     report $name [expr {abs($v - $want) <= 1e-3 * $want ? "pass"
         : "fail: [format %.4f $v] V, worked out $want V"}]
 }

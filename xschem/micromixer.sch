@@ -16,7 +16,7 @@ L="tcleval($l_n)"
 W="tcleval($w_q)"
 nf="tcleval($nf_q)"
 mult=1
-ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+ad="tcleval($ad_q)" as="tcleval($as_q)" pd="tcleval($pd_q)" ps="tcleval($ps_q)" nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 0 {name=l14 lab=IFP}
@@ -28,7 +28,7 @@ L="tcleval($l_n)"
 W="tcleval($w_q)"
 nf="tcleval($nf_q)"
 mult=1
-ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+ad="tcleval($ad_q)" as="tcleval($as_q)" pd="tcleval($pd_q)" ps="tcleval($ps_q)" nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 170 -430 0 0 {name=l19 lab=IFN}
@@ -40,7 +40,7 @@ L="tcleval($l_n)"
 W="tcleval($w_q)"
 nf="tcleval($nf_q)"
 mult=1
-ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+ad="tcleval($ad_q)" as="tcleval($as_q)" pd="tcleval($pd_q)" ps="tcleval($ps_q)" nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -430 0 0 {name=l24 lab=IFN}
@@ -52,7 +52,7 @@ L="tcleval($l_n)"
 W="tcleval($w_q)"
 nf="tcleval($nf_q)"
 mult=1
-ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+ad="tcleval($ad_q)" as="tcleval($as_q)" pd="tcleval($pd_q)" ps="tcleval($ps_q)" nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 470 -430 0 0 {name=l29 lab=IFP}
@@ -64,7 +64,7 @@ L="tcleval($l_n)"
 W="tcleval($w_in)"
 nf="tcleval($nf_in)"
 mult=1
-ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+ad="tcleval($ad_in)" as="tcleval($as_in)" pd="tcleval($pd_in)" ps="tcleval($ps_in)" nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l34 lab=TA}
@@ -76,7 +76,7 @@ L="tcleval($l_n)"
 W="tcleval($w_cg)"
 nf="tcleval($nf_cg)"
 mult=1
-ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+ad="tcleval($ad_cg)" as="tcleval($as_cg)" pd="tcleval($pd_cg)" ps="tcleval($ps_cg)" nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -230 0 0 {name=l39 lab=TB}
@@ -88,7 +88,7 @@ L="tcleval($l_n)"
 W="tcleval($w_in)"
 nf="tcleval($nf_in)"
 mult=1
-ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+ad="tcleval($ad_in)" as="tcleval($as_in)" pd="tcleval($pd_in)" ps="tcleval($ps_in)" nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l44 lab=D2}
@@ -100,7 +100,7 @@ L="tcleval($l_n)"
 W="tcleval($w_in)"
 nf="tcleval($nf_in)"
 mult=1
-ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+ad="tcleval($ad_in)" as="tcleval($as_in)" pd="tcleval($pd_in)" ps="tcleval($ps_in)" nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 320 70 0 0 {name=l49 lab=X}
@@ -112,7 +112,7 @@ L="tcleval($l_n)"
 W="tcleval($w_rep)"
 nf="tcleval($nf_rep)"
 mult=1
-ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+ad="tcleval($ad_rep)" as="tcleval($as_rep)" pd="tcleval($pd_rep)" ps="tcleval($ps_rep)" nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -230 0 0 {name=l54 lab=VB3}
@@ -124,14 +124,14 @@ L="tcleval($l_n)"
 W="tcleval($w_rep)"
 nf="tcleval($nf_rep)"
 mult=1
-ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+ad="tcleval($ad_rep)" as="tcleval($as_rep)" pd="tcleval($pd_rep)" ps="tcleval($ps_rep)" nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 720 70 0 0 {name=l59 lab=XR}
 C {devices/lab_pin.sym} 680 100 0 0 {name=l60 lab=XR}
 C {devices/lab_pin.sym} 720 130 0 0 {name=l61 lab=S1R}
 C {devices/lab_pin.sym} 720 100 0 0 {name=l62 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 -50 0 0 {name=R2C[15:0]
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 -50 0 0 {name=R2C[23:0]
 L="tcleval($r_l)"
 model=res_xhigh_po_5p73
 spiceprefix=X
@@ -139,7 +139,7 @@ mult=1}
 C {devices/lab_pin.sym} 0 -80 0 0 {name=l64 lab=S2C}
 C {devices/lab_pin.sym} 0 -20 0 0 {name=l65 lab=D2}
 C {devices/lab_pin.sym} -20 -50 0 0 {name=l66 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 300 -50 0 0 {name=R3[15:0]
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 300 -50 0 0 {name=R3[23:0]
 L="tcleval($r_l)"
 model=res_xhigh_po_5p73
 spiceprefix=X
@@ -147,7 +147,7 @@ mult=1}
 C {devices/lab_pin.sym} 300 -80 0 0 {name=l68 lab=S3}
 C {devices/lab_pin.sym} 300 -20 0 0 {name=l69 lab=X}
 C {devices/lab_pin.sym} 280 -50 0 0 {name=l70 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 250 0 0 {name=R2[15:0]
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 250 0 0 {name=R2[23:0]
 L="tcleval($r_l)"
 model=res_xhigh_po_5p73
 spiceprefix=X
@@ -155,7 +155,7 @@ mult=1}
 C {devices/lab_pin.sym} 0 220 0 0 {name=l72 lab=S2}
 C {devices/lab_pin.sym} 0 280 0 0 {name=l73 lab=VSS}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l74 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 300 250 0 0 {name=R1[15:0]
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 300 250 0 0 {name=R1[23:0]
 L="tcleval($r_l)"
 model=res_xhigh_po_5p73
 spiceprefix=X
@@ -163,7 +163,7 @@ mult=1}
 C {devices/lab_pin.sym} 300 220 0 0 {name=l76 lab=S1}
 C {devices/lab_pin.sym} 300 280 0 0 {name=l77 lab=VSS}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l78 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 700 -50 0 0 {name=RR3[1:0]
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 700 -50 0 0 {name=RR3[2:0]
 L="tcleval($rrep_l)"
 model=res_xhigh_po_5p73
 spiceprefix=X
@@ -171,7 +171,7 @@ mult=1}
 C {devices/lab_pin.sym} 700 -80 0 0 {name=l80 lab=S3R}
 C {devices/lab_pin.sym} 700 -20 0 0 {name=l81 lab=XR}
 C {devices/lab_pin.sym} 680 -50 0 0 {name=l82 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 700 250 0 0 {name=RR1[1:0]
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 700 250 0 0 {name=RR1[2:0]
 L="tcleval($rrep_l)"
 model=res_xhigh_po_5p73
 spiceprefix=X
@@ -235,23 +235,23 @@ MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 500 70 0 0 {name=l112 lab=X}
 C {devices/lab_pin.sym} 500 130 0 0 {name=l113 lab=RF}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -200 0 0 {name=CLP
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -200 0 0 {name=CLP[1:0]
 model=cap_mim_m3_1
 W="tcleval($mim_w)"
 L="tcleval($mim_l)"
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -230 0 0 {name=l115 lab=lo_gp}
-C {devices/lab_pin.sym} 1100 -170 0 0 {name=l116 lab=LOP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -200 0 0 {name=CLN
+C {devices/lab_pin.sym} 1100 -170 0 0 {name=l116 lab=lo_rp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -200 0 0 {name=CLN[1:0]
 model=cap_mim_m3_1
 W="tcleval($mim_w)"
 L="tcleval($mim_l)"
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1250 -230 0 0 {name=l118 lab=lo_gn}
-C {devices/lab_pin.sym} 1250 -170 0 0 {name=l119 lab=LON}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -200 0 0 {name=CB3[3:0]
+C {devices/lab_pin.sym} 1250 -170 0 0 {name=l119 lab=lo_rn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -200 0 0 {name=CB3[1:0]
 model=cap_mim_m3_1
 W="tcleval($mim_w)"
 L="tcleval($mim_l)"
@@ -267,3 +267,19 @@ MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -30 0 0 {name=l124 lab=VLO}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l125 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1400 -200 0 0 {name=RLOP[7:0]
+L="tcleval($rlo_l)"
+model=res_xhigh_po_5p73
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1400 -230 0 0 {name=l126 lab=lo_rp}
+C {devices/lab_pin.sym} 1400 -170 0 0 {name=l127 lab=LOP}
+C {devices/lab_pin.sym} 1380 -200 0 0 {name=l128 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1550 -200 0 0 {name=RLON[7:0]
+L="tcleval($rlo_l)"
+model=res_xhigh_po_5p73
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1550 -230 0 0 {name=l129 lab=lo_rn}
+C {devices/lab_pin.sym} 1550 -170 0 0 {name=l130 lab=LON}
+C {devices/lab_pin.sym} 1530 -200 0 0 {name=l131 lab=VSS}

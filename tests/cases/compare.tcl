@@ -43,3 +43,24 @@ set lo_cases {
     lo_gp_farther   {0.437  0.41}   pass "lo_gp_v 0.4370"
     lo_gn_farther   {0.41   0.437}  pass "lo_gn_v 0.4370"
 }
+
+# LO port passivity: least Re(Z) of each mode at each corner, in the order
+# typ, ss_3v0_85c, ff_3v6_m40c, {cm dm}. The limit is above 0 ohm, and the
+# least value must be named wherever it lies.
+set passive_cases {
+    pass_all_positive  {{38.2 87.2} {33.2 95.1} {37.8 76.9}}  pass "33.20 ohm (cm mode at ss_3v0_85c)"
+    pass_just_above    {{0.01 87.2} {33.2 95.1} {37.8 76.9}}  pass "0.01 ohm (cm mode at typ)"
+    pass_zero          {{38.2 87.2} {33.2 95.1} {37.8 0.0}}   fail "0.00 ohm (dm mode at ff_3v6_m40c)"
+    pass_negative_ss   {{38.2 87.2} {-0.5 95.1} {37.8 76.9}}  fail "-0.50 ohm (cm mode at ss_3v0_85c)"
+    pass_negative_ff   {{38.2 87.2} {33.2 95.1} {-0.5 76.9}}  fail "-0.50 ohm (cm mode at ff_3v6_m40c)"
+}
+
+# Conversion gain at typ against a prediction of 11.0 dB; the limit is
+# 1.5 dB either way.
+set gain_pred 11.0
+set gain_cases {
+    gain_inside_high  12.49  pass
+    gain_past_high    12.51  fail
+    gain_inside_low   9.51   pass
+    gain_past_low     9.49   fail
+}

@@ -34,20 +34,28 @@ set tightest_cases {
     tightest_order_b {ss {2.5 2.6} typ {2.0 3.0}} ss
 }
 
-# Targets one step inside and one step past each limit. The gain and
-# supply-current edges were found by runs of the sizing at commit time,
-# with the LO swing of the balun model: the tap of Rb holds a gain target
-# of 12.9 dB (the quad widened to 121 fingers) and not 13 dB, and a tail of
-# 2.18 mA gives 6.74 mA at ff_3v6_m40c and 2.20 mA gives 6.81 mA. The
-# sized M1 and M3 alone give 21.5 ohm, so no r >= 0 reaches 21 ohm.
+# Targets one step inside and one step past each limit. The edges were
+# found by runs of the sizing at commit time, with the LO swing of the
+# balun model and the calibration of the targets. A gain target of
+# 10.0 dB holds (the quad widened to 49 fingers) and 10.1 dB leaves no
+# quad width that steers at the swing its own gate load allows. The edge
+# is ragged between 10.02 and 10.08 dB, because whole fingers and MIM
+# units move the swing the quad is sized for. A tail of 2.125 mA gives
+# 6.78 mA at ff_3v6_m40c and 2.13 mA gives 6.80 mA. The sized M1 and M3
+# alone give 32.3 ohm, so no r >= 0 reaches 32.2 ohm while 32.4 ohm needs
+# 0.32 ohm. lo_if is predicted at -37.61 dB and the worst in-band S11 at
+# -12.697 dB.
 set target_cases {
-    gain_inside      {gain_db 12.9}       ok
-    gain_past        {gain_db 13}         "headroom:"
-    idd_inside       {i_tail_a 2.18e-3}   ok
-    idd_past         {i_tail_a 2.20e-3}   "idd:"
-    rs_past          {rs_ohm 21}          "no series r >= 0"
-    lo_if_past       {lo_if_db_max -41}   "lo_if:"
-    s11_past         {s11_db_max -15}     "s11:"
+    gain_inside      {gain_db 10.0}       ok
+    gain_past        {gain_db 10.1}       "quad: no width"
+    idd_inside       {i_tail_a 2.125e-3}  ok
+    idd_past         {i_tail_a 2.13e-3}   "idd:"
+    rs_inside        {rs_ohm 32.4}        ok
+    rs_past          {rs_ohm 32.2}        "no series r >= 0"
+    lo_if_inside     {lo_if_db_max -37.5} ok
+    lo_if_past       {lo_if_db_max -37.7} "lo_if:"
+    s11_inside       {s11_db_max -12.6}   ok
+    s11_past         {s11_db_max -12.7}   "s11:"
     targets_no_key   {- rs_ohm}           "has no 'rs_ohm'"
     targets_nan      {rs_ohm fifty}       "is not a number"
     targets_garbled  {+ "set gain_db \{"} "does not parse"
@@ -65,11 +73,14 @@ set table_cases {
 # sqrt(8 x 1 mW x 100 ohm) = 0.8944 V peak open circuit, so one side's half
 # is 0.4472 V behind 50 ohm. Into 3.6 pF of coupling and 0.6 pF of gate
 # (Rg 1 Tohm) at 1 GHz: Zc = -j44.21 ohm, Zg = -j265.26 ohm, and
-# 0.4472 x 265.26 / |50 - j309.47| = 0.4472 x 0.8461 = 0.3784 V.
+# 0.4472 x 265.26 / |50 - j309.47| = 0.4472 x 0.8461 = 0.3784 V. With
+# 100 ohm in series with the pin: 0.4472 x 265.26 / |150 - j309.47| =
+# 0.4472 x 0.7713 = 0.3449 V.
 set lo_cases {
     lo_thevenin_0dbm  {p_lo_dbm 0 z_lo_ohm 50 f_lo_hz 1e9}  {0.4472 50.0}
     lo_thevenin_3dbm  {p_lo_dbm 3 z_lo_ohm 50 f_lo_hz 1e9}  {0.6317 50.0}
 }
 set lo_swing_cases {
-    lo_swing_hand     {p_lo_dbm 0 z_lo_ohm 50 f_lo_hz 1e9}  3.6e-12 0.6e-12 1e12 0.3784
+    lo_swing_hand     {p_lo_dbm 0 z_lo_ohm 50 f_lo_hz 1e9}  0   3.6e-12 0.6e-12 1e12 0.3784
+    lo_swing_rlo      {p_lo_dbm 0 z_lo_ohm 50 f_lo_hz 1e9}  100 3.6e-12 0.6e-12 1e12 0.3449
 }

@@ -57,23 +57,34 @@ gate-source voltage is held at 1.2 V.
 
 ## 2. Micromixer, schematic
 
-The sparam bench was run with `signoff sim build/crossings_mm.toml sparam
---schematic` on the schematic netlist of commit 1766cf4 (2026-12-23). The
-scratch configuration is `signoff/micromixer.toml` without its faults and
-with the five corners of section 1, and is not committed.
+The sparam, conv and lopass benches were run by `make crossings` on the
+schematic netlist of the commit that holds this report (2026-12-23). The
+target appends the five corners of section 1, kept in
+`benches/crossings.toml`, to a copy of `signoff/micromixer.toml` without
+its faults in `build/crossings_mm.toml`, and runs each bench with
+`signoff sim ... --schematic`. The figures read as follows, with the
+specification's limit or the re-centring's goal in each heading.
 
-| corner | Idd mA | VLO V | Re(Zin) ohm | Im(Zin) ohm | s11_db (limit -10) |
-|---|---|---|---|---|---|
-| typ | 4.33 | 3.04 | 47.4 | -19.1 | -13.55 |
-| ss_3v0_85c | 2.94 | 2.79 | 58.2 | -26.0 | -11.67 |
-| ff_3v6_m40c | 6.29 | 3.28 | 37.4 | -15.1 | -12.79 |
-| ss_m40c_3v0 | 2.59 | 2.83 | 49.4 | -20.4 | -13.26 |
-| ss_m40c_3v6 | 4.56 | 3.32 | 44.2 | -16.9 | -14.00 |
-| ff_85c_3v0 | 4.09 | 2.75 | 49.9 | -21.4 | -12.92 |
-| ss_3v0_85c_rc_low | 3.72 | 2.80 | 48.9 | -22.0 | -12.63 |
-| ff_3v6_m40c_rc_high | 4.83 | 3.27 | 46.3 | -17.0 | -14.27 |
+| corner | Idd mA (sparam) | VLO V | Re(Zin) ohm | Im(Zin) ohm | s11_db (-10) | gain_db (8) | idd_ma (8) | rf_if_iso_db (30) | least Re(Z) at LO, cm / dm, ohm (0) |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 4.29 | 2.94 | 46.7 | -19.3 | -13.28 | 11.23 | 4.34 | 64.8 | 81.5 / 91.9 |
+| ss_3v0_85c | 2.81 | 2.72 | 58.9 | -27.6 | -11.12 | 10.88 | 2.85 | 64.6 | 87.4 / 101.2 |
+| ff_3v6_m40c | 6.42 | 3.15 | 35.9 | -14.8 | -12.30 | 10.99 | 6.49 | 66.8 | 72.8 / 80.4 |
+| ss_m40c_3v0 | 2.54 | 2.77 | 48.4 | -20.3 | -13.10 | 11.64 | 2.59 | 63.8 | 77.2 / 91.7 |
+| ss_m40c_3v6 | 4.65 | 3.21 | 42.0 | -16.5 | -13.53 | 12.05 | 4.71 | 60.8 | 80.8 / 91.7 |
+| ff_85c_3v0 | 3.94 | 2.67 | 50.7 | -22.3 | -12.57 | 10.43 | 3.99 | 67.5 | 82.4 / 91.6 |
+| ss_3v0_85c_rc_low | 3.44 | 2.75 | 52.3 | -24.6 | -11.92 | 9.20 | 3.49 | 65.6 | 65.5 / 80.0 |
+| ff_3v6_m40c_rc_high | 5.05 | 3.13 | 42.1 | -15.6 | -13.85 | 12.82 | 5.10 | 61.7 | 95.5 / 101.7 |
 
-The quad stayed static at every crossing (the bench's check read 1), and
-s11_db held at each, the worst being the specification corner ss_3v0_85c.
-The block keeps working at every crossing, so no corner was added. The same
-study on the extracted layout waits for the layout.
+The quad stayed static at every crossing (the sparam bench's check read 1),
+and every row held at each. The least gain is 9.20 dB at
+ss_3v0_85c_rc_low, where the low resistors lower RL, and the worst S11 is
+at the specification corner ss_3v0_85c. The re-centring's goal of -12 dB
+for S11 is missed at ss_3v0_85c and ss_3v0_85c_rc_low (report *Conversion
+gain*, section 5). The block keeps working at every crossing, so no
+corner was added. The same study on the extracted layout waits for the
+layout.
+
+The sparam bench had been run at these crossings before, on the schematic
+of commit 1766cf4, with zero junction areas and no RF allowance. It read
+s11_db from -14.27 to -11.67 dB, the worst at ss_3v0_85c.
