@@ -76,7 +76,8 @@ build/netlists/micromixer.spice: xschem/micromixer.sch xschem/micromixer.sym \
 # The conditions a testbench marks for CACE become the parameters that
 # signoff sets.
 benches: build/benches/sparam.spice build/benches/tails.spice build/benches/lo.spice \
-         build/benches/conv.spice build/benches/lopass.spice
+         build/benches/conv.spice build/benches/lopass.spice \
+         build/benches/ip3.spice build/benches/p1db.spice
 
 build/benches/%.spice: benches/tb_%.sch xschem/micromixer.sym benches/marchand.sym \
         benches/marchand.spice benches/if_dft.spice $(PARAMS)

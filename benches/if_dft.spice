@@ -2,26 +2,16 @@
 *------------------------------------------------------------------------------
 * if_dft.spice  IF amplitudes by single-bin DFT over the window
 *------------------------------------------------------------------------------
-* Included after the bench's own .control block, which leaves the window of
-* a linearized transient as the vectors tif (time) and vif (differential
-* IF), and the variables f_if and f_rf. The window holds a whole number of
-* periods of both, so its last point, a period after the first, is dropped.
-* Amplitudes are floored at 1 nV.
+* Defines dft_amp(sig, tim, fr), the amplitude at fr of the signal sig over
+* the time points tim of a linearized window. The window holds a whole
+* number of periods of every frequency read, so its last point, a period
+* after the first, is dropped. Amplitudes are floored at 1 nV. Included
+* ahead of the control blocks that call it.
 
 .control
-let dft_n = length(vif) - 1
-let dft_t = tif[0,dft_n - 1] - tif[0]
-let dft_v = vif[0,dft_n - 1]
-
-let dft_w = 2 * pi * $f_if
-let dft_c = mean(dft_v * cos(dft_w * dft_t))
-let dft_s = mean(dft_v * sin(dft_w * dft_t))
-let a_if = 2 * sqrt(dft_c * dft_c + dft_s * dft_s)
-let a_if = a_if + (a_if lt 1e-9) * (1e-9 - a_if)
-
-let dft_w = 2 * pi * $f_rf
-let dft_c = mean(dft_v * cos(dft_w * dft_t))
-let dft_s = mean(dft_v * sin(dft_w * dft_t))
-let a_rf = 2 * sqrt(dft_c * dft_c + dft_s * dft_s)
-let a_rf = a_rf + (a_rf lt 1e-9) * (1e-9 - a_rf)
+define dft_head(sig) sig[0, length(sig) - 2]
+define dft_re(sig, tim, fr) mean(dft_head(sig) * cos(2 * pi * fr * (dft_head(tim) - tim[0])))
+define dft_im(sig, tim, fr) mean(dft_head(sig) * sin(2 * pi * fr * (dft_head(tim) - tim[0])))
+define dft_mag(sig, tim, fr) 2 * sqrt(dft_re(sig, tim, fr) * dft_re(sig, tim, fr) + dft_im(sig, tim, fr) * dft_im(sig, tim, fr))
+define dft_amp(sig, tim, fr) dft_mag(sig, tim, fr) + (dft_mag(sig, tim, fr) lt 1e-9) * (1e-9 - dft_mag(sig, tim, fr))
 .endc

@@ -39,8 +39,13 @@ Foaf 0 of Vsaf 1
 Fobf 0 of Vsbf -1
 
 * mode lines
-Teven en 0 ef 0 Z0={ze / 2} TD={td}
-Todd on 0 of 0 Z0={zo / 2} TD={td}
+* REL is raised from its default so that a smooth wave sets no breakpoints.
+* Otherwise each bend of a delayed wave sets a breakpoint one delay later,
+* which sets another, and after about 10 ns the transient step falls to
+* fractions of a ps (a two-tone run at -20 dBm stalled at 12 ns). The
+* benches' sources are sines and their step is held at 10 ps.
+Teven en 0 ef 0 Z0={ze / 2} TD={td} REL=10
+Todd on 0 of 0 Z0={zo / 2} TD={td} REL=10
 .ends
 
 *----------------------------------------------------------------- type I ----

@@ -49,6 +49,7 @@ C {devices/gnd.sym} 600 130 0 0 {name=l22 lab=GND}
 C {devices/capa.sym} 650 100 0 0 {name=Cifn value=1p m=1}
 C {devices/lab_pin.sym} 650 70 0 0 {name=l23 lab=ifn}
 C {devices/gnd.sym} 650 130 0 0 {name=l24 lab=GND}
+C {devices/code.sym} 0 500 0 0 {name=dft only_toplevel=false value="tcleval(.include [abs_sym_path if_dft.spice])"}
 C {devices/code_shown.sym} 0 300 0 0 {name=bench only_toplevel=false value="
 * RF: -30 dBm available, 0.02 V peak behind 50 ohm (0.01 V available).
 * LO: 0 dBm available, 0.632 V peak behind 50 ohm, through the balun.
@@ -60,8 +61,6 @@ C {devices/code_shown.sym} 0 300 0 0 {name=bench only_toplevel=false value="
 * holds some of the start-up, so rf_if_iso_db reads low (64.6 dB here
 * against 71.5 dB after 40 ns), which errs on the safe side.
 .control
-set f_if = 100e6
-set f_rf = 1.1e9
 let v_av = 0.01
 let t_settle = 20e-9
 let t_win = 10e-9
@@ -83,9 +82,10 @@ let tif = time[n_half,n_all]
 let vif = v(ifp)[n_half,n_all] - v(ifn)[n_half,n_all]
 .endc
 "}
-C {devices/code.sym} 0 500 0 0 {name=dft only_toplevel=false value="tcleval(.include [abs_sym_path if_dft.spice])"}
 C {devices/code_shown.sym} 400 500 0 0 {name=report only_toplevel=false value="
 .control
+let a_if = dft_amp(vif, tif, 100e6)
+let a_rf = dft_amp(vif, tif, 1.1e9)
 let gain_db = 20 * log10(a_if / v_av)
 let rf_if_iso_db = 20 * log10(v_av / a_rf)
 echo gain_db = $&gain_db

@@ -159,8 +159,15 @@ the part that will bring it while that part is not built.
      - reltol and the maximum step are set so that halving both moves IM3 by
        under 0.3 dB on the switching bench at typ and ff. Tone levels keep
        IM3 at least 20 dB above that floor. iip3_dbm is printed only when
-       the slope is 3 +/- 0.3 dB/dB.
-     - Not built yet: ``brief:bench:ip3``.
+       the slope is 3 +/- 0.3 dB/dB. The floor that was found is the
+       start-up's leakage into the IM3 bins (about -107 dBV after 20 ns),
+       not the step or reltol, so the levels are -20 and -15 dBm a tone,
+       where IM3 sits 30 dB above it.
+     - The halving test at typ and ff moved IM3 by 0.010 dB or less. The
+       slope window is held by ``linearity_ip3_slope_*`` (2, 2.65, 2.75,
+       3.25 and 3.35 dB/dB), the reading by ``linearity_ip3_poly`` (4.964
+       against 5.000 dBm). The schematic reads slopes of 2.99 to 3.17 and
+       iip3_dbm of 5.38 dBm or more (report *Linearity*, sections 2 to 4).
    * - R10
      - Type I S11 is zero at 1.0 GHz by design. scikit-rf gives 0 or 1e-16
        (-inf or -320 dB) and ngspice a larger residue, so a 0.1 dB / 1 degree
@@ -190,7 +197,10 @@ the part that will bring it while that part is not built.
      - medium
      - Secant search on the gain drop from the -30 dBm reference, at most
        6 points.
-     - Not built yet: ``brief:bench:p1db``.
+     - ``tb_p1db.sch`` searches by secant steps and then false position,
+       and took 5 or 6 points at the three corners. ``linearity_p1db_poly``
+       reads -4.624 dBm against -4.636 dBm by hand (report *Linearity*,
+       sections 1, 2 and 4).
    * - R13
      - ``make netlists`` used only the kit's xschemrc and CACE netlists with
        its own, so tcleval attributes stayed unresolved.
@@ -380,7 +390,7 @@ the part that will bring it while that part is not built.
        for the pfet mirror and start-up it adds, report *Conversion gain*,
        section 5).
      - The conv bench (``tb_conv.sch``, row conv_gain_db on the schematic)
-       reads 11.23, 10.88 and 10.99 dB at typ, ss and ff, and 9.20 dB or
+       reads 11.23, 10.89 and 10.99 dB at typ, ss and ff, and 9.20 dB or
        more at every crossing (``make crossings``). ``make compare`` holds
        the gain at typ within 1.5 dB of the sizing (11.23 against
        11.00 dB). Method checks in ``tests/conv.tcl`` (report *Conversion

@@ -168,14 +168,6 @@ proc judge {name r want {text ""}} {
     }
 }
 
-# Case of a script that must stop with an error holding text
-proc must_fail {name text script} {
-    if {[catch {uplevel 1 $script} err] && [string first $text $err] >= 0} {
-        report $name pass
-    } else {
-        report $name "fail: gave '$err'"
-    }
-}
 
 #------------------------------------------------------------------ lopass ----
 proc write_passive {dir figs {garble ""}} {

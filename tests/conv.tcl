@@ -13,15 +13,6 @@ file mkdir $work
 
 #----------------------------------------------------------------- helpers ----
 
-# One case from a script that returns the reason it fails, or nothing
-proc check {name script} {
-    if {[catch {uplevel 1 $script} why] || $why ne ""} {
-        report $name "fail: $why"
-    } else {
-        report $name pass
-    }
-}
-
 proc db {read hand} {
     if {$read <= 0} {error "$read is not a positive amplitude"}
     return [expr {20 * log10($read / $hand)}]
@@ -225,13 +216,6 @@ check switch_swapped {
 }
 
 #--------------------------------------------------- inputs that must fail ----
-proc must_fail {name text script} {
-    if {[catch {uplevel 1 $script} err] && [string first $text $err] >= 0} {
-        report $name pass
-    } else {
-        report $name "fail: gave '$err'"
-    }
-}
 
 must_fail missing_log "no simulation log" {
     read_figures [file join $work nokit.log] {gain_db}

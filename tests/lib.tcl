@@ -25,6 +25,24 @@ proc write_text {path text} {
     close $f
 }
 
+# One case from a script that returns the reason it fails, or nothing
+proc check {name script} {
+    if {[catch {uplevel 1 $script} why] || $why ne ""} {
+        report $name "fail: $why"
+    } else {
+        report $name pass
+    }
+}
+
+# Case of a script that must stop with an error holding text
+proc must_fail {name text script} {
+    if {[catch {uplevel 1 $script} err] && [string first $text $err] >= 0} {
+        report $name pass
+    } else {
+        report $name "fail: gave '$err'"
+    }
+}
+
 #------------------------------------------------------------- bench decks ----
 # ngspice is the command run_deck starts; a test may point it elsewhere.
 set ngspice ngspice

@@ -18,10 +18,10 @@ Vifn ifn 0   dc 0
 Rifp ifp 0   1k
 Rifn ifn 0   1k
 
+.include benches/if_dft.spice
+
 *----------------------------------------------------------------- window ----
 .control
-set f_if = 100e6
-set f_rf = 1.1e9
 let t_step = 5e-12
 tran $&t_step 60n 40n $&t_step
 linearize
@@ -30,9 +30,9 @@ let n_all = length(time) - 1
 let n_half = n_all / 2
 let tif = time[n_half,n_all]
 let vif = v(ifp)[n_half,n_all] - v(ifn)[n_half,n_all]
+let a_if = dft_amp(vif, tif, 100e6)
+let a_rf = dft_amp(vif, tif, 1.1e9)
 .endc
-
-.include benches/if_dft.spice
 
 *----------------------------------------------------------------- report ----
 .control

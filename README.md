@@ -49,7 +49,7 @@ The project needs the following tools and kit on the machine.
 |---|---|
 | `signoff` (the machine's sign-off command) | DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic, netgen), extraction, benches at the corners |
 | Magic 8.3 | drawing the primitives and cells (`magic -dnull -noconsole`, the kit's `sky130A.magicrc`) |
-| ngspice 45 | benches (through `signoff`), the sizing's kit sweep, one test .op, the method checks of the conv and lopass benches |
+| ngspice 45 | benches (through `signoff`), the sizing's kit sweep, one test .op, the method checks of the conv, lopass, ip3 and p1db benches |
 | xschem 3.4 | the micromixer schematic, symbol and testbenches (batch netlisting with the kit's xschemrc) |
 | netgen, KLayout | inside `signoff` |
 | tclsh 8.6 | the sizing script and the own tests |
@@ -68,7 +68,7 @@ The repository is laid out as follows.
 |---|---|
 | `sizing/` | `micromixer.tcl` (sizing), `targets.tcl`, the kit sweep `gmid_sweep.spice` with its driver `gmid_run.tcl` and generated table `gmid.tab`, `compare.tcl` (predictions against the schematic) |
 | `xschem/` | `micromixer.sch`, `micromixer.sym`, `counts.tcl` (unit counts against the parameter file) |
-| `benches/` | xschem testbenches of the micromixer (`tb_sparam.sch`, `tb_conv.sch`, `tb_tails.sch`, `tb_lo.sch`, `tb_lopass.sch`), the IF reading by single-bin DFT `if_dft.spice`, the bench-only Marchand balun model `marchand.spice` and its symbol `marchand.sym`, and the crossing corners `crossings.toml` |
+| `benches/` | xschem testbenches of the micromixer (`tb_sparam.sch`, `tb_conv.sch`, `tb_ip3.sch`, `tb_p1db.sch`, `tb_tails.sch`, `tb_lo.sch`, `tb_lopass.sch`), the single-bin DFT of the IF output `if_dft.spice`, the bench-only Marchand balun model `marchand.spice` and its symbol `marchand.sym`, and the crossing corners `crossings.toml` |
 | `primitives/` | one proc `cesmo::NAME` and one cell per file: `guard_ring.tcl`, `pair_common_centroid.tcl`, `pair_interdigitated.tcl`, `mirror.tcl`, `gilbert_quad.tcl`, `res_array.tcl`, `mim_array.tcl`, `diff_route.tcl` |
 | `primitives/lib/` | helpers the primitives share: kit facts, parameter checks, painting, finger rows, straps, the unit array, symmetric orders, the MIM unit |
 | `checks/` | own layout checks: `centroid.tcl` (common-centroid patterns, `make centroid`), `rings.tcl` (guard and deep n-well rings, `make rings`), `shield.tcl` (the route's shields and plane, `make shield`), `cuts.tcl` (via1 cuts of matched nets, `make cuts`) |

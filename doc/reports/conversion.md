@@ -39,12 +39,16 @@ following figures.
 Step and settle were chosen from timed runs at typ. Halving the step to
 5 ps moved the gain by 0.002 dB and doubling the settle to 40 ns moved it
 by 0.002 dB, against a limit of 0.05 dB. The 1.1 GHz bin still holds part
-of the start-up, so rf_if_iso_db reads 64.6 dB at 20 ns against 71.5 dB at
-40 ns. The low reading is on the safe side of its stretch row.
+of the start-up, so rf_if_iso_db reads 65.6 dB at 20 ns against 73.9 dB at
+40 ns. The low reading is on the safe side of its stretch row. These runs
+were made by hand on the typ deck that signoff wrote, which reads the gain
+0.02 dB lower than signoff's own run of it.
 
-The typ run took 17.3 s on one core (`taskset -c 3`), so the three
-corners cost about 52 s of one core on the schematic. Without a core set,
-ngspice 45 ran the same deck in 16.1 s of wall time and 31.8 s of CPU.
+The typ run took 12.6 s on one core (`taskset -c 2`), so the three
+corners cost about 38 s of one core on the schematic. Before the balun's
+lines were kept from setting breakpoints on smooth waves (report
+*Linearity*, section 1), the same run took 17.3 s. Without a core set,
+ngspice 45 runs the deck on two threads.
 
 ## 2. Method checks
 
@@ -100,9 +104,9 @@ place of 240 um).
 | gmid_in 8 | typ | 11.13 | 4.34 | 60.3 | -12.46 |
 | gmid_in 8 | ss_3v0_85c | 10.78 | 2.89 | 60.4 | -10.57 |
 | gmid_in 8 | ff_3v6_m40c | 10.90 | 6.41 | 60.6 | -11.94 |
-| this commit | typ | 11.23 | 4.34 | 64.8 | -13.28 |
-| this commit | ss_3v0_85c | 10.88 | 2.85 | 64.6 | -11.12 |
-| this commit | ff_3v6_m40c | 10.99 | 6.49 | 66.8 | -12.30 |
+| this commit | typ | 11.23 | 4.34 | 65.7 | -13.28 |
+| this commit | ss_3v0_85c | 10.89 | 2.85 | 65.0 | -11.12 |
+| this commit | ff_3v6_m40c | 10.99 | 6.49 | 66.0 | -12.30 |
 
 The figures of commit 95d8ef6 are not a working mixer. Its LO pins show a
 negative real part in common mode, and with the lossless balun the block
@@ -114,7 +118,7 @@ pins' impedance, from 10 MHz to 30 GHz in both modes, at 72.8 ohm or more
 over the three corners (`make compare`).
 
 The re-centring holds the goals of the gain and the supply. conv_gain_db
-is 10.88 dB or more at the three corners against the 9.5 dB goal, and
+is 10.89 dB or more at the three corners against the 9.5 dB goal, and
 idd_ma at ff_3v6_m40c is 6.49 mA against the 7 mA goal. The goal of
 -12 dB for s11_db at every corner is not met, as section 5 gives.
 
