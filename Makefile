@@ -42,7 +42,7 @@ BENCH_TCL  := append XSCHEM_LIBRARY_PATH :$(CURDIR)/benches
 # xschem reads and writes its settings under HOME, so each run has its own.
 XSCHEM      = HOME=$$(mktemp -d) xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
-.PHONY: all views prims params gmid netlists benches compare crossings \
+.PHONY: all views prims params gmid netlists benches compare compare-mc stats crossings \
         centroid rings shield cuts balun signoff test
 .DELETE_ON_ERROR:
 
@@ -77,7 +77,8 @@ build/netlists/micromixer.spice: xschem/micromixer.sch xschem/micromixer.sym \
 # signoff sets.
 benches: build/benches/sparam.spice build/benches/tails.spice build/benches/lo.spice \
          build/benches/conv.spice build/benches/lopass.spice \
-         build/benches/ip3.spice build/benches/p1db.spice
+         build/benches/ip3.spice build/benches/p1db.spice build/benches/ip2.spice \
+         build/benches/feedthru.spice
 
 build/benches/%.spice: benches/tb_%.sch xschem/micromixer.sym benches/marchand.sym \
         benches/marchand.spice benches/if_dft.spice $(PARAMS)
@@ -101,12 +102,26 @@ compare: views
 	-signoff sim signoff/micromixer.toml lo --schematic
 	-signoff sim signoff/micromixer.toml lopass --schematic
 	-signoff sim signoff/micromixer.toml conv --schematic
+	-signoff sim signoff/micromixer.toml feedthru --schematic --samples 0
 	$(TCLSH) sizing/compare.tcl sizing/targets.tcl build/params/micromixer.tcl \
 	    build/signoff/micromixer.sim.sparam/spec/sparam \
 	    build/signoff/micromixer.sim.tails/spec/tails \
 	    build/signoff/micromixer.sim.lo/spec/lo \
 	    build/signoff/micromixer.sim.lopass/spec/lopass \
-	    build/signoff/micromixer.sim.conv/spec/conv
+	    build/signoff/micromixer.sim.conv/spec/conv \
+	    build/signoff/micromixer.sim.feedthru/spec/feedthru
+
+# The worst of the sign-off run's feedthrough samples against the
+# prediction; make all runs them.
+compare-mc:
+	$(TCLSH) sizing/compare.tcl -mc build/params/micromixer.tcl \
+	    build/signoff/micromixer/spec/feedthru
+
+# Median and spread of the sampled rows of the sign-off run, whose worst
+# must equal signoff's own figure
+stats:
+	$(TCLSH) datasheet/stats.tcl -values build/signoff/micromixer/spec/values.csv \
+	    -report build/signoff/micromixer/report.json -limits signoff/micromixer.limits.toml
 
 #------------------------------------------------------------- crossings ----
 
@@ -190,5 +205,7 @@ test:
 	$(MAKE) balun
 	$(MAKE) compare
 	$(MAKE) all
+	$(MAKE) compare-mc
+	$(MAKE) stats
 	@echo "== signoff/pending"
 	@cat signoff/pending

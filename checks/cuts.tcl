@@ -13,9 +13,9 @@
 # the mirror the reference is diode-connected, so its drains land on the
 # lowest G bus, below the row, while its gates use the G bus above. The
 # reference drains (G@1) are matched to the output drains (DO). In a 1:N
-# mirror each reference crossing stands for N output crossings. The
-# sources are no pair: S is one net, and SR and SO hold different numbers
-# of crossings, set by where the row breaks into diffusions.
+# mirror each reference crossing stands for N output crossings. With split
+# sources every run is a diffusion of its own, so SR and SO hold equal
+# crossings and are a pair too.
 
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 source [file join [file dirname [file normalize [info script]]] rings.tcl]
@@ -28,6 +28,7 @@ namespace eval cuts {
         {DA   DB 1:1}
         {GA   GB 1:1}
         {G@1  DO 1:N}
+        {SR   SO 1:N}
     }
     variable shown 5
 }

@@ -50,8 +50,8 @@ the part that will bring it while that part is not built.
        current to the fourth digit at the three corners, and over 300
        mismatch samples the tails differ by 17.33 uA at mean plus 2 sigma
        against 17.25 uA predicted (report *Micromixer schematic*,
-       sections 2 and 5, ``make compare``). Not built yet:
-       ``brief:bench:feedthru`` (rows lo_if_ft_db and lo_if_ft_mc_db).
+       sections 2 and 5, ``make compare``). The feedthru bench holds
+       lo_if_ft_db and lo_if_ft_mc_db on the schematic (see SR3).
    * - R2
      - Resistor and MIM arrays outside the deep n-well extract with their
        bodies on a floating substrate node, so the extracted cell has a port
@@ -390,9 +390,9 @@ the part that will bring it while that part is not built.
        for the pfet mirror and start-up it adds, report *Conversion gain*,
        section 5).
      - The conv bench (``tb_conv.sch``, row conv_gain_db on the schematic)
-       reads 11.23, 10.89 and 10.99 dB at typ, ss and ff, and 9.20 dB or
+       reads 11.02, 10.41 and 10.95 dB at typ, ss and ff, and 9.17 dB or
        more at every crossing (``make crossings``). ``make compare`` holds
-       the gain at typ within 1.5 dB of the sizing (11.23 against
+       the gain at typ within 1.5 dB of the sizing (11.02 against
        11.00 dB). Method checks in ``tests/conv.tcl`` (report *Conversion
        gain*, sections 2 to 4, and *Crossings of the corner ranges*,
        section 2).
@@ -415,7 +415,7 @@ the part that will bring it while that part is not built.
      - ``sizing/micromixer.tcl`` writes ad, as, pd and ps from the finger
        count and width, and predicts S11 at the three corners with the
        0.23 pF allowance. The sparam bench carries the allowance and reads
-       -13.28, -11.12 and -12.30 dB, and -11.12 dB or better at every
+       -13.30, -11.15 and -12.30 dB, and -11.15 dB or better at every
        crossing. The unmet goal stands as ``miss:recentre:s11_goal``
        (report *Conversion gain*, section 5).
    * - SR3
@@ -428,8 +428,21 @@ the part that will bring it while that part is not built.
      - high
      - The sizing adds both terms, the nominal feedthrough at typ on the
        schematic is compared with the prediction, and M1/R1 and M2/R2 are
-       laid out as one centroid group with one VSS return.
-     - Not built yet: ``brief:bench:feedthru``.
+       laid out as one centroid group with one VSS return. The feedthru
+       bench confirmed the 2LO term: -38.9 dB nominal at typ with the tails
+       0.18 uA apart at DC and 53 uA apart at 2 GHz. RT (2.0 kOhm of
+       xhigh_po) and CT (one MIM unit) load TA with the tails' conductance
+       difference, and CIFA and CIFB (two 10 x 10 um MIM units across IFP
+       and IFN, the plan's second lever) set the IF pole near 230 MHz. The
+       mirror primitive's sources were redrawn equal (0.066 % at typ, from
+       0.595 %).
+     - The feedthru bench reads -53.3, -51.7 and -56.8 dB nominal and
+       -39.7 dB at the worst of 30 samples. ``make compare`` holds the
+       nominal at typ within 6 dB of the prediction (+2.3 dB) and ``make
+       compare-mc`` the worst of 30 (-0.01 dB). ``make stats`` and the
+       fault mc_best_not_worst hold the statistics, ``make cuts`` holds SR
+       against SO (report *LO feedthrough and IIP2*, and the datasheet of
+       the primitives, section 14.3).
    * - SR4
      - The LO swing is modelled as a matched 50 ohm load. The LO pins
        present at least 305 ohm of reactance a side, and a lossless balun

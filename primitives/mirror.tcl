@@ -41,17 +41,81 @@ namespace eval cesmo {
         if {$nets ne $base} {append name _[join $nets _]}
 
         if {[cesmo::lib::exists $me $name]} {return $name}
+        set order [string map {S R F O} [cesmo::lib::symmetric_order $rr $ro]]
+        if {$split && $ratio == 1} {set order [cesmo::mirror_balanced $order]}
         cesmo::lib::begin_cell $me $name
         return [cesmo::lib::guarded $name {
-            cesmo::mirror_draw $name $p \
-                [string map {S R F O} [cesmo::lib::symmetric_order $rr $ro]]
+            cesmo::mirror_draw $name $p $order
         }]
+    }
+
+    #--------------------------------------------------------------- order ----
+    # Mean drop of one device's runs on a bus of its own fed from the left
+    # end, in run currents times the bus resistance of one run pitch
+    proc mirror_drop {order kind} {
+        set xs {}
+        set i 0
+        foreach c $order {
+            if {$c eq $kind} {lappend xs [expr {$i + 0.5}]}
+            incr i
+        }
+        set m [llength $xs]
+        set sum 0.0
+        set k 0
+        foreach x $xs {
+            set sum [expr {$sum + $x * (2 * ($m - $k) - 1)}]
+            incr k
+        }
+        return [expr {$sum / $m}]
+    }
+
+    proc mirror_imbalance {order} {
+        expr {abs([mirror_drop $order R] - [mirror_drop $order O])}
+    }
+
+    # A symmetric order still lets the device nearer the middle see more of
+    # its bus, because the drop grows along each bus. Mirrored pairs of R
+    # and O are swapped, best swap first, while that brings the two mean
+    # drops closer. Only a 1:1 mirror with split sources is refined. With a
+    # common source both devices share one bus, and in a 1:N mirror the
+    # output's buses carry N times the current whatever the order.
+    proc mirror_balanced {order} {
+        set n [llength $order]
+        set h [expr {$n / 2}]
+        set best [mirror_imbalance $order]
+        while {1} {
+            set next {}
+            for {set a 0} {$a < $h} {incr a} {
+                if {[lindex $order $a] ne "R"} continue
+                for {set b 0} {$b < $h} {incr b} {
+                    if {[lindex $order $b] ne "O"} continue
+                    set trial $order
+                    foreach {i c} [list $a O $b R [expr {$n - 1 - $a}] O \
+                            [expr {$n - 1 - $b}] R] {
+                        lset trial $i $c
+                    }
+                    set e [mirror_imbalance $trial]
+                    if {$e < $best - 1e-9} {
+                        set best $e
+                        set next $trial
+                    }
+                }
+            }
+            if {![llength $next]} break
+            set order $next
+        }
+        return $order
     }
 
     #------------------------------------------------------------- drawing ----
     # The reference is diode-connected: its drain slots are on the gate net.
+    # The two G buses are joined by one strap only, and G is labelled on its
+    # drain bus as DO is, so that the reference current flows neither along
+    # the gate bus nor through the strap. Every gate then sits at one
+    # voltage and both drain buses are fed alike.
     proc mirror_draw {name p order} {
         dict with p {}
+        set gap 0.3
         if {!$split} {
             set sr $s
             set so $s
@@ -59,14 +123,56 @@ namespace eval cesmo {
         set unit [dict create R [list $g $g $sr] O [list $g $do $so]]
         set row {}
         foreach r $order {
+            if {$split && [llength $row]} {lappend row {}}
             for {set k 0} {$k < $run} {incr k} {lappend row [dict get $unit $r]}
         }
-        set stack {}
-        set sources [expr {$split ? [list $so $sr] : [list $s]}]
-        foreach net [list $do $g {*}$sources] {lappend stack [list bus $net]}
-        lappend stack {row 0 top} [list bus $g]
-        cesmo::lib::unit_array [dict create w $w l $l nf $nf dummies $dummies \
-            bus_w $bus_w gap 0.3 seg_gap 1.0 rows [list $row] stack $stack \
-            ends $gate_ends nets [list {*}$sources $do $g]]
+        set array [dict create w $w l $l nf $nf dummies $dummies \
+            bus_w $bus_w gap $gap seg_gap 1.0 rows [list $row] \
+            ends $gate_ends strap_sides left bus_ports [list $g]]
+
+        # common source
+        if {!$split} {
+            dict set array stack [list [list bus $do] [list bus $g] \
+                [list bus $s] {row 0 top} [list bus $g]]
+            dict set array nets [list $s $do $g]
+            cesmo::lib::unit_array $array
+            return
+        }
+
+        # split sources
+        # Every run is a diffusion of its own and every source stripe lands
+        # on a metal2 piece under its diffusion, at one distance from the
+        # row for SR and SO. The pieces reach metal3 bands of equal size
+        # placed symmetrically about the stripes' via1, SR above and SO
+        # below, so either source sees the same wiring.
+        set band [expr {2 * $bus_w}]
+        set reach [expr {$band - $bus_w / 2.0 + $gap / 2.0}]
+        dict set array stack [list [list bus $do] [list bus $g] \
+            [list space $reach] {local 0} [list space $reach] \
+            {row 0 top} [list bus $g]]
+        dict set array nets [list $do $g]
+        set drawn [cesmo::lib::unit_array $array]
+
+        set pieces [dict get $drawn pieces]
+        lassign [lindex $pieces 0] - ylo yhi
+        set mid [expr {($ylo + $yhi) / 2.0}]
+        set bands [dict create \
+            $sr [list [expr {$mid + $gap / 2.0}] [expr {$yhi + $reach}]] \
+            $so [list [expr {$ylo - $reach}] [expr {$mid - $gap / 2.0}]]]
+        set m [expr {max([cesmo::kit::rule via2_m2], [cesmo::kit::rule via2_m3])}]
+        foreach piece $pieces {
+            lassign $piece net - - px0 px1
+            cesmo::lib::rect metal2 $px0 [expr {$ylo - $reach}] \
+                $px1 [expr {$yhi + $reach}]
+            lassign [dict get $bands $net] b0 b1
+            cesmo::lib::rect via2 [expr {$px0 + $m}] [expr {$b0 + $m}] \
+                [expr {$px1 - $m}] [expr {$b1 - $m}]
+        }
+        set x1 [dict get $drawn x1]
+        dict for {net span} $bands {
+            lassign $span b0 b1
+            cesmo::lib::rect metal3 0 $b0 $x1 $b1
+            cesmo::lib::port $net metal3 0 $b0 0.5 $b1
+        }
     }
 }

@@ -12,6 +12,7 @@ namespace eval compare {
     variable min_samples 30
     variable lo_tol 0.10
     variable gain_tol_db 1.5
+    variable lo_if_tol_db 6.0
     variable corners {typ ss_3v0_85c ff_3v6_m40c}
 }
 
@@ -44,7 +45,8 @@ proc compare::read_log {path} {
     set out [dict create]
     foreach line [split $text \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> k v]} {
-            if {![string is double -strict $v]} {
+            # Tcl reads nan and inf as doubles, which would pass any limit
+            if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v]} {
                 error "$path: '$k' reads '$v', not a number"
             }
             dict set out $k $v
@@ -174,27 +176,75 @@ proc compare::check_passive {passdir} {
     return [list 1 [list "lopass pass: $line"]]
 }
 
-# Conversion gain at typ (CONVDIR/typ/run.log) against the prediction
+# A figure at typ (DIR/typ/run.log) against its prediction, in dB
+proc compare::at_typ {tag label pred dir figure key tol} {
+    set sim [need [read_log [file join $dir typ run.log]] $figure \
+        "the typ $tag run"]
+    set want [need $pred $key "the predictions"]
+    set err [expr {$sim - $want}]
+    set line [format "%s %.2f dB at typ against %.2f dB predicted, %+.2f dB\
+        (limit %.1f dB)" $label $sim $want $err $tol]
+    if {abs($err) > $tol} {
+        return [list 0 [list "$tag FAIL: $line"]]
+    }
+    return [list 1 [list "$tag pass: $line"]]
+}
+
 proc compare::check_gain {pred convdir} {
     variable gain_tol_db
-    set sim [need [read_log [file join $convdir typ run.log]] gain_db \
-        "the typ conversion run"]
-    set want [need $pred pred_gain_db_typ "the predictions"]
-    set err [expr {$sim - $want}]
-    set line [format "conversion gain %.2f dB at typ against %.2f dB\
-        predicted, %+.2f dB (limit %.1f dB)" $sim $want $err $gain_tol_db]
-    if {abs($err) > $gain_tol_db} {
-        return [list 0 [list "gain FAIL: $line"]]
+    at_typ gain "conversion gain" $pred $convdir gain_db pred_gain_db_typ $gain_tol_db
+}
+
+proc compare::check_feedthru {pred ftdir} {
+    variable lo_if_tol_db
+    at_typ feedthru "LO feedthrough" $pred $ftdir lo_if_db pred_lo_if_nom_db_typ \
+        $lo_if_tol_db
+}
+
+# Worst of the Monte Carlo feedthrough samples (DIR/typ_sample_N/run.log)
+# against the predicted worst of 30
+proc compare::check_feedthru_mc {pred dir} {
+    variable lo_if_tol_db
+    variable min_samples
+    set logs [glob -nocomplain -directory $dir typ_sample_*/run.log]
+    if {[llength $logs] < $min_samples} {
+        error "[llength $logs] feedthrough samples in '$dir', fewer than $min_samples"
     }
-    return [list 1 [list "gain pass: $line"]]
+    set worst ""
+    foreach log $logs {
+        set v [need [read_log $log] lo_if_db $log]
+        if {$worst eq "" || $v > [lindex $worst 0]} {
+            set worst [list $v [file tail [file dirname $log]]]
+        }
+    }
+    lassign $worst sim where
+    set want [need $pred pred_lo_if_mc_db "the predictions"]
+    set err [expr {$sim - $want}]
+    set line [format "LO feedthrough worst of %d samples %.2f dB (%s) against\
+        %.2f dB predicted, %+.2f dB (limit %.0f dB)" [llength $logs] $sim $where \
+        $want $err $lo_if_tol_db]
+    if {abs($err) > $lo_if_tol_db} {
+        return [list 0 [list "feedthru_mc FAIL: $line"]]
+    }
+    return [list 1 [list "feedthru_mc pass: $line"]]
 }
 
 proc compare::main {argv} {
-    if {[llength $argv] != 7} {
-        error "usage: compare.tcl TARGETS PREDICTIONS SIMDIR SAMPLEDIR LODIR\
-            PASSDIR CONVDIR"
+    if {[lindex $argv 0] eq "-mc"} {
+        if {[llength $argv] != 3} {
+            error "usage: compare.tcl -mc PREDICTIONS SAMPLEDIR"
+        }
+        lassign $argv - ppath dir
+        lassign [check_feedthru_mc [read_sets $ppath predictions] $dir] ok lines
+        foreach l $lines {puts "compare $l"}
+        puts "compare: [expr {$ok ? {pass} : {FAIL}}]"
+        return $ok
     }
-    lassign $argv tpath ppath simdir sampledir lodir passdir convdir
+    if {[llength $argv] != 8} {
+        error "usage: compare.tcl TARGETS PREDICTIONS SIMDIR SAMPLEDIR LODIR\
+            PASSDIR CONVDIR FTDIR"
+    }
+    lassign $argv tpath ppath simdir sampledir lodir passdir convdir ftdir
     set targets [read_sets $tpath targets]
     set pred [read_sets $ppath predictions]
     lassign [check $targets $pred $simdir] ok lines
@@ -202,8 +252,9 @@ proc compare::main {argv} {
     lassign [check_lo $pred $lodir] ok3 lines3
     lassign [check_passive $passdir] ok4 lines4
     lassign [check_gain $pred $convdir] ok5 lines5
-    set ok [expr {$ok && $ok2 && $ok3 && $ok4 && $ok5}]
-    lappend lines {*}$lines2 {*}$lines3 {*}$lines4 {*}$lines5
+    lassign [check_feedthru $pred $ftdir] ok6 lines6
+    set ok [expr {$ok && $ok2 && $ok3 && $ok4 && $ok5 && $ok6}]
+    lappend lines {*}$lines2 {*}$lines3 {*}$lines4 {*}$lines5 {*}$lines6
     foreach l $lines {puts "compare $l"}
     puts "compare: [expr {$ok ? {pass} : {FAIL}}]"
     return $ok

@@ -182,11 +182,12 @@ proc main {argv} {
         lappend out [format "corner %s %s %s %s %s %s" $name [dict get $c process] \
             [dict get $c vdd] [dict get $c temp] $r $k]
 
-        set vals [read_values $text $name {r1 r2 r3 r4 r5 r6 c1}]
+        set vals [read_values $text $name {r1 r2 r3 r4 r5 r6 c1 c2}]
         foreach {key w l} $res_units {
             lappend out [format "res %s %s %s %.6g" $name $w $l [dict get $vals $key]]
         }
         lappend out [format "mim %s 30 30 %.6g" $name [dict get $vals c1]]
+        lappend out [format "mim %s 10 10 %.6g" $name [dict get $vals c2]]
 
         set lines [read_sweep [file join $rundir $name nfet.dat] $name]
         set i 0

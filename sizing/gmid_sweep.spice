@@ -32,9 +32,11 @@ Vr5 r5 0 0.1
 Vr6 r6 0 0.1
 
 *--------------------------------------------------------------------- mim ----
-* the large unit of the DC-block and bypass capacitors
+* the large unit of the DC-block and bypass capacitors, and the small unit
 Xc1 c1 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Vc1 c1 0 dc 0 ac 1
+Xc2 c2 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Vc2 c2 0 dc 0 ac 1
 
 .control
 set wr_singlescale
@@ -50,8 +52,10 @@ end
 
 * mim at 100 MHz
 ac lin 1 100e6 100e6
-let c = imag(-i(vc1)) / (2 * pi * 100e6)
-echo "c1 = $&c"
+foreach n 1 2
+  let c = imag(-i(vc$n)) / (2 * pi * 100e6)
+  echo "c$n = $&c"
+end
 
 * nmos sweep, VSB from 0 to 3 V
 save i(vd) @m.xm.msky130_fd_pr__nfet_g5v0d10v5[gm]

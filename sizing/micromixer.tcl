@@ -14,6 +14,7 @@ namespace eval sizing {
         cb3_ratio cb_lo_units dc_block_frac sat_margin_v sigma_k rg_ohm
         rlo_ohm mim_side_um finger_w_um l_um res_r res_rl res_rb res_rg res_rlo
         res_lmax_um c_rf_allow_f gain_cal_db cg_cal
+        ya_cal k_2lo res_rt ct_units return_ohm k_30 cif_units cif_side_um
     }
 }
 
@@ -67,11 +68,11 @@ proc sizing::read_targets {path} {
                     error "targets: '$name' needs a number '$k'"
                 }
             }
-        } elseif {$name eq "band_hz"} {
+        } elseif {$name in {band_hz ya_cal}} {
             set b [dict get $t $name]
             if {[llength $b] != 2 || ![string is double -strict [lindex $b 0]]
                 || ![string is double -strict [lindex $b 1]]} {
-                error "targets: 'band_hz' must be two frequencies"
+                error "targets: '$name' must be two numbers"
             }
         } elseif {![string is double -strict [dict get $t $name]]} {
             error "targets: '$name' = '[dict get $t $name]' is not a number"
@@ -124,7 +125,7 @@ proc sizing::read_table {path} {
             }
             mim {
                 lassign $w - c mw ml cap
-                dict set tab mim $c [list $mw $ml $cap]
+                dict set tab mim $c "$mw $ml" $cap
             }
             match {
                 dict set tab match [lindex $w 1] [lindex $w 2]
@@ -142,7 +143,7 @@ proc sizing::read_table {path} {
     if {![llength [dict get $tab corners]]} {error "table: no corner in '$path'"}
     foreach c [dict get $tab corners] {
         if {![dict exists $tab nfet $c]} {error "table: no nfet sweep at $c"}
-        if {![dict exists $tab mim $c]} {error "table: no mim unit at $c"}
+        if {![dict exists $tab mim $c "30 30"]} {error "table: no 30 x 30 um mim unit at $c"}
         foreach vsb [dict get $tab vsb] {
             if {![dict exists $tab nfet $c $vsb]
                 || [dict size [dict get $tab nfet $c $vsb]]
@@ -658,7 +659,7 @@ proc sizing::gain {t d sol rl} {
     set vpin [cx::div [cx::mul {2.0 0.0} $zpin] [cx::add $zpin [list $rs 0.0]]]
     set vx [cx::div [cx::mul $vpin [dict get $rf zx]] [dict get $rf zin]]
     set idiff [cx::abs [cx::mul $vx [dict get $rf ysig]]]
-    set zl [zload $rl [dict get $t c_if_f] [dict get $t f_if_hz]]
+    set zl [zload $rl [dict get $d c_out] [dict get $t f_if_hz]]
     expr {2.0 / $pi * $idiff * $zl * pow(10, [dict get $t gain_cal_db] / 20.0)}
 }
 
@@ -731,6 +732,19 @@ proc sizing::size_at {t tab vg_pk} {
     dict set d l_um [dict get $t l_um]
     dict set d finger_w_um $wf
 
+    # IF load: the bench's 1 pF a side and CIF across IFP and IFN, which the
+    # differential signal sees twice
+    if {[dict get $t cif_units] % 2} {
+        error "targets: cif_units = [dict get $t cif_units] must be even, half of\
+            the units with their top plate on each IF pin"
+    }
+    set cs [dict get $t cif_side_um]
+    if {![dict exists $tab mim typ "$cs $cs"]} {error "table: no $cs x $cs um mim unit"}
+    dict set d cif_side $cs
+    dict set d nc_if [dict get $t cif_units]
+    dict set d c_out [expr {[dict get $t c_if_f] \
+        + 2 * [dict get $t cif_units] * [dict get $tab mim typ "$cs $cs"]}]
+
     # input devices
     set j [density_for_gmid $tab typ [dict get $t gmid_in] 0.1]
     set nf [expr {int(ceil(1e6 * $i0 / $j / $wf / $k)) * $k}]
@@ -778,7 +792,9 @@ proc sizing::size_at {t tab vg_pk} {
     quad_width $t $tab d 1.5
 
     # first pass with provisional Rb and RL, then the real ones
-    set cunit [lindex [dict get $tab mim typ] 2]
+    set side [dict get $t mim_side_um]
+    if {![dict exists $tab mim typ "$side $side"]} {error "table: no $side x $side um mim unit"}
+    set cunit [dict get $tab mim typ "$side $side"]
     dict set d res_rl [res_geometry $tab 250.0 [dict get $t res_rl] $lmax]
     set irep [expr {$i0 / $k}]
     set rbv [expr {1.0 / $irep}]
@@ -802,7 +818,7 @@ proc sizing::size_at {t tab vg_pk} {
         set gv_need [expr {pow(10, ([dict get $t gain_db] + [dict get $t gain_margin_db]) / 20.0)}]
         set g1 [gain $t $d $sol 1.0]
         set zl [expr {$gv_need / $g1}]
-        set wc [expr {2 * $pi * [dict get $t f_if_hz] * [dict get $t c_if_f]}]
+        set wc [expr {2 * $pi * [dict get $t f_if_hz] * [dict get $d c_out]}]
         if {$wc * $zl >= 1} {
             error "gain: [dict get $t gain_db] dB needs a load of\
                 [format %.0f $zl] ohm, which the IF capacitance never allows"
@@ -865,6 +881,15 @@ proc sizing::size_at {t tab vg_pk} {
     dict set d res_rg [res_geometry $tab [dict get $t rg_ohm] [dict get $t res_rg] $lmax]
     dict set d res_rlo [res_geometry $tab [dict get $t rlo_ohm] [dict get $t res_rlo] $lmax]
     set sol [solve_corner $tab typ $d $alpha]
+
+    # tail trim: TA loaded through CT by the tails' conductance difference
+    # at 2LO, so both tails draw the same ripple current
+    set ya_re [lindex [dict get $t ya_cal] 0]
+    set g_trim [expr {[dict get $sol m3 gds] * (1 - $ya_re)}]
+    if {$g_trim <= 0} {error "trim: the tails' conductances at 2LO leave no difference to load"}
+    dict set d res_rt [res_geometry $tab [expr {1.0 / $g_trim}] [dict get $t res_rt] $lmax]
+    dict set d g_trim $g_trim
+    dict set d nc_t [dict get $t ct_units]
     set cg_side [expr {2 * [dict get $t cg_cal] * [dict get $sol q cgg]}]
     dict set d nc_lo [expr {max(1, int(ceil($cc * $cg_side / $cunit)))}]
     dict set d cg_side $cg_side
@@ -959,14 +984,59 @@ proc sizing::predict {t tab d} {
     set ks [dict get $t sigma_k]
     set di_mm [expr {$ks * $sigma * $i}]
     set di [expr {abs($di_sys) + $di_mm}]
-    set zlo [zload [dict get $sol rl] [dict get $t c_if_f] [dict get $t f_lo_hz]]
     set vlo_av [expr {sqrt(2 * pow(10, [dict get $t p_lo_dbm] / 10.0) * 1e-3 \
                         * [dict get $t z_lo_ohm])}]
-    set lo_if [db [expr {4 / $pi * max($di, 1e-12) * $zlo / $vlo_av}]]
-    set lo_if_plain [db [expr {4 / $pi * (abs($di_plain) + $di_mm) * $zlo / $vlo_av}]]
+
+    # IF at 1 GHz per ampere of equivalent DC tail imbalance at a corner
+    set to_db {apply {{pi di zlo vlo_av} {
+        expr {20 * log10(4 / $pi * max($di, 1e-12) * $zlo / $vlo_av)}
+    }}}
+    set zlo [zload [dict get $sol rl] [dict get $d c_out] [dict get $t f_lo_hz]]
+    set lo_if [{*}$to_db $pi $di $zlo $vlo_av]
+    set lo_if_plain [{*}$to_db $pi [expr {abs($di_plain) + $di_mm}] $zlo $vlo_av]
     # r in M1's drain line as drawn in the plan: Vth mismatch undivided
     set di_undeg [expr {$ks * [dict get $m1 gmid] * 1e-3 * $svt * $i}]
-    set lo_if_undeg [db [expr {4 / $pi * $di_undeg * $zlo / $vlo_av}]]
+    set lo_if_undeg [{*}$to_db $pi $di_undeg $zlo $vlo_av]
+
+    #---------------------------------------------------- tails at 2LO ----
+    # The tails carry the quad's full-wave ripple, 4/(3 pi) of the gate
+    # swing at 2LO. M3's source is held at 2 GHz by its gate capacitance,
+    # so TB draws M3's gds, while TA draws the calibrated part ya_cal of it
+    # and the trim's conductance. k_2lo turns the difference into an
+    # equivalent DC imbalance.
+    lassign [dict get $t ya_cal] ya_re ya_im
+    set v2 [expr {4.0 / (3 * $pi) * [dict get $d vg_lo]}]
+    set k2 [dict get $t k_2lo]
+    foreach c [dict get $tab corners] {
+        set s [solve_corner $tab $c $d $alpha]
+        set g3 [dict get $s m3 gds]
+        set g_t [expr {1.0 / [res_value $tab $c [dict get $d res_rt]]}]
+        set dy_im [expr {-$g3 * $ya_im}]
+        set dy_bare [expr {hypot($g3 * (1 - $ya_re), $dy_im)}]
+        set dy [expr {hypot($g3 * (1 - $ya_re) - $g_t, $dy_im)}]
+        set di_2lo [expr {$k2 * $v2 * $dy}]
+        set di_2lo_bare [expr {$k2 * $v2 * $dy_bare}]
+
+        # unequal source returns of M1 and M2
+        set sm1 [dict get $s m1]
+        set gg [expr {[dict get $sm1 gm] + [dict get $sm1 gmb]}]
+        set per_ohm [expr {[dict get $s i] * $gg / (1 + $gg * [dict get $s r])}]
+        set di_ret [expr {$per_ohm * [dict get $t return_ohm]}]
+
+        set zc [zload [dict get $s rl] [dict get $d c_out] [dict get $t f_lo_hz]]
+        set di_nom [expr {abs($di_sys) + $di_2lo + $di_ret}]
+        dict set p di_2lo_ua $c [expr {1e6 * $di_2lo}]
+        dict set p di_2lo_bare_ua $c [expr {1e6 * $di_2lo_bare}]
+        dict set p return_ua_ohm $c [expr {1e6 * $per_ohm}]
+        dict set p lo_if_nom_db $c [{*}$to_db $pi $di_nom $zc $vlo_av]
+        dict set p lo_if_bare_db $c [{*}$to_db $pi [expr {abs($di_sys) + $di_2lo_bare}] $zc $vlo_av]
+        if {$c eq "typ"} {
+            set di_mc [expr {$di_nom + [dict get $t k_30] * $sigma * $i}]
+            dict set p lo_if_mc_db [{*}$to_db $pi $di_mc $zc $vlo_av]
+            dict set p di_mc_ua [expr {1e6 * $di_mc}]
+        }
+    }
+
     dict set p di_undeg_ua [expr {1e6 * $di_undeg}]
     dict set p lo_if_undeg_db $lo_if_undeg
     dict set p lambda $lambda
@@ -980,9 +1050,13 @@ proc sizing::predict {t tab d} {
     dict set p di_plain_ua [expr {1e6 * $di_plain}]
     dict set p lo_if_db $lo_if
     dict set p lo_if_plain_db $lo_if_plain
-    if {$lo_if > [dict get $t lo_if_db_max]} {
-        error "lo_if: [format %.1f $lo_if] dB predicted with a\
-            [format %.1f [expr {1e6 * $di}]] uA tail imbalance, past the\
+    set worst [dict get $p lo_if_mc_db]
+    dict for {c v} [dict get $p lo_if_nom_db] {
+        if {$v > $worst} {set worst $v}
+    }
+    if {$worst > [dict get $t lo_if_db_max]} {
+        error "lo_if: [format %.1f $worst] dB predicted (nominal at the\
+            corners, and the worst of 30 samples at typ), past the\
             [dict get $t lo_if_db_max] dB limit"
     }
     return $p
@@ -1014,12 +1088,14 @@ proc sizing::params {d} {
     # the common-gate device's own entries, for the schematic's M3
     lappend out nf_cg [dict get $d nf_in] w_cg [dict get $d w_in]
     foreach {name key} {r res_r rrep res_rrep rl res_rl rbt res_rb_top
-                        rbb res_rb_bot rg res_rg rlo res_rlo} {
+                        rbb res_rb_bot rg res_rg rlo res_rlo rt res_rt} {
         set g [dict get $d $key]
         foreach f {w l n s} {lappend out ${name}_$f [dict get $g $f]}
     }
     lappend out mim_w [dict get $d mim_side] mim_l [dict get $d mim_side]
-    foreach k {nc_dc nc_lo nc_b3 nc_vlo} {lappend out $k [dict get $d $k]}
+    foreach k {nc_dc nc_lo nc_b3 nc_vlo nc_t} {lappend out $k [dict get $d $k]}
+    lappend out cif_w [dict get $d cif_side] cif_l [dict get $d cif_side] \
+        nc_ifh [expr {[dict get $d nc_if] / 2}]
 
     # junctions of each device kind from the sizes written above
     foreach kind {in rep q cg} {
@@ -1035,7 +1111,8 @@ proc sizing::predictions {d} {
     foreach k {zin_re zin_im s11_db lo_if_db di_sys_ua di_mm_ua di_ua} {
         lappend out pred_$k [dict get $p $k]
     }
-    foreach k {idd_ma gain_db i_tail_ma s11_corner} {
+    lappend out pred_lo_if_mc_db [dict get $p lo_if_mc_db]
+    foreach k {idd_ma gain_db i_tail_ma s11_corner lo_if_nom_db lo_if_bare_db di_2lo_ua} {
         dict for {c v} [dict get $p $k] {lappend out pred_${k}_$c $v}
     }
     lappend out pred_lo_gate_v [dict get $d vg_lo]
@@ -1090,6 +1167,15 @@ proc sizing::report {d} {
     lappend out [format "tails   systematic %.2f uA, mismatch %.1f uA at 2 sigma (Vth %.2f %%, r %.2f %% a sigma), lo_if %.1f dB" \
         [dict get $p di_sys_ua] [dict get $p di_mm_ua] [dict get $p sigma_vt_pct] \
         [dict get $p sigma_r_pct] [dict get $p lo_if_db]]
+    lappend out [format "tails   2LO term %.1f uA untrimmed, %.2f uA with RT %.0f ohm, %.1f uA an ohm of unequal source return" \
+        [dict get $p di_2lo_bare_ua typ] [dict get $p di_2lo_ua typ] \
+        [expr {1.0 / [dict get $d g_trim]}] [dict get $p return_ua_ohm typ]]
+    dict for {c v} [dict get $p lo_if_nom_db] {
+        lappend out [format "lo_if   %-12s nominal %.1f dB (untrimmed %.1f dB)" $c $v \
+            [dict get $p lo_if_bare_db $c]]
+    }
+    lappend out [format "lo_if   worst of 30 samples at typ %.1f dB (%.1f uA)" \
+        [dict get $p lo_if_mc_db] [dict get $p di_mc_ua]]
     lappend out [format "tails   without the cascode: systematic %.1f uA, lo_if %.1f dB" \
         [dict get $p di_plain_ua] [dict get $p lo_if_plain_db]]
     lappend out [format "tails   r in M1's drain line, no source r: mismatch %.1f uA at 2 sigma, lo_if %.1f dB" \

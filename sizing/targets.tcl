@@ -53,6 +53,29 @@ set c_rf_allow_f    0.23e-12
 # swing 0.3 % over it.
 set gain_cal_db     -1.9
 set cg_cal          1.8
+# MIM units across IFP and IFN, half with the top plate on each pin: a pole
+# near 230 MHz for the differential IF, which takes about 5 dB off the LO
+# feedthrough at 1 GHz and leaves the random part of the tails' imbalance
+# inside the -35 dB row
+set cif_units       2
+set cif_side_um     10
+
+#------------------------------------------------------------- tails at 2LO ----
+# Measured on the schematic at typ without the trim (feedthru bench, device
+# currents read at 2 GHz by single-bin DFT): the channel admittance into TA
+# is ya_cal times M2C's gds (0.232 - j0.134 mS against 0.731 mS from the
+# table), and the feedthrough read -38.83 dB with the tails equal to
+# 0.2 uA at DC, which the model gives with k_2lo on a ripple of 4/(3 pi)
+# of the gate swing (0.158 V modelled, 0.127 V read)
+set ya_cal          {0.32 -0.18}
+set k_2lo           0.242
+set res_rt          {w 1.41 lmin 2.0}
+set ct_units        1
+# unequal source returns of M1 and M2 (ohm), none on the schematic
+set return_ohm      0
+# median of the largest of 30 normal deviates
+set k_30            2.27
+
 set mim_side_um     30
 set finger_w_um     7.5
 set l_um            0.5

@@ -198,30 +198,60 @@ write_passive $dir {{38.2 87.2} {33.2 95.1} {37.8 76.9}}
 file delete -force [file join $dir typ]
 must_fail pass_missing "no simulation log" {compare::check_passive $dir}
 
-#-------------------------------------------------------------------- gain ----
-proc write_gain {dir value} {
+#--------------------------------------------------------- gain, feedthru ----
+# A one-figure typ run log
+proc write_typ {dir figure value} {
     file mkdir [file join $dir typ]
-    set f [open [file join $dir typ run.log] w]
-    puts $f "gain_db = $value"
-    close $f
+    write_text [file join $dir typ run.log] "$figure = $value\n"
 }
 set gpred [dict create pred_gain_db_typ $gain_pred]
-foreach {name value want} $gain_cases {
+set fpred [dict create pred_lo_if_nom_db_typ $ft_pred pred_lo_if_mc_db $ft_mc_pred]
+foreach {check figure pred cases tag} [list \
+    check_gain     gain_db  $gpred $gain_cases     gain \
+    check_feedthru lo_if_db $fpred $feedthru_cases ft \
+] {
+    foreach {name value want} $cases {
+        set dir [file join $work $name]
+        write_typ $dir $figure $value
+        if {[catch {compare::$check $pred $dir} r]} {
+            report $name "fail: $r"
+            continue
+        }
+        judge $name $r $want
+    }
+    foreach {case value text} {
+        garbled  1.2.3  "not a number"
+        nan      nan    "not a number"
+        missing  ""     "no simulation log"
+    } {
+        set dir [file join $work ${tag}_$case]
+        if {$value ne ""} {write_typ $dir $figure $value}
+        must_fail ${tag}_$case $text {compare::$check $pred $dir}
+    }
+}
+
+# 30 samples, all at -45 dB but sample k at value
+proc write_ft_mc {dir n k value {base -45.0}} {
+    for {set i 1} {$i <= $n} {incr i} {
+        file mkdir [file join $dir typ_sample_$i]
+        set v [if {$i == $k} {set value} {set base}]
+        write_text [file join $dir typ_sample_$i run.log] "lo_if_db = $v\n"
+    }
+}
+foreach {name k value want} $feedthru_mc_cases {
     set dir [file join $work $name]
-    write_gain $dir $value
-    if {[catch {compare::check_gain $gpred $dir} r]} {
+    write_ft_mc $dir 30 $k $value [expr {$k ? -45.0 : $value}]
+    if {[catch {compare::check_feedthru_mc $fpred $dir} r]} {
         report $name "fail: $r"
         continue
     }
     judge $name $r $want
 }
-foreach {name value text} {
-    gain_garbled  1.2.3  "not a number"
-    gain_missing  ""     "no simulation log"
-} {
-    set dir [file join $work $name]
-    if {$value ne ""} {write_gain $dir $value}
-    must_fail $name $text {compare::check_gain $gpred $dir}
-}
+set dir [file join $work ftmc_too_few]
+write_ft_mc $dir 29 1 -40.0
+must_fail ftmc_too_few "fewer than 30" {compare::check_feedthru_mc $fpred $dir}
+set dir [file join $work ftmc_garbled]
+write_ft_mc $dir 30 7 nan
+must_fail ftmc_garbled "not a number" {compare::check_feedthru_mc $fpred $dir}
 
 puts "cases $ncases"

@@ -38,7 +38,8 @@ if {[catch {cuts::tech_rule sky130A} rule]} {
 # DB is labelled on its bus. Each net has 2 crossings of 0.26 x 0.94 um.
 # In the squares cases every cut is its own 0.26 um via1, as Magic reads
 # them back from GDS. The mirror cases hold 1 crossing on the lowest G bus
-# against 2 on DO.
+# against 2 on DO, and the source cases are the ok case with its nets named
+# SR and SO.
 foreach {name verdict parts} {
     ok              pass  {"DA and DB: 2 and 2 crossings, 3 cuts at each, 6 and 6 cuts"}
     long_enough     pass  {"DA and DB: 2 and 2 crossings, 3 cuts at each, 6 and 6 cuts"}
@@ -48,6 +49,8 @@ foreach {name verdict parts} {
     squares_missing fail  {"DB has 2 cuts at (6.630, 1.640) um where DA has 3"}
     mirror_ratio    pass  {"G@1 and DO: 1 and 2 crossings (1:2), 3 cuts at each, 3 and 6 cuts"}
     mirror_short    fail  {"G@1 has 2 cuts at (3.630, 1.77" "um where DO has 3"}
+    sources_ok      pass  {"SR and SO: 2 and 2 crossings, 3 cuts at each, 6 and 6 cuts"}
+    sources_short   fail  {"SO has 2 cuts at (6.630, 1.77" "um where SR has 3"}
     unnamed         fail  {"metal2 bus at (-1.500, 3.900) to (10.000, 4.900) um has no net"}
     two_nets        fail  {"joins the nets DB and DX"}
     no_pair         fail  {"no matched pair is labelled"}

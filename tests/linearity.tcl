@@ -10,7 +10,7 @@ set work [file join $root build tests linearity]
 file delete -force $work
 file mkdir $work
 
-foreach deck {ip3 p1db} {
+foreach deck {ip3 p1db ip2} {
     if {![file exists [file join $root build benches $deck.spice]]} {
         puts "note linearity: no build/benches/$deck.spice, so make benches is run"
         catch {exec make benches >& [file join $work make.log]}
@@ -145,6 +145,61 @@ check p1db_poly {
 check p1db_missing_tone {
     set f [run p1db_missing_tone p1db [model poly_mixer.spice {}] {silence Vrf}]
     near $f ip1db_dbm -29 0.05
+}
+
+#--------------------------------------------------------------------- ip2 ----
+# The IM2 bin on a synthetic IF: a 1 mV tone at 10 MHz beside a 5 mV
+# offset, and the offset alone over a whole and over half a 10 MHz period
+proc im2_deck {name params window} {
+    global cases work
+    set text [read_text [file join $cases dft_im2.spice]]
+    dict for {key value} $params {
+        regsub -line "^\\.param $key\\s+= \\S+\$" $text ".param $key = $value" text
+    }
+    regsub -line {^let t_win = \S+$} $text "let t_win = $window" text
+    set deck [file join $work $name.spice]
+    write_text $deck $text
+    set log [file join $work $name.log]
+    run_deck $deck $log
+    if {![regexp -line {^a_im2 = (\S+)$} [read_text $log] -> a]} {error "no a_im2 in $log"}
+    return $a
+}
+
+foreach {name params window hand} {
+    im2_dft_tone        {}           100e-9  1e-3
+    im2_dft_offset_100  {v_tone 0}   100e-9  1e-9
+    im2_dft_offset_50   {v_tone 0}   50e-9   6.3662e-3
+} {
+    check $name {
+        set a [im2_deck $name $params $window]
+        if {abs(20 * log10($a / $hand)) > 0.01} {
+            return "a_im2 reads $a V against $hand V by hand"
+        }
+    }
+}
+
+# IIP2 of poly2_mixer.spice, 40.00 dBm by hand, with and without a DC
+# offset between IFP and IFN
+set iip2_hand 40.00
+foreach {name params} {
+    ip2_poly         {}
+    ip2_poly_offset  {v_off 5e-3}
+} {
+    check $name {
+        set f [run $name ip2 [model poly2_mixer.spice $params]]
+        near $f iip2_dbm $iip2_hand 0.2
+    }
+}
+
+# No square term: the bin holds only the method's own residue of the
+# 1 GHz products, more than 100 dB under the wanted tones, and the figure
+# stays finite
+check ip2_no_im2 {
+    set f [run ip2_no_im2 ip2 [model poly2_mixer.spice {b2 0}]]
+    if {![dict exists $f iip2_dbm]} {return "no iip2_dbm printed"}
+    if {[dict get $f im2_dbv] > [dict get $f wanted_dbv] - 100} {
+        return "im2_dbv [dict get $f im2_dbv] is within 100 dB of the wanted tones"
+    }
 }
 
 #--------------------------------------------------- inputs that must fail ----

@@ -27,8 +27,9 @@ if {[catch {
 set groups {
     R1 r_n   R2 r_n   R2C r_n   R3 r_n   RR1 rrep_n   RR3 rrep_n
     RLP rl_n   RLN rl_n   RBT rbt_n   RBB rbb_n   RGP rg_n   RGN rg_n
-    RLOP rlo_n   RLON rlo_n
-    CDC nc_dc   CLP nc_lo   CLN nc_lo   CB3 nc_b3   CVLO nc_vlo
+    RLOP rlo_n   RLON rlo_n   RT rt_n
+    CDC nc_dc   CLP nc_lo   CLN nc_lo   CB3 nc_b3   CVLO nc_vlo   CT nc_t
+    CIFA nc_ifh   CIFB nc_ifh
 }
 set bad 0
 foreach {name key} $groups {

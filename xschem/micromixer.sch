@@ -179,7 +179,7 @@ mult=1}
 C {devices/lab_pin.sym} 700 220 0 0 {name=l84 lab=S1R}
 C {devices/lab_pin.sym} 700 280 0 0 {name=l85 lab=VSS}
 C {devices/lab_pin.sym} 680 250 0 0 {name=l86 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 -600 0 0 {name=RLP[2:0]
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 -600 0 0 {name=RLP[1:0]
 L="tcleval($rl_l)"
 model=res_xhigh_po_5p73
 spiceprefix=X
@@ -187,7 +187,7 @@ mult=1}
 C {devices/lab_pin.sym} 0 -630 0 0 {name=l88 lab=VDD}
 C {devices/lab_pin.sym} 0 -570 0 0 {name=l89 lab=IFP}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l90 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 300 -600 0 0 {name=RLN[2:0]
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 300 -600 0 0 {name=RLN[1:0]
 L="tcleval($rl_l)"
 model=res_xhigh_po_5p73
 spiceprefix=X
@@ -283,3 +283,35 @@ mult=1}
 C {devices/lab_pin.sym} 1550 -230 0 0 {name=l129 lab=lo_rn}
 C {devices/lab_pin.sym} 1550 -170 0 0 {name=l130 lab=LON}
 C {devices/lab_pin.sym} 1530 -200 0 0 {name=l131 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1300 -600 0 0 {name=RT[1:0]
+L="tcleval($rt_l)"
+model=res_xhigh_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1300 -630 0 0 {name=l140 lab=TA}
+C {devices/lab_pin.sym} 1300 -570 0 0 {name=l141 lab=nt}
+C {devices/lab_pin.sym} 1280 -600 0 0 {name=l142 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -450 0 0 {name=CT
+model=cap_mim_m3_1
+W="tcleval($mim_w)"
+L="tcleval($mim_l)"
+MF=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -480 0 0 {name=l143 lab=nt}
+C {devices/lab_pin.sym} 1300 -420 0 0 {name=l144 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -600 0 0 {name=CIFA
+model=cap_mim_m3_1
+W="tcleval($cif_w)"
+L="tcleval($cif_l)"
+MF=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -630 0 0 {name=l145 lab=IFP}
+C {devices/lab_pin.sym} 1500 -570 0 0 {name=l146 lab=IFN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -600 0 0 {name=CIFB
+model=cap_mim_m3_1
+W="tcleval($cif_w)"
+L="tcleval($cif_l)"
+MF=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1600 -630 0 0 {name=l147 lab=IFN}
+C {devices/lab_pin.sym} 1600 -570 0 0 {name=l148 lab=IFP}

@@ -66,11 +66,12 @@ namespace eval cesmo::lib {
         return $out
     }
 
-    # Metal3 straps with via2 on own buses
-    proc straps {columns buses} {
+    # Metal3 straps with via2 on own buses, on the given sides. The
+    # result holds each net's strap on its first side.
+    proc straps {columns buses {sides {left right}}} {
         set R cesmo::kit::rule
         set out [dict create]
-        dict for {net sides} $columns {
+        dict for {net spans} $columns {
             if {$net eq "extent"} continue
             set ys {}
             foreach b $buses {
@@ -81,8 +82,8 @@ namespace eval cesmo::lib {
             }
             set y0 [tcl::mathfunc::min {*}$ys]
             set y1 [tcl::mathfunc::max {*}$ys]
-            foreach side {left right} {
-                lassign [dict get $sides $side] x0 x1
+            foreach side $sides {
+                lassign [dict get $spans $side] x0 x1
                 rect metal3 $x0 $y0 $x1 $y1
                 foreach b $buses {
                     lassign $b bnet ylo yhi
@@ -92,7 +93,9 @@ namespace eval cesmo::lib {
                         [expr {$x1 - [$R via2_m3]}] \
                         [expr {$yhi - [$R via2_m2]}]
                 }
-                if {$side eq "left"} {dict set out $net [list $x0 $y0 $x1 $y1]}
+                if {![dict exists $out $net]} {
+                    dict set out $net [list $x0 $y0 $x1 $y1]
+                }
             }
         }
         return $out

@@ -2,14 +2,17 @@
 # unit_array.tcl  Rows of matched nMOS units with buses and straps
 #------------------------------------------------------------------------------
 # A unit is {gate drain source} over nf fingers, sources outermost. Units
-# next to each other share a source slot; where the source net changes the
-# row breaks into a new diffusion. Every diffusion ends in its dummies,
-# whose gates and slots sit on that diffusion's source net.
+# next to each other share a source slot; where the source net changes, or
+# at an empty unit, the row breaks into a new diffusion. Every diffusion
+# ends in its dummies, whose gates and slots sit on that diffusion's source
+# net.
 #
 # The stack lists the array from the bottom up: {bus NET}, {row K SIDE}
-# with SIDE the edge that takes the gate contacts (top or bottom), and
-# {space UM}. Slots run to the nearest bus of their net away from the gate
-# contacts, and gates to the nearest one beyond them.
+# with SIDE the edge that takes the gate contacts (top or bottom),
+# {local K} and {space UM}. A local band holds one metal2 piece under each
+# diffusion of row K, on that diffusion's source net. Slots run to the
+# nearest bus or piece of their net away from the gate contacts, and gates
+# to the nearest bus beyond them.
 
 namespace eval cesmo::lib {
     # Gate and slot nets of the diffusions of one row
@@ -17,6 +20,11 @@ namespace eval cesmo::lib {
         set runs {}
         set run {}
         foreach u $units {
+            if {![llength $u]} {
+                if {[llength $run]} {lappend runs $run}
+                set run {}
+                continue
+            }
             if {[llength $run] && [lindex $run end 2] ne [lindex $u 2]} {
                 lappend runs $run
                 set run {}
@@ -69,14 +77,19 @@ namespace eval cesmo::lib {
         return $p
     }
 
+    # Draws the array and returns its geometry: buses {net ylo yhi}, pieces
+    # {net ylo yhi x0 x1}, the buses' extent {x0 x1} and the rows' right end
     proc unit_array {p} {
         set ends 1
+        set strap_sides {left right}
+        set bus_ports {}
         dict with p {}
         set R cesmo::kit::rule
         set pad [expr {[$R pc_to_diff] + [$R licon] + [$R mcon_m1_y]}]
 
         # buses and rows, bottom up
         set buses {}
+        set locals {}
         set rowspec {}
         set y 0.0
         foreach item $stack {
@@ -84,6 +97,11 @@ namespace eval cesmo::lib {
                 bus {
                     set y1 [expr {$y + $bus_w}]
                     lappend buses [list [lindex $item 1] $y $y1]
+                    set y [expr {$y1 + $gap}]
+                }
+                local {
+                    set y1 [expr {$y + $bus_w}]
+                    lappend locals [list [lindex $item 1] $y $y1]
                     set y [expr {$y1 + $gap}]
                 }
                 space {
@@ -104,7 +122,9 @@ namespace eval cesmo::lib {
             }
         }
 
-        # diffusions and stripes
+        # diffusions, local pieces and stripes
+        set pieces {}
+        set reach $buses
         set stripes {}
         set x1 0
         foreach r $rowspec {
@@ -115,8 +135,18 @@ namespace eval cesmo::lib {
                 lassign $seg g sl dum
                 set info [finger_row [dict create x0 $x y0 $yd w $w l $l \
                     gates $g slots $sl dummies $dum side $side ends $ends]]
-                set x1 [expr {max($x1, [dict get $info x1])}]
-                set x [expr {[dict get $info x1] + $seg_gap}]
+                set xe [dict get $info x1]
+                foreach band $locals {
+                    lassign $band row ylo yhi
+                    if {$row != $k} continue
+                    set src [lindex $sl 0]
+                    lappend pieces [list $src $ylo $yhi $x $xe]
+                    if {[list $src $ylo $yhi] ni $reach} {
+                        lappend reach [list $src $ylo $yhi]
+                    }
+                }
+                set x1 [expr {max($x1, $xe)}]
+                set x [expr {$xe + $seg_gap}]
                 lassign [dict get $info diff] dy0 dy1
                 set sd_from [expr {$side eq "top" ? $dy0 : $dy1}]
                 foreach sv [dict get $info slots] {
@@ -131,7 +161,11 @@ namespace eval cesmo::lib {
                 }
             }
         }
-        stripes $stripes $buses
+        stripes $stripes $reach
+        foreach piece $pieces {
+            lassign $piece - ylo yhi px0 px1
+            rect metal2 $px0 $ylo $px1 $yhi
+        }
 
         # straps for nets with more than one bus
         set multi {}
@@ -148,15 +182,18 @@ namespace eval cesmo::lib {
             set bx0 [expr {-$margin}]
             set bx1 [expr {$x1 + $margin}]
         }
+        if {"left" ni $strap_sides} {set bx0 [expr {-$margin}]}
+        if {"right" ni $strap_sides} {set bx1 [expr {$x1 + $margin}]}
         buses $buses $bx0 $bx1
         set strapped [dict create]
         if {[llength $multi]} {
-            set strapped [straps $cols $buses]
+            set strapped [straps $cols $buses $strap_sides]
         }
 
-        # ports on the left strap or bus end
+        # ports on the left strap or bus end, or for bus_ports on the left
+        # end of the lowest bus
         foreach net $nets {
-            if {[dict exists $strapped $net]} {
+            if {[dict exists $strapped $net] && $net ni $bus_ports} {
                 port $net metal3 {*}[dict get $strapped $net]
             } else {
                 foreach b $buses {
@@ -168,6 +205,8 @@ namespace eval cesmo::lib {
                 }
             }
         }
+        return [dict create buses $buses pieces $pieces \
+            extent [list $bx0 $bx1] x1 $x1]
     }
 }
 

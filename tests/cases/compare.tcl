@@ -64,3 +64,27 @@ set gain_cases {
     gain_inside_low   9.51   pass
     gain_past_low     9.49   fail
 }
+
+# Nominal feedthrough at typ against a prediction of -50 dB; the limit is
+# 6 dB either way.
+set ft_pred -50.0
+set feedthru_cases {
+    ft_inside_high  -44.01  pass
+    ft_past_high    -43.99  fail
+    ft_inside_low   -55.99  pass
+    ft_past_low     -56.01  fail
+}
+
+# Monte Carlo feedthrough: 30 samples at -45 dB but one, placed first or
+# last, against a predicted worst of 30 of -40 dB. The worst is the
+# greatest, so a pick of the least (-45 dB, 5 dB off) would still pass
+# and the cases past the limit tell it apart. Sample 0 means every sample
+# at the value given.
+set ft_mc_pred -40.0
+set feedthru_mc_cases {
+    ftmc_first_inside   1   -34.01  pass
+    ftmc_last_inside   30   -34.01  pass
+    ftmc_first_past     1   -33.99  fail
+    ftmc_last_past     30   -33.99  fail
+    ftmc_all_low_past   0   -46.01  fail
+}

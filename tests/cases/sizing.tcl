@@ -37,25 +37,25 @@ set tightest_cases {
 # Targets one step inside and one step past each limit. The edges were
 # found by runs of the sizing at commit time, with the LO swing of the
 # balun model and the calibration of the targets. A gain target of
-# 10.0 dB holds (the quad widened to 49 fingers) and 10.1 dB leaves no
-# quad width that steers at the swing its own gate load allows. The edge
-# is ragged between 10.02 and 10.08 dB, because whole fingers and MIM
-# units move the swing the quad is sized for. A tail of 2.125 mA gives
-# 6.78 mA at ff_3v6_m40c and 2.13 mA gives 6.80 mA. The sized M1 and M3
-# alone give 32.3 ohm, so no r >= 0 reaches 32.2 ohm while 32.4 ohm needs
-# 0.32 ohm. lo_if is predicted at -37.61 dB and the worst in-band S11 at
-# -12.697 dB.
+# 9.3 dB holds (the quad widened to 47 fingers) and 9.35 dB leaves no
+# quad width that steers at the swing its own gate load allows. A tail of
+# 2.125 mA gives 6.78 mA at ff_3v6_m40c and 2.13 mA gives 6.80 mA. The
+# sized M1 and M3 alone give 32.3 ohm, so no r >= 0 reaches 32.2 ohm while
+# 32.4 ohm needs 0.32 ohm. The worst predicted lo_if, the worst of 30
+# samples at typ, is -39.67 dB, and the worst in-band S11 -12.702 dB.
 set target_cases {
-    gain_inside      {gain_db 10.0}       ok
-    gain_past        {gain_db 10.1}       "quad: no width"
+    gain_inside      {gain_db 9.3}        ok
+    gain_past        {gain_db 9.35}       "quad: no width"
     idd_inside       {i_tail_a 2.125e-3}  ok
     idd_past         {i_tail_a 2.13e-3}   "idd:"
     rs_inside        {rs_ohm 32.4}        ok
     rs_past          {rs_ohm 32.2}        "no series r >= 0"
-    lo_if_inside     {lo_if_db_max -37.5} ok
-    lo_if_past       {lo_if_db_max -37.7} "lo_if:"
+    lo_if_inside     {lo_if_db_max -39.6} ok
+    lo_if_past       {lo_if_db_max -39.7} "lo_if:"
     s11_inside       {s11_db_max -12.6}   ok
     s11_past         {s11_db_max -12.7}   "s11:"
+    ya_cal_short     {ya_cal 0.32}        "must be two numbers"
+    cif_units_odd    {cif_units 3}        "must be even"
     targets_no_key   {- rs_ohm}           "has no 'rs_ohm'"
     targets_nan      {rs_ohm fifty}       "is not a number"
     targets_garbled  {+ "set gain_db \{"} "does not parse"

@@ -22,11 +22,13 @@ The flow is driven by make from the project's root.
 | `make gmid` | reruns the kit sweep behind the sizing and rewrites the committed table `sizing/gmid.tab` |
 | `make netlists` | netlists `xschem/micromixer.sch` with the parameter file into `build/netlists/micromixer.spice` and holds its unit counts to the file |
 | `make benches` | turns each testbench `benches/tb_NAME.sch` into the plain deck `build/benches/NAME.spice` |
-| `make compare` | runs the sparam, tails, lo, lopass and conv benches on the schematic, compares the sizing's predictions with them and holds the LO pins' impedance to a positive real part |
+| `make compare` | runs the sparam, tails, lo, lopass, conv and nominal feedthru benches on the schematic, compares the sizing's predictions with them and holds the LO pins' impedance to a positive real part |
+| `make compare-mc` | compares the worst of the sign-off run's 30 feedthrough samples with the sizing's prediction (after `make`) |
+| `make stats` | median and spread of the sign-off run's Monte Carlo rows, whose worst must equal signoff's own figure (after `make`) |
 | `make crossings` | runs the sparam, conv and lopass benches on the schematic at the crossings of the corner ranges in `benches/crossings.toml` (outside CI) |
 | `make centroid`, `make rings`, `make shield`, `make cuts` | the own layout checks on the primitive test cells |
 | `make balun` | the scikit-rf proof of the Marchand balun model (pytest, ending `N passed`) |
-| `make test` | the own tests (`tests/run-all`, ending `N passed, N failed`), the layout checks, the balun proof, `make compare`, then `make`, then prints `signoff/pending` |
+| `make test` | the own tests (`tests/run-all`, ending `N passed, N failed`), the layout checks, the balun proof, `make compare`, then `make`, `make compare-mc` and `make stats`, then prints `signoff/pending` |
 
 CI (`.ci/run`) installs what it uses, makes the virtual environment
 `build/venv-balun` from `tests/balun/requirements.txt`, and runs `make test`
@@ -49,7 +51,7 @@ The project needs the following tools and kit on the machine.
 |---|---|
 | `signoff` (the machine's sign-off command) | DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic, netgen), extraction, benches at the corners |
 | Magic 8.3 | drawing the primitives and cells (`magic -dnull -noconsole`, the kit's `sky130A.magicrc`) |
-| ngspice 45 | benches (through `signoff`), the sizing's kit sweep, one test .op, the method checks of the conv, lopass, ip3 and p1db benches |
+| ngspice 45 | benches (through `signoff`), the sizing's kit sweep, one test .op, the method checks of the conv, lopass, ip3, p1db and ip2 benches |
 | xschem 3.4 | the micromixer schematic, symbol and testbenches (batch netlisting with the kit's xschemrc) |
 | netgen, KLayout | inside `signoff` |
 | tclsh 8.6 | the sizing script and the own tests |
@@ -68,9 +70,10 @@ The repository is laid out as follows.
 |---|---|
 | `sizing/` | `micromixer.tcl` (sizing), `targets.tcl`, the kit sweep `gmid_sweep.spice` with its driver `gmid_run.tcl` and generated table `gmid.tab`, `compare.tcl` (predictions against the schematic) |
 | `xschem/` | `micromixer.sch`, `micromixer.sym`, `counts.tcl` (unit counts against the parameter file) |
-| `benches/` | xschem testbenches of the micromixer (`tb_sparam.sch`, `tb_conv.sch`, `tb_ip3.sch`, `tb_p1db.sch`, `tb_tails.sch`, `tb_lo.sch`, `tb_lopass.sch`), the single-bin DFT of the IF output `if_dft.spice`, the bench-only Marchand balun model `marchand.spice` and its symbol `marchand.sym`, and the crossing corners `crossings.toml` |
+| `benches/` | xschem testbenches of the micromixer (`tb_sparam.sch`, `tb_conv.sch`, `tb_ip3.sch`, `tb_p1db.sch`, `tb_ip2.sch`, `tb_feedthru.sch`, `tb_tails.sch`, `tb_lo.sch`, `tb_lopass.sch`), the single-bin DFT of the IF output `if_dft.spice`, the bench-only Marchand balun model `marchand.spice` and its symbol `marchand.sym`, and the crossing corners `crossings.toml` |
 | `primitives/` | one proc `cesmo::NAME` and one cell per file: `guard_ring.tcl`, `pair_common_centroid.tcl`, `pair_interdigitated.tcl`, `mirror.tcl`, `gilbert_quad.tcl`, `res_array.tcl`, `mim_array.tcl`, `diff_route.tcl` |
 | `primitives/lib/` | helpers the primitives share: kit facts, parameter checks, painting, finger rows, straps, the unit array, symmetric orders, the MIM unit |
+| `datasheet/` | `stats.tcl`, the Monte Carlo statistics of the sign-off run (`make stats`) |
 | `checks/` | own layout checks: `centroid.tcl` (common-centroid patterns, `make centroid`), `rings.tcl` (guard and deep n-well rings, `make rings`), `shield.tcl` (the route's shields and plane, `make shield`), `cuts.tcl` (via1 cuts of matched nets, `make cuts`) |
 | `layout/prim_cells.tcl` | builds the primitive test cells into `build/prim/CELL.gds` |
 | `cells/prim/` | SPICE schematics of the test cells, written apart from the layouts |

@@ -197,8 +197,17 @@ of one device, ordered so that the row reads the same from both ends, with
 the reference runs spread evenly over each half. The order is therefore
 common-centroid in x. The micromixer's bias uses no pMOS, so the mirror
 draws the nMOS device only. With `split = 1` the reference and the output have
-their own sources SR and SO, and the row breaks into a new diffusion where
-the source changes. Every diffusion ends in its dummies.
+their own sources SR and SO, and every run is a diffusion of its own, so the
+two devices are drawn from identical diffusions. Every diffusion ends in its
+dummies.
+
+With split sources and a 1:1 ratio the symmetric order is refined. The drop
+along a bus fed from one end grows along the row, so a device whose runs sit
+nearer the middle sees more of it. Mirrored pairs of R and O runs are
+swapped while that brings the mean drops of the two devices closer
+(mirror_large reads ROORORROROOR in place of ORORORRORORO). A 1:N mirror
+keeps the plain order, because its output carries N times the current
+whatever the order.
 
 ### 5.1 Parameters
 
@@ -226,10 +235,19 @@ them reads the same from both ends. The cell is named
 
 ### 5.2 Ports and buses
 
-The ports are G, DO and S, or G, DO, SR and SO with split. The bus order from
-the bottom up is DO, G, S (or SO, SR), row, G. G has two buses and is
-labelled on its left metal3 strap. The other ports are labelled on the left
-end of their metal2 bus.
+The ports are G, DO and S, or G, DO, SR and SO with split. With a common
+source the bus order from the bottom up is DO, G, S, row, G. With split
+sources it is DO, G, the SO band, the source pieces, the SR band, row, G.
+Under each diffusion every source stripe lands on a metal2 piece of that
+diffusion's source net, and each piece reaches by via2 a metal3 band two bus
+widths tall along the whole row, SR's above the stripes' via1 and SO's
+mirrored below it. SR and SO are labelled on the left end of their metal3
+band.
+
+The two G buses are joined by one metal3 strap, on the left. G is labelled on
+metal2 at the left end of its lower bus, where the reference drains land,
+beside DO, so the reference current reaches the drains without running
+along the gate bus or through the strap, and every gate sits at one voltage.
 
 ## 6. gilbert_quad
 
@@ -483,13 +501,14 @@ the net from the bottom.
 |---|---|---|
 | pair_cc, pair_id | DA/DB, GA/GB | 1:1 |
 | quad | OP/ON, LP/LN, TA/TB | 1:1 |
-| mirror | G@1/DO (reference drains against output drains) | 1:N |
+| mirror | G@1/DO (reference drains against output drains), SR/SO with split | 1:N |
 
 The mirror's reference is diode-connected, so its drains land on the
 lowest G bus below the row. In a 1:N mirror each reference crossing stands
-for N output crossings. The sources are no pair, because SR and SO hold
-different numbers of crossings (7 and 10 in mirror_test), set by where the
-row breaks into diffusions, so a lost cut on SR or SO is not caught.
+for N output crossings. With split sources every run is a diffusion of its
+own, so SR and SO hold equal crossings (10 and 10 in mirror_test, 42 and 42
+in mirror_large) and are held as a pair as well. The cases sources_ok and
+sources_short hold the pair.
 
 At a bus width of 1.0 um and a via1 margin of 0.03 um the via area is
 0.94 um long, which holds (940 - 2 x 55 + 170) / 320 = 3.1, so 3 cuts by
@@ -584,9 +603,9 @@ of every cell, read after the run, has exactly the ports of its schematic.
 | pair_id_min | 260.09 | 49.4 |
 | pair_id_test | 1248.2 | 363.9 |
 | pair_id_large | 2222.8 | 733.2 |
-| mirror_min | 279.88 | 55.1 |
-| mirror_test | 756.84 | 196.5 |
-| mirror_large | 2812.6 | 837.6 |
+| mirror_min | 272.14 | 53.0 |
+| mirror_test | 881.57 | 235.4 |
+| mirror_large | 3109.7 | 960.3 |
 | quad_min | 994.58 | 281.7 |
 | quad_test | 2036.5 | 646.7 |
 | quad_large | 4117.1 | 1441.2 |
@@ -621,7 +640,7 @@ capacitance rows one of 2 %. The run gave the following figures.
 | pair_cc_cap_imbalance_pct | the same bias, .ac at 100 MHz | 0.166 | 0.172 | 0.160 |
 | pair_id_mismatch_pct | gates 2.4 V, drains 1.8 V, source 1.2 V, body 0 V | 0.00176 | 0.00129 | 0.00244 |
 | pair_id_cap_imbalance_pct | the same bias, .ac at 100 MHz | 0.176 | 0.179 | 0.172 |
-| mirror_ratio_err_pct | 2 mA into G, DO held at V(G), SR and SO at 0 V | 0.595 | 0.519 | 0.700 |
+| mirror_ratio_err_pct | 2 mA into G, DO held at V(G), SR and SO at 0 V | 0.0655 | 0.0573 | 0.0770 |
 | quad_imbalance_pct | LP = LN = 0.9 vdd, outputs 0.8 vdd, 2 mA from each tail | 0.00386 | 0.00321 | 0.00483 |
 | quad_cap_imbalance_pct | a second quad_test, tails at 0.5 vdd, .ac at 100 MHz | 0.409 | 0.357 | 0.471 |
 | res_ratio_err_pct (limit 0.5) | 0.1 V across each resistor at vdd/2 | 0.072 | 0.060 | 0.085 |
@@ -634,12 +653,29 @@ and 0.6527 mA for pair_id, 2.000 mA in and 2.012 mA out of the mirror, and
 the capacitance rows, and the gate resistance of pair_cc_test and
 pair_cc_e2, are in the report *RF symmetry of the matched primitives*.
 
-The mirror's error, the largest, comes from wiring that is not equal by
-construction: SR's bus lies next to the row and SO's one pitch further,
-and the reference's 2 mA reaches its drains through the G bus and straps.
-In the micromixer M1 and M2 sit on source resistors of 51.8 ohm, beside
-which this wiring is small, but the layout of the block must keep the two
-source connections equal.
+The mirror cells' areas, wiring and row come from `signoff run
+signoff/primitives.toml` on the commit that redrew the mirror's sources
+(2026-12-23). Before it, mirror_test read 0.595, 0.519 and 0.700 % and
+mirror_large, run outside the sign-off at 2 mA on its extracted netlist,
+1.52, 1.29 and 1.91 %. The error came from wiring that was not equal by
+construction: SR's bus lay next to the row and SO's one pitch further, the
+two reference runs in the middle of mirror_test shared one diffusion, and
+the reference's 2 mA reached its drains along the G bus and its straps.
+Three steps took it down, each measured at typ, ss_3v0_85c and ff_3v6_m40c
+as listed below. The first two rows come from a Magic resistance
+extraction outside the sign-off with its settings, which read 0.585 % on
+the old mirror_test against the sign-off's 0.595 %.
+
+| step | mirror_test % | mirror_large at 2 mA % |
+|---|---|---|
+| every run its own diffusion, source pieces and metal3 bands, one G strap | 0.120 / 0.107 / 0.136 | 0.428 / 0.368 / 0.523 |
+| G labelled on its drain bus | 0.066 / 0.057 / 0.077 | 0.310 / 0.264 / 0.383 |
+| balanced order (sign-off run for mirror_test) | 0.0655 / 0.0573 / 0.0770 | 0.0375 / 0.0319 / 0.0466 |
+
+mirror_large's figures come from a copy of `benches/prim/mirror.spice` with
+the instance changed, run on the extracted netlist of the same sign-off
+run. Its own row, with a bench of its own, comes with the rows at the
+block's size.
 
 The report *Passive primitives against hand figures* compares the passives'
 figures with hand calculations. The ring cells carry no electrical row.

@@ -6,8 +6,10 @@ single-bin DFT. This report gives the bench, the checks of its method, the
 gain, supply current and isolation at the corners and crossings before and
 after the design was re-centred, and the attempts made at the S11 goal of
 the re-centring. The runs were made on 2026-12-23 with ngspice 45 and
-sky130A under `/opt/pdk`. A run without a commit named is on the commit
-that holds this report.
+sky130A under `/opt/pdk`. A run without a commit named is on commit
+3776b35, which re-centred the design. The feedthrough mend that followed
+moved these figures slightly (report *LO feedthrough and IIP2*,
+section 2).
 
 ## 1. Bench
 
@@ -83,7 +85,7 @@ block, a missing deck, a bench without an LO source and a missing ngspice)
 each fail with their message.
 
 `make compare` holds the gain at typ against the sizing's prediction
-within 1.5 dB. At this commit it read 11.23 dB against 11.00 dB predicted
+within 1.5 dB. At commit 3776b35 it read 11.23 dB against 11.00 dB predicted
 (+0.23 dB).
 
 ## 3. Before and after the re-centring
@@ -93,7 +95,7 @@ Three designs are compared below. The first is the schematic of commit
 zero junction areas, no RF allowance and no series resistor on the LO
 pins. The second is this change's working tree with gmid_in = 8, which
 adds the junction areas, the RF allowance and RLOP and RLON of 100 ohm.
-The third is this commit, with gmid_in = 6 (input devices 180 um wide in
+The third is commit 3776b35, with gmid_in = 6 (input devices 180 um wide in
 place of 240 um).
 
 | design | corner | gain_db | idd_ma | rf_if_iso_db | s11_db |
@@ -104,9 +106,9 @@ place of 240 um).
 | gmid_in 8 | typ | 11.13 | 4.34 | 60.3 | -12.46 |
 | gmid_in 8 | ss_3v0_85c | 10.78 | 2.89 | 60.4 | -10.57 |
 | gmid_in 8 | ff_3v6_m40c | 10.90 | 6.41 | 60.6 | -11.94 |
-| this commit | typ | 11.23 | 4.34 | 65.7 | -13.28 |
-| this commit | ss_3v0_85c | 10.89 | 2.85 | 65.0 | -11.12 |
-| this commit | ff_3v6_m40c | 10.99 | 6.49 | 66.0 | -12.30 |
+| 3776b35 | typ | 11.23 | 4.34 | 65.7 | -13.28 |
+| 3776b35 | ss_3v0_85c | 10.89 | 2.85 | 65.0 | -11.12 |
+| 3776b35 | ff_3v6_m40c | 10.99 | 6.49 | 66.0 | -12.30 |
 
 The figures of commit 95d8ef6 are not a working mixer. Its LO pins show a
 negative real part in common mode, and with the lossless balun the block
@@ -124,9 +126,10 @@ idd_ma at ff_3v6_m40c is 6.49 mA against the 7 mA goal. The goal of
 
 ## 4. Crossings
 
-The crossings of the specification's ranges are in the report *Crossings
-of the corner ranges*, section 2. Every crossing keeps the gain at
-9.20 dB or more (ss_3v0_85c_rc_low), against the goal of 8 dB.
+At commit 3776b35 every crossing of the specification's ranges kept the
+gain at 9.20 dB or more (ss_3v0_85c_rc_low), against the goal of 8 dB. The
+report *Crossings of the corner ranges*, section 2, holds the crossings of
+the present design.
 
 ## 5. The S11 goal
 

@@ -67,19 +67,19 @@ specification's limit or the re-centring's goal in each heading.
 
 | corner | Idd mA (sparam) | VLO V | Re(Zin) ohm | Im(Zin) ohm | s11_db (-10) | gain_db (8) | idd_ma (8) | rf_if_iso_db (30) | least Re(Z) at LO, cm / dm, ohm (0) |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | 4.29 | 2.94 | 46.7 | -19.3 | -13.28 | 11.23 | 4.34 | 65.7 | 81.5 / 91.9 |
-| ss_3v0_85c | 2.81 | 2.72 | 58.9 | -27.6 | -11.12 | 10.89 | 2.85 | 65.0 | 87.4 / 101.2 |
-| ff_3v6_m40c | 6.42 | 3.15 | 35.9 | -14.8 | -12.30 | 10.99 | 6.49 | 66.0 | 72.8 / 80.4 |
-| ss_m40c_3v0 | 2.54 | 2.77 | 48.4 | -20.3 | -13.10 | 11.64 | 2.59 | 63.6 | 77.2 / 91.7 |
-| ss_m40c_3v6 | 4.65 | 3.21 | 42.0 | -16.5 | -13.53 | 12.05 | 4.71 | 62.7 | 80.8 / 91.7 |
-| ff_85c_3v0 | 3.94 | 2.67 | 50.7 | -22.3 | -12.57 | 10.43 | 3.99 | 67.5 | 82.4 / 91.6 |
-| ss_3v0_85c_rc_low | 3.44 | 2.75 | 52.3 | -24.6 | -11.92 | 9.20 | 3.49 | 64.9 | 65.5 / 80.0 |
-| ff_3v6_m40c_rc_high | 5.05 | 3.13 | 42.1 | -15.6 | -13.85 | 12.82 | 5.10 | 67.4 | 95.5 / 101.7 |
+| typ | 4.29 | 2.92 | 46.6 | -19.2 | -13.30 | 11.02 | 4.35 | 63.6 | 86.2 / 92.6 |
+| ss_3v0_85c | 2.81 | 2.71 | 58.9 | -27.5 | -11.15 | 10.40 | 2.85 | 56.4 | 94.1 / 102.0 |
+| ff_3v6_m40c | 6.42 | 3.13 | 35.8 | -14.8 | -12.30 | 10.95 | 6.49 | 74.9 | 76.0 / 80.8 |
+| ss_m40c_3v0 | 2.54 | 2.76 | 48.3 | -20.2 | -13.12 | 11.41 | 2.59 | 61.2 | 82.8 / 92.4 |
+| ss_m40c_3v6 | 4.65 | 3.19 | 41.9 | -16.4 | -13.54 | 11.83 | 4.72 | 63.7 | 85.2 / 92.4 |
+| ff_85c_3v0 | 3.94 | 2.65 | 50.7 | -22.1 | -12.60 | 10.22 | 3.99 | 63.7 | 87.0 / 92.2 |
+| ss_3v0_85c_rc_low | 3.44 | 2.73 | 52.2 | -24.5 | -11.96 | 9.17 | 3.50 | 69.6 | 71.3 / 80.5 |
+| ff_3v6_m40c_rc_high | 5.05 | 3.10 | 42.1 | -15.6 | -13.86 | 12.36 | 5.11 | 57.1 | 98.7 / 102.5 |
 
 The quad stayed static at every crossing (the sparam bench's check read 1),
-and every row held at each. The least gain is 9.20 dB at
+and every row held at each. The least gain is 9.17 dB at
 ss_3v0_85c_rc_low, where the low resistors lower RL, and the worst S11 is
-at the specification corner ss_3v0_85c. The re-centring's goal of -12 dB
+at the specification corner ss_3v0_85c (-11.15 dB). The re-centring's goal of -12 dB
 for S11 is missed at ss_3v0_85c and ss_3v0_85c_rc_low (report *Conversion
 gain*, section 5). The block keeps working at every crossing, so no
 corner was added. The same study on the extracted layout waits for the

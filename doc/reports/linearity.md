@@ -5,8 +5,8 @@ the single-tone bench its input 1 dB compression point, both by coherent
 analysis of the IF output as in the conversion bench. This report gives
 the benches, the checks of their reading, the simulator floor, and the
 figures at the three corners on the schematic. The runs were made on
-2026-12-23 with ngspice 45 and sky130A under `/opt/pdk`, on the commit
-that holds this report unless another is named.
+2026-12-23 with ngspice 45 and sky130A under `/opt/pdk`, on commit 0e7573b
+unless another is named.
 
 ## 1. Benches
 
@@ -112,7 +112,7 @@ read about -106.7 dBV at 90 MHz and -110.6 dBV at 120 MHz at typ after
 ## 4. Figures
 
 The benches ran with `signoff sim signoff/micromixer.toml ip3 --schematic`
-and `... p1db --schematic` on this commit's schematic. Both rows hold at
+and `... p1db --schematic` on the schematic of commit 0e7573b. Both rows hold at
 the three corners, as listed below.
 
 | corner | iip3_dbm (limit -2) | iip3_lo / iip3_hi, dBm | IM3 slopes, dB/dB | ip1db_dbm (limit -12) | P1dB search points |
@@ -120,6 +120,10 @@ the three corners, as listed below.
 | typ | 9.01 | 9.01 / 9.23 | 3.04 / 3.09 | -1.27 | 6 |
 | ss_3v0_85c | 5.38 | 5.38 / 5.56 | 2.99 / 3.03 | -3.24 | 6 |
 | ff_3v6_m40c | 12.15 | 12.15 / 12.38 | 3.11 / 3.17 | 0.32 | 5 |
+
+After the feedthrough mend (report *LO feedthrough and IIP2*, section 2)
+the schematic reads iip3_dbm 8.99, 5.28 and 12.43 dBm with slopes of 2.95
+to 3.26, and ip1db_dbm -1.27, -3.18 and 0.32 dBm.
 
 The two-tone bench took about 95 s a corner and the P1dB bench about 95 s
 a corner, each corner on its own core of the machine. On the extracted
