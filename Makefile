@@ -77,11 +77,12 @@ build/netlists/micromixer.spice: xschem/micromixer.sch xschem/micromixer.sym \
 # signoff sets.
 benches: build/benches/sparam.spice build/benches/tails.spice build/benches/lo.spice \
          build/benches/conv.spice build/benches/lopass.spice \
-         build/benches/ip3.spice build/benches/p1db.spice build/benches/ip2.spice \
+         build/benches/ip3.spice build/benches/p1db.spice build/benches/ip2.spice build/benches/noise.spice \
          build/benches/feedthru.spice
 
 build/benches/%.spice: benches/tb_%.sch xschem/micromixer.sym benches/marchand.sym \
-        benches/marchand.spice benches/if_dft.spice $(PARAMS)
+        benches/marchand.spice benches/if_dft.spice benches/noise_psd.spice \
+        benches/noise_seq.tcl $(PARAMS)
 	@mkdir -p $(@D)
 	$(XSCHEM) --tcl '$(subst set top_is_subckt 1;,,$(XSCHEM_TCL)); $(BENCH_TCL)' \
 	    -o $(@D) -N $*.raw.spice $<

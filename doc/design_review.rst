@@ -187,10 +187,16 @@ the part that will bring it while that part is not built.
        +/-0.5 dB needs about 70 windows. A fully-on switch reads negative
        thermal noise in the kit.
      - medium
-     - The record is set by count (at least 64 windows of 10 ns) and only
-       the IF nets and the supply current are saved. .noise runs with the on
-       pair in saturation.
-     - Not built yet: ``brief:bench:noise``.
+     - The record is set by count: 64 windows of 10 ns after 20 ns, with
+       noise samples every 50 ps, saving only the IF nets, the supply
+       current and the gates. Its spread is 4.34 / sqrt(64) = 0.54 dB, and
+       the report gives it beside the figures. .noise runs with every
+       switch that is on above vdsat: the bench prints the least margin,
+       sat_margin_mv, and no noise figure where it is not above zero.
+     - Cases ``noise_white_64`` (+0.25 dB), ``noise_white_640``,
+       ``noise_white_spread`` (eight seeds, rms 0.62 dB) and
+       ``noise_bench_rmix_triode``; the noise bench at three corners
+       (report *Noise*, section 4).
    * - R12
      - A P1dB sweep in 1 dB steps from -30 dBm past compression at ff takes
        20 to 25 transients a corner.
@@ -489,6 +495,43 @@ the part that will bring it while that part is not built.
        resistor networks of known impedance. Not built yet:
        ``micromixer:spec:port_re_min_ohm`` (the ports bench, with RF in
        both static states).
+   * - SR7
+     - The kit draws the xhigh_po body as a resistor whose value is an
+       expression of its own voltage, which ngspice turns into a
+       behavioural source without noise. One unit of 768.9 ohm read
+       -11.61 dB on 4kTR in .noise: only its two heads are noisy, so a
+       .noise of the block would leave out most of every resistor's noise.
+     - high
+     - The noise bench gives every resistor group of the block its body's
+       noise: a grounded resistor of the body's value drives a
+       transconductance of its inverse across the group, at the corner's
+       sheet resistance.
+     - Cases ``noise_kit_body_noiseless`` (the kit's reading) and
+       ``noise_rnet_injector`` (the injector against 4kTR by hand).
+   * - SR8
+     - ngspice-45 here does not hold trnoise to ``.option seed``: the white
+       deck with one trnoise source, run three times, read 1.050, 0.909 and
+       1.132 x 1e-16 V^2/Hz, and neither ``set rndseed`` nor ``setseed``
+       made it repeat. A noise figure from it changes from run to run.
+     - high
+     - The noise bench draws its noise from unit Gaussian sequences of fixed
+       seeds, written by ``benches/noise_seq.tcl`` (Tcl's seeded
+       generator, Box and Muller) into the deck as PWL sources, samples
+       every 50 ps and linear between them as trnoise draws them, and
+       scales them by parameters.
+     - Cases ``noise_seq_repeat``, ``noise_seq_stats``, ``noise_seq_*``
+       (garbled arguments) and ``noise_bench_rmix_past_sequence``.
+   * - SR9
+     - The first noise bench took e_dev2 as all the noise at 0.9 and
+       1.1 GHz referred to the source, less the source's own. That holds
+       the IF side's noise at those frequencies too, which the IF current
+       adds again. On the resistor-only model rmix it read e_dev2
+       1.568e-18 V^2/Hz against 8.288e-19 by hand, +2.77 dB.
+     - medium
+     - The bench reads the IF side's noise at 0.9 and 1.1 GHz with the quad
+       off, refers it by the first state's gain and takes it from e_dev2.
+     - Cases ``noise_bench_rmix_e_dev``, ``noise_bench_rmix_n_off`` and
+       ``noise_bench_rmix_nf``.
    * - L1
      - The layout-fault draw at commit 6cecd73 deleted the right side of
        the n-tap (VDD) ring at ring_test's deep n-well edge (tap, li1,

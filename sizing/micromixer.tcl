@@ -1116,6 +1116,7 @@ proc sizing::predictions {d} {
         dict for {c v} [dict get $p $k] {lappend out pred_${k}_$c $v}
     }
     lappend out pred_lo_gate_v [dict get $d vg_lo]
+    lappend out pred_steer_v [dict get $d vd_steer]
     return $out
 }
 

@@ -43,6 +43,19 @@ proc must_fail {name text script} {
     }
 }
 
+# A case deck from dir with some .param values changed, written into work
+proc case_with {dir name work params} {
+    set text [read_text [file join $dir $name]]
+    dict for {key value} $params {
+        if {![regsub -line "^\\.param $key = \\S+\$" $text ".param $key = $value" text]} {
+            error "$name has no parameter $key"
+        }
+    }
+    set out [file join $work "[file rootname $name]_[join [dict values $params] _].spice"]
+    write_text $out $text
+    return $out
+}
+
 #------------------------------------------------------------- bench decks ----
 # ngspice is the command run_deck starts; a test may point it elsewhere.
 set ngspice ngspice
@@ -104,12 +117,13 @@ proc copy_bench {deck model out {filter ""}} {
     }
     if {!$found} {error "$deck has no .subckt micromixer block"}
     if {$inside} {error "the micromixer block of $deck has no .ends"}
-    if {[lsearch -regexp $kept {^[^*].*sky130_fd_pr}] >= 0} {
-        error "$deck holds kit devices outside the micromixer block"
+    if {$filter ne ""} {set kept [{*}$filter $kept]}
+    if {[lsearch -regexp $kept {^[XxMm]\S*\s.*sky130_fd_pr}] >= 0
+            || [lsearch -regexp $kept {^[^*].*sw_sky130_fd_pr}] >= 0} {
+        error "$deck holds kit devices or parameters outside the micromixer block"
     }
     set end [lsearch -regexp -nocase $kept {^\.end\s*$}]
     if {$end < 0} {error "$deck has no .end"}
-    if {$filter ne ""} {set kept [{*}$filter $kept]}
     set kept [linsert $kept $end ".include $model"]
     set kept [linsert $kept 1 ".param vdd=3.3"]
     write_text $out [join $kept \n]

@@ -23,15 +23,7 @@ foreach deck {ip3 p1db ip2} {
 # A model from tests/cases/linearity with some .param values changed
 proc model {name params} {
     global cases work
-    set text [read_text [file join $cases $name]]
-    dict for {key value} $params {
-        if {![regsub -line "^\\.param $key = \\S+\$" $text ".param $key = $value" text]} {
-            error "$name has no parameter $key"
-        }
-    }
-    set out [file join $work "[file rootname $name]_[join [dict values $params] _].spice"]
-    write_text $out $text
-    return $out
+    case_with $cases $name $work $params
 }
 
 # A source of the bench set to dc 0

@@ -139,6 +139,7 @@ report's run record below.
 
 ## 5. Run record
 
-The whole of `.ci/run` on a clean clone with an empty HOME, held to two
-cores by `taskset -c 0,1`, is recorded in the commit that lands this
-report.
+The whole of `.ci/run` on a clean clone of commit 7a6b648 with an empty
+HOME, held to two cores by `taskset -c 0,1`, took 32 min 36 s of wall
+time and 54 min of user time; within it the micromixer specification
+run took 1046 s and the planted faults 257 s.
