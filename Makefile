@@ -42,7 +42,7 @@ BENCH_TCL  := append XSCHEM_LIBRARY_PATH :$(CURDIR)/benches
 # xschem reads and writes its settings under HOME, so each run has its own.
 XSCHEM      = HOME=$$(mktemp -d) xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
-.PHONY: all views prims params gmid netlists benches compare compare-mc stats crossings \
+.PHONY: all views prims prim-benches params gmid netlists benches compare compare-mc stats crossings \
         centroid rings shield cuts balun signoff test
 .DELETE_ON_ERROR:
 
@@ -50,7 +50,7 @@ all: views signoff
 
 #----------------------------------------------------------------- views ----
 
-views: params netlists benches prims
+views: params netlists benches prims prim-benches
 
 prims: build/prim/.built
 
@@ -79,6 +79,23 @@ benches: build/benches/sparam.spice build/benches/tails.spice build/benches/lo.s
          build/benches/conv.spice build/benches/lopass.spice \
          build/benches/ip3.spice build/benches/p1db.spice build/benches/ip2.spice build/benches/noise.spice \
          build/benches/feedthru.spice
+
+# The _min and _large benches of the primitives: each test deck with its
+# cell's name changed. The resistor array's and mirror_min have their own.
+PRIM_LARGE := pair_cc pair_id mirror quad diff_route
+PRIM_MIN   := pair_cc pair_id quad diff_route
+prim-benches: $(PRIM_LARGE:%=build/benches/prim/%_large.spice) \
+              $(PRIM_MIN:%=build/benches/prim/%_min.spice)
+
+build/benches/prim/%_large.spice: benches/prim/%.spice
+	@mkdir -p $(@D)
+	sed 's/\([a-z_]*\)_test\>/\1_large/g' $< > $@
+
+# quad_min's tails carry the test cell's current density, 56 uA for its
+# 6.72 um a tail against 2 mA for 240 um
+build/benches/prim/%_min.spice: benches/prim/%.spice
+	@mkdir -p $(@D)
+	sed -e 's/\([a-z_]*\)_test\>/\1_min/g' -e 's/^\.param itail = 2m$$/.param itail = 56u/' $< > $@
 
 build/benches/%.spice: benches/tb_%.sch xschem/micromixer.sym benches/marchand.sym \
         benches/marchand.spice benches/if_dft.spice benches/noise_psd.spice \

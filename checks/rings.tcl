@@ -6,17 +6,39 @@
 # part is inside a closed ring when no path through cells free of the
 # ring's layer leads from it to the outside. Transistors in a deep n-well
 # must be ringed inside that well: their outside is everything out of the
-# deep n-well.
+# deep n-well. Every closed tap ring, p-tap or n-tap, must be a
+# rectangular frame with licon and mcon cuts along each of its sides.
 
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 namespace eval rings {
-    variable ptap  {psubdiff psubdiffcont mvpsubdiff mvpsubdiffcont}
-    variable nwell {nwell}
-    variable ntap  {nsubdiff nsubdiffcont mvnsubdiff mvnsubdiffcont}
-    variable fets  {nmos mvnmos nnmos mvnnmos pmos mvpmos}
-    variable res   {xpolyres uhrpoly xhrpoly}
-    variable mim   {mimcap mimcap2}
+    variable ptap    {psubdiff psubdiffcont mvpsubdiff mvpsubdiffcont}
+    variable nwell   {nwell}
+    variable ntap    {nsubdiff nsubdiffcont mvnsubdiff mvnsubdiffcont}
+    variable fets    {nmos mvnmos nnmos mvnnmos pmos mvpmos}
+    variable res     {xpolyres uhrpoly xhrpoly}
+    variable mim     {mimcap mimcap2}
+    variable ptapcut {psubdiffcont mvpsubdiffcont}
+    variable ntapcut {nsubdiffcont mvnsubdiffcont}
+    variable mcon    {viali}
+
+    # cut and space of Magic's squares grid, um
+    variable pitch {licon {0.17 0.17} mcon {0.17 0.19}}
+
+    # Widest centre spacing of a side's cuts, in pitches. The guard ring
+    # paints each side's contacts as one strip that Magic cuts on the grid, so
+    # a sound side of the built cells reads at most 1.5 pitches, next to a
+    # corner cut. A run of missing cuts is taken to matter once the tap in its
+    # middle lies farther from a cut, through the diffusion, than one cut's
+    # own resistance: a clear length of 2 w Rcut / Rsheet. The kit's typical
+    # extraction values make that 1.62 um on the 0.5 um n-tap ring
+    # (114 ohm/sq, 185 ohm a cut) and 2.51 um on a p-tap ring at its 0.41 um
+    # minimum (191 ohm/sq, 585 ohm a cut). Five licon pitches leave 1.53 um
+    # clear and six 1.87 um, so 5 is the largest count that holds the n-tap
+    # ring. mcon keeps the same count, as li1 at 12.8 ohm/sq adds little
+    # beside the licon under it. Magic's LU.2 rule wants only a contacted tap
+    # within 15 um and passes a whole side without cuts.
+    variable limit 5
 }
 
 #------------------------------------------------------------------- read ----
@@ -122,8 +144,8 @@ proc rings::flood {nx ny blockedvar seeds} {
     return [array get seen]
 }
 
-#------------------------------------------------------------------ check ----
-proc rings::check {unit layers} {
+#---------------------------------------------------------------- closure ----
+proc rings::closure {unit layers} {
     variable ptap
     variable nwell
     variable ntap
@@ -248,6 +270,191 @@ proc rings::check {unit layers} {
             every one ringed"
     }
     return [list $ok $out]
+}
+
+#--------------------------------------------------------------- contacts ----
+# Tap pieces that overlap or touch, as lists of rectangles. Pieces that
+# meet only at a corner are joined, as the closure's flood cannot pass
+# between them either.
+proc rings::components {rects} {
+    set n [llength $rects]
+    for {set i 0} {$i < $n} {incr i} {set root($i) $i}
+    set find {apply {{rootvar i} {
+        upvar 1 $rootvar root
+        while {$root($i) != $i} {set i $root($i)}
+        return $i
+    }}}
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $rects $i] a0 b0 a1 b1
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $rects $j] c0 d0 c1 d1
+            set dx [expr {min($a1, $c1) - max($a0, $c0)}]
+            set dy [expr {min($b1, $d1) - max($b0, $d0)}]
+            if {$dx < 0 || $dy < 0} continue
+            set root([{*}$find root $i]) [{*}$find root $j]
+        }
+    }
+    set groups [dict create]
+    for {set i 0} {$i < $n} {incr i} {
+        dict lappend groups [{*}$find root $i] [lindex $rects $i]
+    }
+    return [dict values $groups]
+}
+
+# Outer and inner edges {X0 Y0 X1 Y1 xl yb xr yt} of a tap piece that is a
+# rectangular frame, "open" for one that encloses nothing, or "other"
+proc rings::frame {rects} {
+    lassign [grid $rects] xs ys
+    set nx [expr {[llength $xs] - 1}]
+    set ny [expr {[llength $ys] - 1}]
+    array set blocked {}
+    foreach r $rects {
+        lassign [span $xs $ys $r] i0 i1 j0 j1
+        for {set i $i0} {$i <= $i1} {incr i} {
+            for {set j $j0} {$j <= $j1} {incr j} {set blocked($i,$j) 1}
+        }
+    }
+    set margin {}
+    for {set i 0} {$i < $nx} {incr i} {lappend margin $i,0 $i,[expr {$ny - 1}]}
+    for {set j 0} {$j < $ny} {incr j} {lappend margin 0,$j [expr {$nx - 1}],$j}
+    array set outside [flood $nx $ny blocked $margin]
+
+    # enclosed cells and their box
+    set imin $nx
+    set imax -1
+    set jmin $ny
+    set jmax -1
+    for {set i 1} {$i < $nx - 1} {incr i} {
+        for {set j 1} {$j < $ny - 1} {incr j} {
+            if {[info exists blocked($i,$j)] || [info exists outside($i,$j)]} continue
+            set imin [expr {min($imin, $i)}]
+            set imax [expr {max($imax, $i)}]
+            set jmin [expr {min($jmin, $j)}]
+            set jmax [expr {max($jmax, $j)}]
+        }
+    }
+    if {$imax < 0} {return open}
+
+    # every cell of the box is tap or hole, never both or neither
+    for {set i 1} {$i < $nx - 1} {incr i} {
+        for {set j 1} {$j < $ny - 1} {incr j} {
+            set hole [expr {$i >= $imin && $i <= $imax && $j >= $jmin && $j <= $jmax}]
+            if {$hole == [info exists blocked($i,$j)]} {return other}
+        }
+    }
+    return [list [lindex $xs 1] [lindex $ys 1] [lindex $xs end-1] [lindex $ys end-1] \
+        [lindex $xs $imin] [lindex $ys $jmin] [lindex $xs $imax+1] [lindex $ys $jmax+1]]
+}
+
+# Widest centre spacing of the cuts along one side, in units, with a cut
+# taken at each end where the crossing sides' centre lines meet it.
+# Returns {spacing from to}, or {} when no cut lies on the side.
+proc rings::widest {intervals start end cut} {
+    if {![llength $intervals]} {return {}}
+    set half [expr {$cut / 2.0}]
+    set reach [expr {$start + $half}]
+    set widest {0 0 0}
+    foreach iv [lsort -real -index 0 [concat $intervals [list [list \
+            [expr {$end - $half}] [expr {$end + $half}]]]]] {
+        lassign $iv lo hi
+        set spacing [expr {$lo - $reach + $cut}]
+        if {$spacing > [lindex $widest 0]} {
+            set widest [list $spacing [expr {$reach - $half}] [expr {$lo + $half}]]
+        }
+        set reach [expr {max($reach, $hi)}]
+    }
+    return $widest
+}
+
+proc rings::contacts {unit layers} {
+    variable ptap
+    variable ntap
+    variable ptapcut
+    variable ntapcut
+    variable mcon
+    variable pitch
+    variable limit
+    set um [list apply {{u v} {format %.3f [expr {$u * $v}]}} $unit]
+    set out {}
+    set ok 1
+    set nrings 0
+    set cuts [dict create licon,p [merge [rects $layers $ptapcut]] \
+        licon,n [merge [rects $layers $ntapcut]] mcon [merge [rects $layers $mcon]]]
+    foreach {kind taps} [list p $ptap n $ntap] {
+        foreach piece [components [merge [rects $layers $taps]]] {
+            set f [frame $piece]
+            if {$f eq "open"} continue
+            lassign [lsort -integer -index 0 $piece] first
+            set at "$kind-tap ring at ([{*}$um [lindex $first 0]], [{*}$um [lindex $first 1]])"
+            if {$f eq "other"} {
+                lappend out "$at um is not a rectangular frame, so its sides\
+                    are not read"
+                set ok 0
+                continue
+            }
+            incr nrings
+            lassign $f X0 Y0 X1 Y1 xl yb xr yt
+            set at "$kind-tap ring at ([{*}$um $X0], [{*}$um $Y0]) to\
+                ([{*}$um $X1], [{*}$um $Y1]) um"
+
+            # side strips {name axis strip start end}, the ends on the
+            # crossing sides' centre lines
+            set cy0 [expr {($Y0 + $yb) / 2.0}]
+            set cy1 [expr {($yt + $Y1) / 2.0}]
+            set cx0 [expr {($X0 + $xl) / 2.0}]
+            set cx1 [expr {($xr + $X1) / 2.0}]
+            set sides [list \
+                left   y [list $X0 $Y0 $xl $Y1] $cy0 $cy1 \
+                right  y [list $xr $Y0 $X1 $Y1] $cy0 $cy1 \
+                bottom x [list $X0 $Y0 $X1 $yb] $cx0 $cx1 \
+                top    x [list $X0 $yt $X1 $Y1] $cx0 $cx1]
+
+            foreach layer {licon mcon} {
+                set key [expr {$layer eq "licon" ? "licon,$kind" : "mcon"}]
+                lassign [dict get $pitch $layer] cut space
+                set cut [expr {$cut / $unit}]
+                set step [expr {$cut + $space / $unit}]
+                foreach {side axis strip start end} $sides {
+                    lassign $strip s0 t0 s1 t1
+                    set intervals {}
+                    foreach c [dict get $cuts $key] {
+                        lassign $c a0 b0 a1 b1
+                        set xc [expr {($a0 + $a1) / 2.0}]
+                        set yc [expr {($b0 + $b1) / 2.0}]
+                        if {$xc < $s0 || $xc > $s1 || $yc < $t0 || $yc > $t1} continue
+                        lappend intervals [expr {$axis eq "y" ? [list $b0 $b1] : [list $a0 $a1]}]
+                    }
+                    set w [widest $intervals $start $end $cut]
+                    if {![llength $w]} {
+                        lappend out "$at has no $layer on its $side side"
+                        set ok 0
+                        continue
+                    }
+                    lassign $w spacing from to
+                    set pitches [expr {$spacing / $step}]
+                    if {$pitches > $limit + 1e-6} {
+                        lappend out "$at has $layer cuts [{*}$um $spacing] um\
+                            ([format %.1f $pitches] pitches) apart on its $side\
+                            side, $axis = [{*}$um $from] to [{*}$um $to] um,\
+                            over the limit of $limit pitches"
+                        set ok 0
+                    }
+                }
+            }
+        }
+    }
+    if {$ok} {
+        lappend out "$nrings tap rings, licon and mcon on every side no more\
+            than $limit pitches apart"
+    }
+    return [list $ok $out]
+}
+
+#------------------------------------------------------------------ check ----
+proc rings::check {unit layers} {
+    lassign [closure $unit $layers] closed lines
+    lassign [contacts $unit $layers] contacted more
+    return [list [expr {$closed && $contacted}] [concat $lines $more]]
 }
 
 #------------------------------------------------------------------- main ----

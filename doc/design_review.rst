@@ -532,6 +532,109 @@ the part that will bring it while that part is not built.
        off, refers it by the first state's gain and takes it from e_dev2.
      - Cases ``noise_bench_rmix_e_dev``, ``noise_bench_rmix_n_off`` and
        ``noise_bench_rmix_nf``.
+   * - SR10
+     - The kit's xhigh_po body takes its temperature coefficients (tc1
+       about -2.5e-3 /K, tc2 2.7e-6 /K2, at 25 C) from its resistor model,
+       but its value is an expression of its own voltage, which ngspice
+       turns into a behavioural source that drops them; only the heads
+       follow temperature. One 5p73 unit of l 2.26 at tt and 85 C read
+       825.0 ohm against 717.6 ohm by hand (+15.0 %), and at the high
+       resistor corner and -40 C 950.3 against 1112.4 ohm (-14.6 %). Every
+       corner at 85 C or -40 C runs the block's resistors at their 25 C
+       value.
+     - high
+     - None yet. The corner figures are the kit's as ngspice reads it,
+       and the ratio rows do not move, since every unit drifts alike. The
+       block's r, its load resistors and the bias resistors would move by
+       about 15 % at those corners, which bears on S11, gain and the bias.
+       A correction belongs with the sizing's corner study; until then the
+       two cases stand as listed misses.
+     - Cases ``res_value_unit_5p73_tt_85c`` and
+       ``res_value_unit_5p73_hh_m40c``, listed as misses in
+       ``signoff/pending`` with their figures.
+   * - LR1
+     - The layout's groups ask the primitives for forms they refuse. M1
+       and M2 have separate sources but the common-centroid pair takes one
+       S. M3 and M2C share a gate (VB3), which the pair refuses. The quad
+       draws fingers a switch in multiples of 8, so 9 fingers cannot be
+       drawn within LVS's 1 % size tolerance. The 1:1 MIM and resistor
+       forms refuse one unit a side, the MIM ratio form has one BOT (so
+       CLP and CLN on it would short LOP to LON), and M1R and M3R have no
+       primitive.
+     - high
+     - The sizing writes each group's primitive parameters and ``make
+       params`` runs every primitive's own parameter check on them. M1 and
+       M2 on the mirror with split sources (drawn, SR and SO equal). A
+       pair form with split sources and a shared gate for M3 and M2C, with
+       its own test cells and rows. The quad's W in a drawable finger
+       count. The replicas and single units on forms that exist.
+     - Mirror with split sources: the mirror_test and mirror_large rows
+       and the cut check's SR/SO pairing. Not built yet:
+       ``primitives:spec:pair_cg*`` (the common-gate pair) and
+       ``brief:layout:micromixer`` (group parameters, the quad's finger
+       count, the replicas).
+   * - LR2
+     - The resistor array's buses add 26 % to the block's r. res_large
+       (16:2 units, the size of R1, R2, R3 and R2C) read 64.63 ohm against
+       51.18 ohm in its schematic at typ, and its 2-unit side +4.6 %, so
+       its 16:2 ratio was about 21 % off while the ratio row, held only at
+       the 4:2 test instance, read 0.085 %. At ss, 13 to 22 ohm more in
+       each r moves s11_db by 0.8 to 1.2 dB and the gain by 0.7 to
+       1.2 dB.
+     - high
+     - The array's long sides folded into rows, each bus strapped in
+       metal3 with a via2 at each unit and fed at its centre. Every
+       primitive row held at the _large cell as well as at the test
+       instance, and the value rows (each resistor within 2 % of its
+       schematic).
+     - Rows res_ratio_err_large_pct (0.264 / 0.231 / 0.310 % at typ, ss
+       and ff, and 19.2 % before the mend), res_value_err_large_pct
+       (0.686 / 0.600 / 0.807 %, 52.11 ohm against 51.75 ohm at typ) and
+       res_value_err_pct (0.262 / 0.229 / 0.309 % at res_test), by the
+       res_array and res_array_large benches on the extracted cells; the
+       method cases ``res_value_*``; the parameter cases
+       ``res_draws_rows``, ``res_rows_uneven``, ``res_rows_odd_both`` and
+       ``res_rows_over_max``.
+   * - LR3
+     - The wiring at X has no S11 allowance. The 0.23 pF allowance counts
+       RF only. mirror_large (M1 and M2 exactly) carries 149 fF of gate
+       wiring, 57 fF of it to S1 and 26 fF to D2, and gate contacts at
+       both ends add about 0.9 fF a finger to drain and to source. With
+       115 fF more for R3's bus, the route and the top plate, s11_db at ss
+       falls by 0.86 to 1.17 dB.
+     - high
+     - The sizing carries an allowance at X taken from the extracted
+       mirror_large, and the block is re-centred for S11 and gain together
+       with both allowances.
+     - Not built yet: the allowance at X comes with the S11 work on the
+       extracted mirror; until then ``miss:recentre:s11_goal`` stands
+       (-11.15 dB at ss without it).
+   * - LR4
+     - Transients on the extracted block break the CI budget. A 20 ns
+       transient at a 10 ps step took 4.3 s on the schematic and 36.6 s
+       with M1, M2 and the quad replaced by their extracted netlists. The
+       windows of the benches add up to about 6,000 ns a run before
+       settling, about 185 CPU-minutes.
+     - high
+     - The layout step times one transient on the whole extracted block
+       first and sets every count from it: the longest step that holds the
+       figures by a halving test, the noise record by count, and a reduced
+       extracted netlist only with its fidelity shown at typ against the
+       full extraction.
+     - The noise bench's sample step is set by a timed run (report
+       *Noise*, section 4: 40 s against 145 s for 100 ns at typ). Not
+       built yet: ``brief:layout:micromixer``.
+   * - LR5
+     - 0.04 mm2 is out of reach on today's parts. From the test cells'
+       boxes the MIMs take 20,500 um2 (the DC block as a 1 x 11 strip
+       alone 11,800), the resistor arrays 10,900 and the NMOS in one deep
+       n-well about 7,700: 39,100 um2 with no gaps or routes.
+     - medium
+     - An area budget per group in the layout step, the DC block sized
+       down to what S11 needs, and MIMs over the resistor arrays where the
+       rules allow; otherwise the stretch row core_area_um2 is listed as a
+       miss with its figure.
+     - Not built yet: ``brief:layout:micromixer``.
    * - L1
      - The layout-fault draw at commit 6cecd73 deleted the right side of
        the n-tap (VDD) ring at ring_test's deep n-well edge (tap, li1,
@@ -563,9 +666,26 @@ the part that will bring it while that part is not built.
      - The cut check names every metal2 bus from its labels, counts the
        cuts of each stripe-to-bus crossing from the tech's squares-grid
        rule, and requires equal sorted counts and totals on each matched
-       pair. The mirror's sources SR and SO are no pair, because the row
-       breaks give them different numbers of crossings, so a lost cut
-       there is not caught.
+       pair. Since the mirror's sources were drawn equal, SR and SO are
+       such a pair too.
      - Cases ``cuts_*`` (among them hand_count, 3 cuts in a 0.94 um via
-       area) and the planted fault via_cut_deleted (``make cuts`` on the
-       patched copy).
+       area, and sources_ok and sources_short on SR and SO) and the
+       planted fault via_cut_deleted (``make cuts`` on the patched copy).
+   * - L4
+     - The layout-fault draw at commit 95d8ef6 deleted every licon (129)
+       and mcon (122) along the left side of ring_ptap_test's p-tap ring,
+       corner to corner, and kept the tap, psdm, li1 and metal1. Three
+       sides still tie the substrate and Magic's LU.2 finds a contacted
+       tap within 15 um, so drc, lvs, pex and the ring check passed it.
+     - medium
+     - The ring check reads every closed p-tap and n-tap ring as a
+       rectangular frame and requires licon on the tap and mcon on li1
+       along each side, with cut centres no more than 5 pitches apart
+       (1.70 um licon, 1.80 um mcon), counted from the corners. Five
+       pitches is the largest count that keeps the middle of a gap on the
+       0.5 um n-tap ring within one cut's resistance of a cut through the
+       diffusion (1.53 um clear against 1.62 um). Sound rings read at most
+       1.5 pitches.
+     - Cases ``rings_contacts_*``, ``rings_dnw_contacts_ok``,
+       ``rings_dnw_ntap_no_licon`` and ``rings_script_*``, and the planted
+       fault ring_contacts_side (``make rings`` on the patched copy).

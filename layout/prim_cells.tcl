@@ -35,7 +35,7 @@ set prim_cells {
     mim_large      {mim    {w 30 units_a 12 cols 4}}
     res_min        {res    {device sky130_fd_pr__res_xhigh_po_0p35 l 0.51 units_a 1 units_b 2}}
     res_test       {res    {device sky130_fd_pr__res_xhigh_po_1p41 l 4 units_a 4 units_b 2}}
-    res_large      {res    {device sky130_fd_pr__res_xhigh_po_5p73 l 2.26 units_a 16 units_b 2}}
+    res_large      {res    {device sky130_fd_pr__res_xhigh_po_5p73 l 2.26 units_a 16 units_b 2 rows 2 bus_w 4}}
     route_min      {route  {path {0 0 10 0}}}
     route_test     {route  {path {0 0 40 0 40 20 0 20}}}
     route_large    {route  {path {0 0 150 0 150 40 0 40}}}

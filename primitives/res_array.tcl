@@ -1,16 +1,16 @@
 #------------------------------------------------------------------------------
-# res_array.tcl  Matched xhigh_po resistors, common-centroid row
+# res_array.tcl  Matched xhigh_po resistors in common-centroid rows
 #------------------------------------------------------------------------------
-# Units of resistors A and B stand side by side in one row that reads the
-# same from both ends, each unit a body with a contact head at either end.
-# The units of a resistor are in parallel: the upper heads run to a metal2
-# bus above the row and the lower heads to one below. A dummy unit closes
-# each end of the row, its two heads tied together over it in metal1.
+# The units of a resistor are in parallel. Rows alternate in direction, so
+# that two rows share the channel of buses between them, and every channel
+# holds the bus of A below that of B. Each metal2 bus has a metal3 strap
+# with a via2 at every unit and is fed at its centre; a net with buses in
+# several channels joins them with a metal4 column whose centre is the port.
 
 source [file join [file dirname [file normalize [info script]]] lib lib.tcl]
 
 namespace eval cesmo {
-    #---------------------------------------------------------- parameters ----
+    #--------------------------------------------------------- parameters ----
     proc res_array {params} {
         set me cesmo::res_array
         set p [cesmo::lib::params $me $params {
@@ -18,13 +18,18 @@ namespace eval cesmo {
             {l {um 0.51}}
             {units_a {int 1 64} 2}
             {units_b {int 1 64} 1}
+            {rows {int 1 8} 1}
             {bus_w {um 0.32} 1.0}
             {a1 net A1} {a2 net A2} {b1 net B1} {b2 net B2}
         }]
         dict with p {}
-        if {$units_a % 2 && $units_b % 2} {
+        if {$units_a % $rows || $units_b % $rows} {
+            error "$me: $units_a units of A and $units_b of B do not share\
+                out over $rows rows"
+        }
+        if {($units_a / $rows) % 2 && ($units_b / $rows) % 2} {
             error "$me: $units_a units of A and $units_b of B have no\
-                symmetric order (one count must be even)"
+                symmetric order (one count a row must be even)"
         }
         set nets [list $a1 $a2 $b1 $b2]
         if {[llength [lsort -unique $nets]] != 4} {
@@ -34,15 +39,17 @@ namespace eval cesmo {
         dict set p w $w
         set name "res_[lindex [split $device _] end]_l[cesmo::lib::name_um $l]"
         append name "_a${units_a}_b${units_b}_b[cesmo::lib::name_um $bus_w]"
+        if {$rows > 1} {append name _r$rows}
         if {$nets ne {A1 A2 B1 B2}} {append name _[join $nets _]}
         if {[cesmo::lib::exists $me $name]} {return $name}
         cesmo::lib::begin_cell $me $name
         return [cesmo::lib::guarded $name {cesmo::res_array_draw $p}]
     }
 
-    #--------------------------------------------------------------- units ----
+    #-------------------------------------------------------------- units ----
     # Head and metal1 pad at one end of a unit, from y0 to y1. On the
-    # narrowest units the mcon area is one cut wide, centred.
+    # narrowest units the mcon area is one cut wide, centred. The pad takes
+    # 0.06 um past the mcon area along y (met1.5).
     proc res_head {x0 x1 y0 y1} {
         cesmo::lib::rect xpolycontact $x0 $y0 $x1 $y1
         cesmo::lib::rect locali $x0 $y0 $x1 $y1
@@ -51,12 +58,27 @@ namespace eval cesmo {
         set hm [expr {$hv + 0.05}]
         cesmo::lib::rect viali [expr {$xc - $hv}] [expr {$y0 + 0.1}] \
             [expr {$xc + $hv}] [expr {$y1 - 0.1}]
-        cesmo::lib::rect metal1 [expr {$xc - $hm}] [expr {$y0 + 0.05}] \
-            [expr {$xc + $hm}] [expr {$y1 - 0.05}]
+        cesmo::lib::rect metal1 [expr {$xc - $hm}] [expr {$y0 + 0.04}] \
+            [expr {$xc + $hm}] [expr {$y1 - 0.04}]
+    }
+
+    # P-tap strip from x0 to x1, contacts down its middle
+    proc res_tap {x0 x1 y0 y1} {
+        set lc [cesmo::kit::rule licon]
+        set xc [expr {($x0 + $x1) / 2.0}]
+        set in [expr {[cesmo::kit::rule tap_licon] + 0.05}]
+        cesmo::lib::rect mvpsd $x0 $y0 $x1 $y1
+        cesmo::lib::rect locali $x0 $y0 $x1 $y1
+        cesmo::lib::rect mvpsc [expr {$xc - $lc / 2.0}] [expr {$y0 + $in}] \
+            [expr {$xc + $lc / 2.0}] [expr {$y1 - $in}]
+        cesmo::lib::rect viali [expr {$xc - $lc / 2.0}] [expr {$y0 + $in}] \
+            [expr {$xc + $lc / 2.0}] [expr {$y1 - $in}]
+        cesmo::lib::rect metal1 $x0 $y0 $x1 $y1
     }
 
     proc res_array_draw {p} {
         dict with p {}
+        set R cesmo::kit::rule
         # Magic reads L as the body and 0.08 um of each head, as the kit's
         # generator draws it. The body must be 0.35 um long at least, so L
         # starts at 0.51 um.
@@ -64,49 +86,154 @@ namespace eval cesmo {
         set head 2.16
         set gap 2.0
         set pitch [expr {$w + $gap}]
-        set order [concat D [string map {S B F A} \
-            [cesmo::lib::symmetric_order $units_b $units_a]] D]
-        set ends [dict create A [list $a1 $a2] B [list $b1 $b2]]
+        set unit_h [expr {$body + 2 * $head}]
+        set clear 0.6
+        # Metal3 and metal4 wider than 3 um keep 0.4 um apart (met3.3d,
+        # met4.5b), which the straps and columns of res_large are.
+        set bus_gap 0.4
+        set channel_h [expr {2 * $bus_w + $bus_gap}]
+        set stripe_w [expr {max([$R via1], $w - 0.3)}]
+        set column_w [expr {3 * $bus_w}]
+        set order [concat D [string map {S B F A} [cesmo::lib::symmetric_order \
+            [expr {$units_b / $rows}] [expr {$units_a / $rows}]]] D]
+        set count [llength $order]
+        set xr [expr {($count - 1) * $pitch + $w}]
+        set xmid [expr {$xr / 2.0}]
+        set bus_x0 $pitch
+        set bus_x1 [expr {$xr - $pitch}]
 
-        # units and the stripes from their heads
-        set stripes {}
-        set i 0
-        foreach u $order {
-            set x0 [expr {$i * $pitch}]
-            set x1 [expr {$x0 + $w}]
-            incr i
-            cesmo::lib::rect xpolyres $x0 0 $x1 $body
-            res_head $x0 $x1 [expr {-$head}] 0
-            res_head $x0 $x1 $body [expr {$body + $head}]
-            set xc [expr {($x0 + $x1) / 2.0}]
-            if {$u eq "D"} {
-                cesmo::lib::rect metal1 [expr {$xc - 0.2}] [expr {-$head + 0.05}] \
-                    [expr {$xc + 0.2}] [expr {$body + $head - 0.05}]
-                continue
-            }
-            lassign [dict get $ends $u] top bottom
-            lappend stripes [list $top $xc [expr {$body + $head - 0.05}] 1]
-            lappend stripes [list $bottom $xc [expr {-$head + 0.05}] -1]
-        }
-        set xr [expr {($i - 1) * $pitch + $w}]
-
-        # buses: each resistor has one bus next to the row and one farther
+        #------------------------------------------------------- channels ----
+        # Channel c lies below row c. Even channels hold the lower ends of
+        # A and B, odd ones the upper ends.
         set buses {}
-        set y [expr {$body + $head + 0.6}]
-        foreach net [list $a1 $b1] {
-            lappend buses [list $net $y [expr {$y + $bus_w}]]
-            set y [expr {$y + $bus_w + 0.3}]
+        set row_y {}
+        set y 0.0
+        for {set c 0} {$c <= $rows} {incr c} {
+            lassign [expr {$c % 2 ? [list $a1 $b1] : [list $a2 $b2]}] na nb
+            lappend buses [list $na $y [expr {$y + $bus_w}]]
+            lappend buses [list $nb [expr {$y + $bus_w + $bus_gap}] \
+                [expr {$y + $channel_h}]]
+            set y [expr {$y + $channel_h + $clear}]
+            lappend row_y $y
+            set y [expr {$y + $unit_h + $clear}]
         }
-        set y [expr {-$head - 0.6}]
-        foreach net [list $b2 $a2] {
-            lappend buses [list $net [expr {$y - $bus_w}] $y]
-            set y [expr {$y - $bus_w - 0.3}]
+        set row_y [lrange $row_y 0 end-1]
+
+        #---------------------------------------------------------- units ----
+        # Odd rows are turned over: their lower heads are the upper ends.
+        set stripes {}
+        for {set r 0} {$r < $rows} {incr r} {
+            set y0 [lindex $row_y $r]
+            set y1 [expr {$y0 + $unit_h}]
+            set ends [dict create \
+                A [expr {$r % 2 ? [list $a2 $a1] : [list $a1 $a2]}] \
+                B [expr {$r % 2 ? [list $b2 $b1] : [list $b1 $b2]}]]
+            set i 0
+            foreach u $order {
+                set x0 [expr {$i * $pitch}]
+                set x1 [expr {$x0 + $w}]
+                set xc [expr {($x0 + $x1) / 2.0}]
+                incr i
+                cesmo::lib::rect xpolyres $x0 [expr {$y0 + $head}] \
+                    $x1 [expr {$y1 - $head}]
+                res_head $x0 $x1 $y0 [expr {$y0 + $head}]
+                res_head $x0 $x1 [expr {$y1 - $head}] $y1
+                if {$u eq "D"} continue
+                lassign [dict get $ends $u] top bottom
+                lappend stripes [list $top $xc [expr {$y1 - 0.05}] 1]
+                lappend stripes [list $bottom $xc [expr {$y0 + 0.05}] -1]
+            }
         }
-        cesmo::lib::stripes $stripes $buses
-        cesmo::lib::buses $buses -0.5 [expr {$xr + 0.5}]
+
+        #-------------------------------------------------------- dummies ----
+        # A dummy's heads and the whole left or right half of it are one
+        # metal1 piece down to a p-tap strip, which ties it to the substrate.
+        # Heads tied only to each other float, and ngspice then finds no
+        # operating point.
+        set tap_w 0.6
+        set tap_gap 1.0
+        set ty0 [lindex $row_y 0]
+        set ty1 [expr {[lindex $row_y end] + $unit_h}]
+        foreach {xt xd} [list [expr {-$tap_gap - $tap_w}] [expr {$w / 2.0 + 0.2}] \
+                [expr {$xr + $tap_gap + $tap_w}] [expr {$xr - $w / 2.0 - 0.2}]] {
+            set xi [expr {$xt < 0 ? -$tap_gap : $xr + $tap_gap}]
+            res_tap $xt $xi $ty0 $ty1
+            foreach y0 $row_y {
+                cesmo::lib::rect metal1 $xt [expr {$y0 + 0.05}] $xd \
+                    [expr {$y0 + $unit_h - 0.05}]
+            }
+        }
+
+        #-------------------------------------------------------- stripes ----
+        # Each stripe runs in metal1 to its own bus, under any other bus on
+        # the way, and lands on it with via1. The metal3 strap above takes
+        # via2 over the same span.
+        set half [expr {$stripe_w / 2.0}]
+        set half2 [expr {max($half, [$R via2] / 2.0)}]
+        foreach s $stripes {
+            lassign $s net xc yfrom dir
+            if {[catch {cesmo::lib::nearest_bus $buses $net $yfrom $dir} best]} {
+                error "res_array: $best"
+            }
+            lassign $best - ylo yhi
+            set yend [expr {$dir > 0 ? $yhi : $ylo}]
+            cesmo::lib::rect metal1 [expr {$xc - $half}] $yfrom \
+                [expr {$xc + $half}] $yend
+            cesmo::lib::rect via1 [expr {$xc - $half}] [expr {$ylo + [$R via1_m]}] \
+                [expr {$xc + $half}] [expr {$yhi - [$R via1_m]}]
+            cesmo::lib::rect via2 [expr {$xc - $half2}] [expr {$ylo + [$R via2_m2]}] \
+                [expr {$xc + $half2}] [expr {$yhi - [$R via2_m2]}]
+        }
+
+        #-------------------------------------------------------- columns ----
+        # A net with buses in several channels joins them with a metal4
+        # column. The first column takes the centre, the others the free
+        # places to the right and left of it in turn. The buses reach under
+        # every column, as far on both sides.
+        set columns {}
+        set step [expr {$column_w + $bus_gap}]
+        set reach [expr {$xmid - $bus_x0}]
+        set k 0
+        foreach net [list $a2 $a1 $b2 $b1] {
+            set own [lsearch -all -inline -index 0 $buses $net]
+            if {[llength $own] < 2} continue
+            set n [expr {($k + 1) / 2}]
+            set xc [expr {$xmid + ($k % 2 ? $n : -$n) * $step}]
+            incr k
+            lappend columns [list $net $xc $own]
+            set reach [expr {max($reach, abs($xc - $xmid) + $column_w / 2.0)}]
+        }
+        set bus_x0 [expr {$xmid - $reach}]
+        set bus_x1 [expr {$xmid + $reach}]
+
+        #---------------------------------------------------------- buses ----
+        # A net with one bus is fed on its strap at the centre.
         foreach b $buses {
             lassign $b net ylo yhi
-            cesmo::lib::port $net metal2 -0.5 $ylo 0.0 $yhi
+            cesmo::lib::rect metal2 $bus_x0 $ylo $bus_x1 $yhi
+            cesmo::lib::rect metal3 $bus_x0 $ylo $bus_x1 $yhi
+            if {[llength [lsearch -all -index 0 $buses $net]] == 1} {
+                cesmo::lib::port $net metal3 [expr {$xmid - $bus_w / 2.0}] $ylo \
+                    [expr {$xmid + $bus_w / 2.0}] $yhi
+            }
+        }
+
+        #---------------------------------------------------------- joins ----
+        foreach c $columns {
+            lassign $c net xc own
+            set cx0 [expr {$xc - $column_w / 2.0}]
+            set cx1 [expr {$xc + $column_w / 2.0}]
+            set ylo [lindex $own 0 1]
+            set yhi [lindex $own end 2]
+            cesmo::lib::rect metal4 $cx0 $ylo $cx1 $yhi
+            foreach b $own {
+                lassign $b - bylo byhi
+                cesmo::lib::rect via3 [expr {$cx0 + 0.1}] [expr {$bylo + 0.1}] \
+                    [expr {$cx1 - 0.1}] [expr {$byhi - 0.1}]
+            }
+            set ym [expr {($ylo + $yhi) / 2.0}]
+            cesmo::lib::port $net metal4 $cx0 [expr {$ym - $column_w / 2.0}] \
+                $cx1 [expr {$ym + $column_w / 2.0}]
         }
     }
 }

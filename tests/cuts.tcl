@@ -60,17 +60,7 @@ foreach {name verdict parts} {
     nokit           error {"no layout"}
 } {
     lassign [run_mag [file join $cases $name.mag]] got out
-    set lacks {}
-    foreach part $parts {
-        if {[string first $part $out] < 0} {lappend lacks '$part'}
-    }
-    if {$got ne $verdict} {
-        report $name "fail: the check gave $got, expected $verdict: $out"
-    } elseif {[llength $lacks]} {
-        report $name "fail: the output lacks [join $lacks {, }]: $out"
-    } else {
-        report $name pass
-    }
+    verdict $name $got $verdict $out $parts
 }
 
 if {[catch {checks::flat_magic [file join $cases nokit.gds] quad_test \

@@ -34,6 +34,19 @@ proc check {name script} {
     }
 }
 
+# Case of a check's verdict against the one expected, its output holding
+# every one of texts
+proc verdict {name got expected out texts} {
+    set lacks [lmap t $texts {if {[string first $t $out] < 0} {set t} continue}]
+    if {$got ne $expected} {
+        report $name "fail: the check gave $got, expected $expected: $out"
+    } elseif {[llength $lacks]} {
+        report $name "fail: the output lacks '[join $lacks {', '}]': $out"
+    } else {
+        report $name pass
+    }
+}
+
 # Case of a script that must stop with an error holding text
 proc must_fail {name text script} {
     if {[catch {uplevel 1 $script} err] && [string first $text $err] >= 0} {

@@ -3,11 +3,13 @@
 * quad.spice  Output imbalance and port capacitances of quad_test
 *------------------------------------------------------------------------------
 
-* Xdut: all four gates at one voltage and 2 mA sunk from each tail, the
+* Xdut: all four gates at one voltage and itail (2 mA) sunk from each tail, the
 * micromixer's tail current, outputs at 0.8 vdd near the IF node.
 * Xcap: a second instance with every port on its own source (tails at
 * 0.5 vdd, near their voltage in Xdut), so each net's capacitance is read
 * at 100 MHz with all other nets at AC ground.
+
+.param itail = 2m
 
 Xdut ta tb lo lo op on b vdd 0 quad_test
 Xcap cta ctb clp cln cop con b vdd 0 quad_test
@@ -16,8 +18,8 @@ Vdd vdd 0 {vdd}
 Vlo lo  0 {0.9 * vdd}
 Vop op  0 {0.8 * vdd}
 Von on  0 {0.8 * vdd}
-Ita ta  0 2m
-Itb tb  0 2m
+Ita ta  0 {itail}
+Itb tb  0 {itail}
 Vb  b   0 0
 
 Vcta cta 0 {0.5 * vdd}

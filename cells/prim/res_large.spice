@@ -2,7 +2,8 @@
 * res_large.spice  Resistor array test cell 16:2 units, large size
 *------------------------------------------------------------------------------
 
-* The dummy unit at each end, its heads tied together, is left out.
+* The dummy unit at each end of both rows has its heads tied to the
+* substrate (VSS).
 .subckt res_large A1 A2 B1 B2 VSS
 XA1 A1 A2 VSS sky130_fd_pr__res_xhigh_po_5p73 l=2.26
 XA2 A1 A2 VSS sky130_fd_pr__res_xhigh_po_5p73 l=2.26
@@ -22,4 +23,8 @@ XA15 A1 A2 VSS sky130_fd_pr__res_xhigh_po_5p73 l=2.26
 XA16 A1 A2 VSS sky130_fd_pr__res_xhigh_po_5p73 l=2.26
 XB1 B1 B2 VSS sky130_fd_pr__res_xhigh_po_5p73 l=2.26
 XB2 B1 B2 VSS sky130_fd_pr__res_xhigh_po_5p73 l=2.26
+XD1 VSS VSS VSS sky130_fd_pr__res_xhigh_po_5p73 l=2.26
+XD2 VSS VSS VSS sky130_fd_pr__res_xhigh_po_5p73 l=2.26
+XD3 VSS VSS VSS sky130_fd_pr__res_xhigh_po_5p73 l=2.26
+XD4 VSS VSS VSS sky130_fd_pr__res_xhigh_po_5p73 l=2.26
 .ends

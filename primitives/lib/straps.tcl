@@ -13,27 +13,34 @@ namespace eval cesmo::lib {
         }
     }
 
-    # Metal1 stripes {net xc yfrom dir} to the nearest own bus (dir +1 up,
-    # -1 down). The via1 fills the crossing less the metal1 overlap via1_m.
+    # Nearest bus {net ylo yhi} of net beyond yfrom (dir +1 up, -1 down)
+    proc nearest_bus {buses net yfrom dir} {
+        set best ""
+        foreach b $buses {
+            lassign $b bnet ylo yhi
+            if {$bnet ne $net} continue
+            if {$dir > 0 && $ylo >= $yfrom} {
+                if {$best eq "" || $ylo < [lindex $best 1]} {set best $b}
+            } elseif {$dir < 0 && $yhi <= $yfrom} {
+                if {$best eq "" || $yhi > [lindex $best 2]} {set best $b}
+            }
+        }
+        if {$best eq ""} {
+            error "no bus of net $net beyond y = $yfrom um in direction $dir"
+        }
+        return $best
+    }
+
+    # Metal1 stripes {net xc yfrom dir} to the nearest own bus. The via1
+    # fills the crossing less the metal1 overlap via1_m.
     proc stripes {stripes buses} {
         set R cesmo::kit::rule
         set hw [expr {[$R via1] / 2.0}]
         set m [$R via1_m]
         foreach s $stripes {
             lassign $s net xc yfrom dir
-            set best ""
-            foreach b $buses {
-                lassign $b bnet ylo yhi
-                if {$bnet ne $net} continue
-                if {$dir > 0 && $ylo >= $yfrom} {
-                    if {$best eq "" || $ylo < [lindex $best 1]} {set best $b}
-                } elseif {$dir < 0 && $yhi <= $yfrom} {
-                    if {$best eq "" || $yhi > [lindex $best 2]} {set best $b}
-                }
-            }
-            if {$best eq ""} {
-                error "stripes: no bus of net $net beyond y = $yfrom um in\
-                    direction $dir"
+            if {[catch {nearest_bus $buses $net $yfrom $dir} best]} {
+                error "stripes: $best"
             }
             lassign $best - ylo yhi
             set yend [expr {$dir > 0 ? $yhi : $ylo}]

@@ -82,6 +82,10 @@ set cases {
     {res_nets_equal             res_array            {l 1 a1 X b2 X}                             "must differ"}
     {res_device_nfet            res_array            {l 1 device sky130_fd_pr__nfet_g5v0d10v5}   "this primitive draws only res_xhigh"}
     {res_l_missing              res_array            {units_a 2}                                 "parameter 'l' is missing"}
+    {res_draws_rows             res_array            {device sky130_fd_pr__res_xhigh_po_5p73 l 1 units_a 4 units_b 2 rows 2}  draws}
+    {res_rows_uneven            res_array            {l 1 units_a 3 units_b 2 rows 2}            "do not share out over 2 rows"}
+    {res_rows_odd_both          res_array            {l 1 units_a 2 units_b 2 rows 2}            "no symmetric order"}
+    {res_rows_over_max          res_array            {l 1 rows 9}                                "outside 1 to 8"}
     {route_draws_straight       diff_route           {path {0 0 10 0}}                           draws}
     {route_draws_u              diff_route           {path {0 0 20 0 20 12 0 12}}                draws}
     {route_path_one_point       diff_route           {path {0 0}}                                "not a list of two or more points"}

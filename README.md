@@ -22,6 +22,7 @@ The flow is driven by make from the project's root.
 | `make gmid` | reruns the kit sweep behind the sizing and rewrites the committed table `sizing/gmid.tab` |
 | `make netlists` | netlists `xschem/micromixer.sch` with the parameter file into `build/netlists/micromixer.spice` and holds its unit counts to the file |
 | `make benches` | turns each testbench `benches/tb_NAME.sch` into the plain deck `build/benches/NAME.spice` |
+| `make prim-benches` | writes the _min and _large benches of the primitives into `build/benches/prim/` from the test benches, with the cell's name changed |
 | `make compare` | runs the sparam, tails, lo, lopass, conv and nominal feedthru benches on the schematic, compares the sizing's predictions with them and holds the LO pins' impedance to a positive real part |
 | `make compare-mc` | compares the worst of the sign-off run's 30 feedthrough samples with the sizing's prediction (after `make`) |
 | `make stats` | median and spread of the sign-off run's Monte Carlo rows, whose worst must equal signoff's own figure (after `make`) |
@@ -74,10 +75,10 @@ The repository is laid out as follows.
 | `primitives/` | one proc `cesmo::NAME` and one cell per file: `guard_ring.tcl`, `pair_common_centroid.tcl`, `pair_interdigitated.tcl`, `mirror.tcl`, `gilbert_quad.tcl`, `res_array.tcl`, `mim_array.tcl`, `diff_route.tcl` |
 | `primitives/lib/` | helpers the primitives share: kit facts, parameter checks, painting, finger rows, straps, the unit array, symmetric orders, the MIM unit |
 | `datasheet/` | `stats.tcl`, the Monte Carlo statistics of the sign-off run (`make stats`) |
-| `checks/` | own layout checks: `centroid.tcl` (common-centroid patterns, `make centroid`), `rings.tcl` (guard and deep n-well rings, `make rings`), `shield.tcl` (the route's shields and plane, `make shield`), `cuts.tcl` (via1 cuts of matched nets, `make cuts`) |
+| `checks/` | own layout checks: `centroid.tcl` (common-centroid patterns, `make centroid`), `rings.tcl` (guard and deep n-well rings, closed and contacted on every side, `make rings`), `shield.tcl` (the route's shields and plane, `make shield`), `cuts.tcl` (via1 cuts of matched nets, `make cuts`) |
 | `layout/prim_cells.tcl` | builds the primitive test cells into `build/prim/CELL.gds` |
 | `cells/prim/` | SPICE schematics of the test cells, written apart from the layouts |
-| `benches/prim/` | benches of the primitive rows (plain ngspice decks) |
+| `benches/prim/` | benches of the primitive rows (plain ngspice decks) at test size, with `res_array_large.spice` and `mirror_min.spice` for the sizes whose deck differs |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | `run-all`, test scripts, `cases/` (inputs written here), `faults/` (planted faults), `balun/` (the pytest proof of the balun model) |
 | `doc/` | the primitives' datasheet (`primitives.md`), the review table (`design_review.rst`) and short reports (`reports/`) |

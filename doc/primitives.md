@@ -301,27 +301,34 @@ right are in the reverse order of those on the left.
 ## 7. res_array
 
 `cesmo::res_array` draws two matched resistors A and B of
-sky130_fd_pr__res_xhigh_po units. The units stand side by side in one row
-in an order that reads the same from both ends, with a dummy unit at each
-end whose two heads are tied together over it in metal1. The units of a
-resistor are in parallel: their upper heads run to a metal2 bus above the
-row and their lower heads to one below, in the order A1, B1 above and A2,
-B2 below counted from the row, so each resistor has one bus next to the
-row and one farther out. Series units are not drawn, as the micromixer
-sizes every resistor as parallel units.
+sky130_fd_pr__res_xhigh_po units. The units of a resistor are in parallel.
+They stand in one or more rows, each in an order that reads the same from
+both ends, with a dummy unit at each row end. Every dummy and its heads are
+one metal1 piece tied to a p-tap strip 1 um beyond the row end, so the
+dummies sit at VSS. Rows alternate in direction, so two rows share the
+channel of buses between them, and every channel holds A's bus below B's:
+each unit has one short stripe and one long one. Each metal2 bus has a
+metal3 strap of its width with a via2 at every unit. A net with one bus is
+fed at the centre of its strap. A net with buses in two channels joins
+them with a metal4 column 3 bus_w wide, with via3 on each of its buses,
+and is fed at the column's middle; A's column is at the centre, B's beside
+it. Series units are not drawn, as the micromixer sizes every resistor as
+parallel units.
 
 | name | unit | default | legal range | meaning |
 |---|---|---|---|---|
 | device | | sky130_fd_pr__res_xhigh_po_1p41 | an xhigh_po width variant | unit width 0.35, 0.69, 1.41, 2.85 or 5.73 um |
 | l | um | required | >= 0.51 | unit length as Magic extracts it (the body is drawn 0.16 um shorter) |
 | units_a | | 2 | 1 to 64 | units of A |
-| units_b | | 1 | 1 to 64 | units of B (one of the two counts even) |
-| bus_w | um | 1.0 | >= 0.32 | width of the metal2 buses |
+| units_b | | 1 | 1 to 64 | units of B (one of the two counts a row even) |
+| rows | | 1 | 1 to 8, dividing both unit counts | rows of units |
+| bus_w | um | 1.0 | >= 0.32 | width of the metal2 buses and their metal3 straps |
 | a1 a2 b1 b2 | | A1 A2 B1 B2 | net names, all different | upper and lower ends of A and B |
 
 Each unit's heads are 2.16 um long, with an mcon area inset 0.1 um (one
-centred cut on the narrowest units) under a metal1 pad. Units are 2 um
-apart. The ports are labelled on the left ends of the four buses.
+centred cut on the narrowest units) under a metal1 pad that reaches 0.06 um
+past it along the unit. Units are 2 um apart, and the stripes from the
+heads to the buses are w - 0.3 um wide (0.26 um at least).
 
 ## 8. mim_array
 
@@ -415,8 +422,21 @@ An n-tap counts towards the ring only where it lies on n-well, because an
 n-tap off the well does not tie it. The n-tap ring must close round the
 deep n-well's centre and round every part inside it.
 
-A failure names the part and its box in um. `make rings` runs it on every
-test cell, and `make test` runs that target. Its cases (`tests/rings.tcl`,
+Every closed p-tap and n-tap ring must also be contacted along each of its
+four sides: licon on the tap and mcon on li1, with the centres of
+neighbouring cuts no more than 5 pitches apart (1.70 um for licon, 1.80 um
+for mcon), counted from the corner cuts. The generator paints each side's
+contacts as one strip, which Magic cuts at the least pitch, so sound rings
+read at most 1.5 pitches. A gap matters once the tap in its middle is
+farther from a cut, through the diffusion, than one cut's own resistance,
+2 w Rcut / Rsheet: 1.62 um clear on the 0.5 um n-tap ring and 2.51 um on a
+0.41 um p-tap ring. Five pitches leave 1.53 um clear, six 1.87 um, so five
+holds the n-tap ring. Magic's LU.2 looks only for a contacted tap within
+15 um, so it passes a side without cuts.
+
+A failure names the part and its box in um, or the ring and its side.
+`make rings` runs it on every test cell, and `make test` runs that
+target. Its cases (`tests/rings.tcl`,
 layouts in `tests/cases/rings/`) hold a ring with a gap one contact wide, a
 ring missing one side, two parts of which only one is ringed in both file
 orders, a deep n-well without its outer ring, the inner ring of a deep
@@ -425,9 +445,13 @@ a MIM capacitor beside a ringed xhigh_po body, a layout with no part, and a
 garbled and a missing layout. The n-tap ring has its own cases: one side
 missing, a gap of one grid step (0.005 um), a whole ring drawn off the
 n-well, and two deep n-wells of which either one lacks a side, where only
-that one may be named.
+that one may be named. The contact cases hold a gap of 5 pitches and one
+just past it for licon and for mcon, 6 pitches at a corner, a side without
+licon, one without mcon, the left side bare as in the survivor below, an
+n-tap ring without licon, a ring with no cuts, a tap bar across the ring,
+and a garbled layout.
 
-Two planted faults hold the check on the built cells. Sign-off builds each
+Three planted faults hold the check on the built cells. Sign-off builds each
 patched copy with `make prims` and runs `make rings` there, which must
 fail.
 
@@ -435,6 +459,7 @@ fail.
 |---|---|---|
 | guard_ring_deleted | `tests/faults/guard_ring_deleted.patch` | the tap diffusion and contacts of the guard ring's inner ring |
 | ntap_ring_side | `tests/faults/ntap_ring_side.patch` | the right side of the n-tap ring round every deep n-well (tap, contacts, li and metal1), the n-well frame kept |
+| ring_contacts_side | `tests/faults/ring_contacts_side.patch` | the licon and mcon of every tap ring's left side, corner to corner, the tap, li1 and metal1 kept |
 
 The second is the survivor of the layout-fault draw on ring_test. Three
 sides still tie the n-well, so drc, lvs and pex pass it. On the patched
@@ -566,7 +591,7 @@ probe sits 1 um inside the area's lower left corner.
 | quad_e2 | as quad_test, gate_ends 2 | TA TB LP LN OP ON B VDD VSS |
 | res_min | 0p35, l 0.51, units 1 and 2 | A1 A2 B1 B2 VSS |
 | res_test | 1p41, l 4, units 4 and 2 | A1 A2 B1 B2 VSS |
-| res_large | 5p73, l 2.26, units 16 and 2 (the micromixer's r and 8 r) | A1 A2 B1 B2 VSS |
+| res_large | 5p73, l 2.26, units 16 and 2 in 2 rows, bus_w 4 (the micromixer's r and 8 r) | A1 A2 B1 B2 VSS |
 | mim_min | w 2, one unit | A BOT VSS |
 | mim_test | w 20, units 4 and 2, dummy ring | A B BOT VSS |
 | mim_large | w 30, 12 units in rows of 4 (the DC block) | A BOT VSS |
@@ -610,9 +635,9 @@ of every cell, read after the run, has exactly the ports of its schematic.
 | quad_test | 2036.5 | 646.7 |
 | quad_large | 4117.1 | 1441.2 |
 | quad_e2 | 2036.5 | 736.9 |
-| res_min | 173.69 | 11.8 |
-| res_test | 476.89 | 27.1 |
-| res_large | 2309.8 | 136.2 |
+| res_min | 205.48 | 8.9 |
+| res_test | 519.47 | 27.7 |
+| res_large | 3819.3 | 281.4 |
 | mim_min | 29.67 | 1.6 |
 | mim_test | 13059 | 455.1 |
 | mim_large | 12603 | 1200.7 |
@@ -647,6 +672,9 @@ capacitance rows one of 2 %. The run gave the following figures.
 | mim_ratio_err_pct | top plates at vdd/2, .ac at 100 MHz | 0.493 | 0.441 | 0.556 |
 | route_imbalance_pct (limit 2) | lines at vdd/2, .ac at 100 MHz | 0.417 | 0.397 | 0.436 |
 
+The resistor array has since been redrawn in rows; its rows today are in
+section 14.4.
+
 The halves' currents at typ were 2.0979 and 2.0979 mA for pair_cc, 0.6527
 and 0.6527 mA for pair_id, 2.000 mA in and 2.012 mA out of the mirror, and
 2.00004 and 1.99996 mA at the quad's outputs. The port capacitances behind
@@ -672,10 +700,55 @@ the old mirror_test against the sign-off's 0.595 %.
 | G labelled on its drain bus | 0.066 / 0.057 / 0.077 | 0.310 / 0.264 / 0.383 |
 | balanced order (sign-off run for mirror_test) | 0.0655 / 0.0573 / 0.0770 | 0.0375 / 0.0319 / 0.0466 |
 
-mirror_large's figures come from a copy of `benches/prim/mirror.spice` with
-the instance changed, run on the extracted netlist of the same sign-off
-run. Its own row, with a bench of its own, comes with the rows at the
-block's size.
+mirror_large's figures in the last row came from a copy of
+`benches/prim/mirror.spice` with the instance changed, run on the extracted
+netlist of the same sign-off run. Its own bench and row (section 14.4) read
+the same figures.
+
+### 14.4 Rows at the three sizes
+
+Every row is held at the test cell and, since the block draws the _large
+cells, at the _large cell too. Each _large and _min bench is its test bench
+with the cell's name changed (`make prim-benches`), except mirror_min
+(1:2, 28 uA, the test cell's current density) and the resistor array. The
+quad's tails carry 2 mA at test and large size, the block's tail current at
+typ, and 56 uA at min size, the test cell's current density. The figures
+below come from `signoff sim signoff/primitives.toml BENCH` on the
+extracted cells, one bench at a time, on 2026-12-23, on the tree of the
+commit that lands this section (parent f349b3f). The test cells' figures
+of that run equal those of section 14.3. Each cell lists typ /
+ss_3v0_85c / ff_3v6_m40c in percent.
+
+| row | limit | min | test | large |
+|---|---|---|---|---|
+| pair_cc mismatch | 1 | 0.615 / 0.428 / 0.880 | 0.00179 / 0.00148 / 0.00223 | 0.00219 / 0.00181 / 0.00271 |
+| pair_cc cap imbalance | 2 | 4.19 / 4.17 / 4.22 | 0.166 / 0.172 / 0.160 | 0.849 / 0.863 / 0.832 |
+| pair_id mismatch | 1 | 0.118 / 0.0747 / 0.193 | 0.00176 / 0.00129 / 0.00244 | 0.00507 / 0.00375 / 0.00695 |
+| pair_id cap imbalance | 2 | 7.47 / 7.52 / 7.42 | 0.176 / 0.179 / 0.172 | 0.0542 / 0.0579 / 0.0493 |
+| mirror ratio error | 1 | 0.698 / 0.568 / 0.878 | 0.0655 / 0.0573 / 0.0770 | 0.0375 / 0.0319 / 0.0466 |
+| quad imbalance | 1 | 0.00012 / 0.00010 / 0.00015 | 0.00386 / 0.00321 / 0.00483 | 0.00572 / 0.00468 / 0.00724 |
+| quad cap imbalance | 2 | 4.12 / 4.10 / 4.16 | 0.409 / 0.357 / 0.471 | 0.153 / 0.130 / 0.179 |
+| route imbalance | 2 | 0 / 0 / 0 | 0.417 / 0.397 / 0.436 | 0.157 / 0.154 / 0.160 |
+| res ratio error | 0.5 | 0.006 at typ | 0.0019 / 0.0017 / 0.0023 | 0.264 / 0.231 / 0.310 |
+| res value error | 2 | 1.37 to 1.84 | 0.262 / 0.229 / 0.309 | 0.686 / 0.600 / 0.807 |
+
+The resistor rows come from the res_array and res_array_large benches of the
+same day, after the array was folded into rows with metal3 straps (section
+7); before it res_large read 19.2 % in ratio and up to 30.1 % in value.
+value_err_pct is the worse of A and B, each against the kit's units
+instanced one to a line in the bench as the cell's schematic has them.
+res_min has no bench; its figures come from a probe deck run on its
+extracted netlist outside the sign-off. The res cells' areas and wiring in
+section 14.2 are from `signoff run signoff/primitives.toml --only pex` and
+the DRC and LVS run of that tree.
+
+The rows of the specification are the test and large columns. The min
+column is printed as figures at the smallest legal size and holds no row.
+Its capacitance figures (4.2, 7.5 and 4.1 %) are a fraction of a
+femtofarad on nets of 2 to 35 fF: one contact or a wire end more on one
+side is a few percent there (pair_id_min's gates read 3.29 and 3.54 fF).
+route_min is a straight line whose two sides are mirror images, so its
+balance is exact.
 
 The report *Passive primitives against hand figures* compares the passives'
 figures with hand calculations. The ring cells carry no electrical row.

@@ -129,7 +129,10 @@ sample is a breakpoint, so the sample step sets the cost: at typ a
 specification run of the bench on the schematic, `signoff sim
 signoff/micromixer.toml noise --schematic`, ran the three corners in
 parallel on three cores in 5 min 7 s of wall time and 15.0 min of user
-time, so about 5 min a corner on one core.
+time, so about 5 min a corner on one core. The whole of `.ci/run` on a
+clean clone of commit f349b3f with an empty HOME, held to two cores by
+`taskset -c 0,1`, took 37 min 53 s of wall time and 63 min of user time,
+the micromixer specification run 1338 s of it.
 
 | corner | e_dev (nV/rtHz) | n_off (nV/rtHz) | n_quad (nV/rtHz) | f_on | g11, g09 (dB) | psd (nV/rtHz) | sat_margin_mv | nf_dsb_db |
 |---|---|---|---|---|---|---|---|---|
