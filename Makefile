@@ -20,6 +20,7 @@ PRIM_GDS   := $(PRIM_CELLS:%=build/prim/%.gds)
 PRIM_SRC   := $(wildcard primitives/*.tcl primitives/lib/*.tcl) layout/prim_cells.tcl
 
 PARAMS     := build/params/micromixer.tcl build/params/micromixer.spice
+SIZING_SRC := sizing/micromixer.tcl $(wildcard sizing/lib/*.tcl)
 
 # cells drawn common-centroid, which the centroid check holds
 CC_CELLS   := pair_cc_min pair_cc_test pair_cc_large pair_cc_e2 \
@@ -195,7 +196,7 @@ balun:
 #---------------------------------------------------------------- sizing ----
 
 # One run writes both forms of the parameter file.
-$(PARAMS) &: sizing/micromixer.tcl sizing/targets.tcl sizing/gmid.tab
+$(PARAMS) &: $(SIZING_SRC) sizing/targets.tcl sizing/gmid.tab
 	$(TCLSH) sizing/micromixer.tcl -out build/params
 
 # The committed table is rebuilt only on request; the tests hold it equal to

@@ -4,8 +4,8 @@
 #------------------------------------------------------------------------------
 
 namespace eval sizing {
+    variable lib [file join [file dirname [file normalize [info script]]] lib]
     variable pi 3.141592653589793
-    variable vds_table 1.0
     variable required {
         rs_ohm f_rf_hz f_lo_hz f_if_hz band_hz c_if_f p_lo_dbm
         z_lo_ohm gain_db gain_margin_db idd_max_ma idd_margin lo_if_db_max s11_db_max
@@ -18,24 +18,10 @@ namespace eval sizing {
     }
 }
 
-#-------------------------------------------------------------- complex ----
-namespace eval sizing::cx {
-    proc add {a b} {list [expr {[lindex $a 0] + [lindex $b 0]}] \
-                         [expr {[lindex $a 1] + [lindex $b 1]}]}
-    proc mul {a b} {
-        lassign $a ar ai
-        lassign $b br bi
-        list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
-    }
-    proc inv {a} {
-        lassign $a ar ai
-        set d [expr {$ar * $ar + $ai * $ai}]
-        list [expr {$ar / $d}] [expr {-$ai / $d}]
-    }
-    proc div {a b} {mul $a [inv $b]}
-    proc abs {a} {expr {hypot([lindex $a 0], [lindex $a 1])}}
-    proc par {a b} {inv [add [inv $a] [inv $b]]}
+foreach sizing::part {table device resistor roots window complex} {
+    source [file join $sizing::lib $sizing::part.tcl]
 }
+unset sizing::part
 
 #---------------------------------------------------------------- inputs ----
 # Targets are Tcl set lines, read in a safe interpreter
@@ -79,265 +65,6 @@ proc sizing::read_targets {path} {
         }
     }
     return $t
-}
-
-# Generated kit table: corners, resistor and MIM units, nMOS sweep
-proc sizing::read_table {path} {
-    if {![file readable $path]} {error "table: cannot read '$path'"}
-    set f [open $path]
-    set lines [split [read $f] \n]
-    close $f
-    set tab [dict create corners {} vsb {} vgs {}]
-    set n 0
-    foreach line $lines {
-        incr n
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        set w [regexp -all -inline {\S+} $line]
-        set kind [lindex $w 0]
-        set nums [lrange $w 2 end]
-        switch -- $kind {
-            corner {set want 7; set nums [lrange $w 3 4]}
-            res    {set want 5}
-            mim    {set want 5}
-            match  {set want 3; set nums [lrange $w 2 2]}
-            nfet   {set want 11}
-            default {error "table: line $n is not understood: $line"}
-        }
-        if {[llength $w] != $want} {
-            error "table: line $n has [llength $w] fields, expected $want: $line"
-        }
-        foreach x $nums {
-            if {![string is double -strict $x]} {
-                error "table: line $n has '$x' where a number belongs: $line"
-            }
-        }
-        switch -- $kind {
-            corner {
-                lassign $w - name process vdd temp res cap
-                dict lappend tab corners $name
-                dict set tab corner $name [dict create process $process \
-                    vdd $vdd temp $temp res $res cap $cap]
-            }
-            res {
-                lassign $w - c rw rl r
-                dict set tab res $c $rw $rl $r
-            }
-            mim {
-                lassign $w - c mw ml cap
-                dict set tab mim $c "$mw $ml" $cap
-            }
-            match {
-                dict set tab match [lindex $w 1] [lindex $w 2]
-            }
-            nfet {
-                lassign $w - c vsb vgs id gmid gm gmb gds cgg css
-                set vsb [format %.2f $vsb]
-                set vgs [format %.2f $vgs]
-                if {$vsb ni [dict get $tab vsb]} {dict lappend tab vsb $vsb}
-                if {$vgs ni [dict get $tab vgs]} {dict lappend tab vgs $vgs}
-                dict set tab nfet $c $vsb $vgs [list $id $gm $gmb $gds $cgg $css]
-            }
-        }
-    }
-    if {![llength [dict get $tab corners]]} {error "table: no corner in '$path'"}
-    foreach c [dict get $tab corners] {
-        if {![dict exists $tab nfet $c]} {error "table: no nfet sweep at $c"}
-        if {![dict exists $tab mim $c "30 30"]} {error "table: no 30 x 30 um mim unit at $c"}
-        foreach vsb [dict get $tab vsb] {
-            if {![dict exists $tab nfet $c $vsb]
-                || [dict size [dict get $tab nfet $c $vsb]]
-                   != [llength [dict get $tab vgs]]} {
-                error "table: nfet sweep at $c, VSB = $vsb is incomplete"
-            }
-        }
-    }
-    foreach k {nfet_vth0 xhigh_po} {
-        if {![dict exists $tab match $k]} {error "table: no match constant $k"}
-    }
-
-    # rows as lists in VGS order, for the interpolation
-    set grid [dict get $tab vgs]
-    dict set tab vgs0 [lindex $grid 0]
-    dict set tab vgs1 [lindex $grid end]
-    dict set tab step [expr {([lindex $grid end] - [lindex $grid 0]) \
-                             / ([llength $grid] - 1)}]
-    foreach c [dict get $tab corners] {
-        foreach vsb [dict get $tab vsb] {
-            set rows {}
-            foreach vgs $grid {lappend rows [dict get $tab nfet $c $vsb $vgs]}
-            dict set tab rows $c $vsb $rows
-        }
-    }
-    return $tab
-}
-
-#----------------------------------------------------------------- nfet ----
-# Values per um at one bias, VDS of the table: id in uA, gm gmb gds in uS,
-# cgg css in fF. Log of id and the rest linear in VGS, linear in VSB.
-proc sizing::slice {tab c vsb vgs {cols {0 1 2 3 4 5}}} {
-    set lo [dict get $tab vgs0]
-    set step [dict get $tab step]
-    set rows [dict get $tab rows $c $vsb]
-    if {$vgs < $lo - 1e-12 || $vgs > [dict get $tab vgs1] + 1e-12} {
-        error "nfet: VGS = [format %.3f $vgs] V is outside the table"
-    }
-    set i [expr {min(int(($vgs - $lo) / $step), [llength $rows] - 2)}]
-    set a [lindex $rows $i]
-    set b [lindex $rows [expr {$i + 1}]]
-    set t [expr {($vgs - $lo) / $step - $i}]
-    set out {}
-    foreach k $cols {
-        set x [lindex $a $k]
-        set y [lindex $b $k]
-        if {$k == 0} {
-            lappend out [expr {$x * exp($t * log($y / $x))}]
-        } else {
-            lappend out [expr {$x + $t * ($y - $x)}]
-        }
-    }
-    return $out
-}
-
-# Bracketing VSB slices and the weight of the upper one
-proc sizing::vsb_pair {tab vsb} {
-    set grid [dict get $tab vsb]
-    if {$vsb < [lindex $grid 0] - 1e-9 || $vsb > [lindex $grid end] + 1e-9} {
-        error "nfet: VSB = [format %.3f $vsb] V is outside the table"
-    }
-    set vsb [expr {max([lindex $grid 0], min($vsb, [lindex $grid end]))}]
-    set i 0
-    while {$i < [llength $grid] - 2 && $vsb > [lindex $grid [expr {$i + 1}]]} {
-        incr i
-    }
-    set v0 [lindex $grid $i]
-    set v1 [lindex $grid [expr {$i + 1}]]
-    list $v0 $v1 [expr {($vsb - $v0) / ($v1 - $v0)}]
-}
-
-proc sizing::table_at {tab c vsb vgs cols} {
-    lassign [vsb_pair $tab $vsb] v0 v1 t
-    set a [slice $tab $c $v0 $vgs $cols]
-    set b [slice $tab $c $v1 $vgs $cols]
-    set out {}
-    foreach x $a y $b k $cols {
-        if {$k == 0} {
-            lappend out [expr {$x * exp($t * log($y / $x))}]
-        } else {
-            lappend out [expr {$x + $t * ($y - $x)}]
-        }
-    }
-    return $out
-}
-
-proc sizing::nfet {tab c vsb vgs} {
-    lassign [table_at $tab $c $vsb $vgs {0 1 2 3 4 5}] id gm gmb gds cgg css
-    return [dict create id $id gm $gm gmb $gmb gds $gds cgg $cgg css $css]
-}
-
-# Current per um at a drain voltage other than the table's
-proc sizing::id_at {tab c vsb vgs vds} {
-    variable vds_table
-    lassign [table_at $tab $c $vsb $vgs {0 3}] id gds
-    expr {$id + $gds * ($vds - $vds_table)}
-}
-
-# VGS that carries a current density (uA/um)
-proc sizing::vgs_for {tab c density vsb vds} {
-    variable vds_table
-    set grid [dict get $tab vgs]
-    set lo [lindex $grid 0]
-    set hi [lindex $grid end]
-    if {[id_at $tab $c $vsb $hi $vds] < $density} {
-        error "nfet: $density uA/um at VSB = [format %.2f $vsb] V is past\
-            the table at $c"
-    }
-    if {[id_at $tab $c $vsb $lo $vds] > $density} {
-        error "nfet: $density uA/um at VSB = [format %.2f $vsb] V is under\
-            the table at $c"
-    }
-    # Newton on log(id), kept inside the bracket
-    set v [expr {($lo + $hi) / 2.0}]
-    for {set k 0} {$k < 100} {incr k} {
-        lassign [table_at $tab $c $vsb $v {0 1 3}] id gm gds
-        set ie [expr {$id + $gds * ($vds - $vds_table)}]
-        if {$ie < $density} {set lo $v} else {set hi $v}
-        set step [expr {$ie > 0 && $gm > 0 ? log($density / $ie) * $ie / $gm : 1e9}]
-        set next [expr {$v + $step}]
-        if {$next <= $lo || $next >= $hi} {set next [expr {($lo + $hi) / 2.0}]}
-        if {abs($next - $v) < 1e-8 || $hi - $lo < 1e-8} {return $next}
-        set v $next
-    }
-    return $v
-}
-
-# Bias point of a device of width w (um) carrying i (A)
-proc sizing::bias {tab c w i vsb vds} {
-    set j [expr {1e6 * $i / $w}]
-    set vgs [vgs_for $tab $c $j $vsb $vds]
-    set p [nfet $tab $c $vsb $vgs]
-    set out [dict create vgs $vgs vsb $vsb vds $vds i $i]
-    foreach k {gm gmb gds} {dict set out $k [expr {1e-6 * $w * [dict get $p $k]}]}
-    foreach k {cgg css} {dict set out $k [expr {1e-15 * $w * [dict get $p $k]}]}
-    dict set out gmid [expr {[dict get $p gm] / [dict get $p id]}]
-    dict set out vdsat [expr {max(2.0 / [dict get $out gmid], 0.1)}]
-    return $out
-}
-
-# Density (uA/um) at which gm/Id has a value, VSB held
-proc sizing::density_for_gmid {tab c gmid vsb} {
-    set lo 0.01
-    set hi 200.0
-    for {set k 0} {$k < 60} {incr k} {
-        set mid [expr {sqrt($lo * $hi)}]
-        set vgs [vgs_for $tab $c $mid $vsb 1.0]
-        set p [nfet $tab $c $vsb $vgs]
-        if {[dict get $p gm] / [dict get $p id] > $gmid} {
-            set lo $mid
-        } else {
-            set hi $mid
-        }
-    }
-    expr {sqrt($lo * $hi)}
-}
-
-#----------------------------------------------------------- resistors ----
-# Unit resistance a + b l of an xhigh_po width at a corner
-proc sizing::res_line {tab c w} {
-    if {![dict exists $tab res $c $w]} {
-        error "table: no xhigh_po units of width $w at $c"
-    }
-    set pts [dict get $tab res $c $w]
-    set ls [lsort -real [dict keys $pts]]
-    if {[llength $ls] < 2} {error "table: one length only for width $w at $c"}
-    set l0 [lindex $ls 0]
-    set l1 [lindex $ls end]
-    set r0 [dict get $pts $l0]
-    set r1 [dict get $pts $l1]
-    set b [expr {($r1 - $r0) / ($l1 - $l0)}]
-    list [expr {$r0 - $b * $l0}] $b
-}
-
-# Parallel units n and series units s of length l for a value at typ
-proc sizing::res_geometry {tab value spec lmax} {
-    set w [dict get $spec w]
-    set lmin [dict get $spec lmin]
-    lassign [res_line $tab typ $w] a b
-    if {$value <= 0} {error "resistor: value $value ohm is not positive"}
-    set n [expr {max(1, int(ceil(($a + $b * $lmin) / $value)))}]
-    set s 1
-    set l [expr {($value * $n / $s - $a) / $b}]
-    while {$l > $lmax} {
-        incr s
-        set l [expr {($value * $n / $s - $a) / $b}]
-    }
-    set l [expr {round($l * 100) / 100.0}]
-    return [dict create w $w l $l n $n s $s]
-}
-
-proc sizing::res_value {tab c g} {
-    lassign [res_line $tab $c [dict get $g w]] a b
-    expr {($a + $b * [dict get $g l]) * [dict get $g s] / double([dict get $g n])}
 }
 
 #------------------------------------------------------------- matching ----
@@ -418,42 +145,6 @@ proc sizing::quad_width {t tab dname vsb} {
     dict set d vd_steer $vd
 }
 
-#------------------------------------------------------------ selection ----
-# Common part of ranges {lo hi}: greatest low end, least high end
-proc sizing::window {ranges} {
-    if {![llength $ranges]} {error "window: no ranges"}
-    set lo -1e300
-    set hi 1e300
-    foreach r $ranges {
-        lassign $r a b
-        set lo [expr {max($lo, $a)}]
-        set hi [expr {min($hi, $b)}]
-    }
-    list $lo $hi
-}
-
-# Corner whose VLO range {low high ...} is narrowest
-proc sizing::tightest {bounds} {
-    if {![dict size $bounds]} {error "tightest: no corners"}
-    set best ""
-    dict for {c b} $bounds {
-        set span [expr {[lindex $b 1] - [lindex $b 0]}]
-        if {$best eq "" || $span < $least} {
-            set best $c
-            set least $span
-        }
-    }
-    return $best
-}
-
-# Greatest of a list of dB figures
-proc sizing::worst {values} {
-    if {![llength $values]} {error "worst: no values"}
-    set w [lindex $values 0]
-    foreach v $values {set w [expr {max($w, $v)}]}
-    return $w
-}
-
 #--------------------------------------------------------------- corners ----
 # DC solution of replica, RF stage and quad at one corner
 proc sizing::solve_corner {tab c d vlo_alpha} {
@@ -496,33 +187,6 @@ proc sizing::solve_corner {tab c d vlo_alpha} {
     return [dict create vdd $vdd i $i irep $irep vb3 $vb3 vlo $vlo vt $vt \
         vif $vif x $x s1 $s1 s3 $s3 r $r rl $rl rb $rb m1 $m1 m3 $m3 \
         q $q qon $qon]
-}
-
-# Root of a rising or falling function inside a bracket (Illinois)
-proc sizing::root {f lo hi} {
-    set flo [{*}$f $lo]
-    set fhi [{*}$f $hi]
-    if {$flo * $fhi > 0} {
-        error "solve: no operating point between $lo and $hi A"
-    }
-    set side 0
-    for {set k 0} {$k < 200} {incr k} {
-        set x [expr {($lo * $fhi - $hi * $flo) / ($fhi - $flo)}]
-        set fx [{*}$f $x]
-        if {abs($fx) < 1e-9 || $hi - $lo < 1e-12} {return $x}
-        if {$fx * $fhi > 0} {
-            set hi $x
-            set fhi $fx
-            if {$side == -1} {set flo [expr {$flo / 2.0}]}
-            set side -1
-        } else {
-            set lo $x
-            set flo $fx
-            if {$side == 1} {set fhi [expr {$fhi / 2.0}]}
-            set side 1
-        }
-    }
-    return $x
 }
 
 proc sizing::replica_residual {tab c w rr rb vdd i} {

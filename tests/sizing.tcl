@@ -297,6 +297,43 @@ if {$same} {
 }
 report two_runs_equal [expr {$same ? "pass" : "fail: $why"}]
 
+#--------------------------------------------------------- committed params ----
+# The committed copies open with a line naming the run that wrote them;
+# that line is dropped and the rest is held byte for byte.
+proc read_bytes {path} {
+    set f [open $path rb]
+    set t [read $f]
+    close $f
+    return $t
+}
+
+proc params_differ {fresh kept} {
+    if {![file exists $fresh]} {return "no [file tail $fresh] from a fresh run"}
+    set want [read_bytes $kept]
+    set want [string range $want [string first \n $want]+1 end]
+    set got [read_bytes $fresh]
+    if {$got eq $want} {return ""}
+    set n 1
+    foreach a [split $got \n] b [split $want \n] {
+        if {$a ne $b} break
+        incr n
+    }
+    return "$fresh differs from $kept from line $n"
+}
+
+foreach f {micromixer.tcl micromixer.spice} {
+    check params_[string range [file extension $f] 1 end] {
+        params_differ [file join $work run_a $f] [file join $root tests cases sizing $f]
+    }
+}
+
+check params_one_byte_more {
+    set longer [file join $work longer.tcl]
+    write_text $longer "[read_bytes [file join $work run_a micromixer.tcl]]\n"
+    set why [params_differ $longer [file join $root tests cases sizing micromixer.tcl]]
+    expr {$why eq "" ? "a copy one newline longer passed" : ""}
+}
+
 #---------------------------------------------------------- generated table ----
 set fresh [file join $work gmid.tab]
 if {[catch {exec tclsh [file join $root sizing gmid_run.tcl] $fresh \

@@ -1,12 +1,12 @@
 # Micromixer sizing
 
-The micromixer is sized by `sizing/micromixer.tcl` from the targets in
-`sizing/targets.tcl` and a table of the kit's devices, `sizing/gmid.tab`. The
-figures below come from `make params` on the commit that holds this
-revision of the report (2026-12-23), after the LO swing was taken from the
-balun model (report *LO drive*). The table was written by `make gmid` at
-commit b714749 (ngspice 45, sky130A under `/opt/pdk`) and has not changed
-since.
+The micromixer is sized by `sizing/micromixer.tcl`, with the helpers of
+`sizing/lib/`, from the targets in `sizing/targets.tcl` and a table of the
+kit's devices, `sizing/gmid.tab`. The figures below come from `make params`
+on the commit that holds this revision of the report (2026-12-23), after the
+LO swing was taken from the balun model (report *LO drive*). The table was
+written by `make gmid` at commit b714749 (ngspice 45, sky130A under
+`/opt/pdk`) and has not changed since.
 
 ## 1. Circuit
 
@@ -154,6 +154,9 @@ The own tests (`tests/sizing.tcl`, in `make test`) hold the following.
   worked case (3.6 pF of coupling, 0.6 pF of gate, 0.3784 V).
 - Missing and garbled targets and tables are refused, two runs give equal
   files, and `sizing/gmid.tab` equals a fresh run of its generator.
+- A fresh run's parameter files equal, byte for byte, the copies in
+  `tests/cases/sizing/`, written by the sizing before its helpers moved to
+  `sizing/lib/`.
 
 ## 7. Limits of the model
 
