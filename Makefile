@@ -21,6 +21,7 @@ PRIM_SRC   := $(wildcard primitives/*.tcl primitives/lib/*.tcl) layout/prim_cell
 
 PARAMS     := build/params/micromixer.tcl build/params/micromixer.spice
 SIZING_SRC := sizing/micromixer.tcl $(wildcard sizing/lib/*.tcl)
+PRIM_CHECK := sizing/drawable.tcl $(wildcard primitives/*.tcl primitives/lib/*.tcl)
 
 # cells drawn common-centroid, which the centroid check holds
 CC_CELLS   := pair_cc_min pair_cc_test pair_cc_large pair_cc_e2 \
@@ -195,9 +196,11 @@ balun:
 
 #---------------------------------------------------------------- sizing ----
 
-# One run writes both forms of the parameter file.
-$(PARAMS) &: $(SIZING_SRC) sizing/targets.tcl sizing/gmid.tab
+# One run writes both forms of the parameter file. A group that its
+# primitive refuses removes both, so the next make sizes again.
+$(PARAMS) &: $(SIZING_SRC) $(PRIM_CHECK) sizing/targets.tcl sizing/gmid.tab
 	$(TCLSH) sizing/micromixer.tcl -out build/params
+	$(TCLSH) sizing/drawable.tcl build/params/micromixer.tcl || { rm -f $(PARAMS); exit 1; }
 
 # The committed table is rebuilt only on request; the tests hold it equal to
 # a fresh run of its generator.

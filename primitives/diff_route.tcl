@@ -12,7 +12,7 @@ source [file join [file dirname [file normalize [info script]]] lib lib.tcl]
 
 namespace eval cesmo {
     #---------------------------------------------------------- parameters ----
-    proc diff_route {params} {
+    proc diff_route_check {params} {
         set me cesmo::diff_route
         set p [cesmo::lib::params $me $params {
             {path points}
@@ -26,6 +26,15 @@ namespace eval cesmo {
         if {[llength [lsort -unique $nets]] != 3} {
             error "$me: the nets plus minus shield must differ, got $nets"
         }
+        return $p
+    }
+
+    proc diff_route {params} {
+        set me cesmo::diff_route
+        set p [diff_route_check $params]
+        dict with p {}
+        set pts [diff_route_points $me $path]
+        set nets [list $plus $minus $shield]
         set name "route_[join [lmap v [concat {*}$pts] {cesmo::lib::name_um $v}] _]"
         append name "_w[cesmo::lib::name_um $w]_s[cesmo::lib::name_um $space]"
         if {$nets ne {P N S}} {append name _[join $nets _]}

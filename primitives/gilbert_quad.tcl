@@ -7,7 +7,7 @@ source [file join [file dirname [file normalize [info script]]] lib lib.tcl]
 
 namespace eval cesmo {
     #---------------------------------------------------------- parameters ----
-    proc gilbert_quad {params} {
+    proc gilbert_quad_check {params} {
         set me cesmo::gilbert_quad
         set p [cesmo::lib::unit_params $me $params {
             {units {int 1 32} 1}
@@ -23,6 +23,14 @@ namespace eval cesmo {
         if {[llength [lsort -unique $nets]] != 6} {
             error "$me: the nets ta tb lp ln op on must differ, got $nets"
         }
+        return $p
+    }
+
+    proc gilbert_quad {params} {
+        set me cesmo::gilbert_quad
+        set p [gilbert_quad_check $params]
+        dict with p {}
+        set nets [list $ta $tb $lp $ln $op $on]
 
         # cell name from parameters
         set U cesmo::lib::name_um

@@ -6,7 +6,7 @@ source [file join [file dirname [file normalize [info script]]] lib lib.tcl]
 
 namespace eval cesmo {
     #---------------------------------------------------------- parameters ----
-    proc guard_ring {params} {
+    proc guard_ring_check {params} {
         set me cesmo::guard_ring
         set p [cesmo::lib::params $me $params {
             {area rect}
@@ -22,6 +22,14 @@ namespace eval cesmo {
                 $outer_net]]] != 3} {
             error "$me: tap_net, nwell_net and outer_net must differ with dnw"
         }
+        return $p
+    }
+
+    proc guard_ring {params} {
+        set me cesmo::guard_ring
+        set p [guard_ring_check $params]
+        dict with p {}
+
         # cell name from parameters
         set U cesmo::lib::name_um
         set name guard_ring

@@ -12,7 +12,7 @@ source [file join [file dirname [file normalize [info script]]] lib lib.tcl]
 
 namespace eval cesmo {
     #---------------------------------------------------------- parameters ----
-    proc mim_array {params} {
+    proc mim_array_check {params} {
         set me cesmo::mim_array
         set p [cesmo::lib::params $me $params {
             {device {device mim} sky130_fd_pr__cap_mim_m3_1}
@@ -35,6 +35,14 @@ namespace eval cesmo {
         if {[llength [lsort -unique $nets]] != [llength $nets]} {
             error "$me: the nets [join $nets { }] must differ"
         }
+        return $p
+    }
+
+    proc mim_array {params} {
+        set me cesmo::mim_array
+        set p [mim_array_check $params]
+        dict with p {}
+        set nets [expr {$units_b ? [list $a $b $bot] : [list $a $bot]}]
         set name "mim_w[cesmo::lib::name_um $w]_a${units_a}_b${units_b}_c$cols"
         if {[list $a $b $bot] ne {A B BOT}} {append name _[join $nets _]}
         if {[cesmo::lib::exists $me $name]} {return $name}

@@ -7,7 +7,7 @@ source [file join [file dirname [file normalize [info script]]] lib lib.tcl]
 
 namespace eval cesmo {
     #---------------------------------------------------------- parameters ----
-    proc mirror {params} {
+    proc mirror_check {params} {
         set me cesmo::mirror
         set p [cesmo::lib::unit_params $me $params {
             {units {int 1 64} 2}
@@ -30,6 +30,16 @@ namespace eval cesmo {
         if {[llength [lsort -unique $nets]] != [llength $nets]} {
             error "$me: the nets [join $nets { }] must differ"
         }
+        return $p
+    }
+
+    proc mirror {params} {
+        set me cesmo::mirror
+        set p [mirror_check $params]
+        dict with p {}
+        set rr [expr {$units / $run}]
+        set ro [expr {$ratio * $units / $run}]
+        set nets [expr {$split ? [list $g $do $sr $so] : [list $g $do $s]}]
 
         # cell name from parameters
         set U cesmo::lib::name_um

@@ -11,7 +11,7 @@ source [file join [file dirname [file normalize [info script]]] lib lib.tcl]
 
 namespace eval cesmo {
     #--------------------------------------------------------- parameters ----
-    proc res_array {params} {
+    proc res_array_check {params} {
         set me cesmo::res_array
         set p [cesmo::lib::params $me $params {
             {device {device res_xhigh} sky130_fd_pr__res_xhigh_po_1p41}
@@ -35,6 +35,14 @@ namespace eval cesmo {
         if {[llength [lsort -unique $nets]] != 4} {
             error "$me: the nets a1 a2 b1 b2 must differ, got $nets"
         }
+        return $p
+    }
+
+    proc res_array {params} {
+        set me cesmo::res_array
+        set p [res_array_check $params]
+        dict with p {}
+        set nets [list $a1 $a2 $b1 $b2]
         set w [expr {[string map {p .} [lindex [split $device _] end]] + 0.0}]
         dict set p w $w
         set name "res_[lindex [split $device _] end]_l[cesmo::lib::name_um $l]"

@@ -15,26 +15,8 @@ namespace eval compare {
     variable lo_if_tol_db 6.0
     variable corners {typ ss_3v0_85c ff_3v6_m40c}
 }
-
-# Tcl set lines of a file, read in a safe interpreter
-proc compare::read_sets {path what} {
-    if {![file readable $path]} {error "no $what file '$path'"}
-    set f [open $path]
-    set text [read $f]
-    close $f
-    set i [interp create -safe]
-    if {[catch {$i eval $text} err]} {
-        interp delete $i
-        error "$what file '$path' does not parse: $err"
-    }
-    set out [dict create]
-    foreach v [$i eval info vars] {
-        if {[$i eval [list array exists $v]]} continue
-        dict set out $v [$i eval [list set $v]]
-    }
-    interp delete $i
-    return $out
-}
+namespace eval sizing {}
+source [file join [file dirname [file normalize [info script]]] lib sets.tcl]
 
 # Figures a bench printed as "name = number" in one run log
 proc compare::read_log {path} {
@@ -235,7 +217,7 @@ proc compare::main {argv} {
             error "usage: compare.tcl -mc PREDICTIONS SAMPLEDIR"
         }
         lassign $argv - ppath dir
-        lassign [check_feedthru_mc [read_sets $ppath predictions] $dir] ok lines
+        lassign [check_feedthru_mc [sizing::read_sets $ppath predictions] $dir] ok lines
         foreach l $lines {puts "compare $l"}
         puts "compare: [expr {$ok ? {pass} : {FAIL}}]"
         return $ok
@@ -245,8 +227,8 @@ proc compare::main {argv} {
             PASSDIR CONVDIR FTDIR"
     }
     lassign $argv tpath ppath simdir sampledir lodir passdir convdir ftdir
-    set targets [read_sets $tpath targets]
-    set pred [read_sets $ppath predictions]
+    set targets [sizing::read_sets $tpath targets]
+    set pred [sizing::read_sets $ppath predictions]
     lassign [check $targets $pred $simdir] ok lines
     lassign [check_tails $pred $sampledir] ok2 lines2
     lassign [check_lo $pred $lodir] ok3 lines3

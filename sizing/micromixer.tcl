@@ -18,7 +18,7 @@ namespace eval sizing {
     }
 }
 
-foreach sizing::part {table device resistor roots window complex} {
+foreach sizing::part {table device resistor roots window complex groups} {
     source [file join $sizing::lib $sizing::part.tcl]
 }
 unset sizing::part
@@ -138,10 +138,8 @@ proc sizing::quad_width {t tab dname vsb} {
             set lo $mid
         }
     }
-    set nq $hi
-    set vd [steer_vd $tab typ [expr {$nq * $wf}] $i0 $vsb 1.0 [dict get $t steer_on]]
-    dict set d nf_q $nq
-    dict set d w_q [expr {$nq * $wf}]
+    quad_set d $hi $wf
+    set vd [steer_vd $tab typ [dict get $d w_q] $i0 $vsb 1.0 [dict get $t steer_on]]
     dict set d vd_steer $vd
 }
 
@@ -254,8 +252,7 @@ proc sizing::widest_needed {t tab dname alpha vg most} {
     upvar 1 $dname d
     set wf [dict get $d finger_w_um]
     set open {apply {{t tab d alpha vg wf n} {
-        dict set d nf_q $n
-        dict set d w_q [expr {$n * $wf}]
+        sizing::quad_set d $n $wf
         lassign [sizing::vlo_window $t $tab d $alpha $vg] lo hi
         expr {$lo <= $hi}
     }}}
@@ -443,8 +440,16 @@ proc sizing::size_at {t tab vg_pk} {
     dict set gr n $n
     dict set gr l [expr {round(($r * $n / [dict get $gr s] - $ra) / $rb_ * 100) / 100.0}]
     dict set d res_r $gr
+    # The replica's two resistors share one 1:1 array, which draws only an
+    # even count a side. An odd n/k takes one unit more of a longer length
+    # rather than more units of r, whose bodies load X.
     set grep $gr
-    dict set grep n [expr {$n / $k}]
+    set nrep [expr {$n / $k}]
+    if {$nrep % 2} {
+        incr nrep
+        dict set grep l [expr {round(($k * $r * $nrep / [dict get $gr s] - $ra) / $rb_ * 100) / 100.0}]
+    }
+    dict set grep n $nrep
     dict set d res_rrep $grep
 
     # quad: full steering at the gate swing given
@@ -497,8 +502,7 @@ proc sizing::size_at {t tab vg_pk} {
         lassign [vlo_window $t $tab d $alpha $vg_hi] win_lo win_hi
         if {$win_lo > $win_hi} {
             set nq [widest_needed $t $tab d $alpha $vg_hi 200]
-            dict set d nf_q $nq
-            dict set d w_q [expr {$nq * $wf}]
+            quad_set d $nq $wf
             dict set d nf_q_floor $nq
             lassign [vlo_window $t $tab d $alpha $vg_hi] win_lo win_hi
         }
@@ -527,8 +531,7 @@ proc sizing::size_at {t tab vg_pk} {
         set s [solve_corner $tab typ $d $alpha_new]
         quad_width $t $tab d [dict get $s vt]
         if {[dict exists $d nf_q_floor] && [dict get $d nf_q] < [dict get $d nf_q_floor]} {
-            dict set d nf_q [dict get $d nf_q_floor]
-            dict set d w_q [expr {[dict get $d nf_q] * $wf}]
+            quad_set d [dict get $d nf_q_floor] $wf
         }
         if {abs($alpha_new - $alpha) < 1e-4 && $nq == [dict get $d nf_q]} {
             set alpha $alpha_new
@@ -746,8 +749,10 @@ proc sizing::junctions {nf w} {
 
 proc sizing::params {d} {
     set out {}
-    lappend out l_n [dict get $d l_um] wf_n [dict get $d finger_w_um]
-    foreach k {nf_in nf_rep nf_q} {lappend out $k [dict get $d $k]}
+    lappend out l_n [dict get $d l_um] wf_n [dict get $d finger_w_um] \
+        wf_q [dict get $d wf_q]
+    lappend out nf_in [dict get $d nf_in] nf_rep [dict get $d nf_rep] \
+        nf_q [dict get $d nf_q_drawn]
     foreach k {w_in w_rep w_q} {lappend out $k [dict get $d $k]}
     # the common-gate device's own entries, for the schematic's M3
     lappend out nf_cg [dict get $d nf_in] w_cg [dict get $d w_in]
@@ -800,6 +805,8 @@ proc sizing::write_outputs {d dir} {
     puts -nonewline $f [head # "micromixer.tcl  Micromixer sizes and predictions"]
     foreach {k v} [params $d] {puts $f [format "set %-12s %s" $k [fmt $v]]}
     puts $f ""
+    puts $f [group_lines $d]
+    puts $f ""
     foreach {k v} [predictions $d] {puts $f [format "set %-28s %s" $k [fmt $v]]}
     close $f
 
@@ -814,8 +821,9 @@ proc sizing::report {d} {
     set out {}
     lappend out [format "input   nf_in %d (W %.1f um), r %.1f ohm, replica 1:%d" \
         [dict get $d nf_in] [dict get $d w_in] [dict get $d r_ohm] [dict get $d replica_k]]
-    lappend out [format "quad    nf_q %d (W %.1f um), steers %.0f %% at %.3f V of %.3f V gate swing" \
-        [dict get $d nf_q] [dict get $d w_q] [expr {100 * [dict get $d steer_on]}] \
+    lappend out [format "quad    nf_q %d of %.3f um (W %.2f um) for %d of %.2f um, steers %.0f %% at %.3f V of %.3f V gate swing" \
+        [dict get $d nf_q_drawn] [dict get $d wf_q] [dict get $d w_q] \
+        [dict get $d nf_q] [dict get $d finger_w_um] [expr {100 * [dict get $d steer_on]}] \
         [dict get $d vd_steer] \
         [expr {2 * [dict get $d vg_pk]}]]
     lappend out [format "load    RL %.1f ohm" [dict get $d rl_ohm]]

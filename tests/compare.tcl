@@ -62,7 +62,7 @@ foreach {name args text} [list \
         report $name "fail: gave $got: $out"
     }
 }
-if {[catch {compare::read_sets [file join $work nokit.tcl] predictions} err]
+if {[catch {sizing::read_sets [file join $work nokit.tcl] predictions} err]
     && [string first "no predictions file" $err] >= 0} {
     report missing_predictions pass
 } else {

@@ -193,13 +193,13 @@ proc core_netlist {p} {
     set n "* core: micromixer DC operating point from the parameter file\n"
     append n ".include corner.spice\n"
     set fet sky130_fd_pr__nfet_g5v0d10v5
-    set wl "W=[dict get $p wf_n] L=[dict get $p l_n]"
-    foreach {name d g s nf} {
-        M1 X X S1 nf_in  M2 D2 X S2 nf_in  M2c TA VB3 S2c nf_in
-        M3 TB VB3 S3 nf_in  Q1 IFP VLO TA nf_q  Q2 IFN VLO TA nf_q
-        Q3 IFP VLO TB nf_q  Q4 IFN VLO TB nf_q  M3r VB3 VB3 S3r nf_rep
-        M1r XR XR S1R nf_rep
+    foreach {name d g s nf wf} {
+        M1 X X S1 nf_in wf_n  M2 D2 X S2 nf_in wf_n  M2c TA VB3 S2c nf_in wf_n
+        M3 TB VB3 S3 nf_in wf_n  Q1 IFP VLO TA nf_q wf_q  Q2 IFN VLO TA nf_q wf_q
+        Q3 IFP VLO TB nf_q wf_q  Q4 IFN VLO TB nf_q wf_q  M3r VB3 VB3 S3r nf_rep wf_n
+        M1r XR XR S1R nf_rep wf_n
     } {
+        set wl "W=[dict get $p $wf] L=[dict get $p l_n]"
         append n "X$name $d $g $s 0 $fet $wl m=[dict get $p $nf]\n"
     }
     foreach {name a b key} {

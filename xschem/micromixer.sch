@@ -163,7 +163,7 @@ mult=1}
 C {devices/lab_pin.sym} 300 220 0 0 {name=l76 lab=S1}
 C {devices/lab_pin.sym} 300 280 0 0 {name=l77 lab=VSS}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l78 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 700 -50 0 0 {name=RR3[2:0]
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 700 -50 0 0 {name=RR3[3:0]
 L="tcleval($rrep_l)"
 model=res_xhigh_po_5p73
 spiceprefix=X
@@ -171,7 +171,7 @@ mult=1}
 C {devices/lab_pin.sym} 700 -80 0 0 {name=l80 lab=S3R}
 C {devices/lab_pin.sym} 700 -20 0 0 {name=l81 lab=XR}
 C {devices/lab_pin.sym} 680 -50 0 0 {name=l82 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 700 250 0 0 {name=RR1[2:0]
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 700 250 0 0 {name=RR1[3:0]
 L="tcleval($rrep_l)"
 model=res_xhigh_po_5p73
 spiceprefix=X

@@ -211,8 +211,8 @@ namespace eval cesmo::lib {
 }
 
 namespace eval cesmo::lib {
-    # Checked parameters and cell name of a two-device pair
-    proc pair_setup {me params prefix units_spec} {
+    # Checked parameters of a two-device pair
+    proc pair_check {me params prefix units_spec} {
         set p [unit_params $me $params [list \
             [list units $units_spec 2] \
             {rows {int 1 16} 1} \
@@ -228,18 +228,24 @@ namespace eval cesmo::lib {
         if {[llength [lsort -unique $nets]] != 5} {
             error "$me: the nets da db ga gb s must differ, got $nets"
         }
+        return $p
+    }
+
+    proc pair_name {p prefix} {
+        dict with p {}
+        set nets [list $da $db $ga $gb $s]
         set name "${prefix}_[string map {sky130_fd_pr__ {}} $device]_w[name_um $w]"
         append name "_l[name_um $l]_nf${nf}_u${units}_r${rows}_d${dummies}"
         append name "_b[name_um $bus_w]"
         if {$gate_ends == 2} {append name _e2}
         if {$nets ne {DA DB GA GB S}} {append name _[join $nets _]}
-        return [list $p $name]
+        return $name
     }
 
-    # Pair cell drawn once; pattern gives the upper and lower rows' patterns
-    # of A and B for a number of units
-    proc pair_cell {me params prefix units_spec pattern} {
-        lassign [pair_setup $me $params $prefix $units_spec] p name
+    # Pair cell drawn once from checked parameters; pattern gives the upper
+    # and lower rows' patterns of A and B for a number of units
+    proc pair_cell {me p prefix pattern} {
+        set name [pair_name $p $prefix]
         if {[exists $me $name]} {return $name}
         begin_cell $me $name
         return [guarded $name {

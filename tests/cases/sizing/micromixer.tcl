@@ -1,4 +1,4 @@
-# fixture: build/params/micromixer.tcl as written by make params (tclsh sizing/micromixer.tcl -out build/params) at commit f349b3f
+# fixture: build/params/micromixer.tcl as written by make params (tclsh sizing/micromixer.tcl -out build/params) on the tree of the commit that adds this line (parent 48c9b60)
 #------------------------------------------------------------------------------
 # micromixer.tcl  Micromixer sizes and predictions
 #------------------------------------------------------------------------------
@@ -6,6 +6,7 @@
 
 set l_n          0.5
 set wf_n         7.5
+set wf_q         7.5
 set nf_in        24
 set nf_rep       3
 set nf_q         24
@@ -19,19 +20,19 @@ set r_l          2.09
 set r_n          24
 set r_s          1
 set rrep_w       5.73
-set rrep_l       2.09
-set rrep_n       3
+set rrep_l       2.82
+set rrep_n       4
 set rrep_s       1
 set rl_w         5.73
 set rl_l         2.09
 set rl_n         2
 set rl_s         1
 set rbt_w        1.41
-set rbt_l        2.72
+set rbt_l        2.73
 set rbt_n        3
 set rbt_s        1
 set rbb_w        1.41
-set rbb_l        2.32
+set rbb_l        2.31
 set rbb_n        2
 set rbb_s        1
 set rg_w         0.69
@@ -43,7 +44,7 @@ set rlo_l        2.18
 set rlo_n        8
 set rlo_s        1
 set rt_w         1.41
-set rt_l         2.69
+set rt_l         2.68
 set rt_n         2
 set rt_s         1
 set mim_w        30
@@ -73,34 +74,54 @@ set as_cg        28.275
 set pd_cg        186.96
 set ps_cg        202.54
 
-set pred_zin_re                  47.1076
-set pred_zin_im                  -16.2802
-set pred_s11_db                  -12.7016
-set pred_lo_if_db                -42.2789
+set groups               {input_pair quad source_res load_res replica_res lo_res dc_block lo_cap vb3_cap vlo_cap trim_cap if_cap nmos_ring passive_ring lo_route if_route tail_route}
+set group_input_pair     {mirror 1 {device sky130_fd_pr__nfet_g5v0d10v5 w 7.5 l 0.5 nf 2 units 12 ratio 1 run 3 split 1 gate_ends 2}}
+set group_quad           {gilbert_quad 1 {device sky130_fd_pr__nfet_g5v0d10v5 w 7.5 l 0.5 nf 2 units 3 rows 2 gate_ends 1}}
+set group_source_res     {res_array 2 {device sky130_fd_pr__res_xhigh_po_5p73 l 2.09 units_a 24 units_b 24 rows 3 bus_w 4.0}}
+set group_load_res       {res_array 1 {device sky130_fd_pr__res_xhigh_po_5p73 l 2.09 units_a 2 units_b 2 rows 1 bus_w 4.0}}
+set group_replica_res    {res_array 1 {device sky130_fd_pr__res_xhigh_po_5p73 l 2.82 units_a 4 units_b 4 rows 1 bus_w 1.0}}
+set group_lo_res         {res_array 1 {device sky130_fd_pr__res_xhigh_po_5p73 l 2.18 units_a 8 units_b 8 rows 1 bus_w 1.0}}
+set group_dc_block       {mim_array 1 {w 30 units_a 11 cols 11}}
+set group_lo_cap         {mim_array 2 {w 30 units_a 2 cols 2}}
+set group_vb3_cap        {mim_array 1 {w 30 units_a 2 cols 2}}
+set group_vlo_cap        {mim_array 1 {w 30 units_a 2 cols 2}}
+set group_trim_cap       {mim_array 1 {w 30 units_a 1 cols 1}}
+set group_if_cap         {mim_array 2 {w 10 units_a 1 cols 1}}
+set group_nmos_ring      {guard_ring 1 {tap_w 0.6 gap 0.5 dnw 1 tap_net B nwell_net VDD outer_net VSS}}
+set group_passive_ring   {guard_ring 13 {tap_w 0.6 gap 0.5 dnw 0 tap_net VSS}}
+set group_lo_route       {diff_route 2 {w 0.8 space 0.8}}
+set group_if_route       {diff_route 1 {w 0.8 space 0.8}}
+set group_tail_route     {diff_route 1 {w 0.8 space 0.8}}
+set groups_waiting       {common_gate {M3 M2C} replica {M1R M3R} gate_res {RGP RGN} bias_res {RBT RBB} trim_res RT}
+
+set pred_zin_re                  47.0989
+set pred_zin_im                  -16.2766
+set pred_s11_db                  -12.7054
+set pred_lo_if_db                -42.2772
 set pred_di_sys_ua               0
-set pred_di_mm_ua                22.4544
-set pred_di_ua                   22.4544
-set pred_lo_if_mc_db             -39.6727
-set pred_idd_ma_typ              4.26374
-set pred_idd_ma_ss_3v0_85c       2.79479
-set pred_idd_ma_ff_3v6_m40c      6.38381
-set pred_gain_db_typ             10.9988
-set pred_gain_db_ss_3v0_85c      10.687
-set pred_gain_db_ff_3v6_m40c     10.9143
-set pred_i_tail_ma_typ           1.99682
-set pred_i_tail_ma_ss_3v0_85c    1.30777
-set pred_i_tail_ma_ff_3v6_m40c   2.99252
-set pred_s11_corner_typ          -14.9601
-set pred_s11_corner_ss_3v0_85c   -12.7016
-set pred_s11_corner_ff_3v6_m40c  -13.2137
-set pred_lo_if_nom_db_typ        -55.6333
-set pred_lo_if_nom_db_ss_3v0_85c -55.5942
-set pred_lo_if_nom_db_ff_3v6_m40c -51.0983
-set pred_lo_if_bare_db_typ       -43.7947
-set pred_lo_if_bare_db_ss_3v0_85c -47.142
-set pred_lo_if_bare_db_ff_3v6_m40c -40.8189
-set pred_di_2lo_ua_typ           4.82591
-set pred_di_2lo_ua_ss_3v0_85c    4.81985
-set pred_di_2lo_ua_ff_3v6_m40c   8.21061
-set pred_lo_gate_v               0.356306
-set pred_steer_v                 0.340435
+set pred_di_mm_ua                22.4588
+set pred_di_ua                   22.4588
+set pred_lo_if_mc_db             -39.6703
+set pred_idd_ma_typ              4.26622
+set pred_idd_ma_ss_3v0_85c       2.79711
+set pred_idd_ma_ff_3v6_m40c      6.38765
+set pred_gain_db_typ             10.9997
+set pred_gain_db_ss_3v0_85c      10.6886
+set pred_gain_db_ff_3v6_m40c     10.9149
+set pred_i_tail_ma_typ           1.99801
+set pred_i_tail_ma_ss_3v0_85c    1.30892
+set pred_i_tail_ma_ff_3v6_m40c   2.99436
+set pred_s11_corner_typ          -14.9605
+set pred_s11_corner_ss_3v0_85c   -12.7054
+set pred_s11_corner_ff_3v6_m40c  -13.2118
+set pred_lo_if_nom_db_typ        -55.6272
+set pred_lo_if_nom_db_ss_3v0_85c -55.527
+set pred_lo_if_nom_db_ff_3v6_m40c -51.1298
+set pred_lo_if_bare_db_typ       -43.7885
+set pred_lo_if_bare_db_ss_3v0_85c -47.1346
+set pred_lo_if_bare_db_ff_3v6_m40c -40.8131
+set pred_di_2lo_ua_typ           4.82931
+set pred_di_2lo_ua_ss_3v0_85c    4.85726
+set pred_di_2lo_ua_ff_3v6_m40c   8.18087
+set pred_lo_gate_v               0.356305
+set pred_steer_v                 0.340445

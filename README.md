@@ -18,7 +18,7 @@ The flow is driven by make from the project's root.
 |---|---|
 | `make` | builds every view from source (`make views`) and runs sign-off |
 | `make views` | builds every view from source and runs nothing else |
-| `make params` | sizes the micromixer into `build/params/micromixer.tcl` (Tcl `set` lines) and `build/params/micromixer.spice` (`.param` lines) |
+| `make params` | sizes the micromixer into `build/params/micromixer.tcl` (Tcl `set` lines, with the layout groups' primitive parameters) and `build/params/micromixer.spice` (`.param` lines), then holds every group to its primitive's parameter check (`sizing/drawable.tcl`); a refused group stops it and removes both files |
 | `make gmid` | reruns the kit sweep behind the sizing and rewrites the committed table `sizing/gmid.tab` |
 | `make netlists` | netlists `xschem/micromixer.sch` with the parameter file into `build/netlists/micromixer.spice` and holds its unit counts to the file |
 | `make benches` | turns each testbench `benches/tb_NAME.sch` into the plain deck `build/benches/NAME.spice` |
@@ -69,11 +69,11 @@ The repository is laid out as follows.
 
 | path | holds |
 |---|---|
-| `sizing/` | `micromixer.tcl` (sizing), `targets.tcl`, the kit sweep `gmid_sweep.spice` with its driver `gmid_run.tcl` and generated table `gmid.tab`, `compare.tcl` (predictions against the schematic) |
-| `sizing/lib/` | helpers that `micromixer.tcl` sources: the kit table reader `table.tcl`, the nMOS interpolation `device.tcl`, the xhigh_po geometry `resistor.tcl`, root finding `roots.tcl`, window selection `window.tcl`, complex arithmetic `complex.tcl` |
+| `sizing/` | `micromixer.tcl` (sizing), `drawable.tcl` (the layout groups against the primitives' checks), `targets.tcl`, the kit sweep `gmid_sweep.spice` with its driver `gmid_run.tcl` and generated table `gmid.tab`, `compare.tcl` (predictions against the schematic) |
+| `sizing/lib/` | helpers that `micromixer.tcl` sources: the kit table reader `table.tcl`, the nMOS interpolation `device.tcl`, the xhigh_po geometry `resistor.tcl`, root finding `roots.tcl`, window selection `window.tcl`, complex arithmetic `complex.tcl`, the reader of Tcl `set` files `sets.tcl` (also for `compare.tcl` and `drawable.tcl`), the layout groups' primitive parameters `groups.tcl` |
 | `xschem/` | `micromixer.sch`, `micromixer.sym`, `counts.tcl` (unit counts against the parameter file) |
 | `benches/` | xschem testbenches of the micromixer (`tb_sparam.sch`, `tb_conv.sch`, `tb_ip3.sch`, `tb_p1db.sch`, `tb_ip2.sch`, `tb_noise.sch`, `tb_feedthru.sch`, `tb_tails.sch`, `tb_lo.sch`, `tb_lopass.sch`), the single-bin DFT of the IF output `if_dft.spice`, the IF noise density by windows `noise_psd.spice`, the seeded Gaussian sequences of the noise bench `noise_seq.tcl`, the bench-only Marchand balun model `marchand.spice` and its symbol `marchand.sym`, and the crossing corners `crossings.toml` |
-| `primitives/` | one proc `cesmo::NAME` and one cell per file: `guard_ring.tcl`, `pair_common_centroid.tcl`, `pair_interdigitated.tcl`, `mirror.tcl`, `gilbert_quad.tcl`, `res_array.tcl`, `mim_array.tcl`, `diff_route.tcl` |
+| `primitives/` | one proc `cesmo::NAME` and one cell per file, its parameter check `cesmo::NAME_check` apart: `guard_ring.tcl`, `pair_common_centroid.tcl`, `pair_interdigitated.tcl`, `mirror.tcl`, `gilbert_quad.tcl`, `res_array.tcl`, `mim_array.tcl`, `diff_route.tcl` |
 | `primitives/lib/` | helpers the primitives share: kit facts, parameter checks, painting, finger rows, straps, the unit array, symmetric orders, the MIM unit |
 | `datasheet/` | `stats.tcl`, the Monte Carlo statistics of the sign-off run (`make stats`) |
 | `checks/` | own layout checks: `centroid.tcl` (common-centroid patterns, `make centroid`), `rings.tcl` (guard and deep n-well rings, closed and contacted on every side, `make rings`), `shield.tcl` (the route's shields and plane, `make shield`), `cuts.tcl` (via1 cuts of matched nets, `make cuts`) |

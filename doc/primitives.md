@@ -4,7 +4,11 @@ The primitives are Magic Tcl procedures that draw sky130A thick-oxide RF
 cells. Each primitive is one proc `cesmo::NAME` in `primitives/NAME.tcl`. It
 takes a dict of parameters, checks every value before anything is drawn,
 draws one new cell named from its parameters, labels its ports on metal, and
-returns the cell name. A second call with the same parameters returns the
+returns the cell name. The checks are a proc of their own,
+`cesmo::NAME_check`, which `cesmo::NAME` calls first. It returns the checked
+parameters with their defaults and needs no Magic, so `make params` runs it
+in tclsh on the sizes that the sizing writes (report *Micromixer sizing*,
+section 7). A second call with the same parameters returns the
 cell already drawn. A call that fails leaves no cell behind. Lengths are in
 um and are snapped to the kit's 5 nm grid. Unit devices are painted from the
 kit's layer rules. No fixed kit layout is copied.
@@ -607,8 +611,8 @@ pair_cc_test is the size of a micromixer input device (W = 120 um a half,
 L = 0.5 um). The large sizes of the interdigitated pair, the mirror and the
 quad have 48 fingers of 7.5 um a device, the width of the micromixer's RF
 devices (M1, M2, M2c, M3). Since the LO swing is taken from the balun model,
-the sizing asks 9 fingers for each quad switch (report *LO drive*), and the
-quad draws multiples of 4 units.
+the sizing asks 24 fingers for each quad switch, a count the quad draws
+(multiples of 8 fingers a switch).
 
 ### 14.2 Area, wiring and checks
 
