@@ -78,7 +78,7 @@ build/netlists/micromixer.spice: xschem/micromixer.sch xschem/micromixer.sym \
 # The conditions a testbench marks for CACE become the parameters that
 # signoff sets.
 benches: build/benches/sparam.spice build/benches/tails.spice build/benches/lo.spice \
-         build/benches/conv.spice build/benches/lopass.spice \
+         build/benches/conv.spice build/benches/lopass.spice build/benches/ports.spice \
          build/benches/ip3.spice build/benches/p1db.spice build/benches/ip2.spice build/benches/noise.spice \
          build/benches/feedthru.spice
 
@@ -153,6 +153,7 @@ crossings: views
 	signoff sim build/crossings_mm.toml sparam --schematic
 	signoff sim build/crossings_mm.toml conv --schematic
 	signoff sim build/crossings_mm.toml lopass --schematic
+	signoff sim build/crossings_mm.toml ports --schematic
 
 #-------------------------------------------------------------- centroid ----
 

@@ -492,9 +492,12 @@ the part that will bring it while that part is not built.
      - ``make compare`` (least Re(Z) 72.80 ohm, common mode at
        ff_3v6_m40c), ``make crossings`` (65.5 ohm or more), and the method
        checks ``lopass_known_load`` and ``lopass_negative_load`` on
-       resistor networks of known impedance. Not built yet:
-       ``micromixer:spec:port_re_min_ohm`` (the ports bench, with RF in
-       both static states).
+       resistor networks of known impedance. The row port_re_min_ohm
+       through the ports bench, which adds RF with the quad static in
+       both states: least 2.75 ohm at ss_3v0_85c (RF at 30 GHz) and
+       2.748 ohm at the crossings, LO pins 71.2 ohm or more (report
+       *Crossings of the corner ranges*, section 2); its method cases
+       ``ports_*`` on series R-L-C loads, with -0.1 and +0.1 ohm cases.
    * - SR7
      - The kit draws the xhigh_po body as a resistor whose value is an
        expression of its own voltage, which ngspice turns into a

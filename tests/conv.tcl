@@ -135,10 +135,7 @@ check dft_dc_only_last_point_kept {
 }
 
 #------------------------------------------------------------- ideal mixer ----
-if {![file exists $bench]} {
-    puts "note conv: no build/benches/conv.spice, so make benches is run"
-    catch {exec make benches >& [file join $work make.log]}
-}
+need_benches conv $work
 
 foreach {run model swap} {
     ideal        ideal_mixer.spice   0

@@ -70,6 +70,18 @@ proc case_with {dir name work params} {
 }
 
 #------------------------------------------------------------- bench decks ----
+# The generated decks, made by make benches when one is missing
+proc need_benches {names work} {
+    global prefix root
+    foreach name $names {
+        if {![file exists [file join $root build benches $name.spice]]} {
+            puts "note $prefix: no build/benches/$name.spice, so make benches is run"
+            catch {exec make benches >& [file join $work make.log]}
+            return
+        }
+    }
+}
+
 # ngspice is the command run_deck starts; a test may point it elsewhere.
 set ngspice ngspice
 

@@ -10,13 +10,7 @@ set work [file join $root build tests linearity]
 file delete -force $work
 file mkdir $work
 
-foreach deck {ip3 p1db ip2} {
-    if {![file exists [file join $root build benches $deck.spice]]} {
-        puts "note linearity: no build/benches/$deck.spice, so make benches is run"
-        catch {exec make benches >& [file join $work make.log]}
-        break
-    }
-}
+need_benches {ip3 p1db ip2} $work
 
 #----------------------------------------------------------------- helpers ----
 

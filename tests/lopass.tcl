@@ -11,10 +11,7 @@ set bench [file join $root build benches lopass.spice]
 file delete -force $work
 file mkdir $work
 
-if {![file exists $bench]} {
-    puts "note lopass: no build/benches/lopass.spice, so make benches is run"
-    catch {exec make benches >& [file join $work make.log]}
-}
+need_benches lopass $work
 
 proc lopass_run {model} {
     global bench work cases

@@ -12,10 +12,7 @@ set seq_tcl [file join $root benches noise_seq.tcl]
 file delete -force $work
 file mkdir $work
 
-if {![file exists $bench]} {
-    puts "note noise: no build/benches/noise.spice, so make benches is run"
-    catch {exec make benches >& [file join $work make.log]}
-}
+need_benches noise $work
 
 # 4 k T at 27 C, the temperature of every deck here
 set kt4 [expr {4 * 1.380649e-23 * 300.15}]

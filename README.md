@@ -26,7 +26,7 @@ The flow is driven by make from the project's root.
 | `make compare` | runs the sparam, tails, lo, lopass, conv and nominal feedthru benches on the schematic, compares the sizing's predictions with them and holds the LO pins' impedance to a positive real part |
 | `make compare-mc` | compares the worst of the sign-off run's 30 feedthrough samples with the sizing's prediction (after `make`) |
 | `make stats` | median and spread of the sign-off run's Monte Carlo rows, whose worst must equal signoff's own figure (after `make`) |
-| `make crossings` | runs the sparam, conv and lopass benches on the schematic at the crossings of the corner ranges in `benches/crossings.toml` (outside CI) |
+| `make crossings` | runs the sparam, conv, lopass and ports benches on the schematic at the crossings of the corner ranges in `benches/crossings.toml` (outside CI) |
 | `make centroid`, `make rings`, `make shield`, `make cuts` | the own layout checks on the primitive test cells |
 | `make balun` | the scikit-rf proof of the Marchand balun model (pytest, ending `N passed`) |
 | `make test` | the own tests (`tests/run-all`, ending `N passed, N failed`), the layout checks, the balun proof, `make compare`, then `make`, `make compare-mc` and `make stats`, then prints `signoff/pending` |
@@ -72,7 +72,7 @@ The repository is laid out as follows.
 | `sizing/` | `micromixer.tcl` (sizing), `drawable.tcl` (the layout groups against the primitives' checks), `targets.tcl`, the kit sweep `gmid_sweep.spice` with its driver `gmid_run.tcl` and generated table `gmid.tab`, `compare.tcl` (predictions against the schematic) |
 | `sizing/lib/` | helpers that `micromixer.tcl` sources: the kit table reader `table.tcl`, the nMOS interpolation `device.tcl`, the xhigh_po geometry `resistor.tcl`, root finding `roots.tcl`, window selection `window.tcl`, complex arithmetic `complex.tcl`, the reader of Tcl `set` files `sets.tcl` (also for `compare.tcl` and `drawable.tcl`), the layout groups' primitive parameters `groups.tcl` |
 | `xschem/` | `micromixer.sch`, `micromixer.sym`, `counts.tcl` (unit counts against the parameter file) |
-| `benches/` | xschem testbenches of the micromixer (`tb_sparam.sch`, `tb_conv.sch`, `tb_ip3.sch`, `tb_p1db.sch`, `tb_ip2.sch`, `tb_noise.sch`, `tb_feedthru.sch`, `tb_tails.sch`, `tb_lo.sch`, `tb_lopass.sch`), the single-bin DFT of the IF output `if_dft.spice`, the IF noise density by windows `noise_psd.spice`, the seeded Gaussian sequences of the noise bench `noise_seq.tcl`, the bench-only Marchand balun model `marchand.spice` and its symbol `marchand.sym`, and the crossing corners `crossings.toml` |
+| `benches/` | xschem testbenches of the micromixer (`tb_sparam.sch`, `tb_conv.sch`, `tb_ip3.sch`, `tb_p1db.sch`, `tb_ip2.sch`, `tb_noise.sch`, `tb_ports.sch`, `tb_feedthru.sch`, `tb_tails.sch`, `tb_lo.sch`, `tb_lopass.sch`), the single-bin DFT of the IF output `if_dft.spice`, the IF noise density by windows `noise_psd.spice`, the seeded Gaussian sequences of the noise bench `noise_seq.tcl`, the bench-only Marchand balun model `marchand.spice` and its symbol `marchand.sym`, and the crossing corners `crossings.toml` |
 | `primitives/` | one proc `cesmo::NAME` and one cell per file, its parameter check `cesmo::NAME_check` apart: `guard_ring.tcl`, `pair_common_centroid.tcl`, `pair_interdigitated.tcl`, `mirror.tcl`, `gilbert_quad.tcl`, `res_array.tcl`, `mim_array.tcl`, `diff_route.tcl` |
 | `primitives/lib/` | helpers the primitives share: kit facts, parameter checks, painting, finger rows, straps, the unit array, symmetric orders, the MIM unit |
 | `datasheet/` | `stats.tcl`, the Monte Carlo statistics of the sign-off run (`make stats`) |

@@ -85,6 +85,30 @@ gain*, section 5). The block keeps working at every crossing, so no
 corner was added. The same study on the extracted layout waits for the
 layout.
 
+The ports bench (`benches/tb_ports.sch`), the bench of the binding row
+port_re_min_ohm, was run at the same eight corners on the schematic of
+commit 48c9b60 with `signoff sim build/crossings_mm.toml ports
+--schematic`. It reads the least real part of each port's impedance from
+10 MHz to 30 GHz, at 50 points a decade: LOP in common and differential
+mode with the LO source off, and RF with the quad held static in each of
+its two states. Its LO figures equal the lopass bench's of the table
+above. At RF the least falls at 30 GHz in both states, where the RF
+allowance of 0.23 pF shunts the port, and reads as follows.
+
+| corner | RF, LP on, ohm | RF, LN on, ohm | re_min_ohm (0) |
+|---|---|---|---|
+| typ | 2.955 | 2.955 | 2.955 |
+| ss_3v0_85c | 2.752 | 2.752 | 2.752 |
+| ff_3v6_m40c | 3.240 | 3.240 | 3.240 |
+| ss_m40c_3v0 | 2.898 | 2.898 | 2.898 |
+| ss_m40c_3v6 | 3.059 | 3.059 | 3.059 |
+| ff_85c_3v0 | 2.888 | 2.888 | 2.888 |
+| ss_3v0_85c_rc_low | 2.748 | 2.748 | 2.748 |
+| ff_3v6_m40c_rc_high | 3.120 | 3.120 | 3.120 |
+
+The row holds at every corner and crossing, least 2.748 ohm at
+ss_3v0_85c_rc_low.
+
 The sparam bench had been run at these crossings before, on the schematic
 of commit 1766cf4, with zero junction areas and no RF allowance. It read
 s11_db from -14.27 to -11.67 dB, the worst at ss_3v0_85c.
