@@ -571,11 +571,19 @@ the part that will bring it while that part is not built.
        pair form with split sources and a shared gate for M3 and M2C, with
        its own test cells and rows. The quad's W in a drawable finger
        count. The replicas and single units on forms that exist.
-     - Mirror with split sources: the mirror_test and mirror_large rows
-       and the cut check's SR/SO pairing. Not built yet:
-       ``primitives:spec:pair_cg*`` (the common-gate pair) and
-       ``brief:layout:micromixer`` (group parameters, the quad's finger
-       count, the replicas).
+     - ``make params`` runs ``sizing/drawable.tcl`` on every build, and
+       ``tests/groups.tcl`` holds it: groups_quad_9_fingers (9 fingers a
+       switch refused by gilbert_quad) and groups_quad_8_fingers (8 of
+       8.44 um accepted), groups_drawn_* (the drawn finger count and
+       width, never short and within 1 %), one size just past a
+       primitive's limit in every group (groups_input_pair_odd_runs to
+       groups_tail_route_nets_equal), groups_committed, and the spoiled
+       parameter files groups_file_*. Mirror with split sources: the
+       mirror_test and mirror_large rows and the cut check's SR/SO
+       pairing. Not built yet: ``primitives:spec:pair_cg*`` (the
+       common-gate pair) and ``brief:layout:micromixer`` (the layout drawn
+       from the groups); M1R/M3R, RGP/RGN, RBT/RBB and RT wait in
+       groups_waiting.
    * - LR2
      - The resistor array's buses add 26 % to the block's r. res_large
        (16:2 units, the size of R1, R2, R3 and R2C) read 64.63 ohm against
