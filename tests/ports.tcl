@@ -154,7 +154,7 @@ check positive_tenth {
 
 # Missing and garbled output
 must_fail garbled_log "is not a number" {
-    read_figures [file join $cases garbled.log] $names
+    read_figures [file join $cases garbled.txt] $names
 }
 must_fail missing_log "no simulation log" {
     read_figures [file join $work no_such.log] $names
