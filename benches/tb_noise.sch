@@ -195,7 +195,10 @@ let q_m = @m.xdut.xq3.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xq3.msky130_f
 if q_m < sat_m
   let sat_m[0] = q_m
 end
+* ngspice 45 refuses .noise under KLU, so Sparse is set for each one
+option sparse
 noise v(ifp, ifn) vrf lin 3 0.9e9 1.1e9 1
+option klu
 setplot previous
 let h2 = (onoise_spectrum / inoise_spectrum) * (onoise_spectrum / inoise_spectrum)
 let e_in2 = inoise_spectrum * inoise_spectrum
@@ -225,7 +228,9 @@ let q_m = @m.xdut.xq4.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xq4.msky130_f
 if q_m < sat_m
   let sat_m[0] = q_m
 end
+option sparse
 noise v(ifp, ifn) vrf lin 2 100e6 110e6 1
+option klu
 setplot previous
 let n_bal[0] = onoise_spectrum[0] * onoise_spectrum[0]
 
@@ -233,10 +238,14 @@ let n_bal[0] = onoise_spectrum[0] * onoise_spectrum[0]
 alter vgp dc = vlo - 1.5
 alter vgn dc = vlo - 1.5
 op
+option sparse
 noise v(ifp, ifn) vrf lin 2 100e6 110e6 1
+option klu
 setplot previous
 let n_off[0] = onoise_spectrum[0] * onoise_spectrum[0]
+option sparse
 noise v(ifp, ifn) vrf lin 3 0.9e9 1.1e9 1
+option klu
 setplot previous
 let n3 = onoise_spectrum * onoise_spectrum
 let e_dev2[0] = (d09 - n3[0] / h09 + d11 - n3[2] / h11) / 2

@@ -555,6 +555,25 @@ the part that will bring it while that part is not built.
      - Cases ``res_value_unit_5p73_tt_85c`` and
        ``res_value_unit_5p73_hh_m40c``, listed as misses in
        ``signoff/pending`` with their figures.
+   * - SR11
+     - Every run sets ``.option klu``, as Sparse 1.3 took about three
+       times as long on an extracted R+C netlist, but ngspice 45 refuses a
+       noise analysis under KLU. The resistor network deck
+       ``tests/cases/noise/rnet.spice`` with ``.option klu`` alone stopped
+       at each ``noise`` command with "Error: Noise simulation is not (yet)
+       supported with 'option KLU'." and "noise simulation(s) aborted",
+       exited 1 and printed no density. The noise bench holds four such
+       analyses in its static part.
+     - medium
+     - Each ``noise`` command runs under ``option sparse`` and is followed
+       by ``option klu``, in the noise bench and in the noise test decks,
+       so the operating points, the .ac and the transients stay on KLU.
+     - Cases ``noise_rnet_plain``, ``noise_rnet_injector``,
+       ``noise_rnet_bare`` and ``noise_kit_body_noiseless`` (each .noise
+       against its hand figure or the kit's), and
+       ``noise_bench_rmix_e_dev``, ``noise_bench_rmix_n_off`` and
+       ``noise_bench_rmix_nf`` (the noise bench's static part, in the deck
+       that the tests copy with ``.option klu``).
    * - LR1
      - The layout's groups ask the primitives for forms they refuse. M1
        and M2 have separate sources but the common-centroid pair takes one

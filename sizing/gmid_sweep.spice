@@ -6,6 +6,7 @@
 * The corner's models, temperature and supply come from corner.spice, which
 * sizing/gmid_run.tcl writes into each run folder before ngspice starts.
 .include corner.spice
+.option klu
 
 *------------------------------------------------------------------ device ----
 * One 7.5 um finger at L = 0.5 um, drain at 1.0 V. The body source sets VBS,

@@ -38,6 +38,7 @@ if {[catch {
     set f [open [file join $work read.spice] w]
     puts $f "* read: MIM unit through the benches' capacitance loop"
     puts $f ".include corner.spice"
+    puts $f ".option klu"
     puts $f "Xc1 c1 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30"
     puts $f "Vc1 c1 0 dc 1 ac 0"
     puts $f ".control"

@@ -123,8 +123,8 @@ proc read_figures {log names} {
 }
 
 # The generated bench with its micromixer block replaced by model, and
-# its lines passed through filter if one is given. The supply is set here
-# because signoff sets it on the real runs.
+# its lines passed through filter if one is given. The supply and the
+# solver are set here because signoff sets them on the real runs.
 proc copy_bench {deck model out {filter ""}} {
     if {![file exists $deck]} {error "no generated deck $deck"}
     set kept {}
@@ -150,7 +150,7 @@ proc copy_bench {deck model out {filter ""}} {
     set end [lsearch -regexp -nocase $kept {^\.end\s*$}]
     if {$end < 0} {error "$deck has no .end"}
     set kept [linsert $kept $end ".include $model"]
-    set kept [linsert $kept 1 ".param vdd=3.3"]
+    set kept [linsert $kept 1 ".param vdd=3.3" ".option klu"]
     write_text $out [join $kept \n]
 }
 

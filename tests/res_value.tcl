@@ -96,7 +96,7 @@ proc bench_deck {bench model out {corner tt}} {
         error "$bench defines a subcircuit of its own"
     }
     set lines [linsert $lines 1 ".lib $kit_lib $corner" ".param vdd=3.3" \
-        ".temp 27" ".include $model"]
+        ".temp 27" ".option klu" ".include $model"]
     write_text $out [join $lines \n]
 }
 

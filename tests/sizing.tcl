@@ -143,6 +143,7 @@ proc op_gm {d tab dir} {
     write_text [file join $dir corner.spice] [corner_spice $corner]
     write_text [file join $dir op.spice] [format {* op: sized M1 at its typ bias
 .include corner.spice
+.option klu
 Xm1 g g s 0 sky130_fd_pr__nfet_g5v0d10v5 W=7.5 L=0.5 m=%d
 Vg g 0 %.6f
 Vs s 0 %.6f
@@ -191,7 +192,7 @@ if {$design_ok eq "ok"} {
 # instance of its own, at typ: supply current against the prediction
 proc core_netlist {p} {
     set n "* core: micromixer DC operating point from the parameter file\n"
-    append n ".include corner.spice\n"
+    append n ".include corner.spice\n.option klu\n"
     set fet sky130_fd_pr__nfet_g5v0d10v5
     foreach {name d g s nf wf} {
         M1 X X S1 nf_in wf_n  M2 D2 X S2 nf_in wf_n  M2c TA VB3 S2c nf_in wf_n

@@ -6,6 +6,7 @@
 * driven with 2 V meets an incident wave of 1 V, so S(j,k) = V(j) - 1 at
 * the driven port and V(j) at the others.
 
+.option klu
 .include benches/marchand.spice
 
 *-------------------------------------------------------------- type I ----

@@ -5,6 +5,7 @@
 * Run from the project's root, which the include is relative to. The tones
 * carry phases of 30 and 60 degrees so that both DFT products are non-zero.
 
+.option klu
 .param v_dc   = 0.25
 .param v_if   = 0.1
 .param f_tone = 100e6

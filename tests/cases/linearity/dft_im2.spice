@@ -7,6 +7,7 @@
 * adds nothing to the 10 MHz bin. Over 50 ns it reads 2 v_dc 2/pi =
 * 6.3662 mV for 5 mV, as a false IM2.
 
+.option klu
 .param v_dc   = 5e-3
 .param v_tone = 1e-3
 

@@ -11,6 +11,7 @@
 
 KIT_LIB
 .temp 27
+.option klu
 
 V1  in  0  dc 0 ac 1
 R1  in  out 1e9
@@ -22,7 +23,10 @@ let r_kit = vector(1)
 let n_kit = vector(1)
 op
 let r_kit[0] = v(out) / 1e-6
+* ngspice 45 refuses .noise under KLU, so Sparse is set for it alone
+option sparse
 noise v(out) V1 lin 2 100e6 110e6 1
+option klu
 setplot previous
 let n_kit[0] = onoise_spectrum[0] * onoise_spectrum[0]
 setplot const

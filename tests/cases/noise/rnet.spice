@@ -9,6 +9,7 @@
 * bench's body injector: a grounded resistor of R2 driving a
 * transconductance of 1 / R2 across it. Both copies must read the same.
 
+.option klu
 .param r1 = 1k
 .param r2 = 3k
 
@@ -33,15 +34,23 @@ B2c outc 0    i = v(outc) / {r2}
 let n_plain = vector(1)
 let n_inj = vector(1)
 let n_bare = vector(1)
+
+* ngspice 45 refuses .noise under KLU, so Sparse is set for each one
+option sparse
 noise v(out) V1 lin 2 100e6 110e6 1
+option klu
 setplot previous
 let n_plain[0] = onoise_spectrum[0] * onoise_spectrum[0]
 setplot const
+option sparse
 noise v(outb) V1b lin 2 100e6 110e6 1
+option klu
 setplot previous
 let n_inj[0] = onoise_spectrum[0] * onoise_spectrum[0]
 setplot const
+option sparse
 noise v(outc) V1c lin 2 100e6 110e6 1
+option klu
 setplot previous
 let n_bare[0] = onoise_spectrum[0] * onoise_spectrum[0]
 setplot const

@@ -10,6 +10,7 @@
 * and nt = 50 ps, less 0.0014 dB at 100 MHz. The record is the noise
 * bench's: 64 windows of 10 ns after 20 ns.
 
+.option klu
 .param na = 1e-3
 .include SEQ
 Bn ifp 0 v = {na} * v(ue)

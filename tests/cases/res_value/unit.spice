@@ -8,6 +8,7 @@
 
 KIT_LIB
 .temp TEMP
+.option klu
 
 XR r0 0 0 DEVICE l=LENGTH
 Vr r0 0 1e-3

@@ -4,8 +4,8 @@ The conversion bench drives the micromixer's RF pin with a single tone and
 its LO pins through the Type I balun model, and reads the IF output by
 single-bin DFT. This report gives the bench, the checks of its method, the
 gain, supply current and isolation at the corners and crossings before and
-after the design was re-centred, and the attempts made at the S11 goal of
-the re-centring. The runs were made on 2026-12-23 with ngspice 45 and
+after the design was re-centred, the attempts made at the S11 goal of
+the re-centring, and the bench's figures under the KLU solver. The runs were made on 2026-12-23 with ngspice 45 and
 sky130A under `/opt/pdk`. A run without a commit named is on commit
 3776b35, which re-centred the design. The feedthrough mend that followed
 moved these figures slightly (report *LO feedthrough and IIP2*,
@@ -172,3 +172,59 @@ architecture is kept. Attempts 1a, 2 and 3 were scratch runs outside the
 repository. Attempt 3's netlist was the committed schematic's with the
 constant-gm cell added by hand, and its tail current was set near 2 mA by
 the source resistor's length.
+
+## 6. Simulator
+
+Every run of the project factors its circuit matrix with KLU. signoff's
+`[spice]` options set `klu` for the micromixer and the primitives, and
+each plain deck, and each deck that a test writes, carries `.option klu`.
+ngspice 45 otherwise factors with Sparse 1.3, which on an extracted R+C
+netlist took about three times as long for the same figures. KLU refuses
+a noise analysis, so the noise bench and the noise test decks set Sparse
+for each `noise` command alone (design review, SR11).
+
+The conv bench on the schematic (`signoff sim signoff/micromixer.toml conv
+--schematic`) and the mirror bench on the extracted mirror_test (`signoff
+sim signoff/primitives.toml mirror`) were each run three times on commit
+41faeee, with Sparse, and three times on the commit that adds this
+section (parent 41faeee), with KLU, on 2026-12-24 and held to three cores
+by `taskset -c 2-4`. Every figure printed read the same to all six digits
+in all six runs of each bench, as the table below gives.
+
+| bench | corner | figures with Sparse and with KLU |
+|---|---|---|
+| conv | typ | gain_db 11.0216, idd_ma 4.34781, rf_if_iso_db 63.7172, settle_ua 4.26036 |
+| conv | ss_3v0_85c | gain_db 10.4049, idd_ma 2.85636, rf_if_iso_db 56.4434, settle_ua 5.42051 |
+| conv | ff_3v6_m40c | gain_db 10.9466, idd_ma 6.49499, rf_if_iso_db 74.9425, settle_ua 3.68776 |
+| mirror | typ | vg 1.26629, iout_ma 2.00131, ratio_err_pct 0.0655213 |
+| mirror | ss_3v0_85c | vg 1.33282, iout_ma 2.00115, ratio_err_pct 0.0572632 |
+| mirror | ff_3v6_m40c | vg 1.20404, iout_ma 2.00154, ratio_err_pct 0.0769677 |
+
+The run times are given below, as the wall time of the command and the
+time of each corner's ngspice run, one corner a core, over the three
+runs of each solver.
+
+| bench | solver | command (s) | typ (s) | ss_3v0_85c (s) | ff_3v6_m40c (s) |
+|---|---|---|---|---|---|
+| conv | Sparse | 18.1, 20.8, 19.0 | 17.4, 14.3, 15.4 | 14.1, 20.0, 18.1 | 16.7, 14.4, 14.6 |
+| conv | KLU | 17.9, 22.1, 16.3 | 17.2, 16.4, 14.2 | 14.6, 19.0, 13.9 | 15.0, 21.2, 15.6 |
+| mirror | Sparse | 2.9, 3.9, 2.7 | 0.25, 0.36, 0.26 | 0.25, 0.40, 0.38 | 0.34, 0.40, 0.25 |
+| mirror | KLU | 3.5, 2.9, 3.1 | 0.43, 0.36, 0.39 | 0.52, 0.32, 0.40 | 0.27, 0.27, 0.30 |
+
+Neither bench runs faster with KLU. The times spread widely from run to
+run on the shared cores (14.2 to 21.2 s for one conv corner), and the two
+solvers fall within that spread. The conv deck runs the schematic, whose
+matrix is small beside the cost of evaluating its devices, and the mirror
+run, with 620 resistors and 80 capacitors of extracted wiring, lasts about
+0.3 s a corner, most of it in reading the models.
+
+The noise bench at typ (`signoff sim signoff/micromixer.toml noise
+--schematic --corner typ`), with its four noise analyses on Sparse and the
+rest on KLU, printed the same figures as on commit 41faeee: nf_dsb_db
+10.399 dB, e_dev_nv 1.8406, n_off_nv 3.4863 and psd_nv 5.8651. It ran in
+363 s against 327 s, each beside other runs on the same cores. `make
+compare` printed the same figures with both solvers, and `sizing/gmid.tab`
+moved in its sixth digit on 120 of its 2368 lines, by at most 1.3e-5 of
+the value (the drain current of nfet_g5v0d10v5 at VGS = 0.30 V and
+VSB = 0.5 V at ff_3v6_m40c). The table was regenerated with KLU, and the
+parameter files that the sizing writes from it did not change.

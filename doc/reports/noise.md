@@ -37,6 +37,10 @@ review SR7), so the bench gives each of the block's fifteen resistor
 groups its body's noise: a grounded resistor of the body's value drives a
 transconductance of its inverse across the group.
 
+The project's runs solve with KLU, which ngspice 45 refuses for a noise
+analysis, so the bench sets Sparse for each .noise alone and KLU again
+after it (design review SR11).
+
 Transient part. The gates are released and the LO drives the quad. The
 source EMF carries noise of density 4kT0 50 (T0 = 290 K) plus e_dev2, and a
 current between IFP and IFN carries n_off over the IF's differential
