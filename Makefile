@@ -10,7 +10,7 @@ TCLSH := tclsh
 
 PRIM_CELLS := pair_cc_min pair_cc_test pair_cc_large pair_cc_e2 \
               pair_id_min pair_id_test pair_id_large \
-              mirror_min mirror_test mirror_large \
+              mirror_min mirror_test mirror_large mirror_block \
               quad_min quad_test quad_large quad_e2 \
               mim_min mim_test mim_large \
               res_min res_test res_large \
@@ -25,7 +25,7 @@ PRIM_CHECK := sizing/drawable.tcl $(wildcard primitives/*.tcl primitives/lib/*.t
 
 # cells drawn common-centroid, which the centroid check holds
 CC_CELLS   := pair_cc_min pair_cc_test pair_cc_large pair_cc_e2 \
-              mirror_min mirror_test mirror_large \
+              mirror_min mirror_test mirror_large mirror_block \
               quad_min quad_test quad_large quad_e2
 
 ROUTE_CELLS := route_min route_test route_large
@@ -33,7 +33,7 @@ ROUTE_CELLS := route_min route_test route_large
 # unit-array cells, whose matched nets the cut check holds
 CUT_CELLS  := pair_cc_min pair_cc_test pair_cc_large pair_cc_e2 \
               pair_id_min pair_id_test pair_id_large \
-              mirror_min mirror_test mirror_large \
+              mirror_min mirror_test mirror_large mirror_block \
               quad_min quad_test quad_large quad_e2
 
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

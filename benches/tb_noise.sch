@@ -6,17 +6,30 @@ S {}
 E {}
 T {tb_noise: DSB noise figure by .noise and transient noise} 0 -400 0 0 0.4 0.4 {}
 C {micromixer.sym} 400 0 0 0 {name=xdut}
-C {devices/capa.sym} 250 -100 0 0 {name=Cplate value=0.18p m=1}
+C {devices/capa.sym} 250 -100 0 0 {name=Cplate value="\{0.18e-12 * wiring\}" m=1}
 C {devices/lab_pin.sym} 250 -130 0 0 {name=l90 lab=rf}
 C {devices/gnd.sym} 250 -70 0 0 {name=l91 lab=GND}
-C {devices/capa.sym} 300 -160 0 0 {name=Croute value=0.05p m=1}
+C {devices/capa.sym} 300 -160 0 0 {name=Croute value="\{0.05e-12 * wiring\}" m=1}
 C {devices/lab_pin.sym} 300 -190 0 0 {name=l92 lab=rf}
 C {devices/gnd.sym} 300 -130 0 0 {name=l93 lab=GND}
-C {devices/code_shown.sym} 0 -300 0 0 {name=layout only_toplevel=false value="
-* Bench allowance for the layout, not part of the block: the DC block's
-* metal3 bottom plate on RF (about 0.12 pF of area, 0.18 pF with edges)
-* and 0.05 pF of routing from the RF pad.
-"}
+C {devices/code_shown.sym} 0 -300 0 0 {name=layout only_toplevel=false value="tcleval(
+* Bench allowance for the layout, not part of the block. At RF, the DC
+* block's metal3 bottom plate (about 0.12 pF of area, 0.18 pF with edges)
+* and 0.05 pF of routing from the RF pad. At X, the input pair's gate
+* wiring by the net it faces, from the sizing's parameter file.
+*
+* Each is counted once. The extracted block has its own wiring, so the
+* bench's control first runs benches/wiring.sh, which sets wiring to 0
+* when the block's netlist in the run's folder is headed as extracted,
+* and the circuit is reset; the bench prints wiring. signoff sets no
+* parameter of its own for an extracted run, and the corners, locked
+* with the specification, apply to both netlists.
+.param wiring = 1
+Cxg  xdut.x 0       \{$c_x_gnd * wiring\}
+Cxs1 xdut.x xdut.s1 \{$c_x_s1 * wiring\}
+Cxs2 xdut.x xdut.s2 \{$c_x_s2 * wiring\}
+Cxd2 xdut.x xdut.d2 \{$c_x_d2 * wiring\}
+)"}
 C {devices/lab_pin.sym} 300 -40 0 0 {name=l1 lab=rf}
 C {devices/lab_pin.sym} 300 20 0 0 {name=l2 lab=lop}
 C {devices/lab_pin.sym} 300 40 0 0 {name=l3 lab=lon}
@@ -55,13 +68,13 @@ C {devices/gnd.sym} 650 130 0 0 {name=l24 lab=GND}
 C {devices/code.sym} 0 500 0 0 {name=dft only_toplevel=false value="tcleval(.include [abs_sym_path if_dft.spice])"}
 C {devices/code_shown.sym} 900 -300 0 0 {name=bodies only_toplevel=false value="tcleval(
 * The kit models the xhigh_po body as a voltage-dependent resistor, which
-* ngspice simulates without thermal noise, so every resistor group of the
+* ngspice simulates without thermal noise, so every xhigh_po group of the
 * block is given its body's noise here for .noise: a grounded resistor of
 * the body's value drives a transconductance of its inverse across the
 * group. The body is rs (l - 0.0592) / (w - 0.056) / n, at the corner's rs.
+* The high_po groups (r and its replicas) are linear resistors in the kit
+* and carry their own noise, so they have no injector.
 .param rb_rlp = \{sw_sky130_fd_pr__res_xhigh_po_rs * [expr ($rl_l - 0.0592) / ($rl_w - 0.056) / $rl_n]\}
-.param rb_r = \{sw_sky130_fd_pr__res_xhigh_po_rs * [expr ($r_l - 0.0592) / ($r_w - 0.056) / $r_n]\}
-.param rb_rrep = \{sw_sky130_fd_pr__res_xhigh_po_rs * [expr ($rrep_l - 0.0592) / ($rrep_w - 0.056) / $rrep_n]\}
 .param rb_rbt = \{sw_sky130_fd_pr__res_xhigh_po_rs * [expr ($rbt_l - 0.0592) / ($rbt_w - 0.056) / $rbt_n]\}
 .param rb_rbb = \{sw_sky130_fd_pr__res_xhigh_po_rs * [expr ($rbb_l - 0.0592) / ($rbb_w - 0.056) / $rbb_n]\}
 .param rb_rg = \{sw_sky130_fd_pr__res_xhigh_po_rs * [expr ($rg_l - 0.0592) / ($rg_w - 0.056) / $rg_n]\}
@@ -71,18 +84,6 @@ Rz_rlp z_rlp 0 \{rb_rlp\}
 Gz_rlp ifp vdd z_rlp 0 \{1 / rb_rlp\}
 Rz_rln z_rln 0 \{rb_rlp\}
 Gz_rln ifn vdd z_rln 0 \{1 / rb_rlp\}
-Rz_r1 z_r1 0 \{rb_r\}
-Gz_r1 xdut.s1 0 z_r1 0 \{1 / rb_r\}
-Rz_r2 z_r2 0 \{rb_r\}
-Gz_r2 xdut.s2 0 z_r2 0 \{1 / rb_r\}
-Rz_r3 z_r3 0 \{rb_r\}
-Gz_r3 xdut.x xdut.s3 z_r3 0 \{1 / rb_r\}
-Rz_r2c z_r2c 0 \{rb_r\}
-Gz_r2c xdut.d2 xdut.s2c z_r2c 0 \{1 / rb_r\}
-Rz_rr1 z_rr1 0 \{rb_rrep\}
-Gz_rr1 xdut.s1r 0 z_rr1 0 \{1 / rb_rrep\}
-Rz_rr3 z_rr3 0 \{rb_rrep\}
-Gz_rr3 xdut.xr xdut.s3r z_rr3 0 \{1 / rb_rrep\}
 Rz_rbt z_rbt 0 \{rb_rbt\}
 Gz_rbt xdut.vlo vdd z_rbt 0 \{1 / rb_rbt\}
 Rz_rbb z_rbb 0 \{rb_rbb\}
@@ -148,6 +149,11 @@ C {devices/code_shown.sym} 0 600 0 0 {name=bench only_toplevel=false value="
 .param a_tone = 0
 .param f_tone = 1.1e9
 .param r_force = 1
+* The forced states' operating point at ff_3v6_m40c once converged to VLO
+* at -5.7e15 V, a solution of the kit's xhigh_po voltage coefficient,
+* whose body current levels off at large voltages. Newton starts VLO and
+* VB3 near their bias, so that it finds the real one.
+.nodeset v(xdut.vlo) = \{0.86 * vdd\} v(xdut.vb3) = \{0.7 * vdd\}
 Vgp gp 0 0
 Vgn gn 0 0
 Rgp gp xdut.lo_gp \{r_force\}
@@ -156,6 +162,12 @@ Bn s2 s1 v = \{na\} * v(ue)
 Bif ifp ifn i = \{nb\} * v(ui)
 Iz ifp ifn dc 0 ac 0
 .control
+* allowance switch
+shell sh $ROOT/benches/wiring.sh
+source wiring.ctl
+reset
+echo wiring = $&wiring
+
 let kt0 = 1.380649e-23 * 290
 let es2 = 4 * kt0 * 50
 let t_step = seq_step

@@ -6,17 +6,30 @@ S {}
 E {}
 T {tb_p1db: input 1 dB compression point} 0 -400 0 0 0.4 0.4 {}
 C {micromixer.sym} 400 0 0 0 {name=xdut}
-C {devices/capa.sym} 250 -100 0 0 {name=Cplate value=0.18p m=1}
+C {devices/capa.sym} 250 -100 0 0 {name=Cplate value="\{0.18e-12 * wiring\}" m=1}
 C {devices/lab_pin.sym} 250 -130 0 0 {name=l90 lab=rf}
 C {devices/gnd.sym} 250 -70 0 0 {name=l91 lab=GND}
-C {devices/capa.sym} 300 -160 0 0 {name=Croute value=0.05p m=1}
+C {devices/capa.sym} 300 -160 0 0 {name=Croute value="\{0.05e-12 * wiring\}" m=1}
 C {devices/lab_pin.sym} 300 -190 0 0 {name=l92 lab=rf}
 C {devices/gnd.sym} 300 -130 0 0 {name=l93 lab=GND}
-C {devices/code_shown.sym} 0 -300 0 0 {name=layout only_toplevel=false value="
-* Bench allowance for the layout, not part of the block: the DC block's
-* metal3 bottom plate on RF (about 0.12 pF of area, 0.18 pF with edges)
-* and 0.05 pF of routing from the RF pad.
-"}
+C {devices/code_shown.sym} 0 -300 0 0 {name=layout only_toplevel=false value="tcleval(
+* Bench allowance for the layout, not part of the block. At RF, the DC
+* block's metal3 bottom plate (about 0.12 pF of area, 0.18 pF with edges)
+* and 0.05 pF of routing from the RF pad. At X, the input pair's gate
+* wiring by the net it faces, from the sizing's parameter file.
+*
+* Each is counted once. The extracted block has its own wiring, so the
+* bench's control first runs benches/wiring.sh, which sets wiring to 0
+* when the block's netlist in the run's folder is headed as extracted,
+* and the circuit is reset; the bench prints wiring. signoff sets no
+* parameter of its own for an extracted run, and the corners, locked
+* with the specification, apply to both netlists.
+.param wiring = 1
+Cxg  xdut.x 0       \{$c_x_gnd * wiring\}
+Cxs1 xdut.x xdut.s1 \{$c_x_s1 * wiring\}
+Cxs2 xdut.x xdut.s2 \{$c_x_s2 * wiring\}
+Cxd2 xdut.x xdut.d2 \{$c_x_d2 * wiring\}
+)"}
 C {devices/lab_pin.sym} 300 -40 0 0 {name=l1 lab=rf}
 C {devices/lab_pin.sym} 300 20 0 0 {name=l2 lab=lop}
 C {devices/lab_pin.sym} 300 40 0 0 {name=l3 lab=lon}
@@ -63,6 +76,12 @@ C {devices/code_shown.sym} 0 600 0 0 {name=bench only_toplevel=false value="
 * drop of 1 dB prints no figure, so its run fails.
 .param a_tone = 0.02
 .control
+* allowance switch
+shell sh $ROOT/benches/wiring.sh
+source wiring.ctl
+reset
+echo wiring = $&wiring
+
 let t_settle = 20e-9
 let t_win = 10e-9
 let t_step = 10e-12

@@ -16,7 +16,8 @@ namespace eval rings {
     variable nwell   {nwell}
     variable ntap    {nsubdiff nsubdiffcont mvnsubdiff mvnsubdiffcont}
     variable fets    {nmos mvnmos nnmos mvnnmos pmos mvpmos}
-    variable res     {xpolyres uhrpoly xhrpoly}
+    variable xhigh   {xpolyres uhrpoly}
+    variable high    {ppolyres xhrpoly}
     variable mim     {mimcap mimcap2}
     variable ptapcut {psubdiffcont mvpsubdiffcont}
     variable ntapcut {nsubdiffcont mvnsubdiffcont}
@@ -150,19 +151,21 @@ proc rings::closure {unit layers} {
     variable nwell
     variable ntap
     variable fets
-    variable res
+    variable xhigh
+    variable high
     variable mim
     set tap [merge [rects $layers $ptap]]
     set nw  [merge [rects $layers $nwell]]
     set dnw [merge [rects $layers dnwell]]
     set nt  [merge [rects $layers $ntap]]
     set parts {}
-    foreach {kind names} [list transistor $fets "xhigh_po body" $res "MIM capacitor" $mim] {
+    foreach {kind names} [list transistor $fets "xhigh_po body" $xhigh \
+            "high_po body" $high "MIM capacitor" $mim] {
         foreach r [merge [rects $layers $names]] {lappend parts [list $kind $r]}
     }
     if {![llength $parts] && ![llength $dnw]} {
-        return [list 0 [list "no transistor, xhigh_po body, MIM capacitor or\
-            deep n-well to hold"]]
+        return [list 0 [list "no transistor, poly resistor body, MIM capacitor\
+            or deep n-well to hold"]]
     }
     lassign [grid [concat $tap $nw $dnw $nt [lmap p $parts {lindex $p 1}]]] xs ys
     set nx [expr {[llength $xs] - 1}]

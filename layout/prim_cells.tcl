@@ -14,7 +14,8 @@ if {[catch {
 # The test sizes are the micromixer's: pair_cc_test is an input device,
 # W = 120 um a half (7.5 um fingers x 2 x 4 units x 2 rows) at L = 0.5 um.
 # The large sizes are the largest the micromixer draws: 48 fingers of
-# 7.5 um for the RF devices.
+# 7.5 um for the RF devices. mirror_block is the block's input_pair group,
+# M1 and M2, as the sizing writes it.
 set prim_cells {
     pair_cc_min    {pair   {w 0.42 l 0.5 nf 2 units 2 rows 1}}
     pair_cc_test   {pair   {w 7.5 l 0.5 nf 2 units 4 rows 2}}
@@ -26,6 +27,7 @@ set prim_cells {
     mirror_min     {mirror {w 0.42 l 0.5 nf 2 units 1 ratio 2}}
     mirror_test    {mirror {w 7.5 l 0.5 nf 2 units 4 ratio 1 split 1 run 2}}
     mirror_large   {mirror {w 7.5 l 0.5 nf 2 units 24 ratio 1 split 1 run 4}}
+    mirror_block   {mirror {w 7.5 l 0.5 nf 2 units 8 ratio 1 split 1 run 4 gate_ends 2}}
     quad_min       {quad   {w 0.42 l 0.5 nf 2 units 1 rows 2}}
     quad_test      {quad   {w 7.5 l 0.5 nf 2 units 2 rows 2}}
     quad_large     {quad   {w 7.5 l 0.5 nf 2 units 6 rows 2}}
@@ -35,7 +37,7 @@ set prim_cells {
     mim_large      {mim    {w 30 units_a 12 cols 4}}
     res_min        {res    {device sky130_fd_pr__res_xhigh_po_0p35 l 0.51 units_a 1 units_b 2}}
     res_test       {res    {device sky130_fd_pr__res_xhigh_po_1p41 l 4 units_a 4 units_b 2}}
-    res_large      {res    {device sky130_fd_pr__res_xhigh_po_5p73 l 2.26 units_a 16 units_b 2 rows 2 bus_w 4}}
+    res_large      {res    {device sky130_fd_pr__res_high_po_5p73 l 2.63 units_a 16 units_b 2 rows 2 bus_w 4}}
     route_min      {route  {path {0 0 10 0}}}
     route_test     {route  {path {0 0 40 0 40 20 0 20}}}
     route_large    {route  {path {0 0 150 0 150 40 0 40}}}

@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# res_array.tcl  Matched xhigh_po resistors in common-centroid rows
+# res_array.tcl  Matched poly resistors in common-centroid rows
 #------------------------------------------------------------------------------
 # The units of a resistor are in parallel. Rows alternate in direction, so
 # that two rows share the channel of buses between them, and every channel
@@ -14,7 +14,7 @@ namespace eval cesmo {
     proc res_array_check {params} {
         set me cesmo::res_array
         set p [cesmo::lib::params $me $params {
-            {device {device res_xhigh} sky130_fd_pr__res_xhigh_po_1p41}
+            {device {device res_xhigh res_high} sky130_fd_pr__res_xhigh_po_1p41}
             {l {um 0.51}}
             {units_a {int 1 64} 2}
             {units_b {int 1 64} 1}
@@ -45,7 +45,9 @@ namespace eval cesmo {
         set nets [list $a1 $a2 $b1 $b2]
         set w [expr {[string map {p .} [lindex [split $device _] end]] + 0.0}]
         dict set p w $w
-        set name "res_[lindex [split $device _] end]_l[cesmo::lib::name_um $l]"
+        set class [dict get [cesmo::kit::device_info $me $device] class]
+        dict set p body_layer [dict get {res_xhigh xpolyres res_high ppolyres} $class]
+        set name "[string map {sky130_fd_pr__ {}} $device]_l[cesmo::lib::name_um $l]"
         append name "_a${units_a}_b${units_b}_b[cesmo::lib::name_um $bus_w]"
         if {$rows > 1} {append name _r$rows}
         if {$nets ne {A1 A2 B1 B2}} {append name _[join $nets _]}
@@ -87,9 +89,9 @@ namespace eval cesmo {
     proc res_array_draw {p} {
         dict with p {}
         set R cesmo::kit::rule
-        # Magic reads L as the body and 0.08 um of each head, as the kit's
-        # generator draws it. The body must be 0.35 um long at least, so L
-        # starts at 0.51 um.
+        # Magic reads L as the body and 0.08 um of each head, for high_po
+        # and xhigh_po alike, as the kit's generator draws both. The body
+        # must be 0.35 um long at least, so L starts at 0.51 um.
         set body [expr {$l - 0.16}]
         set head 2.16
         set gap 2.0
@@ -142,7 +144,7 @@ namespace eval cesmo {
                 set x1 [expr {$x0 + $w}]
                 set xc [expr {($x0 + $x1) / 2.0}]
                 incr i
-                cesmo::lib::rect xpolyres $x0 [expr {$y0 + $head}] \
+                cesmo::lib::rect $body_layer $x0 [expr {$y0 + $head}] \
                     $x1 [expr {$y1 - $head}]
                 res_head $x0 $x1 $y0 [expr {$y0 + $head}]
                 res_head $x0 $x1 [expr {$y1 - $head}] $y1

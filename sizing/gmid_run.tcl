@@ -15,6 +15,9 @@ set res_units {
     r3 1.41 1   r4 1.41 11
     r5 0.69 1   r6 0.69 11
 }
+set hpo_units {
+    r7 5.73 1   r8 5.73 11
+}
 
 proc die {msg} {
     puts stderr "gmid_run: $msg"
@@ -149,7 +152,7 @@ proc kit_param {param} {
 
 #------------------------------------------------------------------ main ----
 proc main {argv} {
-    global root limits vsb_list vgs_list res_units env
+    global root limits vsb_list vgs_list res_units hpo_units env
     if {[llength $argv] < 1 || [llength $argv] > 2} {
         die "usage: tclsh sizing/gmid_run.tcl TABLE \[RUNDIR\]"
     }
@@ -162,6 +165,7 @@ proc main {argv} {
     lappend out "# nfet_g5v0d10v5, one finger W = 7.5 um, L = 0.5 um, VDS = 1.0 V, values per um of width"
     lappend out "# corner NAME PROCESS VDD TEMP RES CAP"
     lappend out "# res CORNER W L OHM        xhigh_po unit at 0.1 V"
+    lappend out "# hpo CORNER W L OHM        high_po unit at 0.1 V"
     lappend out "# mim CORNER W L FARAD      cap_mim_m3_1 unit at 100 MHz"
     lappend out "# match NAME VALUE          kit mismatch constant (um for devices, relative um for resistors)"
     lappend out "# nfet CORNER VSB VGS ID_UA GM_ID GM_US GMB_US GDS_US CGG_FF CSS_FF"
@@ -169,6 +173,7 @@ proc main {argv} {
     foreach {name param} {
         nfet_vth0 sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5
         xhigh_po  sw_mm_sky130_fd_pr__res_xhigh_po
+        high_po   sw_mm_sky130_fd_pr__res_high_po
         po_head   sw_mm_sky130_fd_pr__res_generic_po_head
     } {
         lappend out [format "match %s %s" $name [kit_param $param]]
@@ -182,9 +187,12 @@ proc main {argv} {
         lappend out [format "corner %s %s %s %s %s %s" $name [dict get $c process] \
             [dict get $c vdd] [dict get $c temp] $r $k]
 
-        set vals [read_values $text $name {r1 r2 r3 r4 r5 r6 c1 c2}]
+        set vals [read_values $text $name {r1 r2 r3 r4 r5 r6 r7 r8 c1 c2}]
         foreach {key w l} $res_units {
             lappend out [format "res %s %s %s %.6g" $name $w $l [dict get $vals $key]]
+        }
+        foreach {key w l} $hpo_units {
+            lappend out [format "hpo %s %s %s %.6g" $name $w $l [dict get $vals $key]]
         }
         lappend out [format "mim %s 30 30 %.6g" $name [dict get $vals c1]]
         lappend out [format "mim %s 10 10 %.6g" $name [dict get $vals c2]]

@@ -1,4 +1,4 @@
-* gmid_sweep: thick-oxide nMOS and xhigh_po data for the micromixer sizing
+* gmid_sweep: thick-oxide nMOS and poly resistor data for the micromixer sizing
 *------------------------------------------------------------------------------
 * gmid_sweep.spice  gm/Id sweep of nfet_g5v0d10v5 at one corner
 *------------------------------------------------------------------------------
@@ -18,19 +18,24 @@ Vg g 0 0
 Vb b 0 0
 
 *--------------------------------------------------------------- resistors ----
-* Two lengths a width give the end and body parts of each xhigh_po unit.
+* Two lengths a width give the end and body parts of each xhigh_po unit,
+* and of the high_po unit of the source resistors.
 Xr1 r1 0 0 sky130_fd_pr__res_xhigh_po_5p73 l=1
 Xr2 r2 0 0 sky130_fd_pr__res_xhigh_po_5p73 l=11
 Xr3 r3 0 0 sky130_fd_pr__res_xhigh_po_1p41 l=1
 Xr4 r4 0 0 sky130_fd_pr__res_xhigh_po_1p41 l=11
 Xr5 r5 0 0 sky130_fd_pr__res_xhigh_po_0p69 l=1
 Xr6 r6 0 0 sky130_fd_pr__res_xhigh_po_0p69 l=11
+Xr7 r7 0 0 sky130_fd_pr__res_high_po_5p73 l=1
+Xr8 r8 0 0 sky130_fd_pr__res_high_po_5p73 l=11
 Vr1 r1 0 0.1
 Vr2 r2 0 0.1
 Vr3 r3 0 0.1
 Vr4 r4 0 0.1
 Vr5 r5 0 0.1
 Vr6 r6 0 0.1
+Vr7 r7 0 0.1
+Vr8 r8 0 0.1
 
 *--------------------------------------------------------------------- mim ----
 * the large unit of the DC-block and bypass capacitors, and the small unit
@@ -46,7 +51,7 @@ option numdgt=7
 
 * resistors at 0.1 V
 op
-foreach n 1 2 3 4 5 6
+foreach n 1 2 3 4 5 6 7 8
   let r = 0.1 / (-i(vr$n))
   echo "r$n = $&r"
 end

@@ -7,13 +7,13 @@ namespace eval sizing {
     variable lib [file join [file dirname [file normalize [info script]]] lib]
     variable pi 3.141592653589793
     variable required {
-        rs_ohm f_rf_hz f_lo_hz f_if_hz band_hz c_if_f p_lo_dbm
+        rs_ohm zin_re_ohm f_rf_hz f_lo_hz f_if_hz band_hz c_if_f p_lo_dbm
         z_lo_ohm gain_db gain_margin_db idd_max_ma idd_margin lo_if_db_max s11_db_max
         vdd_v i_tail_a gmid_in replica_k steer_on steer_margin cc_ratio
         lo_swing_margin
         cb3_ratio cb_lo_units dc_block_frac sat_margin_v sigma_k rg_ohm
         rlo_ohm mim_side_um finger_w_um l_um res_r res_rl res_rb res_rg res_rlo
-        res_lmax_um c_rf_allow_f gain_cal_db cg_cal
+        res_lmax_um c_rf_allow_f c_x_allow_f c_x_allow_nf gain_cal_db cg_cal
         ya_cal k_2lo res_rt ct_units return_ohm k_30 cif_units cif_side_um
     }
 }
@@ -54,11 +54,21 @@ proc sizing::read_targets {path} {
                     error "targets: '$name' needs a number '$k'"
                 }
             }
+            if {[catch {res_kind_key [res_kind [dict get $t $name]]} err]} {
+                error "targets: '$name': $err"
+            }
         } elseif {$name in {band_hz ya_cal}} {
             set b [dict get $t $name]
             if {[llength $b] != 2 || ![string is double -strict [lindex $b 0]]
                 || ![string is double -strict [lindex $b 1]]} {
                 error "targets: '$name' must be two numbers"
+            }
+        } elseif {$name eq "c_x_allow_f"} {
+            foreach k {gnd s1 s2 d2} {
+                if {[catch {dict get [dict get $t $name] $k} v]
+                    || ![string is double -strict $v]} {
+                    error "targets: '$name' needs a number '$k'"
+                }
             }
         } elseif {![string is double -strict [dict get $t $name]]} {
             error "targets: '$name' = '[dict get $t $name]' is not a number"
@@ -277,13 +287,22 @@ proc sizing::widest_needed {t tab dname alpha vg most} {
 # Input impedance at the RF pin, with the layout's allowance at RF
 proc sizing::rf_pin {t d sol f} {
     variable pi
-    set rf [rf_stage $d $sol $f]
+    set rf [rf_stage $t $d $sol $f]
     set ysh [list 0.0 [expr {2 * $pi * $f * [dict get $t c_rf_allow_f]}]]
     dict set rf zpin [cx::inv [cx::add [cx::inv [dict get $rf zin]] $ysh]]
     return $rf
 }
 
-proc sizing::rf_stage {d sol f} {
+# The layout's allowance at X, scaled with the input fingers. S1 and S2
+# follow X by r/z1 and D2 swings against it by z3/z1.
+proc sizing::x_allow {t d} {
+    set k [expr {double([dict get $d nf_in]) / [dict get $t c_x_allow_nf]}]
+    set out {}
+    dict for {net c} [dict get $t c_x_allow_f] {dict set out $net [expr {$k * $c}]}
+    return $out
+}
+
+proc sizing::rf_stage {t d sol f} {
     variable pi
     set w [expr {2 * $pi * $f}]
     set m1 [dict get $sol m1]
@@ -296,6 +315,12 @@ proc sizing::rf_stage {d sol f} {
                  [expr {$w * [dict get $m3 css]}]]
     set z3 [cx::add [cx::inv $g3] [list $r 0.0]]
     set yx [list 0.0 [expr {$w * 2 * [dict get $m1 cgg]}]]
+    set cx [x_allow $t $d]
+    set follow [expr {1.0 - $r / [lindex $z1 0]}]
+    set cg [expr {[dict get $cx gnd] + $follow * ([dict get $cx s1] + [dict get $cx s2])}]
+    set yx [cx::add $yx [list 0.0 [expr {$w * $cg}]]]
+    set swing [cx::add {1.0 0.0} [cx::div $z3 $z1]]
+    set yx [cx::add $yx [cx::mul [list 0.0 [expr {$w * [dict get $cx d2]}]] $swing]]
     set ysig [cx::add [cx::inv $z1] [cx::inv $z3]]
     set zx [cx::inv [cx::add $ysig $yx]]
     set zdc [list 0.0 [expr {-1.0 / ($w * [dict get $d c_dc])}]]
@@ -426,7 +451,7 @@ proc sizing::size_at {t tab vg_pk} {
         set a [expr {1.0 / [dict get $m1 gm]}]
         set c1 [expr {1 + [dict get $m1 gmb] / [dict get $m1 gm]}]
         set b [expr {1.0 / ([dict get $m3 gm] + [dict get $m3 gmb])}]
-        set rn [match_r $a $b $c1 $rs]
+        set rn [match_r $a $b $c1 [dict get $t zin_re_ohm]]
         if {abs($rn - $r) < 1e-6} break
         set r $rn
     }
@@ -436,7 +461,7 @@ proc sizing::size_at {t tab vg_pk} {
     set gr [res_geometry $tab $r [dict get $t res_r] $lmax]
     set n [dict get $gr n]
     set n [expr {int(ceil($n / double($k))) * $k}]
-    lassign [res_line $tab typ [dict get $gr w]] ra rb_
+    lassign [res_line $tab typ [dict get $gr w] [res_kind $gr]] ra rb_
     dict set gr n $n
     dict set gr l [expr {round(($r * $n / [dict get $gr s] - $ra) / $rb_ * 100) / 100.0}]
     dict set d res_r $gr
@@ -567,6 +592,8 @@ proc sizing::size_at {t tab vg_pk} {
     dict set d nc_b3 [expr {max(1, int(ceil([dict get $t cb3_ratio] * $cgs3 / $cunit)))}]
     dict set d nc_vlo [dict get $t cb_lo_units]
     dict set d mim_side [dict get $t mim_side_um]
+    dict set d c_rf_allow [dict get $t c_rf_allow_f]
+    dict set d c_x_allow [x_allow $t $d]
 
     # predictions
     dict set d pred [predict $t $tab $d]
@@ -639,10 +666,16 @@ proc sizing::predict {t tab d} {
     set avt [dict get $tab match nfet_vth0]
     set l [dict get $t l_um]
     set svt [expr {sqrt(2) * 1e3 * $avt / sqrt([dict get $d w_in] * $l)}]
+    # r's spread: the body by its area, the heads by their width, each
+    # weighted by its share of the unit at typ
     set gr [dict get $d res_r]
-    set rarea [expr {[dict get $gr w] * [dict get $gr l] * [dict get $gr n] \
-                     * [dict get $gr s]}]
-    set sr [expr {sqrt(2) * [dict get $tab match xhigh_po] / sqrt($rarea)}]
+    set units [expr {[dict get $gr n] * [dict get $gr s]}]
+    lassign [res_line $tab typ [dict get $gr w] [res_kind $gr]] ra rb_
+    set rl_ [expr {$rb_ * [dict get $gr l]}]
+    set s_body [expr {[dict get $tab match [res_kind $gr]] \
+        / sqrt([dict get $gr w] * [dict get $gr l] * $units)}]
+    set s_head [expr {[dict get $tab match po_head] / sqrt([dict get $gr w] * $units)}]
+    set sr [expr {sqrt(2) / ($ra + $rl_) * hypot($rl_ * $s_body, $ra * $s_head)}]
     set s_vt [expr {[dict get $m1 gmid] * 1e-3 * $svt / $deg}]
     set s_r [expr {$gm * $r / $deg * $sr}]
     # M2c against M3 moves M2's drain by their VGS difference
@@ -765,6 +798,10 @@ proc sizing::params {d} {
     foreach k {nc_dc nc_lo nc_b3 nc_vlo nc_t} {lappend out $k [dict get $d $k]}
     lappend out cif_w [dict get $d cif_side] cif_l [dict get $d cif_side] \
         nc_ifh [expr {[dict get $d nc_if] / 2}]
+
+    # the benches' allowances, which a run on the extracted block drops
+    lappend out c_rf_allow [dict get $d c_rf_allow]
+    dict for {net c} [dict get $d c_x_allow] {lappend out c_x_$net $c}
 
     # junctions of each device kind from the sizes written above
     foreach kind {in rep q cg} {

@@ -23,7 +23,9 @@ set s11_db_max      -10
 
 #---------------------------------------------------------------- choices ----
 set i_tail_a        2.0e-3
-set gmid_in         6
+set gmid_in         5
+# input resistance at typ that r is solved for
+set zin_re_ohm      50
 set replica_k       8
 set steer_on        0.95
 set steer_margin    2
@@ -45,6 +47,12 @@ set rlo_ohm         100
 # Layout allowance at the RF pin: the DC block's metal3 bottom plate
 # (0.18 pF with edges) and 0.05 pF of routing, as the benches carry it
 set c_rf_allow_f    0.23e-12
+# Layout allowance at X by the net it faces, from the extracted input pair
+# at 24 fingers (mirror_block, gate contacts at both ends): the
+# mirror_gate_c bench at typ with no current, extracted less schematic.
+# S1 and S2 are the sources of M1 and M2, D2 is M2's drain.
+set c_x_allow_f     {gnd 24.2e-15 s1 49.7e-15 s2 34.2e-15 d2 34.6e-15}
+set c_x_allow_nf    24
 # Measured on the schematic at typ with gmid_in 8 (RL 363 ohm, 18 quad
 # fingers): the conv bench read 11.05 dB where the static gain model gives
 # 12.94 dB, and the lo bench read 0.348 V at the gates, which the model
@@ -80,8 +88,10 @@ set mim_side_um     30
 set finger_w_um     7.5
 set l_um            0.5
 
-# resistor units: xhigh_po width variant and least unit length (um)
-set res_r           {w 5.73 lmin 2.0}
+# resistor units: kind, width variant and least unit length (um); xhigh_po
+# where no kind is named. r is about 14 ohm, which takes 56 xhigh_po units
+# in parallel and 13 of high_po (design review, row SR12).
+set res_r           {kind high_po w 5.73 lmin 2.0}
 set res_rl          {w 5.73 lmin 2.0}
 set res_rb          {w 1.41 lmin 2.0}
 set res_rg          {w 0.69 lmin 2.0}

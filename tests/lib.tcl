@@ -124,7 +124,9 @@ proc read_figures {log names} {
 
 # The generated bench with its micromixer block replaced by model, and
 # its lines passed through filter if one is given. The supply and the
-# solver are set here because signoff sets them on the real runs.
+# solver are set here because signoff sets them on the real runs. The
+# allowance on the block's inner nets and the switch that reads the
+# block's netlist go with the block, since the model has neither.
 proc copy_bench {deck model out {filter ""}} {
     if {![file exists $deck]} {error "no generated deck $deck"}
     set kept {}
@@ -136,7 +138,7 @@ proc copy_bench {deck model out {filter ""}} {
         } elseif {[regexp -nocase {^\.subckt\s+micromixer\s} $line]} {
             set inside 1
             set found 1
-        } else {
+        } elseif {![regexp -nocase {^(c\S*\s+xdut\.|shell .*wiring\.sh|source wiring\.ctl|echo wiring )} $line]} {
             lappend kept $line
         }
     }

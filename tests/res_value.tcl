@@ -75,6 +75,21 @@ proc unit_by_hand {corner w l temp} {
     return [expr {$body + 2 * $head}]
 }
 
+# high_po unit by hand: body rs (l + 0.247) / weff with the generic poly
+# body's tc1 and tc2 about 30 C, and one head of 345.83 / (weff + 0.1558)
+# with no temperature term, as the kit's model has them. w >= 0.69.
+proc unit_by_hand_high {corner w l temp} {
+    set rs [kit_param $corner sw_sky130_fd_pr__res_high_po_rs]
+    set head_res [kit_param $corner sw_poly_head_res]
+    set polycd [kit_param $corner sw_polycd]
+    set weff [expr {$w - 0.001 + 2e6 * $polycd + 2 * $polycd}]
+    set body [expr {$rs * ($l + 0.247) / $weff}]
+    set head [expr {345.8312 * $head_res / ($weff + 0.1558)}]
+    set dt [expr {$temp - 30.0}]
+    set body [expr {$body * (1 + 0.514e-3 * $dt + 0.122e-5 * $dt * $dt)}]
+    return [expr {$body + $head}]
+}
+
 proc unit_by_kit {run corner device l temp} {
     global cases work kit_lib
     set deck [file join $work $run.spice]
@@ -158,6 +173,20 @@ foreach {name corner device w l temp} {
         need_kit
         set read [unit_by_kit $name $corner $device $l $temp]
         set hand [unit_by_hand $corner $w $l $temp]
+        off "$name ohm" $read $hand [expr {1e-4 * $hand}]
+    }
+}
+
+# res_large's high_po unit, whose body is a plain resistor and keeps its
+# temperature terms in ngspice
+foreach {name corner device w l temp} {
+    unit_hpo_5p73_tt_27c   tt  sky130_fd_pr__res_high_po_5p73  5.73  2.63  27
+    unit_hpo_5p73_hh_m40c  hh  sky130_fd_pr__res_high_po_5p73  5.73  2.63  -40
+} {
+    check $name {
+        need_kit
+        set read [unit_by_kit $name $corner $device $l $temp]
+        set hand [unit_by_hand_high $corner $w $l $temp]
         off "$name ohm" $read $hand [expr {1e-4 * $hand}]
     }
 }

@@ -18,6 +18,8 @@ proc run_mag {path {part closure}} {
 # A transistor of 0.5 x 7.5 um at the origin; rings 0.6 um wide, 5.5 um
 # round it; a gap of 0.17 um is one contact wide. In mim_unringed the
 # ring holds an xhigh_po body and leaves a MIM capacitor beside it. The
+# high_po cases hold a 5.73 x 2.47 um high_po body, res_large's, in a
+# ring that is closed or has a gap in its top side. The
 # deep n-well cases carry a 0.5 um n-tap ring centred in a 1 um n-well
 # frame; the second deep n-well of the two_ntap cases sits 25 um to the
 # right of the first. These rings carry no cuts, so the cases run the
@@ -36,8 +38,10 @@ foreach {name verdict text} {
     dnw_ntap_out_nwell fail  "is not closed by an n-tap ring in its n-well"
     dnw_two_ntap_first  fail "deep n-well at (-5.000, -5.000) to (5.500, 12.500) um is not closed by an n-tap ring"
     dnw_two_ntap_second fail "deep n-well at (20.000, -5.000) to (30.500, 12.500) um is not closed by an n-tap ring"
-    no_parts           fail  "no transistor, xhigh_po body, MIM capacitor or deep n-well"
+    no_parts           fail  "no transistor, poly resistor body, MIM capacitor or deep n-well"
     mim_unringed       fail  "MIM capacitor at (15.000, 0.000) to (45.000, 30.000) um is not inside"
+    high_po_ringed     pass  "1 parts and 0 deep n-wells, every one ringed"
+    high_po_gap        fail  "high_po body at (0.000, 0.000) to (5.730, 2.470) um is not inside a closed p-tap ring"
     garbled            error "garbled rect line, '6x0'"
     nokit              error "no layout"
 } {

@@ -123,6 +123,23 @@ foreach {name t rlo cc cg rg want} $lo_swing_cases {
         : "fail: [format %.4f $v] V, worked out $want V"}]
 }
 
+foreach {name spec want} $res_kind_cases {
+    set tab [sizing::read_table $table]
+    if {[llength $want] == 2} {
+        if {[catch {sizing::res_line $tab typ [dict get $spec w] [sizing::res_kind $spec]} got]} {
+            report $name "fail: $got"
+        } elseif {abs([lindex $got 0] - [lindex $want 0]) > 1e-3
+                  || abs([lindex $got 1] - [lindex $want 1]) > 1e-3} {
+            report $name "fail: a + b l with a, b = $got, worked out $want"
+        } else {
+            report $name pass
+        }
+    } else {
+        expect $name [outcome {sizing::res_line $tab typ [dict get $spec w] \
+            [sizing::res_kind $spec]}] $want
+    }
+}
+
 #---------------------------------------------------------- design as built ----
 set design_ok [outcome {
     set t [sizing::read_targets $targets]
@@ -190,7 +207,8 @@ if {$design_ok eq "ok"} {
 #------------------------------------------------------------ idd vs op ----
 # DC netlist of the core from the parameter values, every resistor unit an
 # instance of its own, at typ: supply current against the prediction
-proc core_netlist {p} {
+proc core_netlist {design} {
+    set p [sizing::params $design]
     set n "* core: micromixer DC operating point from the parameter file\n"
     append n ".include corner.spice\n.option klu\n"
     set fet sky130_fd_pr__nfet_g5v0d10v5
@@ -203,18 +221,18 @@ proc core_netlist {p} {
         set wl "W=[dict get $p $wf] L=[dict get $p l_n]"
         append n "X$name $d $g $s 0 $fet $wl m=[dict get $p $nf]\n"
     }
-    foreach {name a b key} {
-        R1 S1 0 r  R2 S2 0 r  R2c S2c D2 r  R3 S3 X r
-        RLp VDD IFP rl  RLn VDD IFN rl  Rbt VDD VLO rbt  Rbb VLO VB3 rbb
-        Rr3 S3r XR rrep  Rr1 S1R 0 rrep
+    foreach {name a b key group} {
+        R1 S1 0 r res_r  R2 S2 0 r res_r  R2c S2c D2 r res_r  R3 S3 X r res_r
+        RLp VDD IFP rl res_rl  RLn VDD IFN rl res_rl
+        Rbt VDD VLO rbt res_rb_top  Rbb VLO VB3 rbb res_rb_bot
+        Rr3 S3r XR rrep res_rrep  Rr1 S1R 0 rrep res_rrep
     } {
-        set w [string map {. p} [format %.2f [dict get $p ${key}_w]]]
+        set unit [sizing::res_device [dict get $design $group]]
         set l [dict get $p ${key}_l]
         for {set i 0} {$i < [dict get $p ${key}_n]} {incr i} {
             set prev $a
             for {set j 0} {$j < [dict get $p ${key}_s]} {incr j} {
                 set next [expr {$j == [dict get $p ${key}_s] - 1 ? $b : "${name}_${i}_$j"}]
-                set unit sky130_fd_pr__res_xhigh_po_$w
                 append n "X${name}_${i}_$j $prev $next 0 $unit l=$l\n"
                 set prev $next
             }
@@ -229,7 +247,7 @@ proc op_idd {d dir} {
     file mkdir $dir
     set corner [dict create name typ process tt vdd 3.3 temp 27]
     write_text [file join $dir corner.spice] [corner_spice $corner]
-    write_text [file join $dir core.spice] [core_netlist [sizing::params $d]]
+    write_text [file join $dir core.spice] [core_netlist $d]
     set here [pwd]
     cd $dir
     set code [catch {exec ngspice -b core.spice 2>@1} out]

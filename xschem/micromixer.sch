@@ -131,49 +131,49 @@ C {devices/lab_pin.sym} 720 70 0 0 {name=l59 lab=XR}
 C {devices/lab_pin.sym} 680 100 0 0 {name=l60 lab=XR}
 C {devices/lab_pin.sym} 720 130 0 0 {name=l61 lab=S1R}
 C {devices/lab_pin.sym} 720 100 0 0 {name=l62 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 -50 0 0 {name=R2C[23:0]
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 -50 0 0 {name=R2C[15:0]
 L="tcleval($r_l)"
-model=res_xhigh_po_5p73
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 -80 0 0 {name=l64 lab=S2C}
 C {devices/lab_pin.sym} 0 -20 0 0 {name=l65 lab=D2}
 C {devices/lab_pin.sym} -20 -50 0 0 {name=l66 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 300 -50 0 0 {name=R3[23:0]
+C {sky130_fd_pr/res_high_po_5p73.sym} 300 -50 0 0 {name=R3[15:0]
 L="tcleval($r_l)"
-model=res_xhigh_po_5p73
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 -80 0 0 {name=l68 lab=S3}
 C {devices/lab_pin.sym} 300 -20 0 0 {name=l69 lab=X}
 C {devices/lab_pin.sym} 280 -50 0 0 {name=l70 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 250 0 0 {name=R2[23:0]
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 250 0 0 {name=R2[15:0]
 L="tcleval($r_l)"
-model=res_xhigh_po_5p73
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 220 0 0 {name=l72 lab=S2}
 C {devices/lab_pin.sym} 0 280 0 0 {name=l73 lab=VSS}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l74 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 300 250 0 0 {name=R1[23:0]
+C {sky130_fd_pr/res_high_po_5p73.sym} 300 250 0 0 {name=R1[15:0]
 L="tcleval($r_l)"
-model=res_xhigh_po_5p73
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 220 0 0 {name=l76 lab=S1}
 C {devices/lab_pin.sym} 300 280 0 0 {name=l77 lab=VSS}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l78 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 700 -50 0 0 {name=RR3[3:0]
+C {sky130_fd_pr/res_high_po_5p73.sym} 700 -50 0 0 {name=RR3[1:0]
 L="tcleval($rrep_l)"
-model=res_xhigh_po_5p73
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 700 -80 0 0 {name=l80 lab=S3R}
 C {devices/lab_pin.sym} 700 -20 0 0 {name=l81 lab=XR}
 C {devices/lab_pin.sym} 680 -50 0 0 {name=l82 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 700 250 0 0 {name=RR1[3:0]
+C {sky130_fd_pr/res_high_po_5p73.sym} 700 250 0 0 {name=RR1[1:0]
 L="tcleval($rrep_l)"
-model=res_xhigh_po_5p73
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 700 220 0 0 {name=l84 lab=S1R}
@@ -235,7 +235,7 @@ MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 500 70 0 0 {name=l112 lab=X}
 C {devices/lab_pin.sym} 500 130 0 0 {name=l113 lab=RF}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -200 0 0 {name=CLP[1:0]
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -200 0 0 {name=CLP[2:0]
 model=cap_mim_m3_1
 W="tcleval($mim_w)"
 L="tcleval($mim_l)"
@@ -243,7 +243,7 @@ MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -230 0 0 {name=l115 lab=lo_gp}
 C {devices/lab_pin.sym} 1100 -170 0 0 {name=l116 lab=lo_rp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -200 0 0 {name=CLN[1:0]
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -200 0 0 {name=CLN[2:0]
 model=cap_mim_m3_1
 W="tcleval($mim_w)"
 L="tcleval($mim_l)"

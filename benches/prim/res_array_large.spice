@@ -17,24 +17,24 @@ Vb1 b1 0 {vdd/2 + 0.1}
 Vb2 b2 0 {vdd/2}
 
 *--------------------------------------------------------------- schematic ----
-XsA1 sa1 sa2 0 sky130_fd_pr__res_xhigh_po_5p73 l=2.26
-XsA2 sa1 sa2 0 sky130_fd_pr__res_xhigh_po_5p73 l=2.26
-XsA3 sa1 sa2 0 sky130_fd_pr__res_xhigh_po_5p73 l=2.26
-XsA4 sa1 sa2 0 sky130_fd_pr__res_xhigh_po_5p73 l=2.26
-XsA5 sa1 sa2 0 sky130_fd_pr__res_xhigh_po_5p73 l=2.26
-XsA6 sa1 sa2 0 sky130_fd_pr__res_xhigh_po_5p73 l=2.26
-XsA7 sa1 sa2 0 sky130_fd_pr__res_xhigh_po_5p73 l=2.26
-XsA8 sa1 sa2 0 sky130_fd_pr__res_xhigh_po_5p73 l=2.26
-XsA9 sa1 sa2 0 sky130_fd_pr__res_xhigh_po_5p73 l=2.26
-XsA10 sa1 sa2 0 sky130_fd_pr__res_xhigh_po_5p73 l=2.26
-XsA11 sa1 sa2 0 sky130_fd_pr__res_xhigh_po_5p73 l=2.26
-XsA12 sa1 sa2 0 sky130_fd_pr__res_xhigh_po_5p73 l=2.26
-XsA13 sa1 sa2 0 sky130_fd_pr__res_xhigh_po_5p73 l=2.26
-XsA14 sa1 sa2 0 sky130_fd_pr__res_xhigh_po_5p73 l=2.26
-XsA15 sa1 sa2 0 sky130_fd_pr__res_xhigh_po_5p73 l=2.26
-XsA16 sa1 sa2 0 sky130_fd_pr__res_xhigh_po_5p73 l=2.26
-XsB1 sb1 sb2 0 sky130_fd_pr__res_xhigh_po_5p73 l=2.26
-XsB2 sb1 sb2 0 sky130_fd_pr__res_xhigh_po_5p73 l=2.26
+XsA1 sa1 sa2 0 sky130_fd_pr__res_high_po_5p73 l=2.63
+XsA2 sa1 sa2 0 sky130_fd_pr__res_high_po_5p73 l=2.63
+XsA3 sa1 sa2 0 sky130_fd_pr__res_high_po_5p73 l=2.63
+XsA4 sa1 sa2 0 sky130_fd_pr__res_high_po_5p73 l=2.63
+XsA5 sa1 sa2 0 sky130_fd_pr__res_high_po_5p73 l=2.63
+XsA6 sa1 sa2 0 sky130_fd_pr__res_high_po_5p73 l=2.63
+XsA7 sa1 sa2 0 sky130_fd_pr__res_high_po_5p73 l=2.63
+XsA8 sa1 sa2 0 sky130_fd_pr__res_high_po_5p73 l=2.63
+XsA9 sa1 sa2 0 sky130_fd_pr__res_high_po_5p73 l=2.63
+XsA10 sa1 sa2 0 sky130_fd_pr__res_high_po_5p73 l=2.63
+XsA11 sa1 sa2 0 sky130_fd_pr__res_high_po_5p73 l=2.63
+XsA12 sa1 sa2 0 sky130_fd_pr__res_high_po_5p73 l=2.63
+XsA13 sa1 sa2 0 sky130_fd_pr__res_high_po_5p73 l=2.63
+XsA14 sa1 sa2 0 sky130_fd_pr__res_high_po_5p73 l=2.63
+XsA15 sa1 sa2 0 sky130_fd_pr__res_high_po_5p73 l=2.63
+XsA16 sa1 sa2 0 sky130_fd_pr__res_high_po_5p73 l=2.63
+XsB1 sb1 sb2 0 sky130_fd_pr__res_high_po_5p73 l=2.63
+XsB2 sb1 sb2 0 sky130_fd_pr__res_high_po_5p73 l=2.63
 
 Vsa1 sa1 0 {vdd/2 + 0.1}
 Vsa2 sa2 0 {vdd/2}

@@ -14,6 +14,7 @@ namespace eval cesmo::kit {
     }
     foreach wname {0p35 0p69 1p41 2p85 5p73} {
         dict set devices sky130_fd_pr__res_xhigh_po_$wname {class res_xhigh lmin 0.50}
+        dict set devices sky130_fd_pr__res_high_po_$wname {class res_high lmin 0.50}
     }
     unset wname
 

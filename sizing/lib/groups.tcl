@@ -56,7 +56,7 @@ proc sizing::mim_cols {n} {
 }
 
 proc sizing::res_device {g} {
-    return sky130_fd_pr__res_xhigh_po_[string map {. p} [format %.2f [dict get $g w]]]
+    return sky130_fd_pr__res_[res_kind $g]_[string map {. p} [format %.2f [dict get $g w]]]
 }
 
 # A count as the primitive gets it: a whole number, or the fraction that

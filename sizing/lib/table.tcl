@@ -20,6 +20,7 @@ proc sizing::read_table {path} {
         switch -- $kind {
             corner {set want 7; set nums [lrange $w 3 4]}
             res    {set want 5}
+            hpo    {set want 5}
             mim    {set want 5}
             match  {set want 3; set nums [lrange $w 2 2]}
             nfet   {set want 11}
@@ -40,9 +41,9 @@ proc sizing::read_table {path} {
                 dict set tab corner $name [dict create process $process \
                     vdd $vdd temp $temp res $res cap $cap]
             }
-            res {
+            res - hpo {
                 lassign $w - c rw rl r
-                dict set tab res $c $rw $rl $r
+                dict set tab $kind $c $rw $rl $r
             }
             mim {
                 lassign $w - c mw ml cap
@@ -73,7 +74,7 @@ proc sizing::read_table {path} {
             }
         }
     }
-    foreach k {nfet_vth0 xhigh_po} {
+    foreach k {nfet_vth0 xhigh_po high_po po_head} {
         if {![dict exists $tab match $k]} {error "table: no match constant $k"}
     }
 

@@ -4,7 +4,9 @@
 # Each case is a name, a proc in namespace cesmo, its parameters and the
 # expected result. "draws" means the call must return a new cell. Any other
 # text must appear in the error message, and no cell may be drawn. The
-# wrong kit is the made-up name nokit.
+# wrong kit is the made-up name nokit. res_draws_high_po follows
+# res_draws_xhigh_po at the same width and l, so it fails if the two kinds
+# share a cell name.
 
 set cases {
     {pair_draws_at_w_min        pair_common_centroid {w 0.42}                                    draws}
@@ -80,7 +82,11 @@ set cases {
     {res_draws_wide             res_array            {device sky130_fd_pr__res_xhigh_po_5p73 l 1 units_a 2}  draws}
     {res_no_symmetric_order     res_array            {l 1 units_a 1 units_b 1}                   "no symmetric order"}
     {res_nets_equal             res_array            {l 1 a1 X b2 X}                             "must differ"}
-    {res_device_nfet            res_array            {l 1 device sky130_fd_pr__nfet_g5v0d10v5}   "this primitive draws only res_xhigh"}
+    {res_device_nfet            res_array            {l 1 device sky130_fd_pr__nfet_g5v0d10v5}   "this primitive draws only res_xhigh, res_high"}
+    {res_draws_xhigh_po         res_array            {device sky130_fd_pr__res_xhigh_po_5p73 l 2.63 units_a 16 units_b 2 rows 2 bus_w 4}  draws}
+    {res_draws_high_po          res_array            {device sky130_fd_pr__res_high_po_5p73 l 2.63 units_a 16 units_b 2 rows 2 bus_w 4}  draws}
+    {res_draws_high_po_narrow   res_array            {device sky130_fd_pr__res_high_po_0p35 l 0.51}  draws}
+    {res_device_high_po_nokit   res_array            {l 1 device sky130_fd_pr__res_high_po_1p00}  "unknown device 'sky130_fd_pr__res_high_po_1p00'"}
     {res_l_missing              res_array            {units_a 2}                                 "parameter 'l' is missing"}
     {res_draws_rows             res_array            {device sky130_fd_pr__res_xhigh_po_5p73 l 1 units_a 4 units_b 2 rows 2}  draws}
     {res_rows_uneven            res_array            {l 1 units_a 3 units_b 2 rows 2}            "do not share out over 2 rows"}

@@ -37,23 +37,23 @@ set tightest_cases {
 # Targets one step inside and one step past each limit. The edges were
 # found by runs of the sizing at commit time, with the LO swing of the
 # balun model and the calibration of the targets. A gain target of
-# 9.3 dB holds (the quad widened to 47 fingers) and 9.35 dB leaves no
+# 8.6 dB holds (the quad widened to 48 fingers) and 8.7 dB leaves no
 # quad width that steers at the swing its own gate load allows. A tail of
-# 2.125 mA gives 6.78 mA at ff_3v6_m40c and 2.13 mA gives 6.80 mA. The
-# sized M1 and M3 alone give 32.3 ohm, so no r >= 0 reaches 32.2 ohm while
-# 32.4 ohm needs 0.32 ohm. The worst predicted lo_if, the worst of 30
-# samples at typ, is -39.67 dB, and the worst in-band S11 -12.702 dB.
+# 2.08 mA gives 6.77 mA at ff_3v6_m40c and 2.09 mA gives 6.81 mA. The
+# sized M1 and M3 alone give 42.4 ohm, so no r >= 0 reaches 42.3 ohm while
+# 42.5 ohm needs 0.4 ohm. The worst predicted lo_if, the worst of 30
+# samples at typ, is about -38.4 dB, and the worst in-band S11 -12.285 dB.
 set target_cases {
-    gain_inside      {gain_db 9.3}        ok
-    gain_past        {gain_db 9.35}       "quad: no width"
-    idd_inside       {i_tail_a 2.125e-3}  ok
-    idd_past         {i_tail_a 2.13e-3}   "idd:"
-    rs_inside        {rs_ohm 32.4}        ok
-    rs_past          {rs_ohm 32.2}        "no series r >= 0"
-    lo_if_inside     {lo_if_db_max -39.6} ok
-    lo_if_past       {lo_if_db_max -39.7} "lo_if:"
-    s11_inside       {s11_db_max -12.6}   ok
-    s11_past         {s11_db_max -12.7}   "s11:"
+    gain_inside      {gain_db 8.6}        ok
+    gain_past        {gain_db 8.7}        "quad: no width"
+    idd_inside       {i_tail_a 2.08e-3}   ok
+    idd_past         {i_tail_a 2.09e-3}   "idd:"
+    rs_inside        {zin_re_ohm 42.5}    ok
+    rs_past          {zin_re_ohm 42.3}    "no series r >= 0"
+    lo_if_inside     {lo_if_db_max -38.3} ok
+    lo_if_past       {lo_if_db_max -38.5} "lo_if:"
+    s11_inside       {s11_db_max -12.2}   ok
+    s11_past         {s11_db_max -12.3}   "s11:"
     ya_cal_short     {ya_cal 0.32}        "must be two numbers"
     cif_units_odd    {cif_units 3}        "must be even"
     targets_no_key   {- rs_ohm}           "has no 'rs_ohm'"
@@ -83,4 +83,16 @@ set lo_cases {
 set lo_swing_cases {
     lo_swing_hand     {p_lo_dbm 0 z_lo_ohm 50 f_lo_hz 1e9}  0   3.6e-12 0.6e-12 1e12 0.3784
     lo_swing_rlo      {p_lo_dbm 0 z_lo_ohm 50 f_lo_hz 1e9}  100 3.6e-12 0.6e-12 1e12 0.3449
+}
+
+# Unit lines a + b l of each resistor kind at typ, 5.73 um, worked out
+# from the table's two lengths (1 and 11 um):
+#   xhigh_po: b = (3909.52 - 384.536) / 10 = 352.4984, a = 384.536 - b
+#   high_po:  b = (695.82 - 129.4) / 10 = 56.642, a = 129.4 - b
+set res_kind_cases {
+    res_kind_xhigh    {kind xhigh_po w 5.73}  {32.0376 352.4984}
+    res_kind_high     {kind high_po w 5.73}   {72.758 56.642}
+    res_kind_default  {w 5.73}                {32.0376 352.4984}
+    res_kind_unknown  {kind low_po w 5.73}    "no kind 'low_po'"
+    res_kind_no_width {kind high_po w 1.41}   "no high_po units of width 1.41"
 }

@@ -1,5 +1,5 @@
 *------------------------------------------------------------------------------
-* res_test_scaled.spice  Test array of ideal wiring, scaled by hand
+* res_test_scaled.spice  Test array of ideal wiring, with set errors
 *------------------------------------------------------------------------------
 
 * Each resistor is its kit units behind a series source of err times the

@@ -1,6 +1,6 @@
-* res_value unit: one kit xhigh_po unit read by op
+* res_value unit: one kit poly resistor unit read by op
 *------------------------------------------------------------------------------
-* unit.spice  One kit xhigh_po unit at a set temperature
+* unit.spice  One kit poly resistor unit at a set temperature
 *------------------------------------------------------------------------------
 
 * 1 mV across, the far end and the substrate at 0 V, so that neither

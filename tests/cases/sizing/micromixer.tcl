@@ -1,4 +1,4 @@
-# fixture: build/params/micromixer.tcl as written by make params (tclsh sizing/micromixer.tcl -out build/params) on the tree of the commit that adds this line (parent 48c9b60)
+# fixture: build/params/micromixer.tcl as written by make params (tclsh sizing/micromixer.tcl -out build/params) on the tree of the commit that adds this line (parent 44c4d09)
 #------------------------------------------------------------------------------
 # micromixer.tcl  Micromixer sizes and predictions
 #------------------------------------------------------------------------------
@@ -6,33 +6,33 @@
 
 set l_n          0.5
 set wf_n         7.5
-set wf_q         7.5
-set nf_in        24
-set nf_rep       3
-set nf_q         24
-set w_in         180
-set w_rep        22.5
-set w_q          180
-set nf_cg        24
-set w_cg         180
+set wf_q         8.205
+set nf_in        16
+set nf_rep       2
+set nf_q         32
+set w_in         120
+set w_rep        15
+set w_q          262.56
+set nf_cg        16
+set w_cg         120
 set r_w          5.73
-set r_l          2.09
-set r_n          24
+set r_l          2.63
+set r_n          16
 set r_s          1
 set rrep_w       5.73
-set rrep_l       2.82
-set rrep_n       4
+set rrep_l       2.63
+set rrep_n       2
 set rrep_s       1
 set rl_w         5.73
-set rl_l         2.09
+set rl_l         2.1
 set rl_n         2
 set rl_s         1
 set rbt_w        1.41
-set rbt_l        2.73
+set rbt_l        2.44
 set rbt_n        3
 set rbt_s        1
 set rbb_w        1.41
-set rbb_l        2.31
+set rbb_l        2.27
 set rbb_n        2
 set rbb_s        1
 set rg_w         0.69
@@ -44,45 +44,50 @@ set rlo_l        2.18
 set rlo_n        8
 set rlo_s        1
 set rt_w         1.41
-set rt_l         2.68
+set rt_l         3.22
 set rt_n         2
 set rt_s         1
 set mim_w        30
 set mim_l        30
 set nc_dc        11
-set nc_lo        2
+set nc_lo        3
 set nc_b3        2
 set nc_vlo       2
 set nc_t         1
 set cif_w        10
 set cif_l        10
 set nc_ifh       1
-set ad_in        26.1
-set as_in        28.275
-set pd_in        186.96
-set ps_in        202.54
-set ad_rep       4.35
+set c_rf_allow   2.3e-13
+set c_x_gnd      1.61333e-14
+set c_x_s1       3.31333e-14
+set c_x_s2       2.28e-14
+set c_x_d2       2.30667e-14
+set ad_in        17.4
+set as_in        19.575
+set pd_in        124.64
+set ps_in        140.22
+set ad_rep       2.175
 set as_rep       4.35
-set pd_rep       31.16
+set pd_rep       15.58
 set ps_rep       31.16
-set ad_q         26.1
-set as_q         28.275
-set pd_q         186.96
-set ps_q         202.54
-set ad_cg        26.1
-set as_cg        28.275
-set pd_cg        186.96
-set ps_cg        202.54
+set ad_q         38.0712
+set as_q         40.4507
+set pd_q         271.84
+set ps_q         288.83
+set ad_cg        17.4
+set as_cg        19.575
+set pd_cg        124.64
+set ps_cg        140.22
 
 set groups               {input_pair quad source_res load_res replica_res lo_res dc_block lo_cap vb3_cap vlo_cap trim_cap if_cap nmos_ring passive_ring lo_route if_route tail_route}
-set group_input_pair     {mirror 1 {device sky130_fd_pr__nfet_g5v0d10v5 w 7.5 l 0.5 nf 2 units 12 ratio 1 run 3 split 1 gate_ends 2}}
-set group_quad           {gilbert_quad 1 {device sky130_fd_pr__nfet_g5v0d10v5 w 7.5 l 0.5 nf 2 units 3 rows 2 gate_ends 1}}
-set group_source_res     {res_array 2 {device sky130_fd_pr__res_xhigh_po_5p73 l 2.09 units_a 24 units_b 24 rows 3 bus_w 4.0}}
-set group_load_res       {res_array 1 {device sky130_fd_pr__res_xhigh_po_5p73 l 2.09 units_a 2 units_b 2 rows 1 bus_w 4.0}}
-set group_replica_res    {res_array 1 {device sky130_fd_pr__res_xhigh_po_5p73 l 2.82 units_a 4 units_b 4 rows 1 bus_w 1.0}}
+set group_input_pair     {mirror 1 {device sky130_fd_pr__nfet_g5v0d10v5 w 7.5 l 0.5 nf 2 units 8 ratio 1 run 4 split 1 gate_ends 2}}
+set group_quad           {gilbert_quad 1 {device sky130_fd_pr__nfet_g5v0d10v5 w 8.205 l 0.5 nf 2 units 4 rows 2 gate_ends 1}}
+set group_source_res     {res_array 2 {device sky130_fd_pr__res_high_po_5p73 l 2.63 units_a 16 units_b 16 rows 2 bus_w 4.0}}
+set group_load_res       {res_array 1 {device sky130_fd_pr__res_xhigh_po_5p73 l 2.1 units_a 2 units_b 2 rows 1 bus_w 4.0}}
+set group_replica_res    {res_array 1 {device sky130_fd_pr__res_high_po_5p73 l 2.63 units_a 2 units_b 2 rows 1 bus_w 1.0}}
 set group_lo_res         {res_array 1 {device sky130_fd_pr__res_xhigh_po_5p73 l 2.18 units_a 8 units_b 8 rows 1 bus_w 1.0}}
 set group_dc_block       {mim_array 1 {w 30 units_a 11 cols 11}}
-set group_lo_cap         {mim_array 2 {w 30 units_a 2 cols 2}}
+set group_lo_cap         {mim_array 2 {w 30 units_a 3 cols 3}}
 set group_vb3_cap        {mim_array 1 {w 30 units_a 2 cols 2}}
 set group_vlo_cap        {mim_array 1 {w 30 units_a 2 cols 2}}
 set group_trim_cap       {mim_array 1 {w 30 units_a 1 cols 1}}
@@ -94,34 +99,34 @@ set group_if_route       {diff_route 1 {w 0.8 space 0.8}}
 set group_tail_route     {diff_route 1 {w 0.8 space 0.8}}
 set groups_waiting       {common_gate {M3 M2C} replica {M1R M3R} gate_res {RGP RGN} bias_res {RBT RBB} trim_res RT}
 
-set pred_zin_re                  47.0989
-set pred_zin_im                  -16.2766
-set pred_s11_db                  -12.7054
-set pred_lo_if_db                -42.2772
+set pred_zin_re                  47.1712
+set pred_zin_im                  -16.5583
+set pred_s11_db                  -12.259
+set pred_lo_if_db                -40.5104
 set pred_di_sys_ua               0
-set pred_di_mm_ua                22.4588
-set pred_di_ua                   22.4588
-set pred_lo_if_mc_db             -39.6703
-set pred_idd_ma_typ              4.26622
-set pred_idd_ma_ss_3v0_85c       2.79711
-set pred_idd_ma_ff_3v6_m40c      6.38765
-set pred_gain_db_typ             10.9997
-set pred_gain_db_ss_3v0_85c      10.6886
-set pred_gain_db_ff_3v6_m40c     10.9149
-set pred_i_tail_ma_typ           1.99801
-set pred_i_tail_ma_ss_3v0_85c    1.30892
-set pred_i_tail_ma_ff_3v6_m40c   2.99436
-set pred_s11_corner_typ          -14.9605
-set pred_s11_corner_ss_3v0_85c   -12.7054
-set pred_s11_corner_ff_3v6_m40c  -13.2118
-set pred_lo_if_nom_db_typ        -55.6272
-set pred_lo_if_nom_db_ss_3v0_85c -55.527
-set pred_lo_if_nom_db_ff_3v6_m40c -51.1298
-set pred_lo_if_bare_db_typ       -43.7885
-set pred_lo_if_bare_db_ss_3v0_85c -47.1346
-set pred_lo_if_bare_db_ff_3v6_m40c -40.8131
-set pred_di_2lo_ua_typ           4.82931
-set pred_di_2lo_ua_ss_3v0_85c    4.85726
-set pred_di_2lo_ua_ff_3v6_m40c   8.18087
-set pred_lo_gate_v               0.356305
-set pred_steer_v                 0.340445
+set pred_di_mm_ua                27.5187
+set pred_di_ua                   27.5187
+set pred_lo_if_mc_db             -38.4269
+set pred_idd_ma_typ              4.25899
+set pred_idd_ma_ss_3v0_85c       2.72272
+set pred_idd_ma_ff_3v6_m40c      6.50726
+set pred_gain_db_typ             11.012
+set pred_gain_db_ss_3v0_85c      10.5631
+set pred_gain_db_ff_3v6_m40c     11.0024
+set pred_i_tail_ma_typ           1.99359
+set pred_i_tail_ma_ss_3v0_85c    1.27334
+set pred_i_tail_ma_ff_3v6_m40c   3.04929
+set pred_s11_corner_typ          -14.8068
+set pred_s11_corner_ss_3v0_85c   -12.259
+set pred_s11_corner_ff_3v6_m40c  -12.9857
+set pred_lo_if_nom_db_typ        -57.8341
+set pred_lo_if_nom_db_ss_3v0_85c -57.8727
+set pred_lo_if_nom_db_ff_3v6_m40c -53.8898
+set pred_lo_if_bare_db_typ       -45.9954
+set pred_lo_if_bare_db_ss_3v0_85c -49.2904
+set pred_lo_if_bare_db_ff_3v6_m40c -43.2625
+set pred_di_2lo_ua_typ           3.74492
+set pred_di_2lo_ua_ss_3v0_85c    3.70706
+set pred_di_2lo_ua_ff_3v6_m40c   5.95208
+set pred_lo_gate_v               0.330453
+set pred_steer_v                 0.322966

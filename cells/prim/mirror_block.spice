@@ -1,0 +1,12 @@
+*------------------------------------------------------------------------------
+* mirror_block.spice  Input pair M1 and M2 as the block draws it
+*------------------------------------------------------------------------------
+
+* The junction areas are the block's M1 and M2 (16 fingers, W = 120 um) a
+* finger, so that the extracted cell adds only its wiring to the gate net.
+.subckt mirror_block G DO SR SO B VDD VSS
+XR G G SR B sky130_fd_pr__nfet_g5v0d10v5 W=7.5 L=0.5 m=16
++ ad=1.0875 as=1.223438 pd=7.79 ps=8.76375
+XO DO G SO B sky130_fd_pr__nfet_g5v0d10v5 W=7.5 L=0.5 m=16
++ ad=1.0875 as=1.223438 pd=7.79 ps=8.76375
+.ends

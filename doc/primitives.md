@@ -305,7 +305,8 @@ right are in the reverse order of those on the left.
 ## 7. res_array
 
 `cesmo::res_array` draws two matched resistors A and B of
-sky130_fd_pr__res_xhigh_po units. The units of a resistor are in parallel.
+sky130_fd_pr__res_high_po or sky130_fd_pr__res_xhigh_po units, one kind to
+an array. The units of a resistor are in parallel.
 They stand in one or more rows, each in an order that reads the same from
 both ends, with a dummy unit at each row end. Every dummy and its heads are
 one metal1 piece tied to a p-tap strip 1 um beyond the row end, so the
@@ -321,7 +322,7 @@ parallel units.
 
 | name | unit | default | legal range | meaning |
 |---|---|---|---|---|
-| device | | sky130_fd_pr__res_xhigh_po_1p41 | an xhigh_po width variant | unit width 0.35, 0.69, 1.41, 2.85 or 5.73 um |
+| device | | sky130_fd_pr__res_xhigh_po_1p41 | a high_po or xhigh_po width variant | unit kind and width 0.35, 0.69, 1.41, 2.85 or 5.73 um |
 | l | um | required | >= 0.51 | unit length as Magic extracts it (the body is drawn 0.16 um shorter) |
 | units_a | | 2 | 1 to 64 | units of A |
 | units_b | | 1 | 1 to 64 | units of B (one of the two counts a row even) |
@@ -333,6 +334,17 @@ Each unit's heads are 2.16 um long, with an mcon area inset 0.1 um (one
 centred cut on the narrowest units) under a metal1 pad that reaches 0.06 um
 past it along the unit. Units are 2 um apart, and the stripes from the
 heads to the buses are w - 0.3 um wide (0.26 um at least).
+
+The two kinds differ only in the body's layer, which is Magic's ppolyres
+for high_po and xpolyres for xhigh_po. Both have xpolycontact heads, and
+the kit's Magic technology extracts both with l = l + 0.16, so Magic reads
+the body and 0.08 um of each head as l and the body is drawn 0.16 um
+shorter for either kind. Extraction of res_large and res_test gives back
+the schematic's l exactly. The kit's models read that l differently (an
+effective length of l + 0.247 um for high_po and l - 0.0592 um for
+xhigh_po), which only the schematic's value carries. The cell's name
+begins with the device's name less its sky130_fd_pr__ prefix, so arrays
+of the two kinds at the same width and l are different cells.
 
 ## 8. mim_array
 
@@ -418,7 +430,7 @@ outside. The check holds the following.
 
 | part | must be inside |
 |---|---|
-| transistor out of any deep n-well, xhigh_po body, MIM capacitor | a closed p-tap ring |
+| transistor out of any deep n-well, high_po or xhigh_po body, MIM capacitor | a closed p-tap ring |
 | transistor in a deep n-well | a closed p-tap ring inside that deep n-well |
 | deep n-well | a closed n-well ring, a closed n-tap ring over that n-well, and a closed outer p-tap ring |
 
@@ -445,10 +457,12 @@ layouts in `tests/cases/rings/`) hold a ring with a gap one contact wide, a
 ring missing one side, two parts of which only one is ringed in both file
 orders, a deep n-well without its outer ring, the inner ring of a deep
 n-well missing one side (the survivor of the seeded fault draw on the pair),
-a MIM capacitor beside a ringed xhigh_po body, a layout with no part, and a
-garbled and a missing layout. The n-tap ring has its own cases: one side
-missing, a gap of one grid step (0.005 um), a whole ring drawn off the
-n-well, and two deep n-wells of which either one lacks a side, where only
+a MIM capacitor beside a ringed xhigh_po body, a high_po body of
+res_large's size in a closed ring and in one with a gap in its top side,
+a layout with no part, and a garbled and a missing layout. The n-tap
+ring has its own cases: one side missing, a gap of one grid step
+(0.005 um), a whole ring drawn off the n-well, and two deep n-wells of
+which either one lacks a side, where only
 that one may be named. The contact cases hold a gap of 5 pitches and one
 just past it for licon and for mcon, 6 pitches at a corner, a side without
 licon, one without mcon, the left side bare as in the survivor below, an
@@ -589,13 +603,14 @@ probe sits 1 um inside the area's lower left corner.
 | mirror_min | w 0.42, nf 2, units 1, ratio 2 (2 and 4 fingers) | G DO S B VDD VSS |
 | mirror_test | w 7.5, nf 2, units 4, ratio 1, split 1, run 2 (8 fingers each) | G DO SR SO B VDD VSS |
 | mirror_large | w 7.5, nf 2, units 24, ratio 1, split 1, run 4 (48 fingers each) | G DO SR SO B VDD VSS |
+| mirror_block | w 7.5, nf 2, units 8, ratio 1, split 1, run 4, gate_ends 2 (16 fingers each, the block's input_pair group) | G DO SR SO B VDD VSS |
 | quad_min | w 0.42, nf 2, units 1, rows 2 (8 fingers a switch) | TA TB LP LN OP ON B VDD VSS |
 | quad_test | w 7.5, nf 2, units 2, rows 2 (16 fingers a switch) | TA TB LP LN OP ON B VDD VSS |
 | quad_large | w 7.5, nf 2, units 6, rows 2 (48 fingers a switch) | TA TB LP LN OP ON B VDD VSS |
 | quad_e2 | as quad_test, gate_ends 2 | TA TB LP LN OP ON B VDD VSS |
-| res_min | 0p35, l 0.51, units 1 and 2 | A1 A2 B1 B2 VSS |
-| res_test | 1p41, l 4, units 4 and 2 | A1 A2 B1 B2 VSS |
-| res_large | 5p73, l 2.26, units 16 and 2 in 2 rows, bus_w 4 (the micromixer's r and 8 r) | A1 A2 B1 B2 VSS |
+| res_min | xhigh_po 0p35, l 0.51, units 1 and 2 | A1 A2 B1 B2 VSS |
+| res_test | xhigh_po 1p41, l 4, units 4 and 2 | A1 A2 B1 B2 VSS |
+| res_large | high_po 5p73, l 2.63, units 16 and 2 in 2 rows, bus_w 4 (the micromixer's r and 8 r) | A1 A2 B1 B2 VSS |
 | mim_min | w 2, one unit | A BOT VSS |
 | mim_test | w 20, units 4 and 2, dummy ring | A B BOT VSS |
 | mim_large | w 30, 12 units in rows of 4 (the DC block) | A BOT VSS |
@@ -641,7 +656,7 @@ of every cell, read after the run, has exactly the ports of its schematic.
 | quad_e2 | 2036.5 | 736.9 |
 | res_min | 205.48 | 8.9 |
 | res_test | 519.47 | 27.7 |
-| res_large | 3819.3 | 281.4 |
+| res_large | 3885.0 | 282.2 |
 | mim_min | 29.67 | 1.6 |
 | mim_test | 13059 | 455.1 |
 | mim_large | 12603 | 1200.7 |
@@ -733,18 +748,56 @@ ss_3v0_85c / ff_3v6_m40c in percent.
 | quad imbalance | 1 | 0.00012 / 0.00010 / 0.00015 | 0.00386 / 0.00321 / 0.00483 | 0.00572 / 0.00468 / 0.00724 |
 | quad cap imbalance | 2 | 4.12 / 4.10 / 4.16 | 0.409 / 0.357 / 0.471 | 0.153 / 0.130 / 0.179 |
 | route imbalance | 2 | 0 / 0 / 0 | 0.417 / 0.397 / 0.436 | 0.157 / 0.154 / 0.160 |
-| res ratio error | 0.5 | 0.006 at typ | 0.0019 / 0.0017 / 0.0023 | 0.264 / 0.231 / 0.310 |
-| res value error | 2 | 1.37 to 1.84 | 0.262 / 0.229 / 0.309 | 0.686 / 0.600 / 0.807 |
+| res ratio error | 0.5 | 0.006 at typ | 0.0019 / 0.0017 / 0.0023 | 0.971 / 0.840 / 1.148 (missed) |
+| res value error | 2 | 1.37 to 1.84 | 0.262 / 0.229 / 0.309 | 2.58 / 2.22 / 3.06 (missed) |
 
-The resistor rows come from the res_array and res_array_large benches of the
+The resistor rows of the test column come from the res_array bench of the
 same day, after the array was folded into rows with metal3 straps (section
 7); before it res_large read 19.2 % in ratio and up to 30.1 % in value.
 value_err_pct is the worse of A and B, each against the kit's units
 instanced one to a line in the bench as the cell's schematic has them.
 res_min has no bench; its figures come from a probe deck run on its
-extracted netlist outside the sign-off. The res cells' areas and wiring in
-section 14.2 are from `signoff run signoff/primitives.toml --only pex` and
-the DRC and LVS run of that tree.
+extracted netlist outside the sign-off. The areas and wiring of res_min
+and res_test in section 14.2 are from `signoff run signoff/primitives.toml
+--only pex` and the DRC and LVS run of that tree.
+
+The large column of the resistor rows is res_large on high_po units, from
+`signoff sim signoff/primitives.toml res_array_large res_array` of
+2026-12-24 (/tmp/prim_hp_sim), in which res_array read the test column
+again. Its area and wiring in section 14.2 come from the signoff run of
+2026-12-24 with `--only drc,lvs,pex` (/tmp/prim_hp), in which all 28 cells
+passed drc, lvs and pex. On xhigh_po at l 2.26 um res_large read 0.264 /
+0.231 / 0.310 % in ratio and 0.686 / 0.600 / 0.807 % in value.
+
+On high_po res_large misses both rows at every corner. At typ A reads
+14.215 ohm against 13.858 ohm for its kit units and B 112.61 ohm against
+110.86 ohm, so the wiring adds 0.357 ohm to A and 1.75 ohm to B. The
+wiring is about what it was on xhigh_po, but r is now 3.6 times lower.
+Each unit carries about 3.5 ohm of its own. About 2.3 ohm of that is
+li1 inside one head, because Magic puts that head's terminal at the edge
+of the body and runs the current through 1.08 um of li1 to the middle of
+the mcon area, a path that the kit's head term already holds. The other
+head's terminal sits on its mcon area. A's 16 units also share about
+0.13 ohm of buses and columns, 0.9 % of r, which B's two units do not
+have, and that share is the ratio error.
+
+Three other forms were built and measured outside the tree on the same
+day, each at typ / ss_3v0_85c / ff_3v6_m40c, ratio error then value error
+in percent. They are listed below.
+
+| form | ratio error | value error |
+|---|---|---|
+| 16 and 2 units at l 2.63, bus_w 8 | 0.50 / 0.43 / 0.59 | 2.14 / 1.85 / 2.55 |
+| 16 and 2 units at l 2.63, bus_w 12 | 0.34 / 0.30 / 0.41 | 2.06 / 1.77 / 2.44 |
+| 32 and 4 units at l 6.55 in 4 rows, bus_w 4 | 0.75 / 0.64 / 0.89 | 1.75 / 1.50 / 2.10 |
+| 32 and 4 units at l 6.55 in 4 rows, bus_w 8 | 0.51 / 0.43 / 0.59 | 1.43 / 1.22 / 1.71 |
+
+Longer units hold the value row, but the micromixer's r of 32 units at
+l 6.57 um reads s11_db -10.36 dB at ss_3v0_85c on the schematic, under the
+-10.5 dB the layout needs (report *Micromixer sizing*, section 9, attempt
+5), and wider buses add capacitance at X. The block keeps 16 units at
+l 2.63 um, and both rows of res_large are listed as missed in
+`signoff/pending` with these figures.
 
 The rows of the specification are the test and large columns. The min
 column is printed as figures at the smallest legal size and holds no row.
@@ -756,3 +809,47 @@ balance is exact.
 
 The report *Passive primitives against hand figures* compares the passives'
 figures with hand calculations. The ring cells carry no electrical row.
+
+### 14.5 Gate net of the input pair
+
+mirror_block is the layout group input_pair as the sizing writes it: M1
+(the reference, G = X and SR = S1) and M2 (the output, DO = D2 and
+SO = S2), with gate contacts at both finger ends. Its schematic carries
+the junction areas of the block's M1 and M2 a finger, so that the
+extracted cell differs from it by the wiring alone.
+
+The bench mirror_gate_c, which holds no row, drives G with an AC current
+at 1.1 GHz while every other net sits on its own source. Each source's
+current over V(G) is the gate net's admittance to that net, and its
+imaginary part over omega the capacitance. The bench reads the split
+twice: biased, with 2 mA into the diode and DO at V(G), and with no
+current. Biased, the extracted fingers' terminal resistances (120 to
+620 ohm from a device terminal to its metal) degenerate each finger and
+turn part of its gm into an apparent capacitance, which moves tens of fF
+between SR, SO and DO. With no current that term is gone, and the
+extracted run less the schematic run equals the sum of Magic's coupling
+capacitors on G within 1 fF a net.
+
+The wiring at X, the extracted run less the schematic run with no
+current, is listed below in fF for typ / ss_3v0_85c / ff_3v6_m40c. The
+runs were `signoff sim signoff/primitives.toml mirror_gate_c` with and
+without `--schematic` on the tree of the commit that adds the cell
+(parent 41faeee), first with the cell at the landed input pair (units 12,
+run 3, 24 fingers each) and then at the re-centred one (units 8, run 4,
+16 fingers each), which the cell now draws. Ground is the body B with VSS
+and VDD.
+
+| net faced | 24 fingers | 16 fingers |
+|---|---|---|
+| ground | 24.22 / 24.22 / 24.21 | 16.02 / 16.01 / 16.01 |
+| SR (S1) | 49.74 / 49.75 / 49.73 | 32.77 / 32.78 / 32.77 |
+| SO (S2) | 34.21 / 34.22 / 34.19 | 22.69 / 22.69 / 22.68 |
+| DO (D2) | 34.58 / 34.59 / 34.57 | 22.74 / 22.74 / 22.73 |
+| total | 142.74 / 142.78 / 142.70 | 94.22 / 94.22 / 94.19 |
+
+The wiring does not move with the corner, as Magic's capacitors are
+fixed values. The sizing and the sparam and conv benches carry the typ
+figures at 24 fingers, scaled with the input fingers, as the allowance at
+X (report *Micromixer sizing*, section 9). Both sizes were clean in drc
+and lvs (`signoff run signoff/primitives.toml --only drc,lvs`), with
+areas of 1832.2 um2 at 24 fingers and 1208.4 um2 at 16.

@@ -22,6 +22,7 @@ are those of the specification, as listed below.
 | LOP, LON | 1.0 GHz, 0.632 V peak behind 50 ohm (0 dBm available) into `marchand_t1` |
 | IFP, IFN | 1 pF each to ground |
 | RF allowance | 0.18 pF (the DC block's metal3 bottom plate with edges) and 0.05 pF of routing, in the bench only |
+| X allowance | the input pair's gate wiring to ground, S1, S2 and D2, in the bench only; both allowances drop on an extracted block (report *Micromixer sizing*, section 9) |
 
 The transient starts from the operating point and runs at a fixed 10 ps
 step. After 20 ns of settling a 10 ns window holds exactly one IF period,
@@ -172,6 +173,11 @@ architecture is kept. Attempts 1a, 2 and 3 were scratch runs outside the
 repository. Attempt 3's netlist was the committed schematic's with the
 constant-gm cell added by hand, and its tail current was set near 2 mA by
 the source resistor's length.
+
+The figures above carry the RF allowance alone. With the allowance at X
+as well, the design was re-centred again, to 16 input fingers with r in
+high_po, and reads -11.08 dB at ss_3v0_85c; the report *Micromixer
+sizing*, section 9, gives those attempts.
 
 ## 6. Simulator
 

@@ -57,57 +57,57 @@ gate-source voltage is held at 1.2 V.
 
 ## 2. Micromixer, schematic
 
-The sparam, conv and lopass benches were run by `make crossings` on the
-schematic netlist of the commit that holds this report (2026-12-23). The
-target appends the five corners of section 1, kept in
+The sparam, conv, lopass and ports benches were run by `make crossings` on
+the schematic netlist of the commit that adds high_po r (parent 44c4d09,
+2026-12-24), with both layout allowances (report *Micromixer sizing*,
+section 9). The target appends the five corners of section 1, kept in
 `benches/crossings.toml`, to a copy of `signoff/micromixer.toml` without
 its faults in `build/crossings_mm.toml`, and runs each bench with
 `signoff sim ... --schematic`. The figures read as follows, with the
-specification's limit or the re-centring's goal in each heading.
+specification's limit in each heading.
 
 | corner | Idd mA (sparam) | VLO V | Re(Zin) ohm | Im(Zin) ohm | s11_db (-10) | gain_db (8) | idd_ma (8) | rf_if_iso_db (30) | least Re(Z) at LO, cm / dm, ohm (0) |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | 4.29 | 2.92 | 46.6 | -19.2 | -13.30 | 11.02 | 4.35 | 63.6 | 86.2 / 92.6 |
-| ss_3v0_85c | 2.81 | 2.71 | 58.9 | -27.5 | -11.15 | 10.40 | 2.85 | 56.4 | 94.1 / 102.0 |
-| ff_3v6_m40c | 6.42 | 3.13 | 35.8 | -14.8 | -12.30 | 10.95 | 6.49 | 74.9 | 76.0 / 80.8 |
-| ss_m40c_3v0 | 2.54 | 2.76 | 48.3 | -20.2 | -13.12 | 11.41 | 2.59 | 61.2 | 82.8 / 92.4 |
-| ss_m40c_3v6 | 4.65 | 3.19 | 41.9 | -16.4 | -13.54 | 11.83 | 4.72 | 63.7 | 85.2 / 92.4 |
-| ff_85c_3v0 | 3.94 | 2.65 | 50.7 | -22.1 | -12.60 | 10.22 | 3.99 | 63.7 | 87.0 / 92.2 |
-| ss_3v0_85c_rc_low | 3.44 | 2.73 | 52.2 | -24.5 | -11.96 | 9.17 | 3.50 | 69.6 | 71.3 / 80.5 |
-| ff_3v6_m40c_rc_high | 5.05 | 3.10 | 42.1 | -15.6 | -13.86 | 12.36 | 5.11 | 57.1 | 98.7 / 102.5 |
+| typ | 4.31 | 2.96 | 45.7 | -18.9 | -13.27 | 11.12 | 4.35 | 60.8 | 92.4 / 93.8 |
+| ss_3v0_85c | 2.76 | 2.74 | 59.2 | -27.7 | -11.08 | 10.30 | 2.78 | 54.8 | 101.7 / 103.5 |
+| ff_3v6_m40c | 6.58 | 3.17 | 34.5 | -14.5 | -11.88 | 11.10 | 6.63 | 70.2 | 80.8 / 81.7 |
+| ss_m40c_3v0 | 2.54 | 2.79 | 47.1 | -19.7 | -13.15 | 11.45 | 2.58 | 58.9 | 91.2 / 93.6 |
+| ss_m40c_3v6 | 4.78 | 3.22 | 39.8 | -15.7 | -13.18 | 12.05 | 4.82 | 60.4 | 92.0 / 93.6 |
+| ff_85c_3v0 | 3.89 | 2.69 | 51.1 | -22.4 | -12.53 | 10.19 | 3.92 | 61.3 | 92.1 / 93.4 |
+| ss_3v0_85c_rc_low | 3.29 | 2.77 | 54.9 | -26.1 | -11.58 | 8.94 | 3.33 | 69.4 | 78.7 / 81.4 |
+| ff_3v6_m40c_rc_high | 5.29 | 3.13 | 38.0 | -14.1 | -13.11 | 12.67 | 5.33 | 54.9 | 101.3 / 103.9 |
 
 The quad stayed static at every crossing (the sparam bench's check read 1),
-and every row held at each. The least gain is 9.17 dB at
+and every row held at each. The least gain is 8.94 dB at
 ss_3v0_85c_rc_low, where the low resistors lower RL, and the worst S11 is
-at the specification corner ss_3v0_85c (-11.15 dB). The re-centring's goal of -12 dB
-for S11 is missed at ss_3v0_85c and ss_3v0_85c_rc_low (report *Conversion
-gain*, section 5). The block keeps working at every crossing, so no
-corner was added. The same study on the extracted layout waits for the
-layout.
+at the specification corner ss_3v0_85c (-11.08 dB). Both keep the 0.5 dB
+that the re-centring leaves the layout, and both miss its aims of -12 dB
+and 11 dB (``miss:recentre:s11_goal``). The block keeps working at every
+crossing, so no corner was added. The same study on the extracted layout
+waits for the layout.
 
-The ports bench (`benches/tb_ports.sch`), the bench of the binding row
-port_re_min_ohm, was run at the same eight corners on the schematic of
-commit 48c9b60 with `signoff sim build/crossings_mm.toml ports
---schematic`. It reads the least real part of each port's impedance from
-10 MHz to 30 GHz, at 50 points a decade: LOP in common and differential
-mode with the LO source off, and RF with the quad held static in each of
-its two states. Its LO figures equal the lopass bench's of the table
-above. At RF the least falls at 30 GHz in both states, where the RF
+The ports bench (`benches/tb_ports.sch`) is the bench of the binding row
+port_re_min_ohm. It reads the least real part of each port's impedance
+from 10 MHz to 30 GHz, at 50 points a decade: LOP in common and
+differential mode with the LO source off, and RF with the quad held static
+in each of its two states. Its LO figures equal the lopass bench's of the
+table above. At RF the least falls at 30 GHz in both states, where the RF
 allowance of 0.23 pF shunts the port, and reads as follows.
 
 | corner | RF, LP on, ohm | RF, LN on, ohm | re_min_ohm (0) |
 |---|---|---|---|
-| typ | 2.955 | 2.955 | 2.955 |
-| ss_3v0_85c | 2.752 | 2.752 | 2.752 |
-| ff_3v6_m40c | 3.240 | 3.240 | 3.240 |
-| ss_m40c_3v0 | 2.898 | 2.898 | 2.898 |
-| ss_m40c_3v6 | 3.059 | 3.059 | 3.059 |
-| ff_85c_3v0 | 2.888 | 2.888 | 2.888 |
-| ss_3v0_85c_rc_low | 2.748 | 2.748 | 2.748 |
-| ff_3v6_m40c_rc_high | 3.120 | 3.120 | 3.120 |
+| typ | 2.309 | 2.309 | 2.309 |
+| ss_3v0_85c | 2.070 | 2.070 | 2.070 |
+| ff_3v6_m40c | 2.643 | 2.643 | 2.643 |
+| ss_m40c_3v0 | 2.239 | 2.239 | 2.239 |
+| ss_m40c_3v6 | 2.484 | 2.484 | 2.484 |
+| ff_85c_3v0 | 2.191 | 2.191 | 2.191 |
+| ss_3v0_85c_rc_low | 1.996 | 1.996 | 1.996 |
+| ff_3v6_m40c_rc_high | 2.645 | 2.645 | 2.645 |
 
-The row holds at every corner and crossing, least 2.748 ohm at
-ss_3v0_85c_rc_low.
+The row holds at every corner and crossing, least 1.996 ohm at
+ss_3v0_85c_rc_low. The design before the allowance at X and the
+re-centring (commit 48c9b60) read 2.748 ohm there.
 
 The sparam bench had been run at these crossings before, on the schematic
 of commit 1766cf4, with zero junction areas and no RF allowance. It read

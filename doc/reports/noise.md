@@ -33,9 +33,11 @@ switches that are on in states 1 and 2, sat_margin_mv, and prints no
 noise figure unless it is above zero.
 
 The kit's xhigh_po body is a behavioural resistor without noise (design
-review SR7), so the bench gives each of the block's fifteen resistor
-groups its body's noise: a grounded resistor of the body's value drives a
-transconductance of its inverse across the group.
+review SR7), so the bench gives each of the block's nine xhigh_po groups
+its body's noise: a grounded resistor of the body's value drives a
+transconductance of its inverse across the group. r and its replicas are
+high_po, a linear kit resistor with its own thermal noise, and have no
+injector.
 
 The project's runs solve with KLU, which ngspice 45 refuses for a noise
 analysis, so the bench sets Sparse for each .noise alone and KLU again
@@ -138,14 +140,22 @@ clean clone of commit f349b3f with an empty HOME, held to two cores by
 `taskset -c 0,1`, took 37 min 53 s of wall time and 63 min of user time,
 the micromixer specification run 1338 s of it.
 
+The figures below are of the re-centred design (16 input fingers, r in
+high_po, both layout allowances), from `signoff sim
+signoff/micromixer.toml noise --schematic` on the tree of the commit that
+adds high_po r (parent 44c4d09), after the operating-point fix of design
+review SR13.
+
 | corner | e_dev (nV/rtHz) | n_off (nV/rtHz) | n_quad (nV/rtHz) | f_on | g11, g09 (dB) | psd (nV/rtHz) | sat_margin_mv | nf_dsb_db |
 |---|---|---|---|---|---|---|---|---|
-| typ | 1.840 | 3.487 | 8.455 | 0.300 | 5.00, 5.06 | 5.865 | 545.9 | 10.40 |
-| ss_3v0_85c | 2.125 | 3.863 | 8.311 | 0.300 | 4.38, 4.51 | 6.336 | 600.6 | 11.36 |
-| ff_3v6_m40c | 1.605 | 2.975 | 8.244 | 0.300 | 4.93, 4.95 | 5.143 | 488.7 | 9.72 |
+| typ | 1.781 | 3.486 | 8.365 | 0.300 | 5.09, 5.15 | 5.805 | 487.9 | 10.21 |
+| ss_3v0_85c | 2.077 | 3.843 | 8.228 | 0.300 | 4.27, 4.41 | 6.186 | 562.6 | 11.29 |
+| ff_3v6_m40c | 1.567 | 3.011 | 8.009 | 0.400 | 5.07, 5.10 | 5.165 | 404.9 | 10.06 |
 
 The row nf_dsb_db (at most 14 dB, stretch) is met at every corner, least
-margin 2.64 dB at ss_3v0_85c. The source at T0 gives 0.895 nV/rtHz at the
+margin 2.71 dB at ss_3v0_85c. The same bench on commit f349b3f, before the
+re-centring, read 10.40 / 11.36 / 9.72 dB. The split and spread below were
+read on that run and were not taken again. The source at T0 gives 0.895 nV/rtHz at the
 EMF. Split by the stationary terms, the IF noise at typ is 39 % the RF
 side (e_dev2 through g11 and g09), 22 % the IF side, 38 % the quad and
 9 % the source, less 8 % that the record reads under their sum; ss and
