@@ -125,8 +125,8 @@ proc read_figures {log names} {
 # The generated bench with its micromixer block replaced by model, and
 # its lines passed through filter if one is given. The supply and the
 # solver are set here because signoff sets them on the real runs. The
-# allowance on the block's inner nets and the switch that reads the
-# block's netlist go with the block, since the model has neither.
+# allowance on the block's inner nets, their nodesets and the switch that
+# reads the block's netlist go with the block, since the model has none.
 proc copy_bench {deck model out {filter ""}} {
     if {![file exists $deck]} {error "no generated deck $deck"}
     set kept {}
@@ -138,7 +138,7 @@ proc copy_bench {deck model out {filter ""}} {
         } elseif {[regexp -nocase {^\.subckt\s+micromixer\s} $line]} {
             set inside 1
             set found 1
-        } elseif {![regexp -nocase {^(c\S*\s+xdut\.|shell .*wiring\.sh|source wiring\.ctl|echo wiring )} $line]} {
+        } elseif {![regexp -nocase {^(c\S*\s+xdut\.|\.nodeset\s+v\(xdut\.|shell .*wiring\.sh|source wiring\.ctl|echo wiring )} $line]} {
             lappend kept $line
         }
     }
