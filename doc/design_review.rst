@@ -359,15 +359,19 @@ the part that will bring it while that part is not built.
        the comparison allows, because the series r of 51.8 ohm beside
        1/gm of about 49 ohm sets most of the input resistance. With the
        re-centred sizing (gmid_in 6, r 32.0 ohm) it read 55.78 ohm,
-       +11.6 %.
+       +11.6 %, and with 16 input fingers and r of 13.9 ohm in high_po
+       58.16 ohm, +16.3 %. The same run failed compare's Idd (-23.0 %),
+       tail-imbalance (ratio 2.18) and feedthrough (+22.49 dB) checks, but
+       the fault names the Zin line.
      - medium
      - None: the design is not made weaker so that the fault is caught, and
        the comparison's limit is the plan's. The miss stands in
        ``signoff/pending`` with its figure. The entry cg_half_width against
        s11_db comes with the layout.
      - The fault run of ``signoff run signoff/micromixer.toml`` at commit
-       1766cf4 (report *Micromixer schematic*, section 4), and again on
-       the commit that re-centred the design.
+       1766cf4 (report *Micromixer schematic*, section 4), again on the
+       commit that re-centred the design, and in the CI run of commit
+       41c358f.
    * - S1
      - IM2 is at 10 MHz (100 ns period). A 50 ns window with 5 mV of DC
        offset between IFP and IFN reads about 6.4 mV of false IM2 by the

@@ -377,19 +377,22 @@ were run at the corners only.
 
 The trade is summarised below for the points that bound it.
 
-| point | s11_db at ss_3v0_85c | gain at ss_3v0_85c | gain at ff_3v6_m40c | least gain, corners and crossings | Idd at ff_3v6_m40c |
-|---|---|---|---|---|---|
-| attempt 1 | -10.44 dB | 10.29 dB | 10.92 dB | 9.09 dB | 6.49 mA |
-| attempt 2 | -10.53 dB | 10.12 dB | 11.06 dB | 8.85 dB | 6.63 mA |
-| attempt 4 | -11.08 dB | 10.30 dB | 11.10 dB | 8.94 dB | 6.63 mA |
-| attempt 5 | -10.36 dB | 10.04 dB | 11.05 dB | | 6.63 mA |
+| point | s11_db at ss_3v0_85c | gain at ss_3v0_85c | gain at ff_3v6_m40c | least gain, corners and crossings | IIP3, worst corner | NF, worst corner | Idd at ff_3v6_m40c |
+|---|---|---|---|---|---|---|---|
+| attempt 1 | -10.44 dB | 10.29 dB | 10.92 dB | 9.09 dB | not run | not run | 6.49 mA |
+| attempt 2 | -10.53 dB | 10.12 dB | 11.06 dB | 8.85 dB | 5.09 dBm | 11.39 dB | 6.63 mA |
+| attempt 4 | -11.08 dB | 10.30 dB | 11.10 dB | 8.94 dB | 5.04 dBm | 11.29 dB | 6.63 mA |
+| attempt 5 | -10.36 dB | 10.04 dB | 11.05 dB | | not run | not run | 6.63 mA |
 
 IIP3 and NF of the adopted design come from `signoff run
 signoff/micromixer.toml --only spec` on the same tree: iip3_dbm 5.04 dBm
 at worst (ss_3v0_85c, 12.05 dBm at best), ip1db_dbm -3.06 dBm, and
 nf_dsb_db 10.21 / 11.29 / 10.06 dB at typ / ss_3v0_85c / ff_3v6_m40c (the
 ff figure from `signoff sim signoff/micromixer.toml noise --schematic`
-after the operating-point fix of design review SR13).
+after the operating-point fix of design review SR13). Attempt 2's IIP3
+and NF are from the sign-off run in the CI run of its tree (commit
+94a8388, both at ss_3v0_85c); attempts 1 and 5 ran sparam and conv
+alone.
 
 Attempt 4 is adopted. It holds both rows with room for the layout at every
 corner and crossing, s11_db by 0.58 dB at ss_3v0_85c and the gain by
