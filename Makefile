@@ -9,6 +9,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 TCLSH := tclsh
 
 PRIM_CELLS := pair_cc_min pair_cc_test pair_cc_large pair_cc_e2 \
+              pair_cg_min pair_cg_test pair_cg_large \
               pair_id_min pair_id_test pair_id_large \
               mirror_min mirror_test mirror_large mirror_block \
               quad_min quad_test quad_large quad_e2 \
@@ -25,6 +26,7 @@ PRIM_CHECK := sizing/drawable.tcl $(wildcard primitives/*.tcl primitives/lib/*.t
 
 # cells drawn common-centroid, which the centroid check holds
 CC_CELLS   := pair_cc_min pair_cc_test pair_cc_large pair_cc_e2 \
+              pair_cg_min pair_cg_test pair_cg_large \
               mirror_min mirror_test mirror_large mirror_block \
               quad_min quad_test quad_large quad_e2
 
@@ -32,6 +34,7 @@ ROUTE_CELLS := route_min route_test route_large
 
 # unit-array cells, whose matched nets the cut check holds
 CUT_CELLS  := pair_cc_min pair_cc_test pair_cc_large pair_cc_e2 \
+              pair_cg_min pair_cg_test pair_cg_large \
               pair_id_min pair_id_test pair_id_large \
               mirror_min mirror_test mirror_large mirror_block \
               quad_min quad_test quad_large quad_e2
@@ -84,8 +87,8 @@ benches: build/benches/sparam.spice build/benches/tails.spice build/benches/lo.s
 
 # The _min and _large benches of the primitives: each test deck with its
 # cell's name changed. The resistor array's and mirror_min have their own.
-PRIM_LARGE := pair_cc pair_id mirror quad diff_route
-PRIM_MIN   := pair_cc pair_id quad diff_route
+PRIM_LARGE := pair_cc pair_cg pair_id mirror quad diff_route
+PRIM_MIN   := pair_cc pair_cg pair_id quad diff_route
 prim-benches: $(PRIM_LARGE:%=build/benches/prim/%_large.spice) \
               $(PRIM_MIN:%=build/benches/prim/%_min.spice)
 

@@ -15,7 +15,8 @@
 # reference drains (G@1) are matched to the output drains (DO). In a 1:N
 # mirror each reference crossing stands for N output crossings. With split
 # sources every run is a diffusion of its own, so SR and SO hold equal
-# crossings and are a pair too.
+# crossings and are a pair too. The common-gate pair's sources SA and SB
+# are matched as its drains are.
 
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 source [file join [file dirname [file normalize [info script]]] rings.tcl]
@@ -29,6 +30,7 @@ namespace eval cuts {
         {GA   GB 1:1}
         {G@1  DO 1:N}
         {SR   SO 1:N}
+        {SA   SB 1:1}
     }
     variable shown 5
 }

@@ -652,10 +652,17 @@ the part that will bring it while that part is not built.
        groups_tail_route_nets_equal), groups_committed, and the spoiled
        parameter files groups_file_*. Mirror with split sources: the
        mirror_test and mirror_large rows and the cut check's SR/SO
-       pairing. Not built yet: ``primitives:spec:pair_cg*`` (the
-       common-gate pair) and ``brief:layout:micromixer`` (the layout drawn
-       from the groups); M1R/M3R, RGP/RGN, RBT/RBB and RT wait in
-       groups_waiting.
+       pairing. Common-gate pair for M3 and M2C: the cells pair_cg_min,
+       pair_cg_test and pair_cg_large (16 fingers a device, gate contacts
+       at both ends), the rows pair_cg_mismatch_pct,
+       pair_cg_cap_imbalance_pct and their _large rows, the parameter
+       cases cg_draws_* and cg_* just past each limit, the cut check's
+       SA/SB pairing (cuts_cg_sources_ok, cuts_cg_sources_short), and
+       cap_read_mim_pair_cg and cap_read_imbalance_pair_cg on the bench's
+       capacitance reading (datasheet *Cesmo layout primitives*, section
+       15). Not built yet: ``brief:layout:micromixer`` (the layout drawn
+       from the groups); common_gate, M1R/M3R, RGP/RGN, RBT/RBB and RT
+       wait in groups_waiting.
    * - LR2
      - The resistor array's buses add 26 % to the block's r. res_large
        (16:2 units, the size of R1, R2, R3 and R2C) read 64.63 ohm against

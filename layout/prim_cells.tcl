@@ -15,12 +15,16 @@ if {[catch {
 # W = 120 um a half (7.5 um fingers x 2 x 4 units x 2 rows) at L = 0.5 um.
 # The large sizes are the largest the micromixer draws: 48 fingers of
 # 7.5 um for the RF devices. mirror_block is the block's input_pair group,
-# M1 and M2, as the sizing writes it.
+# M1 and M2, as the sizing writes it, and pair_cg_large its common_gate
+# group, M3 and M2C: 16 fingers a device, gate contacts at both ends.
 set prim_cells {
     pair_cc_min    {pair   {w 0.42 l 0.5 nf 2 units 2 rows 1}}
     pair_cc_test   {pair   {w 7.5 l 0.5 nf 2 units 4 rows 2}}
     pair_cc_large  {pair   {w 10 l 0.5 nf 2 units 4 rows 4 dummies 2}}
     pair_cc_e2     {pair   {w 7.5 l 0.5 nf 2 units 4 rows 2 gate_ends 2}}
+    pair_cg_min    {paircg {w 0.42 l 0.5 nf 2 units 2 rows 1}}
+    pair_cg_test   {paircg {w 7.5 l 0.5 nf 2 units 4 rows 2}}
+    pair_cg_large  {paircg {w 7.5 l 0.5 nf 2 units 4 rows 2 gate_ends 2}}
     pair_id_min    {pairid {w 0.42 l 0.5 nf 2 units 1 rows 1}}
     pair_id_test   {pairid {w 7.5 l 0.5 nf 2 units 4 rows 2}}
     pair_id_large  {pairid {w 7.5 l 0.5 nf 2 units 12 rows 2}}
@@ -72,6 +76,7 @@ proc build_in_ring {top proc params {dnw 1}} {
 
 proc build_pair   {top params} {build_in_ring $top pair_common_centroid $params}
 proc build_pairid {top params} {build_in_ring $top pair_interdigitated $params}
+proc build_paircg {top params} {build_in_ring $top pair_common_gate $params}
 proc build_mirror {top params} {build_in_ring $top mirror $params}
 proc build_quad   {top params} {build_in_ring $top gilbert_quad $params}
 proc build_mim    {top params} {build_in_ring $top mim_array $params 0}

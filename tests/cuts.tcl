@@ -39,25 +39,27 @@ if {[catch {cuts::tech_rule sky130A} rule]} {
 # In the squares cases every cut is its own 0.26 um via1, as Magic reads
 # them back from GDS. The mirror cases hold 1 crossing on the lowest G bus
 # against 2 on DO, and the source cases are the ok case with its nets named
-# SR and SO.
+# SR and SO, or SA and SB as the common-gate pair names them.
 foreach {name verdict parts} {
-    ok              pass  {"DA and DB: 2 and 2 crossings, 3 cuts at each, 6 and 6 cuts"}
-    long_enough     pass  {"DA and DB: 2 and 2 crossings, 3 cuts at each, 6 and 6 cuts"}
-    a_short         fail  {"DA has 2 cuts at (2.130, 0.47" "um where DB has 3"}
-    b_short         fail  {"DB has 2 cuts at (6.630, 1.77" "um where DA has 3"}
-    squares         pass  {"DA and DB: 2 and 2 crossings, 3 cuts at each, 6 and 6 cuts"}
-    squares_missing fail  {"DB has 2 cuts at (6.630, 1.640) um where DA has 3"}
-    mirror_ratio    pass  {"G@1 and DO: 1 and 2 crossings (1:2), 3 cuts at each, 3 and 6 cuts"}
-    mirror_short    fail  {"G@1 has 2 cuts at (3.630, 1.77" "um where DO has 3"}
-    sources_ok      pass  {"SR and SO: 2 and 2 crossings, 3 cuts at each, 6 and 6 cuts"}
-    sources_short   fail  {"SO has 2 cuts at (6.630, 1.77" "um where SR has 3"}
-    unnamed         fail  {"metal2 bus at (-1.500, 3.900) to (10.000, 4.900) um has no net"}
-    two_nets        fail  {"joins the nets DB and DX"}
-    no_pair         fail  {"no matched pair is labelled"}
-    no_via          fail  {"the layout holds no via1"}
-    garbled         error {"garbled rect line, '4x54'"}
-    nokit_tech      error {"no tech file"}
-    nokit           error {"no layout"}
+    ok               pass  {"DA and DB: 2 and 2 crossings, 3 cuts at each, 6 and 6 cuts"}
+    long_enough      pass  {"DA and DB: 2 and 2 crossings, 3 cuts at each, 6 and 6 cuts"}
+    a_short          fail  {"DA has 2 cuts at (2.130, 0.47" "um where DB has 3"}
+    b_short          fail  {"DB has 2 cuts at (6.630, 1.77" "um where DA has 3"}
+    squares          pass  {"DA and DB: 2 and 2 crossings, 3 cuts at each, 6 and 6 cuts"}
+    squares_missing  fail  {"DB has 2 cuts at (6.630, 1.640) um where DA has 3"}
+    mirror_ratio     pass  {"G@1 and DO: 1 and 2 crossings (1:2), 3 cuts at each, 3 and 6 cuts"}
+    mirror_short     fail  {"G@1 has 2 cuts at (3.630, 1.77" "um where DO has 3"}
+    sources_ok       pass  {"SR and SO: 2 and 2 crossings, 3 cuts at each, 6 and 6 cuts"}
+    sources_short    fail  {"SO has 2 cuts at (6.630, 1.77" "um where SR has 3"}
+    cg_sources_ok    pass  {"SA and SB: 2 and 2 crossings, 3 cuts at each, 6 and 6 cuts"}
+    cg_sources_short fail  {"SB has 2 cuts at (6.630, 1.77" "um where SA has 3"}
+    unnamed          fail  {"metal2 bus at (-1.500, 3.900) to (10.000, 4.900) um has no net"}
+    two_nets         fail  {"joins the nets DB and DX"}
+    no_pair          fail  {"no matched pair is labelled"}
+    no_via           fail  {"the layout holds no via1"}
+    garbled          error {"garbled rect line, '4x54'"}
+    nokit_tech       error {"no tech file"}
+    nokit            error {"no layout"}
 } {
     lassign [run_mag [file join $cases $name.mag]] got out
     verdict $name $got $verdict $out $parts

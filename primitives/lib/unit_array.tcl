@@ -83,6 +83,7 @@ namespace eval cesmo::lib {
         set ends 1
         set strap_sides {left right}
         set bus_ports {}
+        set right_ports {}
         dict with p {}
         set R cesmo::kit::rule
         set pad [expr {[$R pc_to_diff] + [$R licon] + [$R mcon_m1_y]}]
@@ -190,10 +191,15 @@ namespace eval cesmo::lib {
             set strapped [straps $cols $buses $strap_sides]
         }
 
-        # ports on the left strap or bus end, or for bus_ports on the left
-        # end of the lowest bus
+        # ports on the left strap or bus end, on the right strap for
+        # right_ports, or for bus_ports on the left end of the lowest bus
         foreach net $nets {
-            if {[dict exists $strapped $net] && $net ni $bus_ports} {
+            if {[dict exists $strapped $net] && $net in $right_ports
+                    && "right" in $strap_sides} {
+                lassign [dict get $strapped $net] - y0 - y1
+                lassign [dict get $cols $net right] x0 x1
+                port $net metal3 $x0 $y0 $x1 $y1
+            } elseif {[dict exists $strapped $net] && $net ni $bus_ports} {
                 port $net metal3 {*}[dict get $strapped $net]
             } else {
                 foreach b $buses {

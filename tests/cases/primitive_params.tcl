@@ -33,6 +33,27 @@ set cases {
     {pair_bus_just_under_min    pair_common_centroid {w 1 bus_w 0.315}                           "under its minimum 0.32 um"}
     {pair_net_not_a_name        pair_common_centroid {w 1 da 1x}                                 "is not a net name"}
     {pair_nets_equal            pair_common_centroid {w 1 da X db X}                             "must differ"}
+    {cg_draws_at_w_min          pair_common_gate     {w 0.42}                                    draws}
+    {cg_w_just_under_min        pair_common_gate     {w 0.415}                                   "under the kit's minimum 0.42 um"}
+    {cg_l_just_under_min        pair_common_gate     {w 1 l 0.495}                               "L = 0.495 um is under the kit's minimum 0.50 um"}
+    {cg_draws_four_units        pair_common_gate     {w 1 units 4}                               draws}
+    {cg_units_odd               pair_common_gate     {w 1 units 3}                               "units = 3 must be even"}
+    {cg_units_just_under_min    pair_common_gate     {w 1 units 1}                               "outside 2 to 64"}
+    {cg_units_just_over_max     pair_common_gate     {w 1 units 65}                              "outside 2 to 64"}
+    {cg_draws_two_rows          pair_common_gate     {w 1 rows 2}                                draws}
+    {cg_draws_four_rows         pair_common_gate     {w 1 rows 4}                                draws}
+    {cg_rows_odd                pair_common_gate     {w 1 rows 3}                                "rows = 3 must be 1 or even"}
+    {cg_rows_just_over_max      pair_common_gate     {w 1 rows 17}                               "outside 1 to 16"}
+    {cg_nf_odd                  pair_common_gate     {w 1 nf 3}                                  "nf = 3 must be even"}
+    {cg_draws_gate_ends         pair_common_gate     {w 1 rows 2 gate_ends 2}                    draws}
+    {cg_gate_ends_just_over_max pair_common_gate     {w 1 gate_ends 3}                           "outside 1 to 2"}
+    {cg_draws_two_dummies       pair_common_gate     {w 1 rows 2 dummies 2}                      draws}
+    {cg_dummies_just_over_max   pair_common_gate     {w 1 dummies 3}                             "outside 1 to 2"}
+    {cg_draws_block_nets        pair_common_gate     {w 1 rows 2 g VB3 da TA db TB sa S2C sb S3} draws}
+    {cg_sources_equal           pair_common_gate     {w 1 sa X sb X}                             "must differ"}
+    {cg_gate_on_drain           pair_common_gate     {w 1 g DA}                                  "must differ"}
+    {cg_two_gates               pair_common_gate     {w 1 ga GA}                                 "unknown parameter 'ga'"}
+    {cg_device_pfet             pair_common_gate     {w 1 device sky130_fd_pr__pfet_g5v0d10v5}   "this primitive draws only nmos_hv"}
     {ring_draws_plain           guard_ring           {area {0 0 5 5}}                            draws}
     {ring_draws_dnw             guard_ring           {area {0 0 5 5} dnw 1}                      draws}
     {ring_area_missing          guard_ring           {dnw 1}                                     "parameter 'area' is missing"}

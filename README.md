@@ -73,7 +73,7 @@ The repository is laid out as follows.
 | `sizing/lib/` | helpers that `micromixer.tcl` sources: the kit table reader `table.tcl`, the nMOS interpolation `device.tcl`, the poly resistor geometry of both kinds `resistor.tcl`, root finding `roots.tcl`, window selection `window.tcl`, complex arithmetic `complex.tcl`, the reader of Tcl `set` files `sets.tcl` (also for `compare.tcl` and `drawable.tcl`), the layout groups' primitive parameters `groups.tcl` |
 | `xschem/` | `micromixer.sch`, `micromixer.sym`, `counts.tcl` (unit counts against the parameter file) |
 | `benches/` | xschem testbenches of the micromixer (`tb_sparam.sch`, `tb_conv.sch`, `tb_ip3.sch`, `tb_p1db.sch`, `tb_ip2.sch`, `tb_noise.sch`, `tb_ports.sch`, `tb_feedthru.sch`, `tb_tails.sch`, `tb_lo.sch`, `tb_lopass.sch`), the single-bin DFT of the IF output `if_dft.spice`, the IF noise density by windows `noise_psd.spice`, the seeded Gaussian sequences of the noise bench `noise_seq.tcl`, the bench-only Marchand balun model `marchand.spice` and its symbol `marchand.sym`, and the crossing corners `crossings.toml` |
-| `primitives/` | one proc `cesmo::NAME` and one cell per file, its parameter check `cesmo::NAME_check` apart: `guard_ring.tcl`, `pair_common_centroid.tcl`, `pair_interdigitated.tcl`, `mirror.tcl`, `gilbert_quad.tcl`, `res_array.tcl`, `mim_array.tcl`, `diff_route.tcl` |
+| `primitives/` | one proc `cesmo::NAME` and one cell per file, its parameter check `cesmo::NAME_check` apart: `guard_ring.tcl`, `pair_common_centroid.tcl`, `pair_interdigitated.tcl`, `pair_common_gate.tcl`, `mirror.tcl`, `gilbert_quad.tcl`, `res_array.tcl`, `mim_array.tcl`, `diff_route.tcl` |
 | `primitives/lib/` | helpers the primitives share: kit facts, parameter checks, painting, finger rows, straps, the unit array, symmetric orders, the MIM unit |
 | `datasheet/` | `stats.tcl`, the Monte Carlo statistics of the sign-off run (`make stats`) |
 | `checks/` | own layout checks: `centroid.tcl` (common-centroid patterns, `make centroid`), `rings.tcl` (guard and deep n-well rings, closed and contacted on every side, `make rings`), `shield.tcl` (the route's shields and plane, `make shield`), `cuts.tcl` (via1 cuts of matched nets, `make cuts`) |

@@ -13,12 +13,13 @@ cell already drawn. A call that fails leaves no cell behind. Lengths are in
 um and are snapped to the kit's 5 nm grid. Unit devices are painted from the
 kit's layer rules. No fixed kit layout is copied.
 
-All eight primitives are built: the guard ring, the common-centroid and
+All nine primitives are built: the guard ring, the common-centroid and
 interdigitated pairs, the mirror, the Gilbert quad, the resistor array, the
-MIM array and the shielded differential route. The figures of the pairs,
-the mirror and the quad in section 14 come from the sign-off run of commit
-ebbe333, and those of the passives from that of commit a0d4905
-(section 14.3).
+MIM array, the shielded differential route and the common-gate pair. The
+figures of the pairs, the mirror and the quad in section 14 come from the
+sign-off run of commit ebbe333, and those of the passives from that of
+commit a0d4905 (section 14.3). The common-gate pair came later, and
+section 15 gives its cells and figures with the run that made them.
 
 ## 1. Common conventions
 
@@ -404,7 +405,9 @@ with every terminal on one net is a dummy. The cell passes when every group
 shares one centroid within 2 grid steps (0.01 um) in x and in y, and a dummy
 ends every row of devices. The output names the worst pair of groups and
 their offset. `make centroid` runs it on every common-centroid cell
-(pair_cc, mirror and quad cells), and `make test` runs that target.
+(pair_cc, pair_cg, mirror and quad cells), and `make test` runs that
+target. The common-gate pair needed no new code: its two groups are told
+apart by their drains and sources, and its dummies sit on SA or SB.
 
 The check's own cases (`tests/centroid.tcl`, with device lists in
 `tests/cases/centroid/`) hold offsets of 2 steps (passes) and 2.5 steps
@@ -543,6 +546,7 @@ the net from the bottom.
 | cells | pairs | ratio |
 |---|---|---|
 | pair_cc, pair_id | DA/DB, GA/GB | 1:1 |
+| pair_cg | DA/DB, SA/SB | 1:1 |
 | quad | OP/ON, LP/LN, TA/TB | 1:1 |
 | mirror | G@1/DO (reference drains against output drains), SR/SO with split | 1:N |
 
@@ -551,7 +555,9 @@ lowest G bus below the row. In a 1:N mirror each reference crossing stands
 for N output crossings. With split sources every run is a diffusion of its
 own, so SR and SO hold equal crossings (10 and 10 in mirror_test, 42 and 42
 in mirror_large) and are held as a pair as well. The cases sources_ok and
-sources_short hold the pair.
+sources_short hold the pair. The common-gate pair's sources are matched
+as its drains are (23 and 23 crossings in pair_cg_test), and the cases
+cg_sources_ok and cg_sources_short hold SA against SB.
 
 At a bus width of 1.0 um and a via1 margin of 0.03 um the via area is
 0.94 um long, which holds (940 - 2 x 55 + 170) / 320 = 3.1, so 3 cuts by
@@ -597,6 +603,9 @@ probe sits 1 um inside the area's lower left corner.
 | pair_cc_test | w 7.5, nf 2, units 4, rows 2 (16 fingers a half, W = 120 um) | DA DB GA GB S B VDD VSS |
 | pair_cc_large | w 10, nf 2, units 4, rows 4, dummies 2 (32 fingers a half) | DA DB GA GB S B VDD VSS |
 | pair_cc_e2 | as pair_cc_test, gate_ends 2 | DA DB GA GB S B VDD VSS |
+| pair_cg_min | w 0.42, nf 2, units 2, rows 1 (4 fingers a device) | DA DB G SA SB B VDD VSS |
+| pair_cg_test | w 7.5, nf 2, units 4, rows 2 (16 fingers a device) | DA DB G SA SB B VDD VSS |
+| pair_cg_large | as pair_cg_test, gate_ends 2 (the block's M3 and M2C) | DA DB G SA SB B VDD VSS |
 | pair_id_min | w 0.42, nf 2, units 1, rows 1 (2 fingers a half) | DA DB GA GB S B VDD VSS |
 | pair_id_test | w 7.5, nf 2, units 4, rows 2 (16 fingers a half) | DA DB GA GB S B VDD VSS |
 | pair_id_large | w 7.5, nf 2, units 12, rows 2 (48 fingers a half) | DA DB GA GB S B VDD VSS |
@@ -853,3 +862,156 @@ figures at 24 fingers, scaled with the input fingers, as the allowance at
 X (report *Micromixer sizing*, section 9). Both sizes were clean in drc
 and lvs (`signoff run signoff/primitives.toml --only drc,lvs`), with
 areas of 1832.2 um2 at 24 fingers and 1208.4 um2 at 16.
+
+## 15. pair_common_gate
+
+`cesmo::pair_common_gate` draws two matched thick-oxide nMOS devices A and
+B on one gate net G, each with a drain and a source of its own, in a
+common-centroid pattern. It is the form of the micromixer's M3 and M2C,
+which share the gate VB3 and have separate tails and sources (layout group
+common_gate). Each row is (ABBA)^k. With two or more rows the rows come in
+mirrored pairs, and the lower row of a pair is the complement (BAAB)^k with
+its gate contacts below. Because A and B have sources of their own, every
+run of one device is a diffusion of its own, 1 um from the next and ending
+in its dummies, whose gates and slots sit on that device's source net.
+
+### 15.1 Parameters
+
+The parameters are listed below. Each device has `nf x units x rows`
+fingers of width `w`.
+
+| name | unit | default | legal range | meaning |
+|---|---|---|---|---|
+| device | | sky130_fd_pr__nfet_g5v0d10v5 | nMOS 5 V devices only | device of both halves |
+| w | um | required | >= 0.42 | finger width |
+| l | um | 0.5 | >= 0.5 | finger length |
+| nf | | 2 | 2 to 64, even | fingers per unit |
+| units | | 2 | 2 to 64, even | units of each device per row |
+| rows | | 1 | 1, or 2 to 16 even | rows of fingers |
+| dummies | | 1 | 1 or 2 | dummy fingers at each end of every diffusion |
+| bus_w | um | 1.0 | >= 0.32 | width of the metal2 buses |
+| gate_ends | | 1 | 1 or 2 | poly contacts at one end of every active finger, or at both |
+| g da db sa sb | | G DA DB SA SB | net names, all different | common gate, drain A, drain B, source A, source B |
+
+The cell is named
+`pair_cg_nfet_g5v0d10v5_wW_lL_nfNF_uUNITS_rROWS_dDUMMIES_bBUS_W`, with `_e2`
+added for contacts at both ends and the five nets added when they are not
+the defaults. The gate contacts at both ends are drawn as in the
+common-centroid pair (section 3.3). The common-centroid pair's own nets
+ga, gb and s are unknown parameters here, so a call meant for that pair
+stops.
+
+### 15.2 Ports and buses
+
+The ports are DA, DB, G, SA and SB. The bus order from the bottom up is
+given below.
+
+| rows | bus order from the bottom |
+|---|---|
+| 1 | DB, DA, SB, SA, row, G |
+| each pair of rows | G, lower row, SA, SB, DA, DB, DA, DB, SA, SB, upper row, G |
+
+In a row pair a slot of the lower row and the slot above it in the upper
+row share a column, so the lower slot's bus lies below the upper one's. The
+stack flipped in y with A and B exchanged is the same stack, and each net
+of A has the mirror of its B net's stripes. Every net then has more than
+one bus and is joined by 0.5 um metal3 straps on both sides of the array.
+The straps read SA, DA, G, DB, SB outwards on the left and the reverse on
+the right. A's nets are labelled on their left straps and B's on their
+right straps, so the cell turned by 180 degrees with A and B exchanged is
+the same cell, ports included.
+
+A single row has no complement to even out its diffusions. Runs of
+(ABBA)^k would give A one diffusion more than B, and that diffusion's
+dummy slots would load SA alone. In a single row every unit is therefore a
+diffusion of its own, which keeps the two devices' slots and cut counts
+equal. Its buses still lie at different distances from the row, so a
+single row is not symmetric in its wiring, and each net is labelled on
+the left 0.5 um of its one bus.
+
+### 15.3 Test cells
+
+Each test cell is the primitive inside a guard ring with `dnw = 1`, whose
+area is the primitive's bounding box. The ports are DA, DB, G, SA, SB, B,
+VDD and VSS. The schematics in `cells/prim/` hold the two devices with the
+kit's device and leave the dummies out, as the other pairs' schematics do.
+The block's M3 and M2C have 16 fingers of 7.5 um each at L = 0.5 um, and
+its other RF group, the input pair (mirror_block), has gate contacts at
+both ends. pair_cg_large draws them in two rows, as the _large cells of
+the interdigitated pair and the quad are drawn, so it is the test instance
+with `gate_ends 2`.
+
+The cells are listed below with their area (sign-off's CELL.area_um2) and
+the wiring capacitance of the extraction (CELL.wiring_fF).
+
+| cell | parameters | area um2 | wiring fF |
+|---|---|---|---|
+| pair_cg_min | w 0.42, nf 2, units 2, rows 1 (4 fingers a device) | 457.59 | 101.5 |
+| pair_cg_test | w 7.5, nf 2, units 4, rows 2 (16 fingers a device, W = 120 um) | 1690.8 | 486.9 |
+| pair_cg_large | as pair_cg_test, gate_ends 2 (the block's M3 and M2C) | 1690.8 | 531.9 |
+
+pair_cg_test is 35 % larger than pair_cc_test (1248.2 um2), because its
+rows hold five diffusions, each with its own dummies and 1 um gaps. All
+three cells were clean in drc (the kit's KLayout deck and Magic's full
+rules), lvs and pex with parasitics = "rc" in the run of section 15.4.
+They passed `make centroid` (offset 0.00 grid steps between the groups of
+A and B), `make cuts` (3 cuts at every crossing, DA and DB 8 and 8
+crossings and SA and SB 23 and 23 in the two-row cells) and `make rings`.
+
+### 15.4 Rows
+
+The bench `benches/prim/pair_cg.spice` holds the pair as M3 and M2C sit
+at typ: the gate at 2.5 V (VB3), both sources at 1.15 V and both drains
+at 1.75 V (the tail node), body at 0 V. Each half then carries about
+2 mA at typ. The capacitances are read by .ac at 100 MHz, each net on its
+own source with the other nets at AC ground. pair_cg_large's deck is the
+same bench with the cell's name changed (`make prim-benches`).
+
+The figures below come from `signoff run signoff/primitives.toml --out
+/tmp/wt26a_prim` on 2026-12-24, on the tree of the commit that adds the
+pair (parent a3b98d1). That run ended SIGNOFF OPEN. All 31 cells were
+clean in drc, lvs and pex, all six planted faults were caught, and only
+the two res_large rows listed in `signoff/pending` failed. The run gave
+the following figures in percent.
+
+| row | limit % | typ | ss_3v0_85c | ff_3v6_m40c |
+|---|---|---|---|---|
+| pair_cg_mismatch_pct | 1 | 0.00452 | 0.00349 | 0.00604 |
+| pair_cg_cap_imbalance_pct | 2 | 0.876 | 0.698 | 1.226 |
+| pair_cg_mismatch_large_pct | 1 | 0.00452 | 0.00349 | 0.00604 |
+| pair_cg_cap_imbalance_large_pct | 2 | 0.781 | 0.611 | 1.025 |
+
+The halves carried 1.96957 and 1.96965 mA at typ, 1.51478 and 1.51483 mA
+at ss_3v0_85c and 2.64567 and 2.64583 mA at ff_3v6_m40c. The large cell's
+currents equal the test cell's, since the second gate contacts carry no
+DC current. The port capacitances behind the capacitance rows are listed
+below in fF.
+
+| cell | corner | DA | DB | SA | SB |
+|---|---|---|---|---|---|
+| pair_cg_test | typ | 108.42 | 107.47 | 145.33 | 146.47 |
+| pair_cg_test | ss_3v0_85c | 104.94 | 104.21 | 161.37 | 162.24 |
+| pair_cg_test | ff_3v6_m40c | 113.88 | 112.61 | 122.90 | 124.42 |
+| pair_cg_large | typ | 108.98 | 108.13 | 171.12 | 172.02 |
+| pair_cg_large | ss_3v0_85c | 107.16 | 106.51 | 182.80 | 183.50 |
+| pair_cg_large | ff_3v6_m40c | 111.86 | 110.72 | 155.21 | 156.42 |
+
+The imbalance comes with the current. A copy of that run's typ deck for
+pair_cg_test with the gate at 0 V, where the devices carry no current,
+read 87.514 fF on DA and DB and 140.445 fF on SA and SB, an imbalance of
+0.0001 %. The drawn cell is therefore balanced, and the biased figure is
+each finger's gm seen through the extracted terminal resistances (section
+14.5), which Magic splits a little differently on the two sides.
+
+pair_cg_min holds no row. `signoff sim -j 2 signoff/primitives.toml
+pair_cg_min --out /tmp/wt26a_cgmin` on the same tree read a mismatch of
+0.0078 / 0.0053 / 0.0117 % and a capacitance imbalance of 14.3 / 14.1 /
+14.5 % at typ / ss_3v0_85c / ff_3v6_m40c. In its single row SB's bus lies
+one pitch further from the row than SA's, and SB's stripes cross SA's
+bus, so SB read 10.53 fF against SA's 9.13 fF at typ.
+
+The capacitance reading is held by `tests/cap_read.tcl`. A 30 um square
+MIM unit read through the bench's loop gives 1818.0 fF against 1800 fF of
+drawn area (cap_read_mim_pair_cg). Four units read through the bench's
+loop and imbalance lines, with SB's unit 27 um by 30 um, give 10.472 %
+against 10.53 % from the drawn areas (cap_read_imbalance_pair_cg).

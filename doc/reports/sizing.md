@@ -239,11 +239,12 @@ floorplan; the check holds the other parameters with a legal stand-in
 (a 10 um square, a 10 um straight path), and the layout's own call checks
 the real ones.
 
-The groups below wait for a form that no primitive draws yet.
+The groups below wait in groups_waiting. Each but common_gate waits for a
+form that no primitive draws yet.
 
 | group | devices | reason |
 |---|---|---|
-| common_gate | M3, M2C | a pair with one gate net and split sources (primitives part 4) |
+| common_gate | M3, M2C | the sizing does not write the group yet, though pair_common_gate draws it (cell pair_cg_large, datasheet *Cesmo layout primitives*, section 15) |
 | replica | M1R, M3R | single devices beside the pairs they mirror; no one-device form |
 | gate_res | RGP, RGN | one unit a side, which the 1:1 array refuses |
 | bias_res | RBT, RBB | unit lengths 2.73 and 2.31 um; one array holds one length, so the tap's ratio needs series units |
