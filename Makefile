@@ -13,7 +13,7 @@ PRIM_CELLS := pair_cc_min pair_cc_test pair_cc_large pair_cc_e2 \
               pair_id_min pair_id_test pair_id_large \
               mirror_min mirror_test mirror_large mirror_block \
               quad_min quad_test quad_large quad_e2 \
-              mim_min mim_test mim_large \
+              mim_min mim_test mim_large mim_pair_test \
               res_min res_test res_large \
               route_min route_test route_large \
               ring_min ring_test ring_large ring_ptap_test

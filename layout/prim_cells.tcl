@@ -39,6 +39,7 @@ set prim_cells {
     mim_min        {mim    {w 2 units_a 1}}
     mim_test       {mim    {w 20 units_a 4 units_b 2}}
     mim_large      {mim    {w 30 units_a 12 cols 4}}
+    mim_pair_test  {mimpair {w 30 units_a 3 cols 3 gap 4}}
     res_min        {res    {device sky130_fd_pr__res_xhigh_po_0p35 l 0.51 units_a 1 units_b 2}}
     res_test       {res    {device sky130_fd_pr__res_xhigh_po_1p41 l 4 units_a 4 units_b 2}}
     res_large      {res    {device sky130_fd_pr__res_high_po_5p73 l 2.63 units_a 16 units_b 2 rows 2 bus_w 4}}
@@ -81,6 +82,29 @@ proc build_mirror {top params} {build_in_ring $top mirror $params}
 proc build_quad   {top params} {build_in_ring $top gilbert_quad $params}
 proc build_mim    {top params} {build_in_ring $top mim_array $params 0}
 proc build_res    {top params} {build_in_ring $top res_array $params 0}
+
+# The LO coupling pair: two large-unit arrays, the second flipped about the
+# horizontal axis between them, so that each sees the other's surroundings
+# mirrored
+proc build_mimpair {top params} {
+    set gap [dict get $params gap]
+    set params [dict remove $params gap]
+    set lower [cesmo::mim_array [dict merge $params {a A1 bot BOT1}]]
+    set upper [cesmo::mim_array [dict merge $params {a A2 bot BOT2}]]
+    magic::load $lower
+    lassign [cesmo::lib::bbox] - - - ytop
+    set axis [expr {$ytop + $gap / 2.0}]
+    cesmo::lib::begin_cell build_mimpair ${top}_core
+    cesmo::lib::place $lower 0 0
+    cesmo::lib::place $upper 0 [expr {2 * $axis}] v
+    copy_ports $lower
+    dict for {net r} [cesmo::lib::ports_of $upper] {
+        lassign $r layer x0 y0 x1 y1
+        cesmo::lib::port $net $layer $x0 [expr {2 * $axis - $y1}] \
+            $x1 [expr {2 * $axis - $y0}]
+    }
+    build_in_ring $top ${top}_core {} 0
+}
 # Route in a p-tap ring, with a probe MIM from each line to the shield so
 # that LVS has a device on every net: P's beyond its start, N's beyond its
 # end, each 4 um out on a 3 um pad, its top plate tied to the nearer shield.

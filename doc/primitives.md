@@ -373,6 +373,13 @@ A unit is the mimcap square, a mimcapcontact inset 0.2 um and a metal4 top
 plate inset 0.195 um. Rows of the ratio form are 5 um apart and units
 2 um apart.
 
+A matched pair whose capacitors have bottom plates of their own, as the
+block's LO coupling capacitors CLP and CLN do, is drawn as two large-unit
+instances, the second flipped about the horizontal axis midway between
+them. The ratio form cannot serve it, since its units share one bottom
+plate, which would join LOP to LON. The test cell mim_pair_test draws the
+pair at the block's size with a 4 um gap.
+
 ## 9. diff_route
 
 `cesmo::diff_route` draws two lines P and N on metal3 along a Manhattan
@@ -623,6 +630,7 @@ probe sits 1 um inside the area's lower left corner.
 | mim_min | w 2, one unit | A BOT VSS |
 | mim_test | w 20, units 4 and 2, dummy ring | A B BOT VSS |
 | mim_large | w 30, 12 units in rows of 4 (the DC block) | A BOT VSS |
+| mim_pair_test | two arrays of w 30, 3 units in a row, mirrored 4 um apart (CLP and CLN) | A1 BOT1 A2 BOT2 VSS |
 | route_min | path 0 0 10 0 | P N S VSS |
 | route_test | path 0 0 40 0 40 20 0 20 | P N S VSS |
 | route_large | path 0 0 150 0 150 40 0 40 | P N S VSS |
@@ -669,6 +677,7 @@ of every cell, read after the run, has exactly the ports of its schematic.
 | mim_min | 29.67 | 1.6 |
 | mim_test | 13059 | 455.1 |
 | mim_large | 12603 | 1200.7 |
+| mim_pair_test | 6600.2 | 596.8 |
 | route_min | 238.33 | 17.0 |
 | route_test | 1528.7 | 89.8 |
 | route_large | 7970.8 | 282.1 |
@@ -857,11 +866,38 @@ and VDD.
 | total | 142.74 / 142.78 / 142.70 | 94.22 / 94.22 / 94.19 |
 
 The wiring does not move with the corner, as Magic's capacitors are
-fixed values. The sizing and the sparam and conv benches carry the typ
-figures at 24 fingers, scaled with the input fingers, as the allowance at
+fixed values. The sizing and the benches that drive the block at RF carry
+the typ figures at 24 fingers, scaled with the input fingers, as the allowance at
 X (report *Micromixer sizing*, section 9). Both sizes were clean in drc
 and lvs (`signoff run signoff/primitives.toml --only drc,lvs`), with
 areas of 1832.2 um2 at 24 fingers and 1208.4 um2 at 16.
+
+### 14.6 LO coupling pair
+
+The bench mim_pair, which holds no row, reads each capacitor of
+mim_pair_test from its top plate to its own bottom plate by .ac at
+100 MHz, the other nets at AC ground and the top plates at vdd/2. It
+prints the ratio error |C1/C2 - 1| and the value error, the farther of the
+two from three of the kit's units beside the cell. It was run with
+`signoff sim signoff/primitives.toml mim_pair --out /tmp/wt26c_sim` on
+2026-12-24, on the tree of the commit that adds the cell, and read as
+follows (fF, then percent).
+
+| corner | C1 | C2 | three units | ratio error | value error |
+|---|---|---|---|---|---|
+| typ | 5702.8 | 5702.8 | 5454.1 | 0 | 4.56 |
+| ss_3v0_85c | 6368.4 | 6368.4 | 6119.7 | 0 | 4.06 |
+| ff_3v6_m40c | 5072.3 | 5072.3 | 4823.6 | 0 | 5.15 |
+
+The mirrored halves extract alike, so the ratio error is nil. Each
+capacitor reads 249 fF over its units at every corner, the metal4 sheet
+over the metal3 plate between and around the units. A second read of the
+same typ run, the current into BOT1 with A1 driven, gave 5694.3 fF from
+A1 to BOT1 alone, so all but 8.5 fF of it couples the LO pin to the gate
+as the units do. The method is checked in `tests/mim_pair.tcl` on
+two known capacitors of 5500 and 5445 fF in both orders (1.0101 % and
+1.0000 %), against the same arithmetic on the bench's own readings, and on
+a deck without the cell, which must fail.
 
 ## 15. pair_common_gate
 

@@ -216,7 +216,7 @@ primitives' datasheet, metal2 buses 1.0 um wide).
 | replica_res | RR1, RR3 | res_array | 1 | high_po 5p73, l 2.63, units 2 and 2, rows 1 |
 | lo_res | RLOP, RLON | res_array | 1 | 5p73, l 2.18, units 8 and 8, rows 1 |
 | dc_block | CDC | mim_array | 1 | w 30, 11 units, cols 11 |
-| lo_cap | CLP, CLN | mim_array | 2 | w 30, 3 units, cols 3 |
+| lo_cap | CLP, CLN | mim_array | 2 | w 30, 3 units, cols 3, the second flipped about the axis between them (as mim_pair_test) |
 | vb3_cap | CB3 | mim_array | 1 | w 30, 2 units, cols 2 |
 | vlo_cap | CVLO | mim_array | 1 | w 30, 2 units, cols 2 |
 | trim_cap | CT | mim_array | 1 | w 30, 1 unit, cols 1 |
