@@ -660,9 +660,14 @@ the part that will bring it while that part is not built.
        SA/SB pairing (cuts_cg_sources_ok, cuts_cg_sources_short), and
        cap_read_mim_pair_cg and cap_read_imbalance_pair_cg on the bench's
        capacitance reading (datasheet *Cesmo layout primitives*, section
-       15). Not built yet: ``brief:layout:micromixer`` (the layout drawn
-       from the groups); common_gate, M1R/M3R, RGP/RGN, RBT/RBB and RT
-       wait in groups_waiting.
+       15), and the sizing's group common_gate on it with the cases
+       groups_common_gate_units_odd and groups_common_gate_rows_odd. CLP
+       and CLN: two large-unit MIM instances flipped about the axis
+       between them, the cell mim_pair_test with its bench mim_pair (ratio
+       error 0, value 4.56 % over the units at typ) and the method cases
+       mim_pair_*. Not built yet: ``brief:layout:micromixer`` (the layout
+       drawn from the groups); M1R/M3R, RGP/RGN, RBT/RBB and RT wait in
+       groups_waiting.
    * - LR2
      - The resistor array's buses add 26 % to the block's r. res_large
        (16:2 units, the size of R1, R2, R3 and R2C) read 64.63 ohm against

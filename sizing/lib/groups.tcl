@@ -81,7 +81,7 @@ proc sizing::groups {d} {
     set wf [dict get $d finger_w_um]
     set units [count [expr {[dict get $d nf_in] / 2.0}]]
     set placed {}
-    set waiting {common_gate {M3 M2C} replica {M1R M3R}}
+    set waiting {replica {M1R M3R}}
 
     # transistors
     lappend placed [list input_pair mirror 1 [list device $fet w $wf l $l \
@@ -89,6 +89,10 @@ proc sizing::groups {d} {
         split 1 gate_ends 2]]
     lappend placed [list quad gilbert_quad 1 \
         [quad_group [dict get $d nf_q_drawn] [dict get $d wf_q] $l]]
+    # M3 and M2C share VB3; units count a row of two
+    lappend placed [list common_gate pair_common_gate 1 [list device $fet \
+        w $wf l $l nf 2 units [count [expr {[dict get $d nf_in] / 4.0}]] \
+        rows 2 gate_ends 2]]
 
     # resistors, 1:1 arrays of parallel units
     set arrays 0

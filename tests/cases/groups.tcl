@@ -35,6 +35,10 @@ set group_cases {
         "L = 0.495 um is under the kit's minimum 0.50 um"
     quad_units_over quad {gilbert_quad 1 {device sky130_fd_pr__nfet_g5v0d10v5 w 7.5 l 0.5 nf 2 units 33 rows 2 gate_ends 1}}
         "parameter 'units' = 33 is outside 1 to 32"
+    common_gate_units_odd common_gate {pair_common_gate 1 {device sky130_fd_pr__nfet_g5v0d10v5 w 7.5 l 0.5 nf 2 units 5 rows 2 gate_ends 2}}
+        "units = 5 must be even"
+    common_gate_rows_odd common_gate {pair_common_gate 1 {device sky130_fd_pr__nfet_g5v0d10v5 w 7.5 l 0.5 nf 2 units 4 rows 3 gate_ends 2}}
+        "rows = 3 must be 1 or even"
     source_res_l_short source_res {res_array 2 {device sky130_fd_pr__res_xhigh_po_5p73 l 0.505 units_a 24 units_b 24 rows 3 bus_w 4.0}}
         "parameter 'l' = 0.505 um is under its minimum 0.51 um"
     load_res_rows_uneven load_res {res_array 1 {device sky130_fd_pr__res_xhigh_po_5p73 l 2.09 units_a 2 units_b 2 rows 3 bus_w 4.0}}

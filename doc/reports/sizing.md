@@ -211,6 +211,7 @@ primitives' datasheet, metal2 buses 1.0 um wide).
 |---|---|---|---|---|
 | input_pair | M1, M2 | mirror | 1 | w 7.5, l 0.5, nf 2, units 8, ratio 1, run 4, split 1, gate_ends 2 |
 | quad | Q1 to Q4 | gilbert_quad | 1 | w 8.205, l 0.5, nf 2, units 4, rows 2, gate_ends 1 (32 fingers a switch) |
+| common_gate | M3, M2C | pair_common_gate | 1 | w 7.5, l 0.5, nf 2, units 4, rows 2, gate_ends 2 (16 fingers a device, as pair_cg_large) |
 | source_res | R1 with R2, R3 with R2C | res_array | 2 | high_po 5p73, l 2.63, units 16 and 16, rows 2, bus_w 4 |
 | load_res | RLP, RLN | res_array | 1 | 5p73, l 2.10, units 2 and 2, rows 1, bus_w 4 |
 | replica_res | RR1, RR3 | res_array | 1 | high_po 5p73, l 2.63, units 2 and 2, rows 1 |
@@ -239,13 +240,12 @@ floorplan; the check holds the other parameters with a legal stand-in
 (a 10 um square, a 10 um straight path), and the layout's own call checks
 the real ones.
 
-The groups below wait in groups_waiting. Each but common_gate waits for a
-form that no primitive draws yet.
+The groups below wait in groups_waiting for a form that no primitive
+draws yet.
 
 | group | devices | reason |
 |---|---|---|
-| common_gate | M3, M2C | the sizing does not write the group yet, though pair_common_gate draws it (cell pair_cg_large, datasheet *Cesmo layout primitives*, section 15) |
-| replica | M1R, M3R | single devices beside the pairs they mirror; no one-device form |
+| replica | M1R, M3R | diode-connected single devices on nets of their own (XR and S1R, VB3 and S3R); M3R could be the reference of a mirror onto M3, but M3 is drawn with M2C in common_gate, and no one-device form exists |
 | gate_res | RGP, RGN | one unit a side, which the 1:1 array refuses |
 | bias_res | RBT, RBB | unit lengths 2.73 and 2.31 um; one array holds one length, so the tap's ratio needs series units |
 | trim_res | RT | one resistor; the array draws two |
@@ -262,7 +262,8 @@ form that no primitive draws yet.
   waiting one.
 - One size past a primitive's limit in each group, each refused with the
   primitive's message: the input pair with runs of 4 (3 runs a device) and
-  with L = 0.495 um, the quad with 33 units, r at l = 0.505 um, the loads in
+  with L = 0.495 um, the quad with 33 units, the common-gate pair with 5
+  units a row and in 3 rows, r at l = 0.505 um, the loads in
   3 rows, the replica's 8 r at 3 units a side (its size before this
   revision), the LO resistors at 65 units, the DC block in rows of 4, the LO
   coupling at w = 30.005 um, 17 columns for the VB3 bypass, 65 units for
