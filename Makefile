@@ -14,7 +14,7 @@ PRIM_CELLS := pair_cc_min pair_cc_test pair_cc_large pair_cc_e2 \
               mirror_min mirror_test mirror_large mirror_block \
               quad_min quad_test quad_large quad_e2 \
               mim_min mim_test mim_large mim_pair_test \
-              res_min res_test res_large \
+              res_min res_test res_large res_series_test res_series_large \
               route_min route_test route_large \
               ring_min ring_test ring_large ring_ptap_test
 PRIM_GDS   := $(PRIM_CELLS:%=build/prim/%.gds)

@@ -1,11 +1,11 @@
 #------------------------------------------------------------------------------
 # res_array.tcl  Matched poly resistors in common-centroid rows
 #------------------------------------------------------------------------------
-# The units of a resistor are in parallel. Rows alternate in direction, so
-# that two rows share the channel of buses between them, and every channel
-# holds the bus of A below that of B. Each metal2 bus has a metal3 strap
-# with a via2 at every unit and is fed at its centre; a net with buses in
-# several channels joins them with a metal4 column whose centre is the port.
+# A resistor is units in parallel, each a chain of series units. Rows
+# alternate in direction, so that two rows share the channel of buses
+# between them. Each metal2 bus has a metal3 strap with a via2 at every
+# unit and is fed at its centre; a net with buses in several channels
+# joins them with a metal4 column whose centre is the port.
 
 source [file join [file dirname [file normalize [info script]]] lib lib.tcl]
 
@@ -18,6 +18,7 @@ namespace eval cesmo {
             {l {um 0.51}}
             {units_a {int 1 64} 2}
             {units_b {int 1 64} 1}
+            {series {int 1 16} 1}
             {rows {int 1 8} 1}
             {bus_w {um 0.32} 1.0}
             {a1 net A1} {a2 net A2} {b1 net B1} {b2 net B2}
@@ -27,9 +28,10 @@ namespace eval cesmo {
             error "$me: $units_a units of A and $units_b of B do not share\
                 out over $rows rows"
         }
-        if {($units_a / $rows) % 2 && ($units_b / $rows) % 2} {
+        if {$series % 2 && ($units_a / $rows) % 2 && ($units_b / $rows) % 2} {
             error "$me: $units_a units of A and $units_b of B have no\
-                symmetric order (one count a row must be even)"
+                symmetric order (one count a row must be even, or the series\
+                count even, as series 2 draws one unit a side as A B B A)"
         }
         set nets [list $a1 $a2 $b1 $b2]
         if {[llength [lsort -unique $nets]] != 4} {
@@ -49,6 +51,7 @@ namespace eval cesmo {
         dict set p body_layer [dict get {res_xhigh xpolyres res_high ppolyres} $class]
         set name "[string map {sky130_fd_pr__ {}} $device]_l[cesmo::lib::name_um $l]"
         append name "_a${units_a}_b${units_b}_b[cesmo::lib::name_um $bus_w]"
+        if {$series > 1} {append name _s$series}
         if {$rows > 1} {append name _r$rows}
         if {$nets ne {A1 A2 B1 B2}} {append name _[join $nets _]}
         if {[cesmo::lib::exists $me $name]} {return $name}
@@ -86,6 +89,56 @@ namespace eval cesmo {
         cesmo::lib::rect metal1 $x0 $y0 $x1 $y1
     }
 
+    # Metal1 jumper from the upper head of one unit, at y0, to the lower
+    # head of the unit stacked above it, ending at y1, as wide as their pads
+    proc res_jumper {x0 x1 y0 y1} {
+        set xc [expr {($x0 + $x1) / 2.0}]
+        set hm [expr {max(($x1 - $x0) / 2.0 - 0.1, 0.085) + 0.05}]
+        cesmo::lib::rect metal1 [expr {$xc - $hm}] [expr {$y0 + 0.04}] \
+            [expr {$xc + $hm}] [expr {$y1 - 0.04}]
+    }
+
+    # Legs of a row paired into chains, as {i j depth} with i < j indexes
+    # into the order. Each leg pairs with the nearest free leg of its kind
+    # that leaves no arc crossing another, and an order that reads the same
+    # both ways always pairs off. An arc's depth counts the arcs nested in
+    # it, one inside the next.
+    proc res_arcs {order} {
+        set stack {}
+        set arcs {}
+        set i 0
+        foreach u $order {
+            if {$u ne "D"} {
+                if {[llength $stack] && [lindex $stack end 0] eq $u} {
+                    lappend arcs [list [lindex $stack end 1] $i]
+                    set stack [lrange $stack 0 end-1]
+                } else {
+                    lappend stack [list $u $i]
+                }
+            }
+            incr i
+        }
+        if {[llength $stack]} {
+            error "res_array: the legs [join $order {}] do not pair into chains"
+        }
+        set spans [lmap a $arcs {
+            list [expr {[lindex $a 1] - [lindex $a 0]}] {*}$a
+        }]
+        set out {}
+        foreach a [lsort -integer -index 0 $spans] {
+            lassign $a - i j
+            set depth 0
+            foreach inner $out {
+                lassign $inner ii jj dd
+                if {$ii > $i && $jj < $j} {
+                    set depth [expr {max($depth, $dd + 1)}]
+                }
+            }
+            lappend out [list $i $j $depth]
+        }
+        return $out
+    }
+
     proc res_array_draw {p} {
         dict with p {}
         set R cesmo::kit::rule
@@ -104,37 +157,90 @@ namespace eval cesmo {
         set channel_h [expr {2 * $bus_w + $bus_gap}]
         set stripe_w [expr {max([$R via1], $w - 0.3)}]
         set column_w [expr {3 * $bus_w}]
+
+        #--------------------------------------------------------- chains ----
+        # An odd chain is one stack of units, its ends at the bottom and top
+        # of the row. An even chain is two stacks, its legs, joined across
+        # their upper heads, so both of its ends face the same channel.
+        set legs [expr {$series % 2 ? 1 : 2}]
+        set tiers [expr {$series / $legs}]
+        set stack_h [expr {$tiers * $unit_h + ($tiers - 1) * $gap}]
         set order [concat D [string map {S B F A} [cesmo::lib::symmetric_order \
-            [expr {$units_b / $rows}] [expr {$units_a / $rows}]]] D]
+            [expr {$legs * $units_b / $rows}] [expr {$legs * $units_a / $rows}]]] D]
         set count [llength $order]
         set xr [expr {($count - 1) * $pitch + $w}]
         set xmid [expr {$xr / 2.0}]
         set bus_x0 $pitch
         set bus_x1 [expr {$xr - $pitch}]
+        # Arcs keep 0.3 um apart, as metal1 wider than 3 um must keep 0.28 um
+        # (met1.3b), and arcs are as wide as the stripes.
+        set jump_w $stripe_w
+        set jump_space 0.3
+        set jump_pitch [expr {$jump_w + $jump_space}]
+        set arcs {}
+        set arc_h 0.0
+        if {$legs == 2} {
+            set arcs [res_arcs $order]
+            set depth [tcl::mathfunc::max {*}[lmap a $arcs {lindex $a 2}]]
+            set arc_h [expr {$jump_space + ($depth + 1) * $jump_pitch}]
+        }
 
         #------------------------------------------------------- channels ----
-        # Channel c lies below row c. Even channels hold the lower ends of
-        # A and B, odd ones the upper ends.
+        # With odd chains, channel c lies below row c. Even channels hold the
+        # lower ends of A and B and odd ones the upper ends, A's bus below
+        # B's. With even chains, every other row is turned over, so that two
+        # rows face one channel of all four buses and turn their arcs to
+        # each other.
         set buses {}
         set row_y {}
         set y 0.0
-        for {set c 0} {$c <= $rows} {incr c} {
-            lassign [expr {$c % 2 ? [list $a1 $b1] : [list $a2 $b2]}] na nb
-            lappend buses [list $na $y [expr {$y + $bus_w}]]
-            lappend buses [list $nb [expr {$y + $bus_w + $bus_gap}] \
-                [expr {$y + $channel_h}]]
-            set y [expr {$y + $channel_h + $clear}]
-            lappend row_y $y
-            set y [expr {$y + $unit_h + $clear}]
+        if {$legs == 1} {
+            for {set c 0} {$c <= $rows} {incr c} {
+                lassign [expr {$c % 2 ? [list $a1 $b1] : [list $a2 $b2]}] na nb
+                lappend buses [list $na $y [expr {$y + $bus_w}]]
+                lappend buses [list $nb [expr {$y + $bus_w + $bus_gap}] \
+                    [expr {$y + $channel_h}]]
+                set y [expr {$y + $channel_h + $clear}]
+                lappend row_y $y
+                set y [expr {$y + $stack_h + $clear}]
+            }
+            set row_y [lrange $row_y 0 end-1]
+        } else {
+            for {set r 0} {$r < $rows} {incr r} {
+                if {$r % 2} {
+                    set y [expr {$y + $arc_h}]
+                    lappend row_y $y
+                    set y [expr {$y + $stack_h + $clear}]
+                }
+                if {$r % 2 || $r == 0} {
+                    foreach net [list $a1 $b1 $b2 $a2] {
+                        lappend buses [list $net $y [expr {$y + $bus_w}]]
+                        set y [expr {$y + $bus_w + $bus_gap}]
+                    }
+                    set y [expr {$y - $bus_gap}]
+                }
+                if {$r % 2 == 0} {
+                    set y [expr {$y + $clear}]
+                    lappend row_y $y
+                    set y [expr {$y + $stack_h + $arc_h}]
+                }
+            }
         }
-        set row_y [lrange $row_y 0 end-1]
 
         #---------------------------------------------------------- units ----
-        # Odd rows are turned over: their lower heads are the upper ends.
+        # With odd chains, odd rows are turned over: their lower heads are
+        # the upper ends. Stacked units are joined pad to pad in metal1.
+        set legnet [dict create]
+        foreach a $arcs {
+            lassign $a i j
+            set kind [lindex $order $i]
+            dict set legnet $i [expr {$kind eq "A" ? $a1 : $b1}]
+            dict set legnet $j [expr {$kind eq "A" ? $a2 : $b2}]
+        }
         set stripes {}
         for {set r 0} {$r < $rows} {incr r} {
             set y0 [lindex $row_y $r]
-            set y1 [expr {$y0 + $unit_h}]
+            set y1 [expr {$y0 + $stack_h}]
             set ends [dict create \
                 A [expr {$r % 2 ? [list $a2 $a1] : [list $a1 $a2]}] \
                 B [expr {$r % 2 ? [list $b2 $b1] : [list $b1 $b2]}]]
@@ -143,15 +249,58 @@ namespace eval cesmo {
                 set x0 [expr {$i * $pitch}]
                 set x1 [expr {$x0 + $w}]
                 set xc [expr {($x0 + $x1) / 2.0}]
+                for {set k 0} {$k < $tiers} {incr k} {
+                    set uy0 [expr {$y0 + $k * ($unit_h + $gap)}]
+                    set uy1 [expr {$uy0 + $unit_h}]
+                    cesmo::lib::rect $body_layer $x0 [expr {$uy0 + $head}] \
+                        $x1 [expr {$uy1 - $head}]
+                    res_head $x0 $x1 $uy0 [expr {$uy0 + $head}]
+                    res_head $x0 $x1 [expr {$uy1 - $head}] $uy1
+                    if {$k && $u ne "D"} {
+                        res_jumper $x0 $x1 [expr {$uy0 - $gap - $head}] \
+                            [expr {$uy0 + $head}]
+                    }
+                }
+                if {$u eq "D"} {
+                    incr i
+                    continue
+                }
+                if {$legs == 1} {
+                    lassign [dict get $ends $u] top bottom
+                    lappend stripes [list $top $xc [expr {$y1 - 0.05}] 1]
+                    lappend stripes [list $bottom $xc [expr {$y0 + 0.05}] -1]
+                } elseif {$r % 2} {
+                    set net [dict get $legnet $i]
+                    lappend stripes [list $net $xc [expr {$y1 - 0.05}] 1]
+                } else {
+                    set net [dict get $legnet $i]
+                    lappend stripes [list $net $xc [expr {$y0 + 0.05}] -1]
+                }
                 incr i
-                cesmo::lib::rect $body_layer $x0 [expr {$y0 + $head}] \
-                    $x1 [expr {$y1 - $head}]
-                res_head $x0 $x1 $y0 [expr {$y0 + $head}]
-                res_head $x0 $x1 [expr {$y1 - $head}] $y1
-                if {$u eq "D"} continue
-                lassign [dict get $ends $u] top bottom
-                lappend stripes [list $top $xc [expr {$y1 - 0.05}] 1]
-                lappend stripes [list $bottom $xc [expr {$y0 + 0.05}] -1]
+            }
+
+            #--------------------------------------------------------- arcs ----
+            # Each arc runs on its own track, the innermost nearest the row.
+            set hj [expr {$jump_w / 2.0}]
+            foreach a $arcs {
+                lassign $a i j depth
+                set xi [expr {$i * $pitch + $w / 2.0}]
+                set xj [expr {$j * $pitch + $w / 2.0}]
+                if {$r % 2} {
+                    set yt [expr {$y0 - $jump_space - $depth * $jump_pitch}]
+                    set yb [expr {$yt - $jump_w}]
+                    set ypad [expr {$y0 + 0.05}]
+                } else {
+                    set yb [expr {$y1 + $jump_space + $depth * $jump_pitch}]
+                    set yt [expr {$yb + $jump_w}]
+                    set ypad [expr {$y1 - 0.05}]
+                }
+                foreach x [list $xi $xj] {
+                    cesmo::lib::rect metal1 [expr {$x - $hj}] $ypad \
+                        [expr {$x + $hj}] [expr {$r % 2 ? $yb : $yt}]
+                }
+                cesmo::lib::rect metal1 [expr {$xi - $hj}] $yb \
+                    [expr {$xj + $hj}] $yt
             }
         }
 
@@ -163,14 +312,14 @@ namespace eval cesmo {
         set tap_w 0.6
         set tap_gap 1.0
         set ty0 [lindex $row_y 0]
-        set ty1 [expr {[lindex $row_y end] + $unit_h}]
+        set ty1 [expr {[lindex $row_y end] + $stack_h}]
         foreach {xt xd} [list [expr {-$tap_gap - $tap_w}] [expr {$w / 2.0 + 0.2}] \
                 [expr {$xr + $tap_gap + $tap_w}] [expr {$xr - $w / 2.0 - 0.2}]] {
             set xi [expr {$xt < 0 ? -$tap_gap : $xr + $tap_gap}]
             res_tap $xt $xi $ty0 $ty1
             foreach y0 $row_y {
                 cesmo::lib::rect metal1 $xt [expr {$y0 + 0.05}] $xd \
-                    [expr {$y0 + $unit_h - 0.05}]
+                    [expr {$y0 + $stack_h - 0.05}]
             }
         }
 

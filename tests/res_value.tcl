@@ -277,6 +277,45 @@ foreach {name bench cell} {
     }
 }
 
+# The series benches hold each resistor's units in chains: as many units
+# of each kind, and as many of them on each end, as the schematic has
+foreach {name bench cell} {
+    series_units        res_series        res_series_test
+    series_large_units  res_series_large  res_series_large
+} {
+    check $name {
+        set deck [file join $root benches prim $bench.spice]
+        set schematic [file join $root cells prim $cell.spice]
+        set why ""
+        foreach {pin bench_prefix cell_prefix bench_ends cell_ends} {
+            A XsA XA {sa1 sa2} {A1 A2}
+            B XsB XB {sb1 sb2} {B1 B2}
+        } {
+            set have [lsort [units_of $deck "$bench_prefix\\S*\\s+\\S+\\s+\\S+\\s+0"]]
+            set want [lsort [units_of $schematic "$cell_prefix\\S*\\s+\\S+\\s+\\S+\\s+VSS"]]
+            if {![llength $want]} {
+                set why "$cell.spice has no units of $pin"
+            } elseif {$have ne $want} {
+                set why "$bench has units [lsort -unique $have] x [llength $have]\
+                    of $pin, the schematic [lsort -unique $want] x [llength $want]"
+            }
+            foreach bend $bench_ends cend $cell_ends {
+                if {$why ne ""} break
+                set nb [llength [units_of $deck "$bench_prefix\\S*\\s+(?:\\S+\\s+$bend|$bend\\s+\\S+)\\s+0"]]
+                set nc [llength [units_of $schematic "$cell_prefix\\S*\\s+(?:\\S+\\s+$cend|$cend\\s+\\S+)\\s+VSS"]]
+                if {$nb != $nc} {
+                    set why "$bench has $nb units on $bend, the schematic $nc on $cend"
+                }
+            }
+            if {$why ne ""} break
+        }
+        if {$why eq "" && [regexp -nocase {\mm\s*=} [read_text $deck]]} {
+            set why "$bench puts m= on an instance"
+        }
+        set why
+    }
+}
+
 #---------------------------------------------------------- refused inputs ----
 # The large bench on a model it cannot use must stop, not print figures
 proc bad_model_run {name model} {

@@ -6,7 +6,8 @@
 # text must appear in the error message, and no cell may be drawn. The
 # wrong kit is the made-up name nokit. res_draws_high_po follows
 # res_draws_xhigh_po at the same width and l, so it fails if the two kinds
-# share a cell name.
+# share a cell name, and res_draws_series_pair follows
+# res_draws_parallel_pair in the same way for the series count.
 
 set cases {
     {pair_draws_at_w_min        pair_common_centroid {w 0.42}                                    draws}
@@ -113,6 +114,17 @@ set cases {
     {res_rows_uneven            res_array            {l 1 units_a 3 units_b 2 rows 2}            "do not share out over 2 rows"}
     {res_rows_odd_both          res_array            {l 1 units_a 2 units_b 2 rows 2}            "no symmetric order"}
     {res_rows_over_max          res_array            {l 1 rows 9}                                "outside 1 to 8"}
+    {res_draws_parallel_pair    res_array            {l 1 units_a 2 units_b 2}                   draws}
+    {res_draws_series_pair      res_array            {l 1 units_a 2 units_b 2 series 2}          draws}
+    {res_draws_one_a_side       res_array            {l 1 units_a 1 units_b 1 series 2}          draws}
+    {res_one_a_side_odd_series  res_array            {l 1 units_a 1 units_b 1 series 3}          "no symmetric order"}
+    {res_draws_series_odd       res_array            {l 1 units_a 2 units_b 1 series 3}          draws}
+    {res_draws_series_rows      res_array            {l 1 units_a 3 units_b 3 series 2 rows 3}   draws}
+    {res_series_rows_uneven     res_array            {l 1 units_a 1 units_b 1 series 2 rows 2}   "do not share out over 2 rows"}
+    {res_draws_series_max       res_array            {l 0.51 series 16}                          draws}
+    {res_series_just_over_max   res_array            {l 1 series 17}                             "outside 1 to 16"}
+    {res_series_just_under_min  res_array            {l 1 series 0}                              "outside 1 to 16"}
+    {res_series_not_integer     res_array            {l 1 series 1.5}                            "is not an integer"}
     {route_draws_straight       diff_route           {path {0 0 10 0}}                           draws}
     {route_draws_u              diff_route           {path {0 0 20 0 20 12 0 12}}                draws}
     {route_path_one_point       diff_route           {path {0 0}}                                "not a list of two or more points"}

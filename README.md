@@ -79,7 +79,7 @@ The repository is laid out as follows.
 | `checks/` | own layout checks: `centroid.tcl` (common-centroid patterns, `make centroid`), `rings.tcl` (guard and deep n-well rings, closed and contacted on every side, `make rings`), `shield.tcl` (the route's shields and plane, `make shield`), `cuts.tcl` (via1 cuts of matched nets, `make cuts`) |
 | `layout/prim_cells.tcl` | builds the primitive test cells into `build/prim/CELL.gds` |
 | `cells/prim/` | SPICE schematics of the test cells, written apart from the layouts |
-| `benches/prim/` | benches of the primitive rows (plain ngspice decks) at test size, with `res_array_large.spice` and `mirror_min.spice` for the sizes whose deck differs |
+| `benches/prim/` | benches of the primitive rows (plain ngspice decks) at test size, with `res_array_large.spice` and `mirror_min.spice` for the sizes whose deck differs, and `res_series.spice` and `res_series_large.spice` for the resistor array's series units |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | `run-all`, test scripts, `cases/` (inputs written here), `faults/` (planted faults), `balun/` (the pytest proof of the balun model) |
 | `doc/` | the primitives' datasheet (`primitives.md`), the review table (`design_review.rst`) and short reports (`reports/`) |

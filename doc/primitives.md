@@ -307,26 +307,30 @@ right are in the reverse order of those on the left.
 
 `cesmo::res_array` draws two matched resistors A and B of
 sky130_fd_pr__res_high_po or sky130_fd_pr__res_xhigh_po units, one kind to
-an array. The units of a resistor are in parallel.
+an array. A resistor is units in parallel, and each of them may be a chain
+of units in series (section 7.1).
 They stand in one or more rows, each in an order that reads the same from
 both ends, with a dummy unit at each row end. Every dummy and its heads are
 one metal1 piece tied to a p-tap strip 1 um beyond the row end, so the
 dummies sit at VSS. Rows alternate in direction, so two rows share the
-channel of buses between them, and every channel holds A's bus below B's:
-each unit has one short stripe and one long one. Each metal2 bus has a
+channel of buses between them. In the parallel form every channel holds
+A's bus below B's, and each unit has one short stripe and one long one.
+Each metal2 bus has a
 metal3 strap of its width with a via2 at every unit. A net with one bus is
 fed at the centre of its strap. A net with buses in two channels joins
 them with a metal4 column 3 bus_w wide, with via3 on each of its buses,
 and is fed at the column's middle; A's column is at the centre, B's beside
-it. Series units are not drawn, as the micromixer sizes every resistor as
-parallel units.
+it.
+
+The parameters are listed below.
 
 | name | unit | default | legal range | meaning |
 |---|---|---|---|---|
 | device | | sky130_fd_pr__res_xhigh_po_1p41 | a high_po or xhigh_po width variant | unit kind and width 0.35, 0.69, 1.41, 2.85 or 5.73 um |
 | l | um | required | >= 0.51 | unit length as Magic extracts it (the body is drawn 0.16 um shorter) |
 | units_a | | 2 | 1 to 64 | units of A |
-| units_b | | 1 | 1 to 64 | units of B (one of the two counts a row even) |
+| units_b | | 1 | 1 to 64 | units of B (with an odd series count, one of the two counts a row even) |
+| series | | 1 | 1 to 16 | units in series in each parallel unit of A and of B (an even count draws one unit a side) |
 | rows | | 1 | 1 to 8, dividing both unit counts | rows of units |
 | bus_w | um | 1.0 | >= 0.32 | width of the metal2 buses and their metal3 straps |
 | a1 a2 b1 b2 | | A1 A2 B1 B2 | net names, all different | upper and lower ends of A and B |
@@ -345,7 +349,47 @@ the schematic's l exactly. The kit's models read that l differently (an
 effective length of l + 0.247 um for high_po and l - 0.0592 um for
 xhigh_po), which only the schematic's value carries. The cell's name
 begins with the device's name less its sky130_fd_pr__ prefix, so arrays
-of the two kinds at the same width and l are different cells.
+of the two kinds at the same width and l are different cells. A series
+count above 1 adds `_sN` to the name, so the cells of the parallel form
+keep their names.
+
+### 7.1 Series units
+
+With `series` above 1, each unit of a resistor becomes a chain of that
+many units of one length in series, so that a long thin resistor is drawn
+from short matched units. The common-centroid order of the row is kept,
+and the dummies at the row ends are stacks as tall as the chains'.
+
+A chain of an odd count is one stack in a column. Each unit's upper head
+is joined to the lower head of the unit above it by a metal1 jumper as
+wide as the heads' pads, across a 2 um gap like the one between columns.
+The chain's ends lie at the bottom and top of the row, so the channels
+are those of the parallel form.
+
+A chain of an even count is two stacks of half the count, its legs, whose
+upper heads are joined by a metal1 arc above the row. Both ends of the
+chain then face one channel, which holds the four buses A1, B1, B2 and A2
+from the bottom up, so that the two stripes of every chain cross three
+bus pitches between them. The row's order is taken over legs, twice each
+resistor's count of chains, and always has a symmetric form. Each leg is
+paired with the nearest free leg of its kind that leaves no arc crossing
+another, and an order that reads the same from both ends always pairs off
+in this way. Each arc runs on its own metal1 track, the innermost next to
+the row, with 0.3 um between tracks. With several rows, every other row
+is turned over, so that two rows share a channel of four buses on one
+side and turn their arcs to each other on the other.
+
+A pair of one unit a side has no symmetric order as parallel units, and
+with an odd series count the check still refuses it. With `series 2` the
+pair is drawn as two half units a side in the order A B B A, A's legs at
+the row ends joined by the outer arc and B's in the middle by the inner
+one, so both resistors have their centroid at the row's centre. The caller
+halves the unit's length to keep the value. For the block's gate resistor
+two xhigh_po 0p69 units of l 1.585 um read 9985.5 ohm at typ against
+9997.2 ohm for one unit of l 3.17 um in a scratch deck (ngspice 45,
+2026-12-24, not committed), because the two
+heads added nearly make up for the 0.0592 um of body that the kit's model
+takes from each unit.
 
 ## 8. mim_array
 
@@ -627,6 +671,8 @@ probe sits 1 um inside the area's lower left corner.
 | res_min | xhigh_po 0p35, l 0.51, units 1 and 2 | A1 A2 B1 B2 VSS |
 | res_test | xhigh_po 1p41, l 4, units 4 and 2 | A1 A2 B1 B2 VSS |
 | res_large | high_po 5p73, l 2.63, units 16 and 2 in 2 rows, bus_w 4 (the micromixer's r and 8 r) | A1 A2 B1 B2 VSS |
+| res_series_test | xhigh_po 0p69, l 1.585, units 1 and 1, series 2 (the gate resistors RGP and RGN) | A1 A2 B1 B2 VSS |
+| res_series_large | xhigh_po 1p41, l 1.41, units 7 and 5, series 4 (the bias divider RBT and RBB) | A1 A2 B1 B2 VSS |
 | mim_min | w 2, one unit | A BOT VSS |
 | mim_test | w 20, units 4 and 2, dummy ring | A B BOT VSS |
 | mim_large | w 30, 12 units in rows of 4 (the DC block) | A BOT VSS |
@@ -649,7 +695,8 @@ the sizing asks 24 fingers for each quad switch, a count the quad draws
 ### 14.2 Area, wiring and checks
 
 Every cell below was clean in drc (the kit's KLayout deck and Magic's full
-rules), lvs and pex in the runs of section 14.3. Area is sign-off's
+rules), lvs and pex in the runs of section 14.3, and the series cells in
+the run of section 14.6. Area is sign-off's
 CELL.area_um2 and wiring capacitance is pex's CELL.wiring_fF. Pair, mirror,
 quad, resistor and route cells are extracted with parasitics = "rc", MIM and
 ring cells with "c". The extracted netlist
@@ -674,6 +721,8 @@ of every cell, read after the run, has exactly the ports of its schematic.
 | res_min | 205.48 | 8.9 |
 | res_test | 519.47 | 27.7 |
 | res_large | 3885.0 | 282.2 |
+| res_series_test | 308.51 | 15.4 |
+| res_series_large | 2639.8 | 178.0 |
 | mim_min | 29.67 | 1.6 |
 | mim_test | 13059 | 455.1 |
 | mim_large | 12603 | 1200.7 |
@@ -898,6 +947,76 @@ as the units do. The method is checked in `tests/mim_pair.tcl` on
 two known capacitors of 5500 and 5445 fF in both orders (1.0101 % and
 1.0000 %), against the same arithmetic on the bench's own readings, and on
 a deck without the cell, which must fail.
+
+### 14.7 Series units
+
+Two cells hold the series form of the resistor array at the block's
+resistors, as the parameter file of this tree sizes them.
+res_series_test is the gate resistor pair RGP and RGN, each one xhigh_po
+0p69 unit of l 3.17 um (10 kohm) in the sizing, drawn as two units of
+l 1.585 um in series a side in the order A B B A. Its area is 308.51 um2
+against 205.48 um2 for res_min. res_series_large is the bias divider,
+RBT of three 1p41 units of l 2.44 um in parallel and RBB of two of
+l 2.27 um, 1217.6 and 1700.8 ohm at typ in the scratch deck of section
+7.1. It is drawn from one unit of l 1.41 um, as 7 chains of 4 units for
+RBT and 5 chains of 4 for RBB. The drawn ratio of 1.4 stands for the
+sizing's 1.397, and the divider reads 1216.9 and 1703.6 ohm on its kit
+units at typ. Its 48 units and 4 dummies stand in one row of 26 stacks
+of two, 2639.8 um2 in all.
+
+In both cells every chain is even, so all four buses lie in the one
+channel below the row and the arcs above it. RGP's arc spans three
+pitches and RGN's one. The arcs of res_series_large stand on five
+tracks, the longest spanning nine pitches. Each cell's schematic in
+`cells/prim/` lists its chains unit by unit, each unit a kit device on
+its own line.
+
+The benches res_series and res_series_large hold no row, so sign-off
+does not run them. They read the figures of the resistor rows,
+ratio_err_pct and value_err_pct, in the same way as res_array, with the
+drawn ratio of each cell, against the kit units of the cell's schematic
+instanced one to a line in the bench. They were run on the tree of the
+commit that adds them (parent a3b98d1) on 2026-12-24 with `signoff sim
+signoff/primitives.toml res_series res_series_large res_array --out
+/tmp/wt26b_series_sim`, after `make prims`. In the same run res_array
+read the figures of section 14.4 again. The results are listed below in
+percent, against the limits of the resistor rows (0.5 % in ratio and
+2 % in value).
+
+| cell | figure | typ | ss_3v0_85c | ff_3v6_m40c |
+|---|---|---|---|---|
+| res_series_test | ratio error | 0.0241 | 0.0210 | 0.0283 |
+| res_series_test | value error | 0.712 | 0.621 | 0.838 |
+| res_series_large | ratio error | 0.0294 | 0.0257 | 0.0345 |
+| res_series_large | value error | 0.651 | 0.569 | 0.766 |
+
+Both cells meet both limits at every corner. At typ res_series_test read
+10057 ohm for A and 10054 ohm for B against 9985.5 ohm on its kit units,
+and res_series_large 1224.8 and 1714.2 ohm against 1216.9 and
+1703.6 ohm. The extracted wiring of res_series_test alone, with its
+units shorted in a scratch deck (ngspice 45, the same day), reads
+71.3 ohm for A and 68.8 ohm for B. About 17 ohm of it lies at each of
+the four heads of a resistor, in the li1 and contacts of the narrow head
+as Magic extracts them. A's longer arc carries about 2.4 ohm more than
+B's, which is the ratio error.
+
+Their area and wiring in section 14.2 come from `signoff run
+signoff/primitives.toml --only drc,lvs,pex --out /tmp/wt26b_prim` on the
+same tree and day, in which all 30 cells passed drc, lvs and pex, and
+res_min, res_test and res_large read the area and wiring of section 14.2
+as before. Five more forms, drawn bare by a scratch script, were clean
+in drc with a scratch configuration (`signoff run
+/tmp/wt26b_work/extra/extra.toml --only drc --out /tmp/wt26b_extra_drc`,
+the same day). They were series 3 with 2 and 1 units, series 2 with 2
+and 2 units in 2 rows and with 3 and 3 in 3 rows, series 3 on 0p35 units
+at l 0.51 um, and series 16 on high_po 5p73 units. `make rings` passed
+every test cell. It read 6 parts in res_series_test and 52 in
+res_series_large, one for each unit's body, each inside the p-tap ring.
+
+The sizing still lists the groups gate_res and bias_res as waiting
+(report *Micromixer sizing*, section 7), since it writes RGP and RGN as
+one unit a side and RBT and RBB at two lengths. Drawing them from these
+cells needs the sizing and the schematic to carry the series form.
 
 ## 15. pair_common_gate
 
