@@ -696,7 +696,7 @@ the sizing asks 24 fingers for each quad switch, a count the quad draws
 
 Every cell below was clean in drc (the kit's KLayout deck and Magic's full
 rules), lvs and pex in the runs of section 14.3, and the series cells in
-the run of section 14.6. Area is sign-off's
+the run of section 14.7, and mim_pair_test in that of section 14.6. Area is sign-off's
 CELL.area_um2 and wiring capacitance is pex's CELL.wiring_fF. Pair, mirror,
 quad, resistor and route cells are extracted with parasitics = "rc", MIM and
 ring cells with "c". The extracted netlist
