@@ -71,15 +71,15 @@ C {devices/code_shown.sym} 900 -300 0 0 {name=bodies only_toplevel=false value="
 * ngspice simulates without thermal noise, so every xhigh_po group of the
 * block is given its body's noise here for .noise: a grounded resistor of
 * the body's value drives a transconductance of its inverse across the
-* group. The body is rs (l - 0.0592) / (w - 0.056) / n, at the corner's rs.
+* group. The body is rs (l - 0.0592) / (w - 0.056) s / n, at the corner's rs.
 * The high_po groups (r and its replicas) are linear resistors in the kit
 * and carry their own noise, so they have no injector.
-.param rb_rlp = \{sw_sky130_fd_pr__res_xhigh_po_rs * [expr ($rl_l - 0.0592) / ($rl_w - 0.056) / $rl_n]\}
-.param rb_rbt = \{sw_sky130_fd_pr__res_xhigh_po_rs * [expr ($rbt_l - 0.0592) / ($rbt_w - 0.056) / $rbt_n]\}
-.param rb_rbb = \{sw_sky130_fd_pr__res_xhigh_po_rs * [expr ($rbb_l - 0.0592) / ($rbb_w - 0.056) / $rbb_n]\}
-.param rb_rg = \{sw_sky130_fd_pr__res_xhigh_po_rs * [expr ($rg_l - 0.0592) / ($rg_w - 0.056) / $rg_n]\}
-.param rb_rlo = \{sw_sky130_fd_pr__res_xhigh_po_rs * [expr ($rlo_l - 0.0592) / ($rlo_w - 0.056) / $rlo_n]\}
-.param rb_rt = \{sw_sky130_fd_pr__res_xhigh_po_rs * [expr ($rt_l - 0.0592) / ($rt_w - 0.056) / $rt_n]\}
+.param rb_rlp = \{sw_sky130_fd_pr__res_xhigh_po_rs * [expr ($rl_l - 0.0592) / ($rl_w - 0.056) * $rl_s / $rl_n]\}
+.param rb_rbt = \{sw_sky130_fd_pr__res_xhigh_po_rs * [expr ($rbt_l - 0.0592) / ($rbt_w - 0.056) * $rbt_s / $rbt_n]\}
+.param rb_rbb = \{sw_sky130_fd_pr__res_xhigh_po_rs * [expr ($rbb_l - 0.0592) / ($rbb_w - 0.056) * $rbb_s / $rbb_n]\}
+.param rb_rg = \{sw_sky130_fd_pr__res_xhigh_po_rs * [expr ($rg_l - 0.0592) / ($rg_w - 0.056) * $rg_s / $rg_n]\}
+.param rb_rlo = \{sw_sky130_fd_pr__res_xhigh_po_rs * [expr ($rlo_l - 0.0592) / ($rlo_w - 0.056) * $rlo_s / $rlo_n]\}
+.param rb_rt = \{sw_sky130_fd_pr__res_xhigh_po_rs * [expr ($rt_l - 0.0592) / ($rt_w - 0.056) * $rt_s / $rt_n]\}
 Rz_rlp z_rlp 0 \{rb_rlp\}
 Gz_rlp ifp vdd z_rlp 0 \{1 / rb_rlp\}
 Rz_rln z_rln 0 \{rb_rlp\}

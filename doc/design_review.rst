@@ -665,9 +665,12 @@ the part that will bring it while that part is not built.
        and CLN: two large-unit MIM instances flipped about the axis
        between them, the cell mim_pair_test with its bench mim_pair (ratio
        error 0, value 4.56 % over the units at typ) and the method cases
-       mim_pair_*. Not built yet: ``brief:layout:micromixer`` (the layout
-       drawn from the groups); M1R/M3R, RGP/RGN, RBT/RBB and RT wait in
-       groups_waiting.
+       mim_pair_*. RGP and RGN: two half units in series a side, A B B A
+       (res_array's series form, cell res_series_test), written by the
+       sizing as the group gate_res (cases sizing_rg_split and
+       groups_gate_res_series_odd). Not built yet:
+       ``brief:layout:micromixer`` (the layout drawn from the groups);
+       M1R/M3R, RBT/RBB and RT wait in groups_waiting.
    * - LR2
      - The resistor array's buses add 26 % to the block's r. res_large
        (16:2 units, the size of R1, R2, R3 and R2C) read 64.63 ohm against

@@ -570,7 +570,15 @@ proc sizing::size_at {t tab vg_pk} {
     dict set d res_rb_bot $rbb
 
     # gate resistors and capacitors
-    dict set d res_rg [res_geometry $tab [dict get $t rg_ohm] [dict get $t res_rg] $lmax]
+    # One unit a side is drawn as two half units in series, A B B A, so
+    # that the pair is common centroid
+    set grg [res_geometry $tab [dict get $t rg_ohm] [dict get $t res_rg] $lmax]
+    if {[dict get $grg n] == 1 && [dict get $grg s] == 1} {
+        lassign [res_line $tab typ [dict get $grg w] [res_kind $grg]] ra rb_
+        dict set grg s 2
+        dict set grg l [expr {round(([dict get $t rg_ohm] / 2.0 - $ra) / $rb_ * 100) / 100.0}]
+    }
+    dict set d res_rg $grg
     dict set d res_rlo [res_geometry $tab [dict get $t rlo_ohm] [dict get $t res_rlo] $lmax]
     set sol [solve_corner $tab typ $d $alpha]
 

@@ -148,6 +148,24 @@ set design_ok [outcome {
 }]
 expect design $design_ok ok
 
+#------------------------------------------------------------ gate resistors ----
+# One unit a side goes into two half units in series, within 1 % of Rg
+if {$design_ok eq "ok"} {
+    set g [dict get $d res_rg]
+    set rg [sizing::res_value $tab typ $g]
+    set want [dict get $t rg_ohm]
+    if {[dict get $g n] != 1 || [dict get $g s] != 2} {
+        report rg_split "fail: Rg drawn as [dict get $g n] in parallel of [dict get $g s] in series"
+    } elseif {![within $rg $want 0.01]} {
+        report rg_split "fail: Rg [format %.1f $rg] ohm at typ against $want ohm"
+    } else {
+        report rg_split pass
+        puts [format "note rg two units of %.2f um in series: %.1f ohm at typ" [dict get $g l] $rg]
+    }
+} else {
+    report rg_split "fail: no design to check"
+}
+
 #--------------------------------------------------------------- table vs op ----
 # The sized M1 at its typ bias, from the table and from one ngspice .op
 proc op_gm {d tab dir} {

@@ -34,6 +34,11 @@ set groups {
 set bad 0
 foreach {name key} $groups {
     set want [$i eval [list set $key]]
+    # a resistor's units in series count too
+    set chain [regsub {_n$} $key _s]
+    if {$chain ne $key && [$i eval [list info exists $chain]]} {
+        set want [expr {$want * [$i eval [list set $chain]]}]
+    }
     set got [regexp -all -line "^X${name}(\\\[\\d+\\\])? " $text]
     if {$got != $want} {
         puts "counts: FAIL: $name has $got units in $netlist, the parameter\

@@ -211,21 +211,21 @@ mult=1}
 C {devices/lab_pin.sym} 900 -430 0 0 {name=l100 lab=VLO}
 C {devices/lab_pin.sym} 900 -370 0 0 {name=l101 lab=VB3}
 C {devices/lab_pin.sym} 880 -400 0 0 {name=l102 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1100 -400 0 0 {name=RGP
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1100 -400 0 0 {name=RGP[1:0]
 L="tcleval($rg_l)"
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1100 -430 0 0 {name=l104 lab=VLO}
-C {devices/lab_pin.sym} 1100 -370 0 0 {name=l105 lab=lo_gp}
+C {devices/lab_pin.sym} 1100 -430 0 0 {name=l104 lab=VLO,rgp_m}
+C {devices/lab_pin.sym} 1100 -370 0 0 {name=l105 lab=rgp_m,lo_gp}
 C {devices/lab_pin.sym} 1080 -400 0 0 {name=l106 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1250 -400 0 0 {name=RGN
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1250 -400 0 0 {name=RGN[1:0]
 L="tcleval($rg_l)"
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1250 -430 0 0 {name=l108 lab=VLO}
-C {devices/lab_pin.sym} 1250 -370 0 0 {name=l109 lab=lo_gn}
+C {devices/lab_pin.sym} 1250 -430 0 0 {name=l108 lab=VLO,rgn_m}
+C {devices/lab_pin.sym} 1250 -370 0 0 {name=l109 lab=rgn_m,lo_gn}
 C {devices/lab_pin.sym} 1230 -400 0 0 {name=l110 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 100 0 0 {name=CDC[10:0]
 model=cap_mim_m3_1

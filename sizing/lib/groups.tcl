@@ -105,13 +105,15 @@ proc sizing::groups {d} {
     } {
         set g [dict get $d $key]
         set n [dict get $g n]
-        if {[dict get $g s] > 1 || $n == 1} {
+        set s [dict get $g s]
+        if {$n == 1 && $s == 1} {
             lappend waiting $name $devices
             continue
         }
-        lappend placed [list $name res_array $instances [list \
-            device [res_device $g] l [dict get $g l] units_a $n units_b $n \
-            rows [res_rows $n] bus_w $bus_w]]
+        set params [list device [res_device $g] l [dict get $g l] units_a $n \
+            units_b $n rows [res_rows $n] bus_w $bus_w]
+        if {$s > 1} {lappend params series $s}
+        lappend placed [list $name res_array $instances $params]
         incr arrays $instances
     }
     # The bias divider's parts share a length only by chance; apart, the

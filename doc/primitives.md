@@ -953,8 +953,10 @@ a deck without the cell, which must fail.
 Two cells hold the series form of the resistor array at the block's
 resistors, as the parameter file of this tree sizes them.
 res_series_test is the gate resistor pair RGP and RGN, each one xhigh_po
-0p69 unit of l 3.17 um (10 kohm) in the sizing, drawn as two units of
-l 1.585 um in series a side in the order A B B A. Its area is 308.51 um2
+0p69 unit of l 3.17 um (10 kohm) in the sizing of its day, drawn as two
+units of l 1.585 um in series a side in the order A B B A. The sizing now
+writes the pair in this form itself, as two units of l 1.59 um (group
+gate_res, report *Micromixer sizing*, section 7). Its area is 308.51 um2
 against 205.48 um2 for res_min. res_series_large is the bias divider,
 RBT of three 1p41 units of l 2.44 um in parallel and RBB of two of
 l 2.27 um, 1217.6 and 1700.8 ohm at typ in the scratch deck of section

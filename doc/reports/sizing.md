@@ -107,7 +107,7 @@ are at typ.
 | RL (two) | `rl_*` | 2 units of 5.73 um x 2.10 um in parallel | 386.1 ohm |
 | Rb_top | `rbt_*` | 3 units of 1.41 um x 2.44 um in parallel | 1.22 kohm |
 | Rb_bot | `rbb_*` | 2 units of 1.41 um x 2.27 um in parallel | 1.70 kohm |
-| Rg (two) | `rg_*` | 1 unit of 0.69 um x 3.17 um | 10.0 kohm |
+| Rg (two) | `rg_*` | 2 units of 0.69 um x 1.59 um in series | 10.0 kohm |
 | RLOP, RLON | `rlo_*` | 8 units of 5.73 um x 2.18 um in parallel | 100.1 ohm |
 | RT | `rt_*` | 2 units of 1.41 um x 3.22 um in parallel | 2.40 kohm |
 | DC block | `nc_dc` | 11 MIM units | 20.0 pF |
@@ -216,6 +216,7 @@ primitives' datasheet, metal2 buses 1.0 um wide).
 | load_res | RLP, RLN | res_array | 1 | 5p73, l 2.10, units 2 and 2, rows 1, bus_w 4 |
 | replica_res | RR1, RR3 | res_array | 1 | high_po 5p73, l 2.63, units 2 and 2, rows 1 |
 | lo_res | RLOP, RLON | res_array | 1 | 5p73, l 2.18, units 8 and 8, rows 1 |
+| gate_res | RGP, RGN | res_array | 1 | 0p69, l 1.59, units 1 and 1, series 2 (A B B A) |
 | dc_block | CDC | mim_array | 1 | w 30, 11 units, cols 11 |
 | lo_cap | CLP, CLN | mim_array | 2 | w 30, 3 units, cols 3, the second flipped about the axis between them (as mim_pair_test) |
 | vb3_cap | CB3 | mim_array | 1 | w 30, 2 units, cols 2 |
@@ -223,7 +224,7 @@ primitives' datasheet, metal2 buses 1.0 um wide).
 | trim_cap | CT | mim_array | 1 | w 30, 1 unit, cols 1 |
 | if_cap | CIFA, CIFB | mim_array | 2 | w 10, 1 unit, cols 1 |
 | nmos_ring | every nMOS group | guard_ring | 1 | tap_w 0.6, gap 0.5, dnw 1, tap_net B, nwell_net VDD, outer_net VSS |
-| passive_ring | each resistor and MIM array | guard_ring | 13 | tap_w 0.6, gap 0.5, dnw 0, tap_net VSS |
+| passive_ring | each resistor and MIM array | guard_ring | 14 | tap_w 0.6, gap 0.5, dnw 0, tap_net VSS |
 | lo_route | LO pins to CLP/CLN, CLP/CLN to the gates | diff_route | 2 | w 0.8, space 0.8 |
 | if_route | quad drains to the loads and IF pins | diff_route | 1 | w 0.8, space 0.8 |
 | tail_route | TA, TB | diff_route | 1 | w 0.8, space 0.8 |
@@ -246,8 +247,7 @@ draws yet.
 | group | devices | reason |
 |---|---|---|
 | replica | M1R, M3R | diode-connected single devices on nets of their own (XR and S1R, VB3 and S3R); M3R could be the reference of a mirror onto M3, but M3 is drawn with M2C in common_gate, and no one-device form exists |
-| gate_res | RGP, RGN | one unit a side, which the 1:1 array refuses |
-| bias_res | RBT, RBB | unit lengths 2.73 and 2.31 um; one array holds one length, so the tap's ratio needs series units |
+| bias_res | RBT, RBB | parallel units of 2.44 and 2.27 um; one array holds one length, and the series form of res_series_large (7 and 5 chains of 4 units of 1.41 um) draws a ratio of 1.4 against the sizing's 1.397, which the sizing does not take up yet |
 | trim_res | RT | one resistor; the array draws two |
 
 `tests/groups.tcl` holds the following cases.
@@ -265,7 +265,8 @@ draws yet.
   with L = 0.495 um, the quad with 33 units, the common-gate pair with 5
   units a row and in 3 rows, r at l = 0.505 um, the loads in
   3 rows, the replica's 8 r at 3 units a side (its size before this
-  revision), the LO resistors at 65 units, the DC block in rows of 4, the LO
+  revision), the LO resistors at 65 units, the gate resistors at 3 units
+  in series a side, the DC block in rows of 4, the LO
   coupling at w = 30.005 um, 17 columns for the VB3 bypass, 65 units for
   the VLO bypass, none for CT, the IF capacitors at w = 1.995 um, the nMOS
   ring with its p-well on VSS, the passive ring's tap at 0.405 um, the LO
