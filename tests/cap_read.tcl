@@ -12,9 +12,7 @@ file mkdir $work
 
 # The port-capacitance loop of a bench, from its foreach line to its end
 proc bench_loop {path} {
-    set f [open $path]
-    set lines [split [read $f] \n]
-    close $f
+    set lines [split [read_text $path] \n]
     set out {}
     set in 0
     foreach l $lines {
@@ -30,9 +28,7 @@ proc bench_loop {path} {
 
 # The loop and the imbalance lines after it, up to the figure's echo
 proc bench_imbalance {path} {
-    set f [open $path]
-    set lines [split [read $f] \n]
-    close $f
+    set lines [split [read_text $path] \n]
     set out {}
     set in 0
     foreach l $lines {
