@@ -586,8 +586,9 @@ the part that will bring it while that part is not built.
        5.73 um x 2.11 um in parallel for each of R1, R2, R3 and R2C, and 8
        for each replica: 240 units. Each unit's body is a behavioural
        source in ngspice, so the micromixer's sign-off benches took 3,525 s
-       on two cores against 1,340 s with 24 units, and the whole CI ran
-       past its 60-minute ceiling. The units' bodies load X, S1 and S2,
+       on two cores against 1,340 s with 24 units. With the rest of CI at
+       about 17 minutes, a whole run would take about 76 minutes, past
+       the 60-minute ceiling; that run was stopped in its fault checks. The units' bodies load X, S1 and S2,
        and the four arrays would take about 2,600 um2 of body alone.
      - high
      - This changes the plan's device list. r and its replicas are drawn

@@ -53,9 +53,9 @@ foreach {name c1 c2 ratio} {
             set why "read [dict get $f cff_va1] fF for $c1 fF"
         } elseif {abs([dict get $f ratio_err_pct] - $r) > 1e-4 * $r
                   || abs([dict get $f ratio_err_pct] - $ratio) > 1e-3} {
-            set why "ratio error [dict get $f ratio_err_pct] %, by hand $r % ($ratio %)"
+            set why "ratio error [dict get $f ratio_err_pct] %, worked out $r % ($ratio %)"
         } elseif {abs([dict get $f value_err_pct] - $v) > 1e-4 * $v} {
-            set why "value error [dict get $f value_err_pct] %, by hand $v %"
+            set why "value error [dict get $f value_err_pct] %, worked out $v %"
         }
         set why
     }
