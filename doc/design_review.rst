@@ -669,9 +669,12 @@ the part that will bring it while that part is not built.
        mim_pair_*. RGP and RGN: two half units in series a side, A B B A
        (res_array's series form, cell res_series_test), written by the
        sizing as the group gate_res (cases sizing_rg_split and
-       groups_gate_res_series_odd). Not built yet:
+       groups_gate_res_series_odd). RBT and RBB: 7 and 5 chains of two
+       units of one length, the tap a count ratio in the VLO window
+       (cell res_series_large, group bias_res, cases sizing_divider_* and
+       groups_bias_res_units_over). Not built yet:
        ``brief:layout:micromixer`` (the layout drawn from the groups);
-       M1R/M3R, RBT/RBB and RT wait in groups_waiting.
+       M1R/M3R and RT wait in groups_waiting.
    * - LR2
      - The resistor array's buses add 26 % to the block's r. res_large
        (16:2 units, the size of R1, R2, R3 and R2C) read 64.63 ohm against

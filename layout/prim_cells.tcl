@@ -19,7 +19,7 @@ if {[catch {
 # group, M3 and M2C: 16 fingers a device, gate contacts at both ends.
 # res_series_test is the gate resistor pair RGP and RGN, each 10 kohm as
 # two half units in series in the order A B B A. res_series_large is the
-# bias divider, RBT of 7 chains and RBB of 5, each chain 4 units of one
+# bias divider, RBT of 7 chains and RBB of 5, each chain 2 units of one
 # length in series.
 set prim_cells {
     pair_cc_min    {pair   {w 0.42 l 0.5 nf 2 units 2 rows 1}}
@@ -47,8 +47,8 @@ set prim_cells {
     res_min        {res    {device sky130_fd_pr__res_xhigh_po_0p35 l 0.51 units_a 1 units_b 2}}
     res_test       {res    {device sky130_fd_pr__res_xhigh_po_1p41 l 4 units_a 4 units_b 2}}
     res_large      {res    {device sky130_fd_pr__res_high_po_5p73 l 2.63 units_a 16 units_b 2 rows 2 bus_w 4}}
-    res_series_test  {res    {device sky130_fd_pr__res_xhigh_po_0p69 l 1.585 units_a 1 units_b 1 series 2}}
-    res_series_large {res    {device sky130_fd_pr__res_xhigh_po_1p41 l 1.41 units_a 7 units_b 5 series 4}}
+    res_series_test  {res    {device sky130_fd_pr__res_xhigh_po_0p69 l 1.59 units_a 1 units_b 1 series 2}}
+    res_series_large {res    {device sky130_fd_pr__res_xhigh_po_1p41 l 2.85 units_a 7 units_b 5 series 2}}
     route_min      {route  {path {0 0 10 0}}}
     route_test     {route  {path {0 0 40 0 40 20 0 20}}}
     route_large    {route  {path {0 0 150 0 150 40 0 40}}}

@@ -140,6 +140,27 @@ foreach {name spec want} $res_kind_cases {
     }
 }
 
+foreach {name rbv window want} $divider_cases {
+    set tab [sizing::read_table $table]
+    set spec {w 1.41 lmin 2.0}
+    if {[llength $want] == 4} {
+        if {[catch {sizing::divider $tab $rbv $window $spec} got]} {
+            report $name "fail: $got"
+        } else {
+            lassign $got top bot tap
+            set have [list [dict get $top n] [dict get $bot n] [dict get $top s] [dict get $top l]]
+            if {[lrange $have 0 2] ne [lrange $want 0 2]
+                    || abs([lindex $have 3] - [lindex $want 3]) > 1e-9} {
+                report $name "fail: chains, series and l $have, worked out $want"
+            } else {
+                report $name pass
+            }
+        }
+    } else {
+        expect $name [outcome {sizing::divider $tab $rbv $window $spec}] $want
+    }
+}
+
 #---------------------------------------------------------- design as built ----
 set design_ok [outcome {
     set t [sizing::read_targets $targets]

@@ -195,21 +195,21 @@ mult=1}
 C {devices/lab_pin.sym} 300 -630 0 0 {name=l92 lab=VDD}
 C {devices/lab_pin.sym} 300 -570 0 0 {name=l93 lab=IFN}
 C {devices/lab_pin.sym} 280 -600 0 0 {name=l94 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 900 -600 0 0 {name=RBT[2:0]
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 900 -600 0 0 {name=RBT[13:0]
 L="tcleval($rbt_l)"
 model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 900 -630 0 0 {name=l96 lab=VDD}
-C {devices/lab_pin.sym} 900 -570 0 0 {name=l97 lab=VLO}
+C {devices/lab_pin.sym} 900 -630 0 0 {name=l96 lab=VDD*7,rbt_m[6:0]}
+C {devices/lab_pin.sym} 900 -570 0 0 {name=l97 lab=rbt_m[6:0],VLO*7}
 C {devices/lab_pin.sym} 880 -600 0 0 {name=l98 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 900 -400 0 0 {name=RBB[1:0]
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 900 -400 0 0 {name=RBB[9:0]
 L="tcleval($rbb_l)"
 model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 900 -430 0 0 {name=l100 lab=VLO}
-C {devices/lab_pin.sym} 900 -370 0 0 {name=l101 lab=VB3}
+C {devices/lab_pin.sym} 900 -430 0 0 {name=l100 lab=VLO*5,rbb_m[4:0]}
+C {devices/lab_pin.sym} 900 -370 0 0 {name=l101 lab=rbb_m[4:0],VB3*5}
 C {devices/lab_pin.sym} 880 -400 0 0 {name=l102 lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1100 -400 0 0 {name=RGP[1:0]
 L="tcleval($rg_l)"

@@ -17,10 +17,10 @@ Vb1 b1 0 {vdd/2 + 0.1}
 Vb2 b2 0 {vdd/2}
 
 *--------------------------------------------------------------- schematic ----
-XsA1 sa1 sam 0 sky130_fd_pr__res_xhigh_po_0p69 l=1.585
-XsA2 sam sa2 0 sky130_fd_pr__res_xhigh_po_0p69 l=1.585
-XsB1 sb1 sbm 0 sky130_fd_pr__res_xhigh_po_0p69 l=1.585
-XsB2 sbm sb2 0 sky130_fd_pr__res_xhigh_po_0p69 l=1.585
+XsA1 sa1 sam 0 sky130_fd_pr__res_xhigh_po_0p69 l=1.59
+XsA2 sam sa2 0 sky130_fd_pr__res_xhigh_po_0p69 l=1.59
+XsB1 sb1 sbm 0 sky130_fd_pr__res_xhigh_po_0p69 l=1.59
+XsB2 sbm sb2 0 sky130_fd_pr__res_xhigh_po_0p69 l=1.59
 
 Vsa1 sa1 0 {vdd/2 + 0.1}
 Vsa2 sa2 0 {vdd/2}

@@ -4,7 +4,7 @@
 *------------------------------------------------------------------------------
 
 * 0.1 V across each resistor, terminal to terminal, both at a common mode
-* of vdd/2 over the substrate at 0 V. A has 7 chains of four units in
+* of vdd/2 over the substrate at 0 V. A has 7 chains of two units in
 * parallel and B 5, so the drawn ratio R(B)/R(A) is 1.4. The schematic's
 * units, kit devices one to a line, stand beside the cell at the same
 * bias, so that the value error holds only what the layout adds.
@@ -17,54 +17,30 @@ Vb1 b1 0 {vdd/2 + 0.1}
 Vb2 b2 0 {vdd/2}
 
 *--------------------------------------------------------------- schematic ----
-XsA1_1 sa1 sa_1_1 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsA1_2 sa_1_1 sa_1_2 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsA1_3 sa_1_2 sa_1_3 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsA1_4 sa_1_3 sa2 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsA2_1 sa1 sa_2_1 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsA2_2 sa_2_1 sa_2_2 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsA2_3 sa_2_2 sa_2_3 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsA2_4 sa_2_3 sa2 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsA3_1 sa1 sa_3_1 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsA3_2 sa_3_1 sa_3_2 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsA3_3 sa_3_2 sa_3_3 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsA3_4 sa_3_3 sa2 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsA4_1 sa1 sa_4_1 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsA4_2 sa_4_1 sa_4_2 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsA4_3 sa_4_2 sa_4_3 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsA4_4 sa_4_3 sa2 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsA5_1 sa1 sa_5_1 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsA5_2 sa_5_1 sa_5_2 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsA5_3 sa_5_2 sa_5_3 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsA5_4 sa_5_3 sa2 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsA6_1 sa1 sa_6_1 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsA6_2 sa_6_1 sa_6_2 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsA6_3 sa_6_2 sa_6_3 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsA6_4 sa_6_3 sa2 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsA7_1 sa1 sa_7_1 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsA7_2 sa_7_1 sa_7_2 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsA7_3 sa_7_2 sa_7_3 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsA7_4 sa_7_3 sa2 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsB1_1 sb1 sb_1_1 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsB1_2 sb_1_1 sb_1_2 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsB1_3 sb_1_2 sb_1_3 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsB1_4 sb_1_3 sb2 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsB2_1 sb1 sb_2_1 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsB2_2 sb_2_1 sb_2_2 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsB2_3 sb_2_2 sb_2_3 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsB2_4 sb_2_3 sb2 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsB3_1 sb1 sb_3_1 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsB3_2 sb_3_1 sb_3_2 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsB3_3 sb_3_2 sb_3_3 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsB3_4 sb_3_3 sb2 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsB4_1 sb1 sb_4_1 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsB4_2 sb_4_1 sb_4_2 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsB4_3 sb_4_2 sb_4_3 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsB4_4 sb_4_3 sb2 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsB5_1 sb1 sb_5_1 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsB5_2 sb_5_1 sb_5_2 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsB5_3 sb_5_2 sb_5_3 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
-XsB5_4 sb_5_3 sb2 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.41
+XsA1_1 sa1 sa_1_1 0 sky130_fd_pr__res_xhigh_po_1p41 l=2.85
+XsA1_2 sa_1_1 sa2 0 sky130_fd_pr__res_xhigh_po_1p41 l=2.85
+XsA2_1 sa1 sa_2_1 0 sky130_fd_pr__res_xhigh_po_1p41 l=2.85
+XsA2_2 sa_2_1 sa2 0 sky130_fd_pr__res_xhigh_po_1p41 l=2.85
+XsA3_1 sa1 sa_3_1 0 sky130_fd_pr__res_xhigh_po_1p41 l=2.85
+XsA3_2 sa_3_1 sa2 0 sky130_fd_pr__res_xhigh_po_1p41 l=2.85
+XsA4_1 sa1 sa_4_1 0 sky130_fd_pr__res_xhigh_po_1p41 l=2.85
+XsA4_2 sa_4_1 sa2 0 sky130_fd_pr__res_xhigh_po_1p41 l=2.85
+XsA5_1 sa1 sa_5_1 0 sky130_fd_pr__res_xhigh_po_1p41 l=2.85
+XsA5_2 sa_5_1 sa2 0 sky130_fd_pr__res_xhigh_po_1p41 l=2.85
+XsA6_1 sa1 sa_6_1 0 sky130_fd_pr__res_xhigh_po_1p41 l=2.85
+XsA6_2 sa_6_1 sa2 0 sky130_fd_pr__res_xhigh_po_1p41 l=2.85
+XsA7_1 sa1 sa_7_1 0 sky130_fd_pr__res_xhigh_po_1p41 l=2.85
+XsA7_2 sa_7_1 sa2 0 sky130_fd_pr__res_xhigh_po_1p41 l=2.85
+XsB1_1 sb1 sb_1_1 0 sky130_fd_pr__res_xhigh_po_1p41 l=2.85
+XsB1_2 sb_1_1 sb2 0 sky130_fd_pr__res_xhigh_po_1p41 l=2.85
+XsB2_1 sb1 sb_2_1 0 sky130_fd_pr__res_xhigh_po_1p41 l=2.85
+XsB2_2 sb_2_1 sb2 0 sky130_fd_pr__res_xhigh_po_1p41 l=2.85
+XsB3_1 sb1 sb_3_1 0 sky130_fd_pr__res_xhigh_po_1p41 l=2.85
+XsB3_2 sb_3_1 sb2 0 sky130_fd_pr__res_xhigh_po_1p41 l=2.85
+XsB4_1 sb1 sb_4_1 0 sky130_fd_pr__res_xhigh_po_1p41 l=2.85
+XsB4_2 sb_4_1 sb2 0 sky130_fd_pr__res_xhigh_po_1p41 l=2.85
+XsB5_1 sb1 sb_5_1 0 sky130_fd_pr__res_xhigh_po_1p41 l=2.85
+XsB5_2 sb_5_1 sb2 0 sky130_fd_pr__res_xhigh_po_1p41 l=2.85
 
 Vsa1 sa1 0 {vdd/2 + 0.1}
 Vsa2 sa2 0 {vdd/2}

@@ -116,14 +116,15 @@ proc sizing::groups {d} {
         lappend placed [list $name res_array $instances $params]
         incr arrays $instances
     }
-    # The bias divider's parts share a length only by chance; apart, the
-    # tap's ratio needs series units.
+    # The bias divider's two parts are chains of one unit, RBT as A
     set top [dict get $d res_rb_top]
     set bot [dict get $d res_rb_bot]
     if {[dict get $top w] == [dict get $bot w] && [dict get $top l] == [dict get $bot l]
-            && [dict get $top s] == 1 && [dict get $bot s] == 1} {
-        lappend placed [list bias_res res_array 1 [list device [res_device $top] \
-            l [dict get $top l] units_a [dict get $top n] units_b [dict get $bot n]]]
+            && [dict get $top s] == [dict get $bot s]} {
+        set params [list device [res_device $top] l [dict get $top l] \
+            units_a [dict get $top n] units_b [dict get $bot n]]
+        if {[dict get $top s] > 1} {lappend params series [dict get $top s]}
+        lappend placed [list bias_res res_array 1 $params]
         incr arrays
     } else {
         lappend waiting bias_res {RBT RBB}

@@ -47,6 +47,8 @@ set group_cases {
         "3 units of A and 3 of B have no symmetric order"
     gate_res_series_odd gate_res {res_array 1 {device sky130_fd_pr__res_xhigh_po_0p69 l 1.06 units_a 1 units_b 1 rows 1 bus_w 1.0 series 3}}
         "have no symmetric order"
+    bias_res_units_over bias_res {res_array 1 {device sky130_fd_pr__res_xhigh_po_1p41 l 2.85 units_a 65 units_b 5 series 2}}
+        "parameter 'units_a' = 65 is outside 1 to 64"
     lo_res_units_over lo_res {res_array 1 {device sky130_fd_pr__res_xhigh_po_5p73 l 2.18 units_a 65 units_b 65 rows 1 bus_w 1.0}}
         "parameter 'units_a' = 65 is outside 1 to 64"
     dc_block_rows_part dc_block {mim_array 1 {w 30 units_a 11 cols 4}}

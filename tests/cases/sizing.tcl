@@ -96,3 +96,20 @@ set res_kind_cases {
     res_kind_unknown  {kind low_po w 5.73}    "no kind 'low_po'"
     res_kind_no_width {kind high_po w 1.41}   "no high_po units of width 1.41"
 }
+
+# Bias divider from one 1.41 um unit, a = 47.77 and b = 1477.166 ohm/um at
+# typ (the table's 1524.94 and 16296.6 ohm at 1 and 11 um). For 2918 ohm:
+#   window 0.582 to 0.584: 7/12 = 0.5833, the chain 2918 / (1/7 + 1/5) =
+#     8511.2 ohm, s = floor(8511.2 / 3002.1) = 2, l = (4255.6 - 47.77) / b
+#     = 2.85 um
+#   window 0.49 to 0.51: 1/2, a chain of 1459 ohm under one unit of 2 um,
+#     so 2 and 2 chains of 2918 ohm, s = 0, then 4 and 4 of 5836 ohm, s = 1,
+#     l = 3.92 um
+#   window 0.6 to 0.7: 2/3 with 2 and 1 chains, the chain 1945.3 ohm, so
+#     4 and 2 of 3890.7 ohm, s = 1, l = 2.60 um
+set divider_cases {
+    divider_hand    2918 {0.582 0.584}   {7 5 2 2.85}
+    divider_half    2918 {0.49 0.51}     {4 4 1 3.92}
+    divider_third   2918 {0.6 0.7}       {4 2 1 2.6}
+    divider_none    2918 {0.5001 0.5002} "no count ratio"
+}

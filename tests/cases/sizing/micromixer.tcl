@@ -1,4 +1,4 @@
-# fixture: build/params/micromixer.tcl as written by make params (tclsh sizing/micromixer.tcl -out build/params) on the tree of the commit that adds this line (parent a88c8dc)
+# fixture: build/params/micromixer.tcl as written by make params (tclsh sizing/micromixer.tcl -out build/params) on the tree of the commit that adds this line (parent 1da87a9)
 #------------------------------------------------------------------------------
 # micromixer.tcl  Micromixer sizes and predictions
 #------------------------------------------------------------------------------
@@ -28,13 +28,13 @@ set rl_l         2.1
 set rl_n         2
 set rl_s         1
 set rbt_w        1.41
-set rbt_l        2.44
-set rbt_n        3
-set rbt_s        1
+set rbt_l        2.85
+set rbt_n        7
+set rbt_s        2
 set rbb_w        1.41
-set rbb_l        2.27
-set rbb_n        2
-set rbb_s        1
+set rbb_l        2.85
+set rbb_n        5
+set rbb_s        2
 set rg_w         0.69
 set rg_l         1.59
 set rg_n         1
@@ -79,7 +79,7 @@ set as_cg        19.575
 set pd_cg        124.64
 set ps_cg        140.22
 
-set groups               {input_pair quad common_gate source_res load_res replica_res lo_res gate_res dc_block lo_cap vb3_cap vlo_cap trim_cap if_cap nmos_ring passive_ring lo_route if_route tail_route}
+set groups               {input_pair quad common_gate source_res load_res replica_res lo_res gate_res bias_res dc_block lo_cap vb3_cap vlo_cap trim_cap if_cap nmos_ring passive_ring lo_route if_route tail_route}
 set group_input_pair     {mirror 1 {device sky130_fd_pr__nfet_g5v0d10v5 w 7.5 l 0.5 nf 2 units 8 ratio 1 run 4 split 1 gate_ends 2}}
 set group_quad           {gilbert_quad 1 {device sky130_fd_pr__nfet_g5v0d10v5 w 8.205 l 0.5 nf 2 units 4 rows 2 gate_ends 1}}
 set group_common_gate    {pair_common_gate 1 {device sky130_fd_pr__nfet_g5v0d10v5 w 7.5 l 0.5 nf 2 units 4 rows 2 gate_ends 2}}
@@ -88,6 +88,7 @@ set group_load_res       {res_array 1 {device sky130_fd_pr__res_xhigh_po_5p73 l 
 set group_replica_res    {res_array 1 {device sky130_fd_pr__res_high_po_5p73 l 2.63 units_a 2 units_b 2 rows 1 bus_w 1.0}}
 set group_lo_res         {res_array 1 {device sky130_fd_pr__res_xhigh_po_5p73 l 2.18 units_a 8 units_b 8 rows 1 bus_w 1.0}}
 set group_gate_res       {res_array 1 {device sky130_fd_pr__res_xhigh_po_0p69 l 1.59 units_a 1 units_b 1 rows 1 bus_w 1.0 series 2}}
+set group_bias_res       {res_array 1 {device sky130_fd_pr__res_xhigh_po_1p41 l 2.85 units_a 7 units_b 5 series 2}}
 set group_dc_block       {mim_array 1 {w 30 units_a 11 cols 11}}
 set group_lo_cap         {mim_array 2 {w 30 units_a 3 cols 3}}
 set group_vb3_cap        {mim_array 1 {w 30 units_a 2 cols 2}}
@@ -95,40 +96,40 @@ set group_vlo_cap        {mim_array 1 {w 30 units_a 2 cols 2}}
 set group_trim_cap       {mim_array 1 {w 30 units_a 1 cols 1}}
 set group_if_cap         {mim_array 2 {w 10 units_a 1 cols 1}}
 set group_nmos_ring      {guard_ring 1 {tap_w 0.6 gap 0.5 dnw 1 tap_net B nwell_net VDD outer_net VSS}}
-set group_passive_ring   {guard_ring 14 {tap_w 0.6 gap 0.5 dnw 0 tap_net VSS}}
+set group_passive_ring   {guard_ring 15 {tap_w 0.6 gap 0.5 dnw 0 tap_net VSS}}
 set group_lo_route       {diff_route 2 {w 0.8 space 0.8}}
 set group_if_route       {diff_route 1 {w 0.8 space 0.8}}
 set group_tail_route     {diff_route 1 {w 0.8 space 0.8}}
-set groups_waiting       {replica {M1R M3R} bias_res {RBT RBB} trim_res RT}
+set groups_waiting       {replica {M1R M3R} trim_res RT}
 
-set pred_zin_re                  47.1712
-set pred_zin_im                  -16.5583
-set pred_s11_db                  -12.259
-set pred_lo_if_db                -40.5104
+set pred_zin_re                  47.1756
+set pred_zin_im                  -16.5602
+set pred_s11_db                  -12.2563
+set pred_lo_if_db                -40.5113
 set pred_di_sys_ua               0
-set pred_di_mm_ua                27.5187
-set pred_di_ua                   27.5187
-set pred_lo_if_mc_db             -38.4269
-set pred_idd_ma_typ              4.25899
-set pred_idd_ma_ss_3v0_85c       2.72272
-set pred_idd_ma_ff_3v6_m40c      6.50726
-set pred_gain_db_typ             11.012
-set pred_gain_db_ss_3v0_85c      10.5631
-set pred_gain_db_ff_3v6_m40c     11.0024
-set pred_i_tail_ma_typ           1.99359
-set pred_i_tail_ma_ss_3v0_85c    1.27334
-set pred_i_tail_ma_ff_3v6_m40c   3.04929
-set pred_s11_corner_typ          -14.8068
-set pred_s11_corner_ss_3v0_85c   -12.259
-set pred_s11_corner_ff_3v6_m40c  -12.9857
-set pred_lo_if_nom_db_typ        -57.8339
-set pred_lo_if_nom_db_ss_3v0_85c -57.8725
-set pred_lo_if_nom_db_ff_3v6_m40c -53.8896
-set pred_lo_if_bare_db_typ       -45.9952
-set pred_lo_if_bare_db_ss_3v0_85c -49.2902
-set pred_lo_if_bare_db_ff_3v6_m40c -43.2623
-set pred_di_2lo_ua_typ           3.74501
-set pred_di_2lo_ua_ss_3v0_85c    3.70715
-set pred_di_2lo_ua_ff_3v6_m40c   5.95222
-set pred_lo_gate_v               0.330461
+set pred_di_mm_ua                27.5159
+set pred_di_ua                   27.5159
+set pred_lo_if_mc_db             -38.428
+set pred_idd_ma_typ              4.25763
+set pred_idd_ma_ss_3v0_85c       2.72093
+set pred_idd_ma_ff_3v6_m40c      6.50521
+set pred_gain_db_typ             11.0115
+set pred_gain_db_ss_3v0_85c      10.562
+set pred_gain_db_ff_3v6_m40c     11.0021
+set pred_i_tail_ma_typ           1.99296
+set pred_i_tail_ma_ss_3v0_85c    1.27251
+set pred_i_tail_ma_ff_3v6_m40c   3.04834
+set pred_s11_corner_typ          -14.8065
+set pred_s11_corner_ss_3v0_85c   -12.2563
+set pred_s11_corner_ff_3v6_m40c  -12.9867
+set pred_lo_if_nom_db_typ        -57.8366
+set pred_lo_if_nom_db_ss_3v0_85c -57.8657
+set pred_lo_if_nom_db_ff_3v6_m40c -53.8949
+set pred_lo_if_bare_db_typ       -45.9978
+set pred_lo_if_bare_db_ss_3v0_85c -49.295
+set pred_lo_if_bare_db_ff_3v6_m40c -43.2645
+set pred_di_2lo_ua_typ           3.74386
+set pred_di_2lo_ua_ss_3v0_85c    3.71005
+set pred_di_2lo_ua_ff_3v6_m40c   5.94856
+set pred_lo_gate_v               0.330462
 set pred_steer_v                 0.322966

@@ -671,8 +671,8 @@ probe sits 1 um inside the area's lower left corner.
 | res_min | xhigh_po 0p35, l 0.51, units 1 and 2 | A1 A2 B1 B2 VSS |
 | res_test | xhigh_po 1p41, l 4, units 4 and 2 | A1 A2 B1 B2 VSS |
 | res_large | high_po 5p73, l 2.63, units 16 and 2 in 2 rows, bus_w 4 (the micromixer's r and 8 r) | A1 A2 B1 B2 VSS |
-| res_series_test | xhigh_po 0p69, l 1.585, units 1 and 1, series 2 (the gate resistors RGP and RGN) | A1 A2 B1 B2 VSS |
-| res_series_large | xhigh_po 1p41, l 1.41, units 7 and 5, series 4 (the bias divider RBT and RBB) | A1 A2 B1 B2 VSS |
+| res_series_test | xhigh_po 0p69, l 1.59, units 1 and 1, series 2 (the gate resistors RGP and RGN) | A1 A2 B1 B2 VSS |
+| res_series_large | xhigh_po 1p41, l 2.85, units 7 and 5, series 2 (the bias divider RBT and RBB) | A1 A2 B1 B2 VSS |
 | mim_min | w 2, one unit | A BOT VSS |
 | mim_test | w 20, units 4 and 2, dummy ring | A B BOT VSS |
 | mim_large | w 30, 12 units in rows of 4 (the DC block) | A BOT VSS |
@@ -721,8 +721,8 @@ of every cell, read after the run, has exactly the ports of its schematic.
 | res_min | 205.48 | 8.9 |
 | res_test | 519.47 | 27.7 |
 | res_large | 3885.0 | 282.2 |
-| res_series_test | 308.51 | 15.4 |
-| res_series_large | 2639.8 | 178.0 |
+| res_series_test | 308.61 | 15.4 |
+| res_series_large | 2073.2 | 145.8 |
 | mim_min | 29.67 | 1.6 |
 | mim_test | 13059 | 455.1 |
 | mim_large | 12603 | 1200.7 |
@@ -950,75 +950,55 @@ a deck without the cell, which must fail.
 
 ### 14.7 Series units
 
-Two cells hold the series form of the resistor array at the block's
-resistors, as the parameter file of this tree sizes them.
-res_series_test is the gate resistor pair RGP and RGN, each one xhigh_po
-0p69 unit of l 3.17 um (10 kohm) in the sizing of its day, drawn as two
-units of l 1.585 um in series a side in the order A B B A. The sizing now
-writes the pair in this form itself, as two units of l 1.59 um (group
-gate_res, report *Micromixer sizing*, section 7). Its area is 308.51 um2
-against 205.48 um2 for res_min. res_series_large is the bias divider,
-RBT of three 1p41 units of l 2.44 um in parallel and RBB of two of
-l 2.27 um, 1217.6 and 1700.8 ohm at typ in the scratch deck of section
-7.1. It is drawn from one unit of l 1.41 um, as 7 chains of 4 units for
-RBT and 5 chains of 4 for RBB. The drawn ratio of 1.4 stands for the
-sizing's 1.397, and the divider reads 1216.9 and 1703.6 ohm on its kit
-units at typ. Its 48 units and 4 dummies stand in one row of 26 stacks
-of two, 2639.8 um2 in all.
+Two cells hold the series form of the resistor array at the block's size,
+as the sizing writes the groups gate_res and bias_res (report *Micromixer
+sizing*, section 7). res_series_test is the gate resistor pair RGP and
+RGN, each two xhigh_po 0p69 units of l 1.59 um in series (10.0 kohm) in
+the order A B B A. res_series_large is the bias divider, RBT of 7 chains
+and RBB of 5, each chain two 1p41 units of l 2.85 um in series, so that
+the tap is the count ratio 7/12 and R(RBB)/R(RBT) is 1.4. Each cell's
+schematic in `cells/prim/` lists its chains unit by unit, each unit a kit
+device on its own line.
 
-In both cells every chain is even, so all four buses lie in the one
-channel below the row and the arcs above it. RGP's arc spans three
-pitches and RGN's one. The arcs of res_series_large stand on five
-tracks, the longest spanning nine pitches. Each cell's schematic in
-`cells/prim/` lists its chains unit by unit, each unit a kit device on
-its own line.
+Every chain is even, so all four buses lie in the one channel below the
+row and the arcs above it. RGP's arc spans three pitches and RGN's one.
 
 The benches res_series and res_series_large hold no row, so sign-off
 does not run them. They read the figures of the resistor rows,
 ratio_err_pct and value_err_pct, in the same way as res_array, with the
 drawn ratio of each cell, against the kit units of the cell's schematic
-instanced one to a line in the bench. They were run on the tree of the
-commit that adds them (parent a3b98d1) on 2026-12-24 with `signoff sim
-signoff/primitives.toml res_series res_series_large res_array --out
-/tmp/wt26b_series_sim`, after `make prims`. In the same run res_array
-read the figures of section 14.4 again. The results are listed below in
-percent, against the limits of the resistor rows (0.5 % in ratio and
-2 % in value).
+instanced one to a line in the bench. They were run with `signoff sim
+signoff/primitives.toml res_series res_series_large --out /tmp/e_series`
+on 2026-12-24, on the tree of the commit that sizes the divider in series
+chains, after `make views`. The results are listed below in percent,
+against the limits of the resistor rows (0.5 % in ratio and 2 % in
+value).
 
 | cell | figure | typ | ss_3v0_85c | ff_3v6_m40c |
 |---|---|---|---|---|
-| res_series_test | ratio error | 0.0241 | 0.0210 | 0.0283 |
-| res_series_test | value error | 0.712 | 0.621 | 0.838 |
-| res_series_large | ratio error | 0.0294 | 0.0257 | 0.0345 |
-| res_series_large | value error | 0.651 | 0.569 | 0.766 |
+| res_series_test | ratio error | 0.0240 | 0.0209 | 0.0282 |
+| res_series_test | value error | 0.710 | 0.619 | 0.836 |
+| res_series_large | ratio error | 0.0098 | 0.0085 | 0.0115 |
+| res_series_large | value error | 0.518 | 0.452 | 0.610 |
 
 Both cells meet both limits at every corner. At typ res_series_test read
-10057 ohm for A and 10054 ohm for B against 9985.5 ohm on its kit units,
-and res_series_large 1224.8 and 1714.2 ohm against 1216.9 and
-1703.6 ohm. The extracted wiring of res_series_test alone, with its
-units shorted in a scratch deck (ngspice 45, the same day), reads
-71.3 ohm for A and 68.8 ohm for B. About 17 ohm of it lies at each of
-the four heads of a resistor, in the li1 and contacts of the narrow head
-as Magic extracts them. A's longer arc carries about 2.4 ohm more than
-B's, which is the ratio error.
+10088 ohm for A and 10086 ohm for B against 10017 ohm on its kit units,
+and res_series_large 1221.9 and 1710.5 ohm against 1215.6 and
+1701.8 ohm. On the earlier sizes (RGP at l 1.585 um, the divider as
+chains of four units of l 1.41 um), an extraction of res_series_test
+with its units shorted in a scratch deck read 71.3 ohm of wiring for A
+and 68.8 ohm for B, about 17 ohm at each of a resistor's four heads in
+the li1 and contacts of the narrow head as Magic extracts them. A's
+longer arc carried about 2.4 ohm more than B's, which is the ratio error.
 
-Their area and wiring in section 14.2 come from `signoff run
-signoff/primitives.toml --only drc,lvs,pex --out /tmp/wt26b_prim` on the
-same tree and day, in which all 30 cells passed drc, lvs and pex, and
-res_min, res_test and res_large read the area and wiring of section 14.2
-as before. Five more forms, drawn bare by a scratch script, were clean
-in drc with a scratch configuration (`signoff run
-/tmp/wt26b_work/extra/extra.toml --only drc --out /tmp/wt26b_extra_drc`,
-the same day). They were series 3 with 2 and 1 units, series 2 with 2
-and 2 units in 2 rows and with 3 and 3 in 3 rows, series 3 on 0p35 units
-at l 0.51 um, and series 16 on high_po 5p73 units. `make rings` passed
-every test cell. It read 6 parts in res_series_test and 52 in
-res_series_large, one for each unit's body, each inside the p-tap ring.
-
-The sizing still lists the groups gate_res and bias_res as waiting
-(report *Micromixer sizing*, section 7), since it writes RGP and RGN as
-one unit a side and RBT and RBB at two lengths. Drawing them from these
-cells needs the sizing and the schematic to carry the series form.
+The cells' area and wiring in section 14.2 come from `signoff run
+signoff/primitives.toml --only drc,lvs,pex --out /tmp/e_prim` on the same
+tree and day, in which all 34 cells passed drc, lvs and pex. Five more
+forms, drawn bare by a scratch script, were clean in drc with a scratch
+configuration (`signoff run /tmp/wt26b_work/extra/extra.toml --only drc
+--out /tmp/wt26b_extra_drc`, the same day): series 3 with 2 and 1 units,
+series 2 with 2 and 2 units in 2 rows and with 3 and 3 in 3 rows, series
+3 on 0p35 units at l 0.51 um, and series 16 on high_po 5p73 units.
 
 ## 15. pair_common_gate
 

@@ -82,7 +82,13 @@ The script then works through the design in this order.
    upper bound keeps the on switch in saturation at the LO peak. The window
    is taken with the swing 25 % high (LO power up to 2 dB over 0 dBm), and
    the quad is widened until one is left. The tap of Rb is chosen in the
-   middle of the window the three corners leave.
+   middle of the window the three corners leave. Rb is then drawn from
+   one unit, RBT as nt chains and RBB as nb chains of s units in series,
+   so that the tap is the count ratio nt / (nt + nb): the fewest chains
+   whose tap lies in the window, nearest its middle (7 and 5, tap
+   0.5833 in the window 0.582 to 0.584), and the most series units of at
+   least 2 um each. RGP and RGN, one unit a side, are drawn as two half
+   units in series.
 6. The tail imbalance is the systematic part from M2's drain voltage plus
    2 sigma of mismatch. The mismatch share uses the kit's constants of
    8.2 mV um for the threshold of one device, 2.06 % um for a high_po body
@@ -105,8 +111,8 @@ are at typ.
 | r (four) | `r_w r_l r_n` | 16 high_po units of 5.73 um x 2.63 um in parallel | 13.9 ohm |
 | 8 r (two, replica) | `rrep_*` | 2 high_po units of 5.73 um x 2.63 um in parallel | 111.2 ohm |
 | RL (two) | `rl_*` | 2 units of 5.73 um x 2.10 um in parallel | 386.1 ohm |
-| Rb_top | `rbt_*` | 3 units of 1.41 um x 2.44 um in parallel | 1.22 kohm |
-| Rb_bot | `rbb_*` | 2 units of 1.41 um x 2.27 um in parallel | 1.70 kohm |
+| Rb_top | `rbt_*` | 7 chains in parallel of 2 units of 1.41 um x 2.85 um in series | 1.22 kohm |
+| Rb_bot | `rbb_*` | 5 chains in parallel of 2 units of 1.41 um x 2.85 um in series | 1.70 kohm |
 | Rg (two) | `rg_*` | 2 units of 0.69 um x 1.59 um in series | 10.0 kohm |
 | RLOP, RLON | `rlo_*` | 8 units of 5.73 um x 2.18 um in parallel | 100.1 ohm |
 | RT | `rt_*` | 2 units of 1.41 um x 3.22 um in parallel | 2.40 kohm |
@@ -187,6 +193,9 @@ The own tests (`tests/sizing.tcl`, in `make test`) hold the following.
   of the helpers to `sizing/lib/`. The copies were written again by `make
   params` on the tree of the commit that adds the allowance at X and
   high_po r (parent 44c4d09), as their first line says.
+- The bias divider's chains, series units and length worked out in the
+  case file for three VLO windows, and a window that no count ratio of up
+  to 64 chains reaches refused.
 - The line a + b l of each resistor kind at typ against the table's two
   lengths worked out in the case file, xhigh_po where no kind is named, and
   an unknown kind and a missing width refused.
@@ -217,6 +226,7 @@ primitives' datasheet, metal2 buses 1.0 um wide).
 | replica_res | RR1, RR3 | res_array | 1 | high_po 5p73, l 2.63, units 2 and 2, rows 1 |
 | lo_res | RLOP, RLON | res_array | 1 | 5p73, l 2.18, units 8 and 8, rows 1 |
 | gate_res | RGP, RGN | res_array | 1 | 0p69, l 1.59, units 1 and 1, series 2 (A B B A) |
+| bias_res | RBT, RBB | res_array | 1 | 1p41, l 2.85, units 7 and 5, series 2 |
 | dc_block | CDC | mim_array | 1 | w 30, 11 units, cols 11 |
 | lo_cap | CLP, CLN | mim_array | 2 | w 30, 3 units, cols 3, the second flipped about the axis between them (as mim_pair_test) |
 | vb3_cap | CB3 | mim_array | 1 | w 30, 2 units, cols 2 |
@@ -224,7 +234,7 @@ primitives' datasheet, metal2 buses 1.0 um wide).
 | trim_cap | CT | mim_array | 1 | w 30, 1 unit, cols 1 |
 | if_cap | CIFA, CIFB | mim_array | 2 | w 10, 1 unit, cols 1 |
 | nmos_ring | every nMOS group | guard_ring | 1 | tap_w 0.6, gap 0.5, dnw 1, tap_net B, nwell_net VDD, outer_net VSS |
-| passive_ring | each resistor and MIM array | guard_ring | 14 | tap_w 0.6, gap 0.5, dnw 0, tap_net VSS |
+| passive_ring | each resistor and MIM array | guard_ring | 15 | tap_w 0.6, gap 0.5, dnw 0, tap_net VSS |
 | lo_route | LO pins to CLP/CLN, CLP/CLN to the gates | diff_route | 2 | w 0.8, space 0.8 |
 | if_route | quad drains to the loads and IF pins | diff_route | 1 | w 0.8, space 0.8 |
 | tail_route | TA, TB | diff_route | 1 | w 0.8, space 0.8 |
@@ -247,7 +257,6 @@ draws yet.
 | group | devices | reason |
 |---|---|---|
 | replica | M1R, M3R | diode-connected single devices on nets of their own (XR and S1R, VB3 and S3R); M3R could be the reference of a mirror onto M3, but M3 is drawn with M2C in common_gate, and no one-device form exists |
-| bias_res | RBT, RBB | parallel units of 2.44 and 2.27 um; one array holds one length, and the series form of res_series_large (7 and 5 chains of 4 units of 1.41 um) draws a ratio of 1.4 against the sizing's 1.397, which the sizing does not take up yet |
 | trim_res | RT | one resistor; the array draws two |
 
 `tests/groups.tcl` holds the following cases.
@@ -266,7 +275,7 @@ draws yet.
   units a row and in 3 rows, r at l = 0.505 um, the loads in
   3 rows, the replica's 8 r at 3 units a side (its size before this
   revision), the LO resistors at 65 units, the gate resistors at 3 units
-  in series a side, the DC block in rows of 4, the LO
+  in series a side, the bias divider at 65 chains of RBT, the DC block in rows of 4, the LO
   coupling at w = 30.005 um, 17 columns for the VB3 bypass, 65 units for
   the VLO bypass, none for CT, the IF capacitors at w = 1.995 um, the nMOS
   ring with its p-well on VSS, the passive ring's tap at 0.405 um, the LO
@@ -414,6 +423,12 @@ xhigh_po r; its bodies cost more than the centring gains. The tail current
 is held by the sizing's Idd margin: 2.09 mA predicts 6.81 mA at
 ff_3v6_m40c against 6.80 mA, and 2.2 mA leaves no LO common mode at the
 11 dB gain target.
+
+After the attempts, RGP and RGN were redrawn as two half units in series
+and Rb as 7 and 5 chains of two units of one length (section 2). On that
+tree the sparam and conv benches read s11_db -13.27 / -11.08 / -11.88 dB
+and conv_gain_db 11.12 / 10.30 / 11.11 dB at typ / ss_3v0_85c /
+ff_3v6_m40c, within 0.01 dB of attempt 4, and `make compare` passed.
 
 What is left is the layout's. At ss_3v0_85c Re(Zin) reads 59.2 ohm and
 Im(Zin) -27.7 ohm, so the shunt capacitance at X sets the figure. The
