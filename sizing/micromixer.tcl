@@ -159,8 +159,10 @@ proc sizing::quad_width {t tab dname vsb} {
 # fewest chains whose tap lies in the VLO window are taken, nearest its
 # middle, and s is the most series units of at least lmin. An array with
 # odd counts both sides draws only with an even s, and a chain too short
-# for one unit of lmin doubles both counts.
-proc sizing::divider {tab rbv window spec} {
+# for one unit of lmin doubles both counts. A window that no ratio of up to
+# 64 chains reaches takes two lengths at its middle, which no one array
+# draws.
+proc sizing::divider {tab rbv window spec lmax} {
     lassign $window lo hi
     set mid [expr {($lo + $hi) / 2.0}]
     set best {}
@@ -175,8 +177,8 @@ proc sizing::divider {tab rbv window spec} {
         }
     }
     if {![llength $best]} {
-        error "divider: no count ratio of up to 64 chains puts the tap from\
-            [format %.4f $lo] to [format %.4f $hi]"
+        return [list [res_geometry $tab [expr {(1 - $mid) * $rbv}] $spec $lmax] \
+            [res_geometry $tab [expr {$mid * $rbv}] $spec $lmax] $mid]
     }
     lassign $best nt nb tap
     set w [dict get $spec w]
@@ -609,7 +611,7 @@ proc sizing::size_at {t tab vg_pk} {
         }
         set alpha $alpha_new
     }
-    lassign [divider $tab $rbv [dict get $d vlo_window] [dict get $t res_rb]] rbt rbb alpha
+    lassign [divider $tab $rbv [dict get $d vlo_window] [dict get $t res_rb] $lmax] rbt rbb alpha
     dict set d vlo_alpha $alpha
     dict set d res_rb_top $rbt
     dict set d res_rb_bot $rbb

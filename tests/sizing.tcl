@@ -143,14 +143,19 @@ foreach {name spec want} $res_kind_cases {
 foreach {name rbv window want} $divider_cases {
     set tab [sizing::read_table $table]
     set spec {w 1.41 lmin 2.0}
-    if {[llength $want] == 4} {
-        if {[catch {sizing::divider $tab $rbv $window $spec} got]} {
+    if {[llength $want] >= 4} {
+        if {[catch {sizing::divider $tab $rbv $window $spec 40} got]} {
             report $name "fail: $got"
         } else {
             lassign $got top bot tap
             set have [list [dict get $top n] [dict get $bot n] [dict get $top s] [dict get $top l]]
-            if {[lrange $have 0 2] ne [lrange $want 0 2]
-                    || abs([lindex $have 3] - [lindex $want 3]) > 1e-9} {
+            if {[dict get $top l] != [dict get $bot l]} {lappend have [dict get $bot l]}
+            set same [expr {[llength $have] == [llength $want]
+                            && [lrange $have 0 2] eq [lrange $want 0 2]}]
+            foreach x [lrange $have 3 end] y [lrange $want 3 end] {
+                if {$x eq "" || $y eq "" || abs($x - $y) > 1e-9} {set same 0}
+            }
+            if {!$same} {
                 report $name "fail: chains, series and l $have, worked out $want"
             } else {
                 report $name pass

@@ -107,9 +107,13 @@ set res_kind_cases {
 #     l = 3.92 um
 #   window 0.6 to 0.7: 2/3 with 2 and 1 chains, the chain 1945.3 ohm, so
 #     4 and 2 of 3890.7 ohm, s = 1, l = 2.60 um
+#   window 0.5001 to 0.5002: no ratio of up to 64 chains, so each part
+#     on its own at the middle, 1458.85 and 1459.15 ohm: one unit of 2 um
+#     is 3002.1 ohm, so 3 in parallel, (3 x 1458.85 - 47.77) / b = 2.9305
+#     and (3 x 1459.15 - 47.77) / b = 2.9311, both 2.93 um
 set divider_cases {
     divider_hand    2918 {0.582 0.584}   {7 5 2 2.85}
     divider_half    2918 {0.49 0.51}     {4 4 1 3.92}
     divider_third   2918 {0.6 0.7}       {4 2 1 2.6}
-    divider_none    2918 {0.5001 0.5002} "no count ratio"
+    divider_none    2918 {0.5001 0.5002} {3 3 1 2.93}
 }

@@ -173,9 +173,9 @@ The own tests (`tests/sizing.tcl`, in `make test`) hold the following.
 
 - The table at the sized M1's typ bias gives gm = 10.54 mS, and one ngspice
   .op of the same device at that bias gives 10.74 mS (limit 10 %).
-- The predicted Idd at typ, 4.259 mA, against one ngspice .op of the core
+- The predicted Idd at typ, 4.258 mA, against one ngspice .op of the core
   written from the parameter file with every resistor unit a separate
-  instance and the quad at its drawn finger width, 4.251 mA (limit 10 %).
+  instance and the quad at its drawn finger width, 4.246 mA (limit 10 %).
 - The match equation at four points worked out in the case file, and on
   both sides of the edge where r reaches 0.
 - A target just past each limit is refused with a message, and one just
@@ -194,8 +194,10 @@ The own tests (`tests/sizing.tcl`, in `make test`) hold the following.
   params` on the tree of the commit that adds the allowance at X and
   high_po r (parent 44c4d09), as their first line says.
 - The bias divider's chains, series units and length worked out in the
-  case file for three VLO windows, and a window that no count ratio of up
-  to 64 chains reaches refused.
+  case file for three VLO windows, and for a window that no count ratio of
+  up to 64 chains reaches, where each part is sized on its own. The
+  sizing meets such windows in its first passes at the edges of the gain
+  and tail-current targets (0.0008 wide at a gain target of 8.6 dB).
 - The line a + b l of each resistor kind at typ against the table's two
   lengths worked out in the case file, xhigh_po where no kind is named, and
   an unknown kind and a missing width refused.
