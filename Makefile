@@ -9,9 +9,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 TCLSH := tclsh
 
 PRIM_CELLS := pair_cc_min pair_cc_test pair_cc_large pair_cc_e2 \
-              pair_cg_min pair_cg_test pair_cg_large \
+              pair_cg_min pair_cg_test pair_cg_large pair_cg_rep \
               pair_id_min pair_id_test pair_id_large \
-              mirror_min mirror_test mirror_large mirror_block \
+              mirror_min mirror_test mirror_large mirror_block mirror_rep \
               quad_min quad_test quad_large quad_e2 \
               mim_min mim_test mim_large mim_pair_test \
               res_min res_test res_large res_series_test res_series_large \
@@ -24,19 +24,20 @@ PARAMS     := build/params/micromixer.tcl build/params/micromixer.spice
 SIZING_SRC := sizing/micromixer.tcl $(wildcard sizing/lib/*.tcl)
 PRIM_CHECK := sizing/drawable.tcl $(wildcard primitives/*.tcl primitives/lib/*.tcl)
 
-# cells drawn common-centroid, which the centroid check holds
+# cells drawn common-centroid, which the centroid check holds. pair_cg_rep
+# is left out: its replica stands at a row end, off the pair's centroid.
 CC_CELLS   := pair_cc_min pair_cc_test pair_cc_large pair_cc_e2 \
               pair_cg_min pair_cg_test pair_cg_large \
-              mirror_min mirror_test mirror_large mirror_block \
+              mirror_min mirror_test mirror_large mirror_block mirror_rep \
               quad_min quad_test quad_large quad_e2
 
 ROUTE_CELLS := route_min route_test route_large
 
 # unit-array cells, whose matched nets the cut check holds
 CUT_CELLS  := pair_cc_min pair_cc_test pair_cc_large pair_cc_e2 \
-              pair_cg_min pair_cg_test pair_cg_large \
+              pair_cg_min pair_cg_test pair_cg_large pair_cg_rep \
               pair_id_min pair_id_test pair_id_large \
-              mirror_min mirror_test mirror_large mirror_block \
+              mirror_min mirror_test mirror_large mirror_block mirror_rep \
               quad_min quad_test quad_large quad_e2
 
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

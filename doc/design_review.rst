@@ -672,9 +672,18 @@ the part that will bring it while that part is not built.
        groups_gate_res_series_odd). RBT and RBB: 7 and 5 chains of two
        units of one length, the tap a count ratio in the VLO window
        (cell res_series_large, group bias_res, cases sizing_divider_* and
-       groups_bias_res_units_over). Not built yet:
+       groups_bias_res_units_over). M1R and M3R: a replica of one unit
+       of 2 fingers in the groups input_pair and common_gate (mirror's
+       and pair_common_gate's rep_units), drawn in the cells mirror_rep
+       (in the middle of the row, on the mirror's centroid) and
+       pair_cg_rep (at the top row's end, left out of the centroid
+       check), the parameter cases mirror_draws_replica*, mirror_replica_*,
+       cg_draws_replica* and cg_replica_*, and the group cases
+       groups_input_pair_replica_half, groups_input_pair_replica_in_run,
+       groups_common_gate_replica_half and
+       groups_common_gate_replica_over. Not built yet:
        ``brief:layout:micromixer`` (the layout drawn from the groups);
-       M1R/M3R and RT wait in groups_waiting.
+       RT waits in groups_waiting.
    * - LR2
      - The resistor array's buses add 26 % to the block's r. res_large
        (16:2 units, the size of R1, R2, R3 and R2C) read 64.63 ohm against

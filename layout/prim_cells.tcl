@@ -17,6 +17,8 @@ if {[catch {
 # 7.5 um for the RF devices. mirror_block is the block's input_pair group,
 # M1 and M2, as the sizing writes it, and pair_cg_large its common_gate
 # group, M3 and M2C: 16 fingers a device, gate contacts at both ends.
+# mirror_rep and pair_cg_rep are the same groups with the replicas M1R and
+# M3R, one unit each.
 # res_series_test is the gate resistor pair RGP and RGN, each 10 kohm as
 # two half units in series in the order A B B A. res_series_large is the
 # bias divider, RBT of 7 chains and RBB of 5, each chain 2 units of one
@@ -29,6 +31,7 @@ set prim_cells {
     pair_cg_min    {paircg {w 0.42 l 0.5 nf 2 units 2 rows 1}}
     pair_cg_test   {paircg {w 7.5 l 0.5 nf 2 units 4 rows 2}}
     pair_cg_large  {paircg {w 7.5 l 0.5 nf 2 units 4 rows 2 gate_ends 2}}
+    pair_cg_rep    {paircg {w 7.5 l 0.5 nf 2 units 4 rows 2 gate_ends 2 rep_units 1}}
     pair_id_min    {pairid {w 0.42 l 0.5 nf 2 units 1 rows 1}}
     pair_id_test   {pairid {w 7.5 l 0.5 nf 2 units 4 rows 2}}
     pair_id_large  {pairid {w 7.5 l 0.5 nf 2 units 12 rows 2}}
@@ -36,6 +39,7 @@ set prim_cells {
     mirror_test    {mirror {w 7.5 l 0.5 nf 2 units 4 ratio 1 split 1 run 2}}
     mirror_large   {mirror {w 7.5 l 0.5 nf 2 units 24 ratio 1 split 1 run 4}}
     mirror_block   {mirror {w 7.5 l 0.5 nf 2 units 8 ratio 1 split 1 run 4 gate_ends 2}}
+    mirror_rep     {mirror {w 7.5 l 0.5 nf 2 units 8 ratio 1 split 1 run 4 gate_ends 2 rep_units 1}}
     quad_min       {quad   {w 0.42 l 0.5 nf 2 units 1 rows 2}}
     quad_test      {quad   {w 7.5 l 0.5 nf 2 units 2 rows 2}}
     quad_large     {quad   {w 7.5 l 0.5 nf 2 units 6 rows 2}}

@@ -15,6 +15,7 @@ namespace eval cesmo {
             {run {int 1 16} 1}
             {split bool 0}
             {g net G} {do net DO} {s net S} {sr net SR} {so net SO}
+            {rep_units {int 0 64} 0} {rep_g net GR} {rep_s net RS}
         }]
         dict with p {}
         if {$units % $run} {
@@ -29,6 +30,22 @@ namespace eval cesmo {
         set nets [expr {$split ? [list $g $do $sr $so] : [list $g $do $s]}]
         if {[llength [lsort -unique $nets]] != [llength $nets]} {
             error "$me: the nets [join $nets { }] must differ"
+        }
+
+        # replica run
+        if {!$rep_units} {return $p}
+        if {!$split} {
+            error "$me: rep_units = $rep_units needs split = 1, the replica\
+                having a source of its own"
+        }
+        if {($rr + $ro) % 2} {
+            error "$me: rep_units = $rep_units takes the middle of the row,\
+                and $rr runs of the reference and $ro of the output put a run\
+                there (their sum must be even)"
+        }
+        set all [concat $nets [list $rep_g $rep_s]]
+        if {[llength [lsort -unique $all]] != [llength $all]} {
+            error "$me: the nets [join $all { }] must differ"
         }
         return $p
     }
@@ -49,6 +66,10 @@ namespace eval cesmo {
         if {$gate_ends == 2} {append name _e2}
         set base [expr {$split ? {G DO SR SO} : {G DO S}}]
         if {$nets ne $base} {append name _[join $nets _]}
+        if {$rep_units} {append name _rep$rep_units}
+        if {$rep_units && "$rep_g $rep_s" ne "GR RS"} {
+            append name _${rep_g}_$rep_s
+        }
 
         if {[cesmo::lib::exists $me $name]} {return $name}
         set order [string map {S R F O} [cesmo::lib::symmetric_order $rr $ro]]
@@ -123,6 +144,11 @@ namespace eval cesmo {
     # drain bus as DO is, so that the reference current flows neither along
     # the gate bus nor through the strap. Every gate then sits at one
     # voltage and both drain buses are fed alike.
+    #
+    # A replica of the reference is one run of rep_units diode units in the
+    # middle of the row, on rep_g and rep_s. Its rep_g buses lie outside the
+    # G buses and are wired as G's are. Its source piece takes no via2 to
+    # the SR and SO bands and carries the rep_s port.
     proc mirror_draw {name p order} {
         dict with p {}
         set gap 0.3
@@ -130,15 +156,23 @@ namespace eval cesmo {
             set sr $s
             set so $s
         }
-        set unit [dict create R [list $g $g $sr] O [list $g $do $so]]
+        set unit [dict create R [list $g $g $sr] O [list $g $do $so] \
+            P [list $rep_g $rep_g $rep_s]]
+        if {$rep_units} {
+            set half [expr {[llength $order] / 2}]
+            set order [linsert $order $half P]
+        }
         set row {}
         foreach r $order {
             if {$split && [llength $row]} {lappend row {}}
-            for {set k 0} {$k < $run} {incr k} {lappend row [dict get $unit $r]}
+            set count [expr {$r eq "P" ? $rep_units : $run}]
+            for {set k 0} {$k < $count} {incr k} {lappend row [dict get $unit $r]}
         }
+        set outer [expr {$rep_units ? [list [list bus $rep_g]] : {}}]
         set array [dict create w $w l $l nf $nf dummies $dummies \
             bus_w $bus_w gap $gap seg_gap 1.0 rows [list $row] \
-            ends $gate_ends strap_sides left bus_ports [list $g]]
+            ends $gate_ends strap_sides left \
+            bus_ports [expr {$rep_units ? [list $g $rep_g] : [list $g]}]]
 
         # common source
         if {!$split} {
@@ -157,10 +191,11 @@ namespace eval cesmo {
         # below, so either source sees the same wiring.
         set band [expr {2 * $bus_w}]
         set reach [expr {$band - $bus_w / 2.0 + $gap / 2.0}]
-        dict set array stack [list [list bus $do] [list bus $g] \
+        dict set array stack [list {*}$outer [list bus $do] [list bus $g] \
             [list space $reach] {local 0} [list space $reach] \
-            {row 0 top} [list bus $g]]
-        dict set array nets [list $do $g]
+            {row 0 top} [list bus $g] {*}$outer]
+        dict set array nets [expr {$rep_units ? [list $do $g $rep_g] \
+            : [list $do $g]}]
         set drawn [cesmo::lib::unit_array $array]
 
         set pieces [dict get $drawn pieces]
@@ -174,6 +209,10 @@ namespace eval cesmo {
             lassign $piece net - - px0 px1
             cesmo::lib::rect metal2 $px0 [expr {$ylo - $reach}] \
                 $px1 [expr {$yhi + $reach}]
+            if {$rep_units && $net eq $rep_s} {
+                cesmo::lib::port $net metal2 $px0 $ylo $px1 $yhi
+                continue
+            }
             lassign [dict get $bands $net] b0 b1
             cesmo::lib::rect via2 [expr {$px0 + $m}] [expr {$b0 + $m}] \
                 [expr {$px1 - $m}] [expr {$b1 - $m}]

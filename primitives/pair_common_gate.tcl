@@ -13,6 +13,7 @@ namespace eval cesmo {
             {units {int 2 64} 2}
             {rows {int 1 16} 1}
             {g net G} {da net DA} {db net DB} {sa net SA} {sb net SB}
+            {rep_units {int 0 64} 0} {rep_s net RS}
         }]
         dict with p {}
         if {$units % 2} {
@@ -24,6 +25,17 @@ namespace eval cesmo {
         set nets [list $g $da $db $sa $sb]
         if {[llength [lsort -unique $nets]] != 5} {
             error "$me: the nets g da db sa sb must differ, got $nets"
+        }
+
+        # replica
+        if {!$rep_units} {return $p}
+        if {$rows == 1} {
+            error "$me: rep_units = $rep_units needs rows of a pair, the\
+                replica's drains landing on the G bus below the lower row"
+        }
+        if {$rep_s in $nets} {
+            error "$me: the replica's source rep_s = $rep_s must differ from\
+                the nets $nets"
         }
         return $p
     }
@@ -41,6 +53,8 @@ namespace eval cesmo {
         append name "_b[$U $bus_w]"
         if {$gate_ends == 2} {append name _e2}
         if {$nets ne {G DA DB SA SB}} {append name _[join $nets _]}
+        if {$rep_units} {append name _rep$rep_units}
+        if {$rep_units && $rep_s ne "RS"} {append name _$rep_s}
 
         if {[cesmo::lib::exists $me $name]} {return $name}
         cesmo::lib::begin_cell $me $name
@@ -63,6 +77,12 @@ namespace eval cesmo {
     # so the cell turned by 180 degrees with A and B exchanged is itself,
     # ports included. A single row is not symmetric: its buses lie at
     # different distances from the row.
+    #
+    # A replica is a diode on G, one diffusion of rep_units units at the
+    # right end of the top row. Its sources land on a bus RS in the middle
+    # of the top pair's stack, where the flip maps it onto itself, and its
+    # drains run past the shorter lower row to the G bus below it. A and B
+    # keep their places, so their common centroid does not move.
     proc pair_common_gate_draw {p} {
         dict with p {}
         set unit [dict create A [list $g $da $sa] B [list $g $db $sb]]
@@ -71,6 +91,18 @@ namespace eval cesmo {
         set lower [string map {A B B A} $upper]
         set rowlist [list [lmap c $upper {dict get $unit $c}] \
                           [lmap c $lower {dict get $unit $c}]]
+
+        # replica at the top row's right end
+        set nets [list $sa $da $g $db $sb]
+        set middle {}
+        set top 0
+        if {$rep_units} {
+            lappend rowlist [concat [lindex $rowlist 0] \
+                [lrepeat $rep_units [list $g $g $rep_s]]]
+            set middle [list [list bus $rep_s]]
+            set top 2
+            lappend nets $rep_s
+        }
 
         # A single row has no complement to even out its diffusions: A's
         # runs at both ends would give it one diffusion more than B, with
@@ -86,18 +118,19 @@ namespace eval cesmo {
             foreach net [list $db $da $sb $sa] {lappend stack [list bus $net]}
             lappend stack {row 0 top} [list bus $g]
         } else {
-            for {set pr 0} {$pr < $rows / 2} {incr pr} {
+            set last [expr {$rows / 2 - 1}]
+            for {set pr 0} {$pr <= $last} {incr pr} {
                 if {$pr > 0} {lappend stack {space 0.6}}
                 lappend stack [list bus $g] {row 1 bottom}
-                foreach net [list $sa $sb $da $db $da $db $sa $sb] {
-                    lappend stack [list bus $net]
-                }
-                lappend stack {row 0 top} [list bus $g]
+                foreach net [list $sa $sb $da $db] {lappend stack [list bus $net]}
+                if {$pr == $last} {lappend stack {*}$middle}
+                foreach net [list $da $db $sa $sb] {lappend stack [list bus $net]}
+                lappend stack [list row [expr {$pr == $last ? $top : 0}] top] \
+                    [list bus $g]
             }
         }
         cesmo::lib::unit_array [dict create w $w l $l nf $nf dummies $dummies \
             bus_w $bus_w gap 0.3 seg_gap 1.0 rows $rowlist stack $stack \
-            ends $gate_ends nets [list $sa $da $g $db $sb] \
-            right_ports [list $db $sb]]
+            ends $gate_ends nets $nets right_ports [list $db $sb]]
     }
 }

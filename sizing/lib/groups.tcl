@@ -80,19 +80,20 @@ proc sizing::groups {d} {
     set l [dict get $d l_um]
     set wf [dict get $d finger_w_um]
     set units [count [expr {[dict get $d nf_in] / 2.0}]]
+    set replica [count [expr {[dict get $d nf_rep] / 2.0}]]
     set placed {}
-    set waiting {replica {M1R M3R}}
+    set waiting {}
 
-    # transistors
+    # transistors, each replica beside the device it copies
     lappend placed [list input_pair mirror 1 [list device $fet w $wf l $l \
         nf 2 units $units ratio 1 run [mirror_run [expr {int($units)}]] \
-        split 1 gate_ends 2]]
+        split 1 gate_ends 2 rep_units $replica]]
     lappend placed [list quad gilbert_quad 1 \
         [quad_group [dict get $d nf_q_drawn] [dict get $d wf_q] $l]]
     # M3 and M2C share VB3; units count a row of two
     lappend placed [list common_gate pair_common_gate 1 [list device $fet \
         w $wf l $l nf 2 units [count [expr {[dict get $d nf_in] / 4.0}]] \
-        rows 2 gate_ends 2]]
+        rows 2 gate_ends 2 rep_units $replica]]
 
     # resistors, 1:1 arrays of parallel units
     set arrays 0

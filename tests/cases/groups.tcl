@@ -33,10 +33,18 @@ set group_cases {
         "3 runs of the reference and 3 of the output have no symmetric order"
     input_pair_l_short input_pair {mirror 1 {device sky130_fd_pr__nfet_g5v0d10v5 w 7.5 l 0.495 nf 2 units 12 ratio 1 run 3 split 1 gate_ends 2}}
         "L = 0.495 um is under the kit's minimum 0.50 um"
+    input_pair_replica_half input_pair {mirror 1 {device sky130_fd_pr__nfet_g5v0d10v5 w 7.5 l 0.5 nf 2 units 12 ratio 1 run 3 split 1 gate_ends 2 rep_units 1.5}}
+        "parameter 'rep_units' = '1.5' is not an integer"
+    input_pair_replica_in_run input_pair {mirror 1 {device sky130_fd_pr__nfet_g5v0d10v5 w 7.5 l 0.5 nf 2 units 12 ratio 2 run 4 split 1 gate_ends 2 rep_units 1}}
+        "put a run there"
     quad_units_over quad {gilbert_quad 1 {device sky130_fd_pr__nfet_g5v0d10v5 w 7.5 l 0.5 nf 2 units 33 rows 2 gate_ends 1}}
         "parameter 'units' = 33 is outside 1 to 32"
     common_gate_units_odd common_gate {pair_common_gate 1 {device sky130_fd_pr__nfet_g5v0d10v5 w 7.5 l 0.5 nf 2 units 5 rows 2 gate_ends 2}}
         "units = 5 must be even"
+    common_gate_replica_half common_gate {pair_common_gate 1 {device sky130_fd_pr__nfet_g5v0d10v5 w 7.5 l 0.5 nf 2 units 6 rows 2 gate_ends 2 rep_units 1.5}}
+        "parameter 'rep_units' = '1.5' is not an integer"
+    common_gate_replica_over common_gate {pair_common_gate 1 {device sky130_fd_pr__nfet_g5v0d10v5 w 7.5 l 0.5 nf 2 units 4 rows 2 gate_ends 2 rep_units 65}}
+        "parameter 'rep_units' = 65 is outside 0 to 64"
     common_gate_rows_odd common_gate {pair_common_gate 1 {device sky130_fd_pr__nfet_g5v0d10v5 w 7.5 l 0.5 nf 2 units 4 rows 3 gate_ends 2}}
         "rows = 3 must be 1 or even"
     source_res_l_short source_res {res_array 2 {device sky130_fd_pr__res_xhigh_po_5p73 l 0.505 units_a 24 units_b 24 rows 3 bus_w 4.0}}

@@ -51,6 +51,13 @@ set cases {
     {cg_draws_two_dummies       pair_common_gate     {w 1 rows 2 dummies 2}                      draws}
     {cg_dummies_just_over_max   pair_common_gate     {w 1 dummies 3}                             "outside 1 to 2"}
     {cg_draws_block_nets        pair_common_gate     {w 1 rows 2 g VB3 da TA db TB sa S2C sb S3} draws}
+    {cg_draws_replica           pair_common_gate     {w 1 rows 2 rep_units 1}                    draws}
+    {cg_draws_replica_four_rows pair_common_gate     {w 1 units 4 rows 4 rep_units 3}            draws}
+    {cg_replica_single_row      pair_common_gate     {w 1 rep_units 1}                           "needs rows of a pair"}
+    {cg_replica_just_under_min  pair_common_gate     {w 1 rows 2 rep_units -1}                   "outside 0 to 64"}
+    {cg_replica_just_over_max   pair_common_gate     {w 1 rows 2 rep_units 65}                   "outside 0 to 64"}
+    {cg_replica_on_gate         pair_common_gate     {w 1 rows 2 rep_units 1 rep_s G}            "must differ"}
+    {cg_replica_on_source       pair_common_gate     {w 1 rows 2 rep_units 1 rep_s SA}           "must differ"}
     {cg_sources_equal           pair_common_gate     {w 1 sa X sb X}                             "must differ"}
     {cg_gate_on_drain           pair_common_gate     {w 1 g DA}                                  "must differ"}
     {cg_two_gates               pair_common_gate     {w 1 ga GA}                                 "unknown parameter 'ga'"}
@@ -82,6 +89,13 @@ set cases {
     {mirror_ratio_just_over_max mirror               {w 1 ratio 17}                              "outside 1 to 16"}
     {mirror_split_not_bool      mirror               {w 1 split 2}                               "is not 0 or 1"}
     {mirror_nets_equal          mirror               {w 1 split 1 sr X so X}                     "must differ"}
+    {mirror_draws_replica       mirror               {w 1 units 4 split 1 run 2 rep_units 1}     draws}
+    {mirror_draws_replica_1_to_2 mirror              {w 1 units 2 ratio 2 split 1 rep_units 3}   draws}
+    {mirror_replica_in_run      mirror               {w 1 units 1 ratio 2 split 1 rep_units 1}   "put a run there"}
+    {mirror_replica_common_source mirror             {w 1 units 4 run 2 rep_units 1}             "needs split = 1"}
+    {mirror_replica_just_over_max mirror             {w 1 units 4 split 1 run 2 rep_units 65}    "outside 0 to 64"}
+    {mirror_replica_on_gate     mirror               {w 1 units 4 split 1 run 2 rep_units 1 rep_g G} "must differ"}
+    {mirror_replica_sources_equal mirror             {w 1 units 4 split 1 run 2 rep_units 1 rep_s SR} "must differ"}
     {mirror_device_pfet         mirror               {w 1 device sky130_fd_pr__pfet_g5v0d10v5}   "this primitive draws only nmos_hv"}
     {mirror_device_nokit        mirror               {w 1 device nokit_fd_pr__nfet_g5v0d10v5}    "unknown device 'nokit_fd_pr__nfet_g5v0d10v5'"}
     {quad_draws_at_w_min        gilbert_quad         {w 0.42}                                    draws}

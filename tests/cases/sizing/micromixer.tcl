@@ -1,4 +1,4 @@
-# fixture: build/params/micromixer.tcl as written by make params (tclsh sizing/micromixer.tcl -out build/params) on the tree of the commit that adds this line (parent 1da87a9)
+# fixture: build/params/micromixer.tcl as written by make params (tclsh sizing/micromixer.tcl -out build/params) on the tree of the commit that adds this line (parent 4579815)
 #------------------------------------------------------------------------------
 # micromixer.tcl  Micromixer sizes and predictions
 #------------------------------------------------------------------------------
@@ -80,9 +80,9 @@ set pd_cg        124.64
 set ps_cg        140.22
 
 set groups               {input_pair quad common_gate source_res load_res replica_res lo_res gate_res bias_res dc_block lo_cap vb3_cap vlo_cap trim_cap if_cap nmos_ring passive_ring lo_route if_route tail_route}
-set group_input_pair     {mirror 1 {device sky130_fd_pr__nfet_g5v0d10v5 w 7.5 l 0.5 nf 2 units 8 ratio 1 run 4 split 1 gate_ends 2}}
+set group_input_pair     {mirror 1 {device sky130_fd_pr__nfet_g5v0d10v5 w 7.5 l 0.5 nf 2 units 8 ratio 1 run 4 split 1 gate_ends 2 rep_units 1}}
 set group_quad           {gilbert_quad 1 {device sky130_fd_pr__nfet_g5v0d10v5 w 8.205 l 0.5 nf 2 units 4 rows 2 gate_ends 1}}
-set group_common_gate    {pair_common_gate 1 {device sky130_fd_pr__nfet_g5v0d10v5 w 7.5 l 0.5 nf 2 units 4 rows 2 gate_ends 2}}
+set group_common_gate    {pair_common_gate 1 {device sky130_fd_pr__nfet_g5v0d10v5 w 7.5 l 0.5 nf 2 units 4 rows 2 gate_ends 2 rep_units 1}}
 set group_source_res     {res_array 2 {device sky130_fd_pr__res_high_po_5p73 l 2.63 units_a 16 units_b 16 rows 2 bus_w 4.0}}
 set group_load_res       {res_array 1 {device sky130_fd_pr__res_xhigh_po_5p73 l 2.1 units_a 2 units_b 2 rows 1 bus_w 4.0}}
 set group_replica_res    {res_array 1 {device sky130_fd_pr__res_high_po_5p73 l 2.63 units_a 2 units_b 2 rows 1 bus_w 1.0}}
@@ -100,7 +100,7 @@ set group_passive_ring   {guard_ring 15 {tap_w 0.6 gap 0.5 dnw 0 tap_net VSS}}
 set group_lo_route       {diff_route 2 {w 0.8 space 0.8}}
 set group_if_route       {diff_route 1 {w 0.8 space 0.8}}
 set group_tail_route     {diff_route 1 {w 0.8 space 0.8}}
-set groups_waiting       {replica {M1R M3R} trim_res RT}
+set groups_waiting       {trim_res RT}
 
 set pred_zin_re                  47.1756
 set pred_zin_im                  -16.5602

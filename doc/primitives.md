@@ -233,10 +233,15 @@ the output `nf x units x ratio`.
 | bus_w | um | 1.0 | >= 0.32 | width of the metal2 buses |
 | gate_ends | | 1 | 1 or 2 | poly contacts at one end of every active finger, or at both |
 | g do s sr so | | G DO S SR SO | net names, all different | gate and reference drain, output drain, common source, or the two sources with split |
+| rep_units | | 0 | 0 to 64 | units of the replica, none by default |
+| rep_g rep_s | | GR RS | net names, different from the others | replica gate and drain, replica source |
 
 The reference and output run counts must not both be odd, since no order of
 them reads the same from both ends. The cell is named
-`mirror_nfet_g5v0d10v5_wW_lL_nfNF_uUNITS_nRATIO_rRUN_sSPLIT_dDUMMIES_bBUS_W`.
+`mirror_nfet_g5v0d10v5_wW_lL_nfNF_uUNITS_nRATIO_rRUN_sSPLIT_dDUMMIES_bBUS_W`,
+with `_repREP_UNITS` added for a replica and its two nets added when they
+are not the defaults. With `rep_units = 0` every cell is the one drawn
+before the replica existed.
 
 ### 5.2 Ports and buses
 
@@ -253,6 +258,27 @@ The two G buses are joined by one metal3 strap, on the left. G is labelled on
 metal2 at the left end of its lower bus, where the reference drains land,
 beside DO, so the reference current reaches the drains without running
 along the gate bus or through the strap, and every gate sits at one voltage.
+
+### 5.3 Replica
+
+A replica is a third device in the same row, diode-connected on a gate net
+of its own. It is the form of the micromixer's M1R, which copies M1 at one
+eighth of its width (rep_g = XR, rep_s = S1R). Its `rep_units` units of
+`nf` fingers form one run in the middle of the row, a diffusion with its
+own dummies between the two middle runs of R and O. The order of R and O
+is kept, so the replica's centroid is the mirror's and the two devices'
+centroids do not move.
+
+The replica has its own buses. A rep_g bus lies below the lower G bus and
+another above the upper one, and the two are joined by a metal3 strap on
+the left, outside G's. rep_g is labelled on the left end of its lower bus,
+where the replica's drains land, as G is. The replica's source stripes land
+on a metal2 piece under its diffusion like the other runs, but that piece
+takes no via2 to the SR or SO band and carries the rep_s port itself.
+
+The check refuses a replica without split sources, since the replica needs
+a source piece of its own, and a run count of R and O whose sum is odd,
+since the middle of such a row is a run.
 
 ## 6. gilbert_quad
 
@@ -657,6 +683,7 @@ probe sits 1 um inside the area's lower left corner.
 | pair_cg_min | w 0.42, nf 2, units 2, rows 1 (4 fingers a device) | DA DB G SA SB B VDD VSS |
 | pair_cg_test | w 7.5, nf 2, units 4, rows 2 (16 fingers a device) | DA DB G SA SB B VDD VSS |
 | pair_cg_large | as pair_cg_test, gate_ends 2 (the block's M3 and M2C) | DA DB G SA SB B VDD VSS |
+| pair_cg_rep | as pair_cg_large, rep_units 1 (M3R, 2 fingers) | DA DB G SA SB RS B VDD VSS |
 | pair_id_min | w 0.42, nf 2, units 1, rows 1 (2 fingers a half) | DA DB GA GB S B VDD VSS |
 | pair_id_test | w 7.5, nf 2, units 4, rows 2 (16 fingers a half) | DA DB GA GB S B VDD VSS |
 | pair_id_large | w 7.5, nf 2, units 12, rows 2 (48 fingers a half) | DA DB GA GB S B VDD VSS |
@@ -664,6 +691,7 @@ probe sits 1 um inside the area's lower left corner.
 | mirror_test | w 7.5, nf 2, units 4, ratio 1, split 1, run 2 (8 fingers each) | G DO SR SO B VDD VSS |
 | mirror_large | w 7.5, nf 2, units 24, ratio 1, split 1, run 4 (48 fingers each) | G DO SR SO B VDD VSS |
 | mirror_block | w 7.5, nf 2, units 8, ratio 1, split 1, run 4, gate_ends 2 (16 fingers each, the block's input_pair group) | G DO SR SO B VDD VSS |
+| mirror_rep | as mirror_block, rep_units 1 (M1R, 2 fingers) | G DO SR SO GR RS B VDD VSS |
 | quad_min | w 0.42, nf 2, units 1, rows 2 (8 fingers a switch) | TA TB LP LN OP ON B VDD VSS |
 | quad_test | w 7.5, nf 2, units 2, rows 2 (16 fingers a switch) | TA TB LP LN OP ON B VDD VSS |
 | quad_large | w 7.5, nf 2, units 6, rows 2 (48 fingers a switch) | TA TB LP LN OP ON B VDD VSS |
@@ -1000,6 +1028,32 @@ configuration (`signoff run /tmp/wt26b_work/extra/extra.toml --only drc
 series 2 with 2 and 2 units in 2 rows and with 3 and 3 in 3 rows, series
 3 on 0p35 units at l 0.51 um, and series 16 on high_po 5p73 units.
 
+### 14.8 Replica cells
+
+mirror_rep and pair_cg_rep are the layout groups input_pair and
+common_gate as the sizing writes them, each with its replica of one unit
+of 2 fingers (M1R and M3R). mirror_rep's schematic carries the junction
+areas of the block's M1, M2 and M1R a finger, as mirror_block's does. The
+figures below come from `signoff run signoff/primitives.toml --only
+drc,lvs,pex --out /tmp/wt26f_prim` on the tree of the commit that adds the
+cells (parent 4579815), in which all 36 cells were clean in drc, lvs and
+pex.
+
+| cell | area um2 | wiring fF | beside |
+|---|---|---|---|
+| mirror_rep | 1479.4 | 464.3 | mirror_block, 1208.4 um2 and 378.3 fF |
+| pair_cg_rep | 1925.2 | 606.3 | pair_cg_large, 1690.8 um2 and 531.9 fF |
+
+Both cells passed `make cuts` with the counts of the cells without a
+replica (G@1 and DO 8 and 8 crossings, SR and SO 14 and 14, DA and DB 8 and
+8, SA and SB 23 and 23, 3 cuts at each) and `make rings`. mirror_rep passed
+`make centroid` with its three groups at an offset of 0.00 grid steps.
+pair_cg_rep is left out of the centroid check, which holds every device
+group to one centroid, while its replica stands at a row end. Its A and B
+alone read an offset of 0.00 grid steps. The gate-net bench of section
+14.5 was not run on mirror_rep, so the coupling that its rep_g buses add at
+X beside the G buses is not measured.
+
 ## 15. pair_common_gate
 
 `cesmo::pair_common_gate` draws two matched thick-oxide nMOS devices A and
@@ -1029,11 +1083,13 @@ fingers of width `w`.
 | bus_w | um | 1.0 | >= 0.32 | width of the metal2 buses |
 | gate_ends | | 1 | 1 or 2 | poly contacts at one end of every active finger, or at both |
 | g da db sa sb | | G DA DB SA SB | net names, all different | common gate, drain A, drain B, source A, source B |
+| rep_units | | 0 | 0 to 64, and only with rows of a pair | units of the replica, none by default |
+| rep_s | | RS | a net name, different from the others | replica source |
 
 The cell is named
 `pair_cg_nfet_g5v0d10v5_wW_lL_nfNF_uUNITS_rROWS_dDUMMIES_bBUS_W`, with `_e2`
 added for contacts at both ends and the five nets added when they are not
-the defaults. The gate contacts at both ends are drawn as in the
+the defaults. A replica adds `_repREP_UNITS`, and rep_s when it is not RS. The gate contacts at both ends are drawn as in the
 common-centroid pair (section 3.3). The common-centroid pair's own nets
 ga, gb and s are unknown parameters here, so a call meant for that pair
 stops.
@@ -1047,6 +1103,7 @@ given below.
 |---|---|
 | 1 | DB, DA, SB, SA, row, G |
 | each pair of rows | G, lower row, SA, SB, DA, DB, DA, DB, SA, SB, upper row, G |
+| top pair of rows with a replica | G, lower row, SA, SB, DA, DB, RS, DA, DB, SA, SB, upper row and replica, G |
 
 In a row pair a slot of the lower row and the slot above it in the upper
 row share a column, so the lower slot's bus lies below the upper one's. The
@@ -1064,6 +1121,24 @@ dummy slots would load SA alone. In a single row every unit is therefore a
 diffusion of its own, which keeps the two devices' slots and cut counts
 equal. Its buses still lie at different distances from the row, so a
 single row is not symmetric in its wiring, and each net is labelled on
+the left 0.5 um of its one bus.
+
+A replica is a diode on G, the form of the micromixer's M3R, which copies
+M3 at one eighth of its width (rep_s = S3R). Its `rep_units` units form one
+diffusion with its own dummies at the right end of the top row, 1 um past
+the last run of A. Its source stripes land on a bus RS in the middle of the
+top pair's stack, which the flip in y maps onto itself, so the stack of A
+and B stays symmetric. Its drain stripes run down past the shorter lower
+row to the G bus below it, and its gates use the G bus above. A and B keep
+their places, so their common centroid does not move. The replica does not
+share it. The buses run on past the replica, 4.45 um further for one unit
+of the block, so B's nets, labelled on the right straps, reach their
+devices over that much more bus than A's.
+
+The replica stands at a row end because a replica row centred between the
+block's two rows left its diffusion more than 15 um from the guard ring's
+taps, which the latch-up rule LU.2.1 refuses. A single row has no G bus
+below it, so the check refuses a replica with rows = 1. RS is labelled on
 the left 0.5 um of its one bus.
 
 ### 15.3 Test cells
@@ -1086,10 +1161,12 @@ the wiring capacitance of the extraction (CELL.wiring_fF).
 | pair_cg_min | w 0.42, nf 2, units 2, rows 1 (4 fingers a device) | 457.59 | 101.5 |
 | pair_cg_test | w 7.5, nf 2, units 4, rows 2 (16 fingers a device, W = 120 um) | 1690.8 | 486.9 |
 | pair_cg_large | as pair_cg_test, gate_ends 2 (the block's M3 and M2C) | 1690.8 | 531.9 |
+| pair_cg_rep | as pair_cg_large, rep_units 1 (with M3R, 2 fingers) | 1925.2 | 606.3 |
 
 pair_cg_test is 35 % larger than pair_cc_test (1248.2 um2), because its
-rows hold five diffusions, each with its own dummies and 1 um gaps. All
-three cells were clean in drc (the kit's KLayout deck and Magic's full
+rows hold five diffusions, each with its own dummies and 1 um gaps.
+pair_cg_rep's run and checks are given in section 14.8. The other three
+cells were clean in drc (the kit's KLayout deck and Magic's full
 rules), lvs and pex with parasitics = "rc" in the run of section 15.4.
 They passed `make centroid` (offset 0.00 grid steps between the groups of
 A and B), `make cuts` (3 cuts at every crossing, DA and DB 8 and 8

@@ -220,9 +220,9 @@ primitives' datasheet, metal2 buses 1.0 um wide).
 
 | group | devices | primitive | instances | parameters |
 |---|---|---|---|---|
-| input_pair | M1, M2 | mirror | 1 | w 7.5, l 0.5, nf 2, units 8, ratio 1, run 4, split 1, gate_ends 2 |
+| input_pair | M1, M2, M1R | mirror | 1 | w 7.5, l 0.5, nf 2, units 8, ratio 1, run 4, split 1, gate_ends 2, rep_units 1 (M1R in the middle of the row, as mirror_rep) |
 | quad | Q1 to Q4 | gilbert_quad | 1 | w 8.205, l 0.5, nf 2, units 4, rows 2, gate_ends 1 (32 fingers a switch) |
-| common_gate | M3, M2C | pair_common_gate | 1 | w 7.5, l 0.5, nf 2, units 4, rows 2, gate_ends 2 (16 fingers a device, as pair_cg_large) |
+| common_gate | M3, M2C, M3R | pair_common_gate | 1 | w 7.5, l 0.5, nf 2, units 4, rows 2, gate_ends 2, rep_units 1 (16 fingers a device and M3R at the top row's end, as pair_cg_rep) |
 | source_res | R1 with R2, R3 with R2C | res_array | 2 | high_po 5p73, l 2.63, units 16 and 16, rows 2, bus_w 4 |
 | load_res | RLP, RLN | res_array | 1 | 5p73, l 2.10, units 2 and 2, rows 1, bus_w 4 |
 | replica_res | RR1, RR3 | res_array | 1 | high_po 5p73, l 2.63, units 2 and 2, rows 1 |
@@ -241,6 +241,10 @@ primitives' datasheet, metal2 buses 1.0 um wide).
 | if_route | quad drains to the loads and IF pins | diff_route | 1 | w 0.8, space 0.8 |
 | tail_route | TA, TB | diff_route | 1 | w 0.8, space 0.8 |
 
+Each replica is drawn beside the device it copies, in that device's
+group. Its units are `nf_rep / 2`, one unit of 2 fingers at this size, so
+an odd `nf_rep` gives a fraction of a unit that the primitive refuses.
+
 The shapes follow fixed rules: the mirror's longest run of up to 4 units
 that leaves an even count of runs, the fewest rows of a resistor array
 with an even count of at most 8 units a row, and MIM columns no fewer than
@@ -258,7 +262,6 @@ draws yet.
 
 | group | devices | reason |
 |---|---|---|
-| replica | M1R, M3R | diode-connected single devices on nets of their own (XR and S1R, VB3 and S3R); M3R could be the reference of a mirror onto M3, but M3 is drawn with M2C in common_gate, and no one-device form exists |
 | trim_res | RT | one resistor; the array draws two |
 
 `tests/groups.tcl` holds the following cases.
@@ -272,9 +275,11 @@ draws yet.
 - The committed parameter file passes, naming every group and every
   waiting one.
 - One size past a primitive's limit in each group, each refused with the
-  primitive's message: the input pair with runs of 4 (3 runs a device) and
-  with L = 0.495 um, the quad with 33 units, the common-gate pair with 5
-  units a row and in 3 rows, r at l = 0.505 um, the loads in
+  primitive's message: the input pair with runs of 4 (3 runs a device),
+  with L = 0.495 um, with a replica of 1.5 units and with a replica in a
+  1:2 mirror of 3 and 6 runs, the quad with 33 units, the common-gate pair
+  with 5 units a row, in 3 rows, with a replica of 1.5 units and with one
+  of 65 units, r at l = 0.505 um, the loads in
   3 rows, the replica's 8 r at 3 units a side (its size before this
   revision), the LO resistors at 65 units, the gate resistors at 3 units
   in series a side, the bias divider at 65 chains of RBT, the DC block in rows of 4, the LO
