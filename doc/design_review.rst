@@ -737,7 +737,13 @@ the part that will bring it while that part is not built.
        s11_db -13.27 / -11.08 / -11.88 dB and conv_gain_db 11.12 / 10.30 /
        11.10 dB at typ / ss / ff, and -11.58 dB and 8.94 dB at worst over
        the crossings. The aims of -12 dB and 11 dB stay under
-       ``miss:recentre:s11_goal``.
+       ``miss:recentre:s11_goal``. The allowance was taken before M1R
+       joined the input pair's array: the extracted mirror_rep reads
+       344.4 fF at G by .ac at typ with no current against 340.0 fF for
+       mirror_block, devices included (a scratch deck on the netlists of
+       the sign-off extraction of the commit that adds mirror_rep), so
+       the replica's buses add about
+       4.5 fF at X that the allowance does not hold yet.
    * - LR4
      - Transients on the extracted block break the CI budget. A 20 ns
        transient at a 10 ps step took 4.3 s on the schematic and 36.6 s
