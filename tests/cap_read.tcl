@@ -10,33 +10,27 @@ set work [file join $root build tests cap_read]
 file delete -force $work
 file mkdir $work
 
-# The port-capacitance loop of a bench, from its foreach line to its end
-proc bench_loop {path} {
-    set lines [split [read_text $path] \n]
+# Lines of a bench from its foreach line to the first matching last
+proc bench_lines {path last what} {
     set out {}
     set in 0
-    foreach l $lines {
+    foreach l [split [read_text $path] \n] {
         if {[regexp {^foreach src } $l]} {set in 1}
         if {$in} {lappend out $l}
-        if {$in && $l eq "end"} break
+        if {$in && [regexp $last $l]} {return $out}
     }
-    if {![llength $out] || [lindex $out end] ne "end"} {
-        error "no port-capacitance loop in $path"
-    }
+    error "no $what in $path"
+}
+
+# The port-capacitance loop of a bench, from its foreach line to its end
+proc bench_loop {path} {
+    set out [bench_lines $path {^end$} "port-capacitance loop"]
     return [lreplace $out 0 0 "foreach src vc1"]
 }
 
 # The loop and the imbalance lines after it, up to the figure's echo
 proc bench_imbalance {path} {
-    set lines [split [read_text $path] \n]
-    set out {}
-    set in 0
-    foreach l $lines {
-        if {[regexp {^foreach src } $l]} {set in 1}
-        if {$in} {lappend out $l}
-        if {$in && [regexp {^echo "cap_imbalance_pct} $l]} {return $out}
-    }
-    error "no capacitance imbalance lines in $path"
+    bench_lines $path {^echo "cap_imbalance_pct} "capacitance imbalance lines"
 }
 
 # ngspice output of a deck of units and control lines, run at typ

@@ -142,28 +142,18 @@ foreach {name spec want} $res_kind_cases {
 
 foreach {name rbv window want} $divider_cases {
     set tab [sizing::read_table $table]
-    set spec {w 1.41 lmin 2.0}
-    if {[llength $want] >= 4} {
-        if {[catch {sizing::divider $tab $rbv $window $spec 40} got]} {
-            report $name "fail: $got"
-        } else {
-            lassign $got top bot tap
-            set have [list [dict get $top n] [dict get $bot n] [dict get $top s] [dict get $top l]]
-            if {[dict get $top l] != [dict get $bot l]} {lappend have [dict get $bot l]}
-            set same [expr {[llength $have] == [llength $want]
-                            && [lrange $have 0 2] eq [lrange $want 0 2]}]
-            foreach x [lrange $have 3 end] y [lrange $want 3 end] {
-                if {$x eq "" || $y eq "" || abs($x - $y) > 1e-9} {set same 0}
-            }
-            if {!$same} {
-                report $name "fail: chains, series and l $have, worked out $want"
-            } else {
-                report $name pass
-            }
-        }
-    } else {
-        expect $name [outcome {sizing::divider $tab $rbv $window $spec}] $want
+    if {[catch {sizing::divider $tab $rbv $window {w 1.41 lmin 2.0} 40} got]} {
+        report $name "fail: $got"
+        continue
     }
+    lassign $got top bot
+    set have [list [dict get $top n] [dict get $bot n] [dict get $top s] [dict get $top l]]
+    if {[dict get $top l] != [dict get $bot l]} {lappend have [dict get $bot l]}
+    set same [expr {[llength $have] == [llength $want]}]
+    foreach x $have y $want {
+        if {$same && abs($x - $y) > 1e-9} {set same 0}
+    }
+    report $name [expr {$same ? "pass" : "fail: chains, series and l $have, worked out $want"}]
 }
 
 #---------------------------------------------------------- design as built ----

@@ -46,6 +46,64 @@ proc sizing::res_geometry {tab value spec lmax} {
     return [dict create kind $kind w $w l $l n $n s $s]
 }
 
+# One resistor of a matched pair. One unit a side is drawn as two half
+# units in series, A B B A, so that the pair is common centroid.
+proc sizing::res_pair_geometry {tab value spec lmax} {
+    set g [res_geometry $tab $value $spec $lmax]
+    if {[dict get $g n] == 1 && [dict get $g s] == 1} {
+        lassign [res_line $tab typ [dict get $g w] [res_kind $g]] a b
+        dict set g s 2
+        dict set g l [expr {round(($value / 2.0 - $a) / $b * 100) / 100.0}]
+    }
+    return $g
+}
+
+# Rb from one unit: RBT of nt chains and RBB of nb chains, each of s units
+# in series, so that the tap nt / (nt + nb) is a ratio of counts. The
+# fewest chains whose tap lies in the VLO window are taken, nearest its
+# middle, and s is the most series units of at least lmin. An array with
+# odd counts both sides draws only with an even s, and a chain too short
+# for one unit of lmin doubles both counts. A window that no ratio of up to
+# 64 chains reaches takes two lengths at its middle, which no one array
+# draws.
+proc sizing::divider {tab rbv window spec lmax} {
+    lassign $window lo hi
+    set mid [expr {($lo + $hi) / 2.0}]
+    set best {}
+    for {set total 2} {$total <= 64 && ![llength $best]} {incr total} {
+        for {set nb 1} {$nb < $total} {incr nb} {
+            set nt [expr {$total - $nb}]
+            set tap [expr {double($nt) / $total}]
+            if {$tap < $lo || $tap > $hi} continue
+            if {![llength $best] || abs($tap - $mid) < abs([lindex $best 2] - $mid)} {
+                set best [list $nt $nb $tap]
+            }
+        }
+    }
+    if {![llength $best]} {
+        return [list [res_geometry $tab [expr {(1 - $mid) * $rbv}] $spec $lmax] \
+            [res_geometry $tab [expr {$mid * $rbv}] $spec $lmax] $mid]
+    }
+    lassign $best nt nb tap
+    set w [dict get $spec w]
+    set kind [res_kind $spec]
+    lassign [res_line $tab typ $w $kind] a b
+    while 1 {
+        set chain [expr {$rbv / (1.0 / $nt + 1.0 / $nb)}]
+        set s [expr {int(floor($chain / ($a + $b * [dict get $spec lmin])))}]
+        if {$nt % 2 && $nb % 2 && $s % 2 && $s > 1} {incr s -1}
+        if {$s < 1 || ($nt % 2 && $nb % 2 && $s % 2)} {
+            set nt [expr {2 * $nt}]
+            set nb [expr {2 * $nb}]
+            continue
+        }
+        break
+    }
+    set l [expr {round(($chain / $s - $a) / $b * 100) / 100.0}]
+    list [dict create kind $kind w $w l $l n $nt s $s] \
+        [dict create kind $kind w $w l $l n $nb s $s] $tap
+}
+
 # A resistor's kind, xhigh_po where the spec names none
 proc sizing::res_kind {g} {
     expr {[dict exists $g kind] ? [dict get $g kind] : "xhigh_po"}
